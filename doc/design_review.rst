@@ -1,0 +1,179 @@
+Design review
+=============
+
+This is our table of the findings from the review of the transconductor's plan, and of the
+cases from the second review that held for the plan. Each row names its failing case, how bad
+it is, the fix we carry, and the test or run that covers it. Where that test belongs to a part
+that is not built yet, the row names the part, and the part stays on signoff/pending until it
+lands.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 26 7 25 20
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The noise bench reads zero
+     - .noise across the 0 V sense short gives V(OUTP,OUTN) = 0, so the reading is about 0 and
+       passes "at most 120 nV/rtHz"
+     - high
+     - The output is a CCVS copying the sense current. The bench prints its noise gain, which
+       must equal Gm within 2%, and a reading under 4kT R_eff is an error
+     - Not built yet: the noise bench and its sub-floor test come with the Gm, phase, noise
+       and THD benches
+   * - 2
+     - Output-CM rows cannot see a CM error
+     - With the sense short OUTP equals OUTN, so a CMFB with RS1 cut still reads the right
+       common mode
+     - high
+     - The cm bench sweeps ±0.175 V into RL parallel CL, where one-sided sensing shows
+       87.5 mV
+     - Not built yet: the cm bench and its run with RS1 cut come with the whole-cell schematic;
+       the cmfb_sense_open_cm fault with the whole-cell layout
+   * - 3
+     - Tuning polarity inverted
+     - A non-inverting shifter on the pMOS triode MT makes Gm fall as VTUNE rises
+     - high
+     - An inverting translator referenced to the SP and SN common mode (the midpoint SC of the
+       split degeneration R in gmcore), and the row tuning_slope
+     - Not built yet: tuning_slope at every corner comes with the dc bench. gmcore already
+       brings SC out of the split R for the translator
+   * - 4
+     - CMFB loop neither compensated nor measured
+     - A real CMFB with 0.1 to 0.2 pF of CM load has negative phase margin that no
+       differential bench sees
+     - high
+     - Compensation capacitors, the cmloop bench with a Middlebrook probe, cm_phase_margin at
+       least 45°, vocm_peak_mv printed by the thd bench
+     - Not built yet: the cmloop bench and its run without compensation come with the
+       whole-cell schematic
+   * - 5
+     - Degeneration fault voids runs instead of failing THD
+     - With R at a third, Gm never crosses 50 µS, the tuning finds no crossing and the run is
+       voided, which is no catch
+     - high
+     - A total tuning step that clamps VTUNE, prints gm_tuned_us and runs the analysis, and the
+       row gm_tuned
+     - Not built yet: the tuning step and its no-crossing test come with the bench templates;
+       the degeneration_third fault with the stretch benches
+   * - 6
+     - pair_narrow cannot fail at the planned offset
+     - 3.2 mV times at most 1.155 is 3.7 mV, under the 4 mV limit
+     - high
+     - The design stays. gmcell:faults:pair_narrow stays on the pending list with this
+       reasoning
+     - signoff/pending holds the row. The fault entry comes with the optimiser issue
+   * - 7
+     - The optimiser judges no candidate by Monte Carlo
+     - Trials without mismatch read zero offset while the area weight shrinks the matched
+       devices
+     - high
+     - 16 fixed-seed mismatch samples of dc and cm at tt_lo in every trial, sigma held to
+       3.2 mV
+     - Not built yet: the trial cost test comes with `obelta size`
+   * - 8
+     - Excess phase cannot come from a pole above 200 MHz
+     - C_XP near 450 fF and g_m1 of 60 µS put the local-loop pole near 21 MHz, about 25° of lag
+       at 5 MHz
+     - high
+     - Lead-lag cancellation with CP (drawn in gmcore between SP and SN), constant-gm bias, and
+       a post-layout trim of CP
+     - Not built yet: excess_phase on the extracted netlist comes with the ac bench, the trim
+       with the post-layout stage of `obelta size`
+   * - 9
+     - Supply budget mis-added
+     - 52 µA at tt becomes 60 µA at ff_hi, more with a strong-inversion reference
+     - high
+     - The budget is kept per half in I_A, I_1 and k, with at most 5 µA of overheads and
+       47 µA all in
+     - The hand sizing prints the supply budget per half and all in, and
+       ``tests/test_hand.py::test_budget_supply`` checks it against the 47 µA target and
+       the 5 µA overhead bound. supply_current at the 3.63 V corners comes with the dc bench
+   * - 10
+     - THD and linear range spend the current the supply caps
+     - At m = 0.73, HD3 is about -44.8 dB at ss_lo
+     - high
+     - m at most 0.6 with k up to 4, THD checked on the hand sizing at ss_lo, linear_range
+       stated out of reach
+     - The hand sizing prints m and its HD3 estimate, and
+       ``tests/test_hand.py::test_budget_modulation`` checks m at most 0.6. The simulated THD
+       at ss_lo comes with the thd bench
+   * - 11
+     - The optimiser takes days on 2 cores
+     - 110 runs a trial with long transients cost 10 to 25 core-minutes a trial
+     - medium
+     - Short binding benches, at most one core-minute a trial, NSGA-II 15 × 10
+     - Not built yet: the benchmark of core-seconds per bench comes with the whole-cell
+       benches
+   * - 12
+     - The CI budget left out the smoke transients
+     - 8 smoke trials over 11 benches at 2 corners fill 15 to 25 minutes
+     - medium
+     - Smoke on dc and ac plus one short THD, the yield compared after sign-off, the kit's DRC
+       once on one GDS
+     - Each issue times one whole .ci/run on two cores and records it in its closing note
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 24 20
+
+   * - #
+     - Case
+     - Failing case
+     - Rule we carry
+     - Covered by
+   * - 1
+     - Cells wired as a filter latch with the outputs near VDD
+     - At power-up M1 pulls the outputs up, MA turns off, XP falls and MA2 turns off. The CMFB
+       can only turn M1 off, and nothing pulls the outputs down again
+     - An output pull-down that does not depend on MA2 and acts when the sensed common mode is
+       well above VCM
+     - Not built yet: a transient of cross-coupled cells from outputs at VDD with a supply ramp,
+       with the whole-cell schematic (unbuilt:gmcell:schematic)
+   * - 2
+     - The charge pump's replica loop turns UP off at VTUNE = 0 V
+     - With the DN replica at 0 V the loop removes the UP current too, and VTUNE never rises
+     - A minimum UP current the replica loop can't remove, or a replica node that stops
+       following VTUNE below about 0.8 V
+     - Not built yet: a transient from VTUNE = 0 V with UP asserted, with the charge pump
+       (unbuilt:chargepump:schematic)
+   * - 3
+     - The startup row passes with a dead bias
+     - Settling judged against the record's own final value passes a reference stuck at zero
+       current, and a 10 µs ramp can start a reference that a slow ramp leaves off
+     - Settling is judged against the live operating-point current with an absolute minimum,
+       from discharged nodes, for a 10 µs ramp and a ramp of at least 10 ms, and the worse is
+       reported
+     - Not built yet: the startup bench, with the whole-cell schematic
+   * - 4
+     - Excess phase fails when rppd and MIM spread apart
+     - The lag follows rppd through g_m1 and the lead follows CP, so rppd high with MIM low adds
+       both errors, about 4.6° against 2°
+     - The crossings study runs res wcs with cap bcs and the reverse, and runs the ac bench
+       there on the hand sizing
+     - Not built yet: the ac bench and the crossings study (unbuilt:gmcell:study/crossings)
+   * - 5
+     - The charge pump passes with the wrong current or an oscillating loop
+     - A DN sink starved to 2 µA and an UP copied to match read 0% mismatch, and no DC figure
+       shows an oscillating replica loop or leakage when both are off
+     - Rows of our own for I_UP and I_DN near 5 µA at the three VTUNE values and for the off
+       current, and a transient that switches UP and DN and checks the charge delivered
+     - Not built yet: with the charge pump (unbuilt:chargepump:schematic)
+   * - 6
+     - Common-mode oscillation is printed but not judged
+     - An equal 200 mV oscillation of both outputs cancels in every differential figure, and
+       vocm_peak_mv gates nothing
+     - A row of our own on thd.vocm_peak_mv, at most 50 mV at the five 2.97 V corners, and the
+       thd post script fails above that value until such a row is locked
+     - Not built yet: with the thd bench (gmcell:spec:thd* on signoff/pending)

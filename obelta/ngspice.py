@@ -1,0 +1,222 @@
+"""Render ngspice decks from Jinja2 templates, run them in batch mode and read their figures.
+
+A figure is a line `name = value`, as `print`, `echo` and `.meas` write them. Reading is strict:
+an error line from ngspice, a non-zero exit, a missing, repeated or unparsed figure or a value
+that is not finite raises NgspiceError naming the deck.
+"""
+
+from __future__ import annotations
+
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import jinja2
+
+KIT = "ihp-sg13g2"
+TEMPLATES = Path(__file__).resolve().parent / "templates"
+
+IDENTIFIER = re.compile(r"^\s*([A-Za-z_]\w*)")
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)((?:\s+[A-Za-z_]\w*\s*=\s*\S+)*)\s*$")
+
+# Phrases of ngspice's error output, taken from runs with an unknown model or subcircuit, a
+# syntax error, a missing library or section, a failed measurement, a failed operating point
+# and an unknown vector. A singular matrix is left out: ngspice warns of one whenever the first
+# guess leaves a net undriven, such as a gate net behind the kit's rppd, and gmin stepping
+# then solves the circuit.
+ERROR_PATTERNS = [
+    re.compile(pattern, re.IGNORECASE)
+    for pattern in (
+        r"\berror\b",
+        r"\bfatal\b",
+        r"\bcould ?n[o']t\b",
+        r"\bcan[no']*t (find|open|evaluate)",
+        r"\bnot found\b",
+        r"\bfailed\b",
+        r"\baborted\b",
+        r"\binterrupted\b",
+        r"timestep too small",
+        r"no simulations run",
+        r"\bunknown (subckt|parameter|model|device)",
+        r"is not available or has zero length",
+        r"\bignored\b",
+    )
+]
+# Node listings that ngspice prints in a transient's initial solution and after a failed
+# operating point: their rows are `node value`, and a node may share a figure's name.
+NODE_LISTING = re.compile(r"^\s*(Initial Transient Solution|Last Node Voltages)\s*$")
+NODE_HEADER = re.compile(r"^\s*Node\s+\S")
+# Homotopy steps that ngspice tries in turn on a hard operating point: the failure of one is
+# not the failure of the analysis, which ngspice reports on its own if every step fails.
+STEPPING_NOTES = re.compile(r"^\s*Warning: (Dynamic gmin|True gmin|source) stepping failed\s*$")
+
+
+class NgspiceError(RuntimeError):
+    pass
+
+
+def spiceinit_path() -> Path:
+    if "PDK_ROOT" not in os.environ:
+        raise NgspiceError("PDK_ROOT is not set, so the kit's .spiceinit cannot be found")
+    path = Path(os.environ["PDK_ROOT"]) / KIT / "libs.tech/ngspice/.spiceinit"
+    if not path.is_file():
+        raise NgspiceError(f"no .spiceinit at {path}")
+    return path
+
+
+def _template(template: str | Path) -> jinja2.Template:
+    search = [str(TEMPLATES)]
+    if isinstance(template, Path) or "\n" not in template:
+        path = Path(template)
+        if not path.is_file() and (TEMPLATES / path).is_file():
+            path = TEMPLATES / path
+        if not path.is_file():
+            raise FileNotFoundError(f"no template {template}")
+        search.insert(0, str(path.parent))
+        source = path.read_text()
+    else:
+        source = template
+    environment = jinja2.Environment(
+        loader=jinja2.FileSystemLoader(search),
+        undefined=jinja2.StrictUndefined,
+        keep_trailing_newline=True,
+    )
+    return environment.from_string(source)
+
+
+def render(template: str | Path, context: dict, run_dir: Path, name: str = "deck.sp") -> Path:
+    """Write the deck and a copy of the kit's .spiceinit into run_dir.
+
+    template is a Path, a file name (found as given or in obelta/templates) or, when it holds a
+    newline, the template text itself.
+    """
+    text = _template(template).render(**context)
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    deck = run_dir / name
+    deck.write_text(text)
+
+    # ngspice's OpenMP device loading otherwise starts a thread per core
+    spiceinit = spiceinit_path().read_text()
+    (run_dir / ".spiceinit").write_text(spiceinit.rstrip("\n") + "\n\nset num_threads=1\n")
+    return deck
+
+
+def run(deck: Path, expected: list[str] | None = None) -> dict[str, float]:
+    deck = Path(deck).resolve()
+    if not deck.is_file():
+        raise NgspiceError(f"{deck}: no such deck")
+    if not (deck.parent / ".spiceinit").is_file():
+        raise NgspiceError(f"{deck}: no .spiceinit beside the deck, render() writes one")
+
+    environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
+    log = deck.parent / "run.log"
+    with open(log, "w") as stream:
+        try:
+            result = subprocess.run(
+                ["ngspice", "-b", deck.name],
+                cwd=deck.parent,
+                env=environment,
+                stdin=subprocess.DEVNULL,
+                stdout=stream,
+                stderr=subprocess.STDOUT,
+            )
+        except FileNotFoundError as error:
+            raise NgspiceError(f"{deck}: ngspice not found: {error}") from error
+    text = log.read_text(errors="replace")
+
+    if result.returncode != 0:
+        lines = error_lines(text) or text.strip().splitlines()[-1:] or ["(no output)"]
+        raise NgspiceError(f"{deck}: ngspice exited with status {result.returncode}: {lines[0].strip()} (log {log})")
+    return parse(text, deck, expected)
+
+
+def _own_lines(text: str) -> list[str]:
+    """Lines of the log less the rows of ngspice's node listings."""
+    lines = []
+    state = None
+    for line in text.splitlines():
+        if NODE_LISTING.match(line):
+            state = "title"
+            continue
+        if state == "title":
+            if NODE_HEADER.match(line):
+                state = "rows"
+                continue
+            if not line.strip() or set(line.strip()) == {"-"}:
+                continue
+            state = None
+        elif state == "rows":
+            if line.strip():
+                continue
+            state = None
+        lines.append(line)
+    return lines
+
+
+def error_lines(text: str) -> list[str]:
+    found = []
+    for line in _own_lines(text):
+        if FIGURE.match(line) or STEPPING_NOTES.match(line):
+            continue
+        if any(pattern.search(line) for pattern in ERROR_PATTERNS):
+            found.append(line)
+    return found
+
+
+def _value(match: re.Match) -> float | None:
+    try:
+        return float(match.group(2))
+    except ValueError:
+        return None
+
+
+def parse(text: str, deck: Path | str, expected: list[str] | None = None) -> dict[str, float]:
+    """Figures of an ngspice log; with expected, exactly those names and each one required."""
+    wanted = set(expected) if expected is not None else None
+    figures: dict[str, float] = {}
+
+    for line in _own_lines(text):
+        leading = IDENTIFIER.match(line)
+        if leading is None:
+            continue
+        name = leading.group(1)
+        if wanted is not None and name not in wanted:
+            continue
+        match = FIGURE.match(line)
+        value = _value(match) if match else None
+        if value is None:
+            if wanted is None:
+                continue
+            raise NgspiceError(f"{deck}: figure {name} does not parse: {line.strip()!r}")
+        if not math.isfinite(value):
+            raise NgspiceError(f"{deck}: figure {name} is not finite: {line.strip()!r}")
+        if name in figures and figures[name] != value:
+            raise NgspiceError(f"{deck}: figure {name} printed twice with different values: {figures[name]!r} and {line.strip()!r}")
+        figures[name] = value
+
+    errors = error_lines(text)
+    if errors:
+        raise NgspiceError(f"{deck}: ngspice error: {errors[0].strip()!r}")
+
+    if wanted is not None:
+        missing = [name for name in expected if name not in figures]
+        if missing:
+            raise NgspiceError(f"{deck}: figures missing from the output: {missing}")
+    return figures
+
+
+def worst(values: dict[str, float], sense: str) -> tuple[str, float]:
+    """The key with the greatest value for sense "max", the least for "min"."""
+    if sense not in ("max", "min"):
+        raise ValueError(f"sense must be 'max' or 'min', not {sense!r}")
+    if not values:
+        raise ValueError("worst() of no values")
+    for key, value in values.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or math.isnan(value):
+            raise ValueError(f"worst(): value of {key} is {value!r}, not a number")
+    pick = max if sense == "max" else min
+    key = pick(values, key=values.__getitem__)
+    return key, values[key]

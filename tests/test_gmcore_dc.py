@@ -1,0 +1,59 @@
+"""gmcore's transconductance at tt against the hand value a k / R."""
+
+from pathlib import Path
+
+import pytest
+
+from obelta import netlist, ngspice
+
+CASES = Path(__file__).parent / "cases"
+RPPD_SHEET_TT = 260.0
+FOLLOWER_GAIN = 0.77
+
+
+def hand_gm(sizing: dict) -> float:
+    k = sizing["mos"]["MA2"]["fingers"] / sizing["mos"]["MA1"]["fingers"]
+    r = sizing["res"]["R"]
+    resistance = RPPD_SHEET_TT * r["l_um"] / r["w_um"]
+    return FOLLOWER_GAIN * k / resistance
+
+
+def simulate(tmp_path: Path, sizing_path: Path) -> dict:
+    sizing = netlist.load_sizing(sizing_path)
+    cell = netlist.write_netlist("gmcore", sizing_path, tmp_path / "gmcore.spice")
+    core, m5, m7 = sizing["core"], sizing["mos"]["M5"], sizing["mos"]["M7"]
+    context = {
+        "netlist": cell,
+        "ib_unit": (core["i_a_ua"] + core["i_1_ua"]) * 1e-6 / m5["fingers"],
+        "m5_w": m5["w_um"], "m5_l": m5["l_um"],
+        "ib1_unit": core["i_a_ua"] * 1e-6 / m7["fingers"],
+        "m7_w": m7["w_um"], "m7_l": m7["l_um"],
+        "vbc": 1.0,
+    }
+    deck = ngspice.render(CASES / "gmcore_dc.sp.j2", context, tmp_path / "run")
+    return ngspice.run(deck, expected=["gm", "vsp", "vxp", "idd"])
+
+
+def test_gm_matches_hand_value(tmp_path):
+    sizing_path = netlist.ROOT / "designs/gmcell/sizing.toml"
+    figures = simulate(tmp_path, sizing_path)
+    expected = hand_gm(netlist.load_sizing(sizing_path))
+
+    assert figures["gm"] > 0, "Gm has the wrong sign"
+    assert figures["gm"] == pytest.approx(expected, rel=0.2)
+    assert 1.9 < figures["vsp"] < 2.6
+    assert 0.3 < figures["vxp"] < 1.2
+
+
+def test_halved_degeneration_doubles_gm(tmp_path):
+    sizing_path = netlist.ROOT / "designs/gmcell/sizing.toml"
+    text = sizing_path.read_text()
+    sizing = netlist.load_sizing(sizing_path)
+    length = sizing["res"]["R"]["l_um"]
+    halved = tmp_path / "sizing.toml"
+    halved.write_text(text.replace(f"l_um = {length}", f"l_um = {length / 2}", 1))
+    assert netlist.load_sizing(halved)["res"]["R"]["l_um"] == length / 2
+
+    figures = simulate(tmp_path, halved)
+    assert figures["gm"] != pytest.approx(hand_gm(sizing), rel=0.2)
+    assert figures["gm"] == pytest.approx(hand_gm(netlist.load_sizing(halved)), rel=0.2)

@@ -1,0 +1,38 @@
+# obelta
+
+obelta sizes, lays out and signs off analog blocks on IHP SG13G2 with the 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos). Its first block is a fully differential, source-degenerated transconductor with common-mode feedback (the gm cell), ported from the 0.35 µm design of the thesis "Design and layout of a source-degenerated transconductor in 0.35 µm CMOS technology". Its second block will be the charge pump of the tuning loop.
+
+Right now the central cell of the transconductor, gmcore, is built from its gm/ID hand sizing into a schematic netlist and a layout, and signed off in DRC, LVS and extraction. The whole cell, its benches and the optimiser follow. Everything that is not met or not built yet is listed in signoff/pending.
+
+## Set-up
+
+The machine needs ngspice, KLayout, Magic, Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off command `signoff`, which the project does not ship. Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+
+Install the package and run the main job (netlists, layouts and the sign-off of the gm cell):
+
+    make all
+
+Run the tests:
+
+    make test
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `obelta layout gmcore` | Writes cells/gmcore.spice and build/gds/gmcore.gds from designs/gmcell/sizing.toml |
+| `obelta signoff gmcell` | Replaces itself with `signoff run signoff/gmcell.toml` |
+| `obelta size`, `obelta yield`, `obelta views` | Not built yet. They exit with status 2 and stay on signoff/pending |
+| `python3 designs/gmcell/hand.py` | The gm/ID hand sizing. It prints the budget and writes designs/gmcell/sizing.toml |
+| `python3 -m obelta.sizing.gmid` | Fills the gm/ID tables under build/gmid at the ten corners |
+
+## Layout of the repository
+
+| Path | Holds |
+|---|---|
+| obelta/ | The package: cli, corners, ngspice, netlist, sizing, layout |
+| designs/gmcell/ | hand.py and the sizing it writes |
+| cells/ | Netlist templates and the generated schematic netlists |
+| signoff/ | gmcell.toml, the locked limits and pending |
+| tests/ | pytest, with tests/cases/ for our own inputs |
+| doc/ | The design review table and reports |
