@@ -67,3 +67,11 @@ def test_mismatch_scales_with_area():
     assert small == pytest.approx(7.0)
     assert large == pytest.approx(3.5)
     assert hand.mismatch_sigma("pmos", 1.0, 1.0, 5)[0] == pytest.approx(4.5)
+
+
+def test_committed_sizing_is_the_hand_sizing(tmp_path):
+    sizing, figures = hand.hand_sizing()
+    written = tmp_path / "sizing.toml"
+    hand.write_sizing(sizing, written)
+    assert written.read_text() == (hand.ROOT / "designs/gmcell/sizing.toml").read_text()
+    assert hand.budget_violations(figures) == []

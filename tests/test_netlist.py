@@ -67,3 +67,7 @@ def test_odd_fingers_fail(tmp_path):
 def test_missing_sizing_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         netlist.write_netlist("gmcore", tmp_path / "none.toml", tmp_path / "out.spice")
+
+
+def test_committed_netlist_is_rebuilt(written):
+    assert written == (netlist.ROOT / "cells/gmcore.spice").read_text()
