@@ -91,9 +91,14 @@ def gmcore_devices(sizing: dict) -> list[Device]:
         _mos(devices, sizing, "MA2", "nmos", {"d": f"OUT{side}", "g": x, "s": "VSS", "b": "VSS"}, "mirror", suffix)
 
         # local loop compensation, XP to VSS
+        # in halves A and B of rc segments each: X, W1, W2 ... Z
         rc = sizing["res"]["RC"]
-        devices.append(Device(f"RC{suffix}_A", "rppd", {"1": x, "2": w, "bn": "VSS"}, rc["w_um"], rc["l_um"] / 2, "rc"))
-        devices.append(Device(f"RC{suffix}_B", "rppd", {"1": w, "2": z, "bn": "VSS"}, rc["w_um"], rc["l_um"] / 2, "rc"))
+        rc_segments = int(rc.get("segments", 1))
+        nodes = [x] + [f"{w}{index}" for index in range(1, 2 * rc_segments)] + [z]
+        for index in range(2 * rc_segments):
+            half, unit = "AB"[index // rc_segments], index % rc_segments
+            nets = {"1": nodes[index], "2": nodes[index + 1], "bn": "VSS"}
+            devices.append(Device(f"RC{suffix}_{half}{unit}", "rppd", nets, rc["w_um"], rc["l_um"] / (2 * rc_segments), "rc"))
         cc = sizing["cap"]["CC"]
         for half in "AB":
             devices.append(Device(f"CC{suffix}_{half}", "cmim", {"plus": z, "minus": "VSS"}, cc["w_um"], cc["l_um"], "cap"))
@@ -120,7 +125,7 @@ def gmcore_devices(sizing: dict) -> list[Device]:
     # end dummies of the matched rows
     _dummies(devices, sizing, "MA", "pmos", "VDD", "pair")
     _dummies(devices, sizing, "M5", "pmos", "VDD", "source")
-    _dummies(devices, sizing, "MA1", "nmos", "VSS", "mirror")
+    _dummies(devices, sizing, "MA1", "nmos", "VSS", "mirror", count=8)
     _dummies(devices, sizing, "M7", "nmos", "VSS", "sink")
     return devices
 

@@ -1,5 +1,6 @@
 """gmcore's transconductance at tt against the hand value a k / R."""
 
+import importlib.util
 from pathlib import Path
 
 import pytest
@@ -7,15 +8,18 @@ import pytest
 from obelta import netlist, ngspice
 
 CASES = Path(__file__).parent / "cases"
-RPPD_SHEET_TT = 260.0
-FOLLOWER_GAIN = 0.77
+HAND = Path(__file__).resolve().parents[1] / "designs/gmcell/hand.py"
+spec = importlib.util.spec_from_file_location("hand", HAND)
+hand = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(hand)
 
 
 def hand_gm(sizing: dict) -> float:
+    """a k / R with the hand sizing's own follower gain a and its rppd sheet resistance at tt."""
     k = sizing["mos"]["MA2"]["fingers"] / sizing["mos"]["MA1"]["fingers"]
     r = sizing["res"]["R"]
-    resistance = RPPD_SHEET_TT * r["l_um"] / r["w_um"]
-    return FOLLOWER_GAIN * k / resistance
+    resistance = hand.RPPD_SHEET["typ"] * r["l_um"] / r["w_um"]
+    return hand.follower_gain() * k / resistance
 
 
 def simulate(tmp_path: Path, sizing_path: Path) -> dict:

@@ -57,6 +57,7 @@ CC_FF = 80.0
 RC_KOHM = 40.0
 CMIM_FF_PER_UM2 = 1.5
 RC_WIDTH_UM = 1.0
+RC_SEGMENTS = 2      # per half, so that RC is as long as a segment of R in the layout
 
 # budget bounds
 SUPPLY_TARGET_UA = 47.0
@@ -223,7 +224,8 @@ def hand_sizing() -> tuple[dict, dict]:
         "mos": {name: {key: device[key] for key in ("model", "w_um", "l_um", "fingers")} for name, device in devices.items()},
         "res": {
             "R": {key: resistor[key] for key in ("w_um", "l_um", "segments")},
-            "RC": {"w_um": RC_WIDTH_UM, "l_um": grid(RC_KOHM * 1e3 / RPPD_SHEET["typ"] * RC_WIDTH_UM, 0.1)},
+            "RC": {"w_um": RC_WIDTH_UM, "l_um": grid(RC_KOHM * 1e3 / RPPD_SHEET["typ"] * RC_WIDTH_UM, 0.1),
+                   "segments": RC_SEGMENTS},
         },
         "cap": {
             "CC": {"w_um": cmim_side(CC_FF / 2), "l_um": cmim_side(CC_FF / 2)},
