@@ -39,7 +39,7 @@ def probe(cell: Path, res: str, cap: str, vtg: float, folder: Path) -> dict:
 def main(argv: list[str]) -> int:
     cells = {"schematic": netlist.ROOT / "cells/gmcore.spice"}
     if argv:
-        extracted = Path(argv[0])
+        extracted = Path(argv[0]).resolve()
         if not extracted.is_file():
             print(f"no extracted netlist at {extracted}", file=sys.stderr)
             return 1
