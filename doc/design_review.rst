@@ -87,7 +87,10 @@ Findings of the first review
      - Lead-lag cancellation with CP (drawn in gmcore between SP and SN), constant-gm bias, and
        a post-layout trim of CP
      - Not built yet: excess_phase on the extracted netlist comes with the ac bench, the trim
-       with the post-layout stage of `obelta size`
+       with the post-layout stage of `obelta size`. A first probe of gmcore alone with ideal
+       bias (``designs/gmcell/probe_core.py``; figures in the gmcore report, section A first
+       look at the phase) lags about 41° at 5 MHz near 48 µS, CP included, so the hand sizing
+       does not meet the budget yet
    * - 9
      - Supply budget mis-added
      - 52 µA at tt becomes 60 µA at ff_hi, more with a strong-inversion reference
