@@ -130,6 +130,19 @@ def gmcore_devices(sizing: dict) -> list[Device]:
     return devices
 
 
+def gmcore_ideal_bias(sizing: dict) -> dict:
+    """The ideal bias of a bench on gmcore alone: one unit's current into a diode-connected
+    replica of M5 (for VBP) and of M7 (for VBN), so that the core's sources carry I_A + I_1 and
+    I_A per half. The benches of the whole cell use its own bias instead."""
+    core, m5, m7 = sizing["core"], sizing["mos"]["M5"], sizing["mos"]["M7"]
+    return {
+        "ib_unit": (core["i_a_ua"] + core["i_1_ua"]) * 1e-6 / m5["fingers"],
+        "m5_w": m5["w_um"], "m5_l": m5["l_um"],
+        "ib1_unit": core["i_a_ua"] * 1e-6 / m7["fingers"],
+        "m7_w": m7["w_um"], "m7_l": m7["l_um"],
+    }
+
+
 CELLS = {"gmcore": gmcore_devices}
 
 

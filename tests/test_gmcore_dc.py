@@ -25,15 +25,7 @@ def hand_gm(sizing: dict) -> float:
 def simulate(tmp_path: Path, sizing_path: Path) -> dict:
     sizing = netlist.load_sizing(sizing_path)
     cell = netlist.write_netlist("gmcore", sizing_path, tmp_path / "gmcore.spice")
-    core, m5, m7 = sizing["core"], sizing["mos"]["M5"], sizing["mos"]["M7"]
-    context = {
-        "netlist": cell,
-        "ib_unit": (core["i_a_ua"] + core["i_1_ua"]) * 1e-6 / m5["fingers"],
-        "m5_w": m5["w_um"], "m5_l": m5["l_um"],
-        "ib1_unit": core["i_a_ua"] * 1e-6 / m7["fingers"],
-        "m7_w": m7["w_um"], "m7_l": m7["l_um"],
-        "vbc": 1.0,
-    }
+    context = {"netlist": cell, "vbc": 1.0, **netlist.gmcore_ideal_bias(sizing)}
     deck = ngspice.render(CASES / "gmcore_dc.sp.j2", context, tmp_path / "run")
     return ngspice.run(deck, expected=["gm", "vsp", "vxp", "idd"])
 

@@ -23,15 +23,8 @@ GATES = [3.3, 1.2, 1.0, 0.8]
 
 
 def probe(cell: Path, res: str, cap: str, vtg: float, folder: Path) -> dict:
-    sizing = netlist.load_sizing(HERE / "sizing.toml")
-    core, m5, m7 = sizing["core"], sizing["mos"]["M5"], sizing["mos"]["M7"]
-    context = {
-        "netlist": cell, "mos": "mos_tt", "res": res, "cap": cap, "vtg": vtg,
-        "ib_unit": (core["i_a_ua"] + core["i_1_ua"]) * 1e-6 / m5["fingers"],
-        "m5_w": m5["w_um"], "m5_l": m5["l_um"],
-        "ib1_unit": core["i_a_ua"] * 1e-6 / m7["fingers"],
-        "m7_w": m7["w_um"], "m7_l": m7["l_um"],
-    }
+    context = {"netlist": cell, "mos": "mos_tt", "res": res, "cap": cap, "vtg": vtg,
+               **netlist.gmcore_ideal_bias(netlist.load_sizing(HERE / "sizing.toml"))}
     deck = ngspice.render(HERE / "probe_core.sp.j2", context, folder)
     return ngspice.run(deck, expected=["gm_us", "phase_5meg_deg"])
 

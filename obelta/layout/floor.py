@@ -12,7 +12,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass, field
 
-from obelta.layout.route import RING_WIDTH, Channel, Pin, snap
+from obelta.layout.route import INNER_PAD, RING_WIDTH, Channel, Pin
 
 UNIT_GAP = 1.0      # between the Activ of neighbouring MOS units
 RES_PITCH = 1.9     # between neighbouring rppd bodies
@@ -22,6 +22,7 @@ RING_MARGIN = 2.0   # between a ring and what it holds
 GROUP_GAP = 3.0     # between neighbouring group rings
 TRUNK_PITCH = 0.8
 TRUNK_WIDTH = 0.3
+TRUNK_CLEARANCE = 4.0   # between the outermost trunks and the outer edge of a group's ring
 GATE_PAD = 0.55     # gate poly drawn past the PCell's Activ end, holding its contact
 
 
@@ -37,17 +38,12 @@ class Placed:
 class Row:
     kind: str                        # nmos, pmos, rppd or cmim
     units: list[Placed] = field(default_factory=list)
-    y: float = 0.0
     below: Channel | None = None
     above: Channel | None = None
 
     @property
     def width(self) -> float:
         return max(unit_right(unit) for unit in self.units)
-
-    @property
-    def height(self) -> float:
-        return max(unit_top(unit) for unit in self.units) - min(unit_bottom(unit) for unit in self.units)
 
 
 def mos_width(device) -> float:
@@ -200,11 +196,12 @@ class Floor:
         nets = {net for net, where in channels.items() if len(where) > 1} | set(ports)
         self.trunk_nets = sorted(nets, key=lambda net: (net not in ("VSS", "VDD"), net))
         self.trunks = {net: index * TRUNK_PITCH for index, net in enumerate(self.trunk_nets)}
-        channel = max(self.trunks.values())
+        # a ring's outer edge lies RING_MARGIN + RING_WIDTH beyond its units
+        inset = TRUNK_CLEARANCE + RING_MARGIN + RING_WIDTH
         for group in left:
-            group.shift(-RING_MARGIN - 0.3 - RING_MARGIN - group.width - RING_MARGIN)
+            group.shift(-inset - group.width)
         for group in right:
-            group.shift(channel + RING_MARGIN + 0.3 + RING_MARGIN + RING_MARGIN)
+            group.shift(max(self.trunks.values()) + inset)
 
     def arrange(self) -> None:
         """Give every row its y and every channel its tracks, bottom up in each column."""
@@ -221,14 +218,14 @@ class Floor:
                         group.bars.append(y + 0.4)
                         y += 0.4 + RING_WIDTH + 0.8
                     y = self._row(row, y, layer)
-                x1 = min(unit.x for row in group.rows for unit in row.units) - RING_MARGIN - 0.3
-                x2 = max(row.width for row in group.rows) + RING_MARGIN + 0.3
+                x1 = min(unit.x for row in group.rows for unit in row.units) - RING_MARGIN - RING_WIDTH
+                x2 = group.width + RING_MARGIN + RING_WIDTH
                 y += RING_MARGIN
                 group.box = (x1, bottom, x2, y + 0.3)
                 y += 0.3 + GROUP_GAP
 
     def _row(self, row: Row, y: float, layer: str) -> float:
-        reach = dict(self.trunks)
+        reach = self.trunks
         down, _ = row_pins(row)
         low = min(unit_bottom(unit) for unit in row.units)
         probe = Channel(-1, low - ROW_GAP, down, layer)
@@ -297,12 +294,5 @@ class Floor:
     def _outer_ring(self, canvas) -> None:
         x1, y1, x2, y2 = self.outer
         canvas.ring(x1, y1, x2, y2, "p")
-        x = self.trunks["VSS"]
-        canvas.via1(x, y1 + 0.15)
-        canvas.via2(x, y1 + 0.15)
-        canvas.rect("Metal2", x - 0.145, y1, x + 0.145, y1 + 0.6)   # M2.d: more than a via's pad
-
-    @property
-    def size(self) -> tuple[float, float]:
-        x1, y1, x2, y2 = self.outer
-        return snap(x2 - x1) / 1000, snap(y2 - y1) / 1000
+        # the VSS trunk onto the ring's bottom side; its Metal2 pad (INNER_PAD) stays inside the outline
+        canvas.via("Metal1", "Metal3", self.trunks["VSS"], y1 + INNER_PAD / 2)

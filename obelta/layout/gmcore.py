@@ -1,10 +1,11 @@
 """The floor plan of gmcore: which unit goes where.
 
-Bottom up: the capacitors, the resistors, the nMOS and the pMOS, each group in its own ring.
-The pair MA/MAP is in common centroid (ABBA ABBA) with end dummies; M5/M5P, M6/M6P and M7/M7P
-are ABBA; the mirrors MA1/MA2 of both halves are interleaved in two rows, the second the first
-mirrored, so that both sides share one centroid; R's segments of halves A and B are
-interdigitated between end dummies.
+Left of the trunks, bottom up: the capacitors (two rows of cmim) and the resistors (R and RC in
+one row). Right of them: the nMOS and the pMOS. Each group is in its own ring. The pair MA/MAP
+is in common centroid (ABBA ABBA) with end dummies; M5/M5P, M6/M6P and M7/M7P are ABBA; the
+mirrors MA1/MA2 of both halves are interleaved over four rows, half B the mirror of half A, so
+that both sides share one centroid; R's segments of halves A and B are interdigitated between
+end dummies.
 """
 
 from __future__ import annotations

@@ -56,9 +56,6 @@ class Channel:
     layer: str = "Metal2"
     tracks: list[Track] = field(default_factory=list)
 
-    def nets(self) -> set[str]:
-        return {pin.net for pin in self.pins}
-
     def assign(self, reach: dict[str, float] | None = None) -> None:
         """Left-edge track assignment. A net in reach runs on to its x there (its trunk)."""
         spans: dict[str, list[float]] = {}
@@ -106,24 +103,20 @@ class Canvas:
         self.kit = kit
         self.db = kit.db
         self.cell = kit.layout.create_cell(name)
-        self.origin = (0.0, 0.0)
 
     def rect(self, layer: str, x1: float, y1: float, x2: float, y2: float) -> None:
-        ox, oy = self.origin
-        box = self.db.Box(snap(min(x1, x2) + ox), snap(min(y1, y2) + oy), snap(max(x1, x2) + ox), snap(max(y1, y2) + oy))
+        box = self.db.Box(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
         self.cell.shapes(self.kit.layer(layer)).insert(box)
 
     def square(self, layer: str, x: float, y: float, size: float) -> None:
-        x, y = snap(x + self.origin[0]) / 1000 - self.origin[0], snap(y + self.origin[1]) / 1000 - self.origin[1]
+        x, y = snap(x) / 1000, snap(y) / 1000
         self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
     def place(self, cell, x: float, y: float):
-        transform = self.db.Trans(snap(x + self.origin[0]), snap(y + self.origin[1]))
-        return self.cell.insert(self.db.CellInstArray(cell.cell_index(), transform))
+        return self.cell.insert(self.db.CellInstArray(cell.cell_index(), self.db.Trans(snap(x), snap(y))))
 
     def label(self, text: str, layer: str, x: float, y: float) -> None:
-        position = self.db.Trans(snap(x + self.origin[0]), snap(y + self.origin[1]))
-        self.cell.shapes(self.kit.layer(layer)).insert(self.db.Text(text, position))
+        self.cell.shapes(self.kit.layer(layer)).insert(self.db.Text(text, self.db.Trans(snap(x), snap(y))))
 
     def cont(self, x: float, y: float) -> None:
         self.square("Cont", x, y, 0.16)
@@ -136,12 +129,6 @@ class Canvas:
             self.square(STACK[index], x, y, VIA_PAD if index == bottom else INNER_PAD)
             self.square(f"Via{index + 1}", x, y, 0.19)
         self.square(upper, x, y, VIA_PAD)
-
-    def via1(self, x: float, y: float) -> None:
-        self.via("Metal1", "Metal2", x, y)
-
-    def via2(self, x: float, y: float) -> None:
-        self.via("Metal2", "Metal3", x, y)
 
     def ring(self, x1: float, y1: float, x2: float, y2: float, tie: str) -> None:
         """A guard ring of outer box (x1, y1, x2, y2): tie "p" on the substrate, "n" in an n-well."""
