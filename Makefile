@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CELLS := gmcore
 
-.PHONY: install all netlists layouts gmid hand test signoff clean
+.PHONY: install all netlists layouts extract ac ac-extracted gmid hand test signoff clean
 
 install:
 	$(PYTHON) -m pip install --quiet -e ".[test]"
@@ -13,6 +13,17 @@ netlists layouts: $(CELLS:%=build/gds/%.gds)
 
 build/gds/%.gds: designs/gmcell/sizing.toml cells/%.spice.j2 $(wildcard obelta/*.py obelta/layout/*.py)
 	obelta layout $*
+
+extract: layouts
+	signoff extract signoff/gmcell.toml gmcore
+
+ac: netlists
+	obelta bench gmcore ac --csv build/bench/gmcore_ac.csv
+	obelta bench gmcore ac --crossings --csv build/bench/gmcore_ac_crossings.csv
+
+ac-extracted: extract
+	obelta bench gmcore ac --netlist build/extracted/gmcore.spice --csv build/bench/gmcore_ac_extracted.csv
+	obelta bench gmcore ac --crossings --netlist build/extracted/gmcore.spice --csv build/bench/gmcore_ac_extracted_crossings.csv
 
 gmid:
 	$(PYTHON) -m obelta.sizing.gmid

@@ -58,3 +58,39 @@ def layout(cell: str, sizing: str | None) -> None:
 def signoff(name: str) -> None:
     """Replace this process with `signoff run signoff/NAME.toml`."""
     os.execvp("signoff", ["signoff", "run", f"signoff/{name}.toml"])
+
+
+@main.command()
+@click.argument("cell")
+@click.argument("bench")
+@click.option("--corner", "corner_names", metavar="NAME", multiple=True, help="run at this corner only (repeatable)")
+@click.option("--crossings", is_flag=True, help="run at the crossings instead of the locked corners")
+@click.option("--netlist", metavar="PATH", help="cell netlist (default cells/CELL.spice)")
+@click.option("--csv", "csv_path", metavar="PATH", type=click.Path(dir_okay=False, writable=True), help="write the figures as CSV")
+@click.option("--workers", metavar="N", type=click.IntRange(min=1), default=4, show_default=True, help="ngspice runs at once")
+@click.option("--sizing", metavar="PATH", help="sizing file (default designs/gmcell/sizing.toml)")
+def bench(cell: str, bench: str, corner_names: tuple[str, ...], crossings: bool, netlist: str | None,
+          csv_path: str | None, workers: int, sizing: str | None) -> None:
+    """Run BENCH of CELL at the locked corners, the named ones or the crossings."""
+    from obelta import bench as benches
+
+    try:
+        benches.bench_template(cell, bench)
+        corners = benches.select_corners(cell, list(corner_names), crossings)
+        expected, devices, results = benches.run_bench(
+            cell, bench, corners, netlist=netlist, sizing_path=sizing, workers=workers,
+            progress=benches.progress_line)
+    except benches.BenchError as error:
+        raise click.ClickException(str(error)) from error
+
+    click.echo(benches.table(results, devices, bench))
+    if csv_path:
+        try:
+            benches.write_csv(csv_path, results, expected)
+        except OSError as error:
+            raise click.ClickException(f"cannot write {csv_path}: {error.strerror}") from error
+    failed = [result for result in results if result.error]
+    for result in failed:
+        click.echo(f"error: corner {result.corner.name}: {result.error}", err=True)
+    if failed:
+        sys.exit(1)

@@ -16,7 +16,8 @@ import jinja2
 
 ROOT = Path(__file__).resolve().parent.parent
 PORTS = {
-    "gmcore": ["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "VBP", "VBC", "VBN", "VTG"],
+    "gmcore": ["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "SC",
+               "VBP", "VBN", "VBC", "VBL", "VBLC", "VCMFB", "VTG"],
 }
 MODELS = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos", "rppd": "rppd", "cmim": "cap_cmim"}
 
@@ -76,71 +77,84 @@ def _dummies(devices, sizing, name, kind, rail, group, count=2):
         devices.append(Device(f"D{group}_{index}", kind, nets, size["w_um"], size["l_um"], group, dummy=True))
 
 
+def _chain(devices, name, size, nodes, group):
+    """Series rppd segments through nodes, each of l / segments."""
+    segments = len(nodes) - 1
+    for index in range(segments):
+        nets = {"1": nodes[index], "2": nodes[index + 1], "bn": "VSS"}
+        devices.append(Device(f"{name}{index}", "rppd", nets, size["w_um"], size["l_um"] / segments, group))
+
+
 def gmcore_devices(sizing: dict) -> list[Device]:
     devices: list[Device] = []
 
     # supertransistor halves, P suffix on the second half
     for suffix, side in (("", "P"), ("P", "N")):
-        inp = "INP" if side == "P" else "INN"
-        s, x, y, z, w = f"S{side}", f"X{side}", f"Y{side}", f"Z{side}", f"W{side}"
-        _mos(devices, sizing, "MA", "pmos", {"d": x, "g": inp, "s": s, "b": "VDD"}, "pair", suffix)
+        inp, out = f"IN{side}", f"OUT{side}"
+        s, x, y, z = f"S{side}", f"X{side}", f"Y{side}", f"Z{side}"
+        cascode, load, sink, boost = f"K{side}", f"Q{side}", f"D{side}", f"G{side}"
+
+        # input and output devices in the well at S
+        _mos(devices, sizing, "MA", "pmos", {"d": x, "g": inp, "s": s, "b": s}, f"well{side}", suffix)
+        _mos(devices, sizing, "MA1", "pmos", {"d": out, "g": y, "s": s, "b": s}, f"well{side}", suffix)
+
+        # IB into S, IB2 into Y, booster load
         _mos(devices, sizing, "M5", "pmos", {"d": s, "g": "VBP", "s": "VDD", "b": "VDD"}, "source", suffix)
-        _mos(devices, sizing, "M6", "nmos", {"d": x, "g": "VBC", "s": y, "b": "VSS"}, "sink", suffix)
-        _mos(devices, sizing, "M7", "nmos", {"d": y, "g": "VBN", "s": "VSS", "b": "VSS"}, "sink", suffix)
-        _mos(devices, sizing, "MA1", "nmos", {"d": s, "g": x, "s": "VSS", "b": "VSS"}, "mirror", suffix)
-        _mos(devices, sizing, "MA2", "nmos", {"d": f"OUT{side}", "g": x, "s": "VSS", "b": "VSS"}, "mirror", suffix)
+        _mos(devices, sizing, "M8", "pmos", {"d": load, "g": "VBL", "s": "VDD", "b": "VDD"}, "source", suffix)
+        _mos(devices, sizing, "M9", "pmos", {"d": y, "g": "VBLC", "s": load, "b": "VDD"}, "source", suffix)
+        _mos(devices, sizing, "M4", "pmos", {"d": boost, "g": "VBP", "s": "VDD", "b": "VDD"}, "source", suffix)
 
-        # local loop compensation, XP to VSS
-        # in halves A and B of rc segments each: X, W1, W2 ... Z
-        rc = sizing["res"]["RC"]
-        rc_segments = int(rc.get("segments", 1))
-        nodes = [x] + [f"{w}{index}" for index in range(1, 2 * rc_segments)] + [z]
-        for index in range(2 * rc_segments):
-            half, unit = "AB"[index // rc_segments], index % rc_segments
-            nets = {"1": nodes[index], "2": nodes[index + 1], "bn": "VSS"}
-            devices.append(Device(f"RC{suffix}_{half}{unit}", "rppd", nets, rc["w_um"], rc["l_um"] / (2 * rc_segments), "rc"))
-        cc = sizing["cap"]["CC"]
-        for half in "AB":
-            devices.append(Device(f"CC{suffix}_{half}", "cmim", {"plus": z, "minus": "VSS"}, cc["w_um"], cc["l_um"], "cap"))
+        # IB1 sink at X and the second stage
+        _mos(devices, sizing, "M6", "nmos", {"d": x, "g": "VBC", "s": cascode, "b": "VSS"}, "sink", suffix)
+        _mos(devices, sizing, "M7", "nmos", {"d": cascode, "g": "VBN", "s": "VSS", "b": "VSS"}, "sink", suffix)
+        _mos(devices, sizing, "MA2", "nmos", {"d": y, "g": x, "s": "VSS", "b": "VSS"}, "sink", suffix)
 
-    # degeneration: R in matched halves, MT, CP
+        # regulated cascode output sink, IB3
+        _mos(devices, sizing, "M1", "nmos", {"d": sink, "g": "VCMFB", "s": "VSS", "b": "VSS"}, "output", suffix)
+        _mos(devices, sizing, "M2", "nmos", {"d": out, "g": boost, "s": sink, "b": "VSS"}, "output", suffix)
+        _mos(devices, sizing, "M3", "nmos", {"d": boost, "g": sink, "s": "VSS", "b": "VSS"}, "output", suffix)
+
+        # local loop zero, Y to VSS, and the common-mode feed from SC to X
+        rz = sizing["res"]["RZ"]
+        _chain(devices, f"RZ{suffix}_", rz, [y] + [f"{z}R{i}" for i in range(1, int(rz["segments"]))] + [z], "res")
+        cz = sizing["cap"]["CZ"]
+        for unit in range(int(cz["units"])):
+            devices.append(Device(f"CZ{suffix}_{unit}", "cmim", {"plus": z, "minus": "VSS"}, cz["w_um"], cz["l_um"], "cap"))
+        csx = sizing["cap"]["CSX"]
+        for unit in range(int(csx["units"])):
+            devices.append(Device(f"CSX{suffix}_{unit}", "cmim", {"plus": "SC", "minus": x}, csx["w_um"], csx["l_um"], "cap"))
+
+    # degeneration R in two halves around SC
     r = sizing["res"]["R"]
     segments = int(r["segments"])
-    chain = {"A": ["SP"] + [f"RA{i}" for i in range(1, segments)] + ["SC"],
-             "B": ["SC"] + [f"RB{i}" for i in range(1, segments)] + ["SN"]}
-    for half, nodes in chain.items():
-        for index in range(segments):
-            nets = {"1": nodes[index], "2": nodes[index + 1], "bn": "VSS"}
-            devices.append(Device(f"R_{half}{index}", "rppd", nets, r["w_um"], r["l_um"] / (2 * segments), "degeneration"))
+    half = dict(r, l_um=r["l_um"] / 2)
+    _chain(devices, "R_A", half, ["SP"] + [f"RA{i}" for i in range(1, segments)] + ["SC"], "res")
+    _chain(devices, "R_B", half, ["SC"] + [f"RB{i}" for i in range(1, segments)] + ["SN"], "res")
     for index in range(2):
         nets = {"1": "VSS", "2": "VSS", "bn": "VSS"}
-        devices.append(Device(f"DR_{index}", "rppd", nets, r["w_um"], r["l_um"] / (2 * segments), "degeneration", dummy=True))
-    _mos(devices, sizing, "MT", "pmos", {"d": "SP", "g": "VTG", "s": "SN", "b": "VDD"}, "tune")
+        devices.append(Device(f"DR_{index}", "rppd", nets, r["w_um"], r["l_um"] / (2 * segments), "res", dummy=True))
+
+    # tuning device in its own well at SC, its halves in opposite directions
+    mt = sizing["mos"]["MT"]
+    for half_name, (drain, source) in zip("AB", (("SP", "SN"), ("SN", "SP"))):
+        for unit in range(_units(sizing, "MT")):
+            nets = {"d": drain, "g": "VTG", "s": source, "b": "SC"}
+            devices.append(Device(f"MT_{half_name}{unit}", "pmos", nets, mt["w_um"], mt["l_um"], "tune"))
+
+    # phase lead across SP and SN, plates alternating
     cp = sizing["cap"]["CP"]
-    units = int(cp["units"])
-    for index in range(units):
+    for index in range(int(cp["units"])):
         plus, minus = ("SP", "SN") if index % 2 == 0 else ("SN", "SP")
         devices.append(Device(f"CP_{index}", "cmim", {"plus": plus, "minus": minus}, cp["w_um"], cp["l_um"], "cap"))
 
-    # end dummies of the matched rows
-    _dummies(devices, sizing, "MA", "pmos", "VDD", "pair")
+    # end dummies, each on the rail of its row
+    _dummies(devices, sizing, "MA", "pmos", "SP", "wellP", count=4)
+    _dummies(devices, sizing, "MA", "pmos", "SN", "wellN", count=4)
+    _dummies(devices, sizing, "MT", "pmos", "SC", "tune")
     _dummies(devices, sizing, "M5", "pmos", "VDD", "source")
-    _dummies(devices, sizing, "MA1", "nmos", "VSS", "mirror", count=8)
-    _dummies(devices, sizing, "M7", "nmos", "VSS", "sink")
+    _dummies(devices, sizing, "M7", "nmos", "VSS", "sink", count=4)
+    _dummies(devices, sizing, "M1", "nmos", "VSS", "output")
     return devices
-
-
-def gmcore_ideal_bias(sizing: dict) -> dict:
-    """The ideal bias of a bench on gmcore alone: one unit's current into a diode-connected
-    replica of M5 (for VBP) and of M7 (for VBN), so that the core's sources carry I_A + I_1 and
-    I_A per half. The benches of the whole cell use its own bias instead."""
-    core, m5, m7 = sizing["core"], sizing["mos"]["M5"], sizing["mos"]["M7"]
-    return {
-        "ib_unit": (core["i_a_ua"] + core["i_1_ua"]) * 1e-6 / m5["fingers"],
-        "m5_w": m5["w_um"], "m5_l": m5["l_um"],
-        "ib1_unit": core["i_a_ua"] * 1e-6 / m7["fingers"],
-        "m7_w": m7["w_um"], "m7_l": m7["l_um"],
-    }
 
 
 CELLS = {"gmcore": gmcore_devices}

@@ -113,7 +113,10 @@ def run(deck: Path, expected: list[str] | None = None) -> dict[str, float]:
 
     environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
     log = deck.parent / "run.log"
-    with open(log, "w") as stream:
+    # The kit's OSDI models write to stdout while ngspice warns on stderr, and one file for
+    # both splices their lines, so the streams are kept apart and read one after the other.
+    errors = deck.parent / "run.err"
+    with open(log, "w") as stream, open(errors, "w") as error_stream:
         try:
             result = subprocess.run(
                 ["ngspice", "-b", deck.name],
@@ -121,11 +124,11 @@ def run(deck: Path, expected: list[str] | None = None) -> dict[str, float]:
                 env=environment,
                 stdin=subprocess.DEVNULL,
                 stdout=stream,
-                stderr=subprocess.STDOUT,
+                stderr=error_stream,
             )
         except FileNotFoundError as error:
             raise NgspiceError(f"{deck}: ngspice not found: {error}") from error
-    text = log.read_text(errors="replace")
+    text = log.read_text(errors="replace").rstrip("\n") + "\n" + errors.read_text(errors="replace")
 
     if result.returncode != 0:
         lines = error_lines(text) or text.strip().splitlines()[-1:] or ["(no output)"]

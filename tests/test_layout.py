@@ -4,6 +4,7 @@ Whether the drawing is clean and matches the schematic is signoff's drc and lvs,
 on the GDS that `make layouts` builds; these tests judge the floor plan and the GDS's contents.
 """
 
+import re
 from collections import Counter
 
 import pytest
@@ -31,10 +32,14 @@ def built(tmp_path_factory):
     return read
 
 
+def make_floor():
+    left, right = gmcore.columns(devices())
+    return floor.Floor(left, right, netlist.PORTS["gmcore"], gmcore.LABELS, gmcore.QUIET, gmcore.TRUNKS)
+
+
 @pytest.fixture(scope="module")
 def placed():
-    left, right = gmcore.columns(devices())
-    plan = floor.Floor(left, right, netlist.PORTS["gmcore"])
+    plan = make_floor()
     plan.arrange()
     return plan, {unit.device.name: unit for group in plan.groups for row in group.rows for unit in row.units}
 
@@ -56,19 +61,26 @@ def test_every_port_labelled_once_on_metal3_pin(built):
     assert sorted(texts) == sorted(netlist.PORTS["gmcore"])
 
 
+def test_yp_and_yn_are_named_on_their_metal(built):
+    top = built.top_cells()[0]
+    texts = [shape.text.string for shape in top.shapes(built.layer(30, 0)).each() if shape.is_text()]
+    assert sorted(texts) == ["YN", "YP"]
+
+
 def test_every_device_placed_once(placed):
     _, units = placed
     assert sorted(units) == sorted(device.name for device in devices())
 
 
 def test_a_device_left_out_of_the_plan_fails(monkeypatch):
-    monkeypatch.setattr(gmcore, "RC", gmcore.RC[:-1])
+    monkeypatch.setattr(gmcore, "LEFT", [group for group in gmcore.LEFT if group[0] != "czp"])
     with pytest.raises(ValueError, match="unplaced"):
         gmcore.columns(devices())
 
 
 def test_a_device_not_in_the_netlist_fails(monkeypatch):
-    monkeypatch.setattr(gmcore, "RC", gmcore.RC + ["RC_C0"])
+    rows = gmcore.cz_rows
+    monkeypatch.setattr(gmcore, "cz_rows", lambda names: rows(names) + [["CZ_99"]])
     with pytest.raises(ValueError, match="unknown"):
         gmcore.columns(devices())
 
@@ -93,7 +105,8 @@ def centroid(units, pattern):
 
 
 @pytest.mark.parametrize("first, second", [
-    ("MA", "MAP"), ("M5", "M5P"), ("M6", "M6P"), ("M7", "M7P"), ("MA1", "MA1P"), ("MA2", "MA2P")])
+    ("MA", "MAP"), ("MA1", "MA1P"), ("M5", "M5P"), ("M7", "M7P"), ("MA2", "MA2P"), ("M1", "M1P"),
+    ("M6", "M6P"), ("M8", "M8P"), ("M9", "M9P"), ("M2", "M2P"), ("M3", "M3P"), ("M4", "M4P")])
 def test_matched_pairs_share_a_centroid(placed, first, second):
     _, units = placed
     a = centroid(units, rf"{first}_[AB]\d+")
@@ -101,28 +114,142 @@ def test_matched_pairs_share_a_centroid(placed, first, second):
     assert a == pytest.approx(b, abs=0.01)
 
 
-def test_mirror_halves_share_the_centroid_of_the_mirror(placed):
+def test_degeneration_halves_share_a_centroid(placed):
     _, units = placed
-    whole = centroid(units, r"MA[12]P?_[AB]\d+")
-    assert centroid(units, r"MA1_[AB]\d+") == pytest.approx(whole, abs=0.01)
+    assert centroid(units, r"R_A\d+") == pytest.approx(centroid(units, r"R_B\d+"), abs=0.01)
 
 
-def test_degeneration_halves_interdigitated(placed):
+def test_degeneration_ends_at_sp_and_sn_are_next_to_the_trunks(placed):
     _, units = placed
-    a = centroid(units, r"R_A\d+")
-    b = centroid(units, r"R_B\d+")
-    assert abs(a[0] - b[0]) <= floor.RES_PITCH + 1e-6 and a[1] == b[1]
+    res = [unit for name, unit in units.items() if re.fullmatch(r"R_[AB]\d+", name)]
+    nearest = sorted(res, key=lambda unit: -unit.x)[:2]
+    assert {net for unit in nearest for net in (unit.device.nets["1"], unit.device.nets["2"])} >= {"SP", "SN"}
 
 
-def test_matched_rows_end_in_dummies():
-    for row in (gmcore.PAIR, gmcore.SINK, *gmcore.MIRROR, gmcore.RES):
-        assert row[0].startswith("D") and row[-1].startswith("D"), row
+def rings_holding(plan, name):
+    return [ring for group in plan.groups for ring in group.rings if name in ring.names]
+
+
+def test_input_and_output_devices_in_wells_of_their_own_half(placed):
+    plan, _ = placed
+    for side, suffix in (("SP", ""), ("SN", "P")):
+        for device in devices():
+            if re.fullmatch(rf"MA1?{suffix}_[AB]\d+|Dwell{side[1]}_\d+", device.name):
+                (ring,) = rings_holding(plan, device.name)
+                assert (ring.tie, ring.well) == (side, "n"), device.name
+    wells = [ring for group in plan.groups for ring in group.rings if ring.tie in ("SP", "SN")]
+    assert sorted(ring.tie for ring in wells) == ["SN", "SN", "SP", "SP"]
+
+
+def test_tuning_device_in_a_well_at_sc(placed):
+    plan, _ = placed
+    for device in devices():
+        if device.name.startswith("MT_") or device.name.startswith("Dtune_"):
+            (ring,) = rings_holding(plan, device.name)
+            assert (ring.tie, ring.well) == ("SC", "n")
+            assert {unit for unit in ring.names} == {d.name for d in devices() if d.group == "tune"}
+
+
+def test_every_pmos_unit_in_a_well_at_its_bulk(placed):
+    plan, _ = placed
+    assert plan.well_errors() == []
+
+
+def test_a_well_at_the_wrong_net_is_found():
+    plan = make_floor()
+    plan.arrange()
+    ring = next(ring for group in plan.groups for ring in group.rings if ring.tie == "SP")
+    ring.tie = "VDD"
+    errors = plan.well_errors()
+    assert any("bulk at SP in a well at VDD" in error for error in errors), errors
+
+
+def test_a_vdd_source_in_the_well_at_s_is_found():
+    plan = make_floor()
+    plan.arrange()
+    units = {unit.device.name: unit for group in plan.groups for unit in group.units()}
+    dummy, source = units["DwellP_0"], units["M4_A0"]
+    source.x, source.y = dummy.x, dummy.y       # planted where the first dummy of the SP well is
+    errors = plan.well_errors()
+    assert "M4_A0 has its bulk at VDD in a well at SP" in errors
+    assert "M4_A0 puts p+ at VDD in the well at SP" in errors
+
+
+def test_wells_at_different_nets_too_close_are_found():
+    plan = make_floor()
+    plan.arrange()
+    low, high = (next(g for g in plan.groups if g.name == name) for name in ("wells_low", "wells_high"))
+    ring = high.rings[0]
+    ring.box = (ring.box[0], low.box[3] + 1.0, ring.box[2], ring.box[3])
+    assert any("um apart" in error for error in plan.well_errors())
+
+
+def test_wells_at_different_nets_keep_their_distance(placed):
+    plan, _ = placed
+    wells = [ring for group in plan.groups for ring in group.rings if ring.well == "n"]
+    assert len({ring.tie for ring in wells}) == 4      # SP, SN, SC, VDD
+
+
+def test_pins_on_their_rings_net_are_strapped_not_routed(placed):
+    plan, _ = placed
+    for group in plan.groups:
+        if not group.mos:
+            continue
+        for row in group.rows:
+            straps = {(pin.net, round(pin.x, 3)) for pin, _ in row.straps}
+            routed = {(pin.net, round(pin.x, 3)) for channel in (row.below, row.above) for pin in channel.pins}
+            for unit in row.units:
+                tie = group.ring_of(unit.device.name).tie
+                for pin in [pin for pins in floor.unit_pins(unit) for pin in pins]:
+                    key = (pin.net, round(pin.x, 3))
+                    assert (key in straps) == (pin.net == tie) and (key in routed) == (pin.net != tie)
+
+
+def test_each_ring_meets_its_net_on_the_side_facing_the_trunks(placed):
+    plan, _ = placed
+    for group in plan.groups:
+        for ring in group.rings:
+            side = ring.box[2] - 0.15 if plan.side(group) == "left" else ring.box[0] + 0.15
+            ties = [pin for pin in group.rows[0].below.pins if pin.net == ring.tie and pin.layer == "Metal1"]
+            assert any(pin.x == pytest.approx(side) for pin in ties), (group.name, ring.tie)
+
+
+def test_placement_leaves_the_tracks_as_routed():
+    plan = make_floor()
+    plan.route()
+    routed = [(track.net, track.index, track.left, track.right) for group in plan.groups for row in group.rows
+              for channel in (row.below, row.above) for track in channel.tracks]
+    plan.place()
+    placed = [(track.net, track.index, track.left, track.right) for group in plan.groups for row in group.rows
+              for channel in (row.below, row.above) for track in channel.tracks]
+    assert placed == routed
+    for group in plan.groups:
+        for row in group.rows:
+            assert row.below.edge < row.y < row.above.edge
+
+
+def test_halves_of_s_x_and_y_have_mirrored_trunks(placed):
+    plan, _ = placed
+    x = plan.trunks
+    assert x["SN"] - x["SP"] > 0
+    assert x["SP"] - x["XP"] == pytest.approx(x["XN"] - x["SN"])
+    assert x["XP"] - x["YP"] == pytest.approx(x["YN"] - x["XN"])
+
+
+def test_matched_rows_end_in_dummies(placed):
+    rows, wells = gmcore.plan(devices())
+    for name in ("m5", "m7a", "m7b", "m1", "r", "mt"):
+        assert rows[name][0].startswith("D") and rows[name][-1].startswith("D"), name
+    for row in wells:
+        for _, names in row:
+            assert names[0].startswith("Dwell") and names[-1].startswith("Dwell"), names
 
 
 def test_chain_nets_stay_in_one_channel(placed):
     plan, _ = placed
     res = next(group for group in plan.groups if group.name == "res")
-    down, up = floor.row_pins(res.rows[0])
+    row = next(row for row in res.rows if any(unit.device.name.startswith("R_") for unit in row.units))
+    down, up = floor.row_pins(row)
     inner = {pin.net for pin in down + up} - set(plan.trunk_nets)
     assert inner, "the resistor chains have inner nets"
     for net in inner:
@@ -132,11 +259,10 @@ def test_chain_nets_stay_in_one_channel(placed):
 def test_every_unit_inside_its_ring(placed):
     plan, _ = placed
     for group in plan.groups:
-        x1, y1, x2, y2 = group.box
-        for row in group.rows:
-            for unit in row.units:
-                assert x1 + 0.3 < unit.x and floor.unit_right(unit) < x2 - 0.3
-                assert y1 + 0.3 < floor.unit_bottom(unit) and floor.unit_top(unit) < y2 - 0.3
+        for unit in group.units():
+            x1, y1, x2, y2 = group.ring_of(unit.device.name).box
+            assert x1 + 0.3 < floor.unit_left(unit) and floor.unit_right(unit) < x2 - 0.3
+            assert y1 + 0.3 < floor.unit_bottom(unit) and floor.unit_top(unit) < y2 - 0.3
 
 
 def test_mos_groups_within_twenty_um_of_a_tie(placed):
@@ -180,3 +306,17 @@ def test_trunk_reach_lengthens_the_track():
     track = channel.track("a")
     assert (track.left, track.right) == (-3.0, 5)
     assert channel.track("b").left == 8
+
+
+def test_tight_wells_keep_their_channels_outside(placed):
+    plan, _ = placed
+    tight = [group for group in plan.groups if group.tight]
+    assert {group.name for group in tight} >= {"wells_low", "wells_high", "tune"}
+    for group in tight:
+        (row,) = group.rows
+        _, y1, _, y2 = group.box
+        for channel in (row.below, row.above):
+            for track in channel.tracks:
+                assert not y1 - 0.6 < track.y < y2 + 0.6, (group.name, track.net)
+            for pin in channel.pins:
+                assert pin.layer == "Metal3" or pin.net in {ring.tie for ring in group.rings}

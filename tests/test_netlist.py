@@ -27,17 +27,10 @@ def test_ports_and_no_multiplier(written):
 def test_matched_devices_in_halves():
     sizing = netlist.load_sizing(SIZING)
     devices = netlist.gmcore_devices(sizing)
-    for name in ("MA", "M5", "M6", "M7", "MA1", "MA2", "MAP", "M5P", "MA1P", "MA2P"):
-        base = name[:-1] if name.endswith("P") and name[:-1] in sizing["mos"] else name
-        halves = {half: [d for d in devices if re.fullmatch(f"{name}_{half}\\d+", d.name)] for half in "AB"}
-        assert len(halves["A"]) == len(halves["B"]) == sizing["mos"][base]["fingers"] // 2
-
-
-def test_mirror_ratio_is_k():
-    sizing = netlist.load_sizing(SIZING)
-    devices = netlist.gmcore_devices(sizing)
-    count = lambda prefix: len([d for d in devices if d.name.startswith(prefix + "_")])
-    assert count("MA2") == sizing["core"]["k"] * count("MA1")
+    for group in ("MA", "M5", "M6", "M7", "MA2", "M8", "M9", "MA1", "M1", "M2", "M3", "M4"):
+        for name in (group, group + "P"):
+            halves = {half: [d for d in devices if re.fullmatch(f"{name}_{half}\\d+", d.name)] for half in "AB"}
+            assert len(halves["A"]) == len(halves["B"]) == sizing["mos"][group]["fingers"] // 2, name
 
 
 def test_dummies_are_shorted():
@@ -50,10 +43,31 @@ def test_dummies_are_shorted():
 
 def test_degeneration_is_split_at_sc():
     devices = netlist.gmcore_devices(netlist.load_sizing(SIZING))
-    resistors = [d for d in devices if d.group == "degeneration" and not d.dummy]
+    resistors = [d for d in devices if re.fullmatch(r"R_[AB]\d+", d.name)]
     ends = [net for d in resistors for net in (d.nets["1"], d.nets["2"])]
     assert ends.count("SP") == ends.count("SN") == 1
     assert ends.count("SC") == 2
+
+
+def test_input_and_output_devices_sit_in_the_well_at_s():
+    devices = netlist.gmcore_devices(netlist.load_sizing(SIZING))
+    for prefix, side in (("MA", "P"), ("MAP", "N"), ("MA1", "P"), ("MA1P", "N")):
+        chosen = [d for d in devices if re.fullmatch(f"{prefix}_[AB]\\d+", d.name)]
+        assert chosen and all(d.nets["b"] == d.nets["s"] == f"S{side}" for d in chosen), prefix
+
+
+def test_tuning_device_bulk_at_sc_and_halves_reversed():
+    devices = netlist.gmcore_devices(netlist.load_sizing(SIZING))
+    tuning = [d for d in devices if d.name.startswith("MT_")]
+    assert {d.nets["b"] for d in tuning} == {"SC"}
+    assert {(d.nets["d"], d.nets["s"]) for d in tuning} == {("SP", "SN"), ("SN", "SP")}
+
+
+def test_no_capacitor_from_sc_to_vss():
+    devices = netlist.gmcore_devices(netlist.load_sizing(SIZING))
+    for device in devices:
+        if device.kind == "cmim":
+            assert {device.nets["plus"], device.nets["minus"]} != {"SC", "VSS"}, device.name
 
 
 def test_odd_fingers_fail(tmp_path):

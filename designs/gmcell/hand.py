@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
-"""gm/ID hand sizing of the gm cell's core.
+"""gm/ID hand sizing of the gm cell's two-stage supertransistor core.
 
-We pick the currents I_A, I_1 and the mirror ratio k, a gm/ID and a length for every device
-group, and read W from the kit's gm/ID tables at tt. The script prints the budget of the cell
-(supply per half and all in, signal modulation, the bounds on R from the tuning range, offset
-and noise estimates) and writes designs/gmcell/sizing.toml.
+We set IB1, IB2 and IB3 as multiples of the reference and pick a gm/ID and a length for every
+device group, and the kit's gm/ID tables at tt give each group's W and unit count. The script
+prints the budget table with the headroom, the local loop, the tuning range at every corner and
+the noise and offset estimates, writes designs/gmcell/sizing.toml and exits 1 on a violation.
 """
 
 from __future__ import annotations
@@ -13,120 +13,315 @@ import math
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
+from obelta.corners import load_corners  # noqa: E402
 from obelta.sizing import gmid  # noqa: E402
 
-BOLTZMANN_T = 1.380649e-23 * 300.15
-THERMAL_VOLTAGE = 0.02587
 CORNER = "tt_lo"
+CACHE = Path("build/gmid")
+BOLTZMANN = 1.380649e-23
+TEMPERATURE_K = 300.15
+THERMAL_VOLTAGE = BOLTZMANN * TEMPERATURE_K / 1.602176634e-19
+MIN_WIDTH_UM = 0.30
 
-# currents per half, in uA
-I_A = 3.5
-I_1 = 3.75
-K = 4
-OVERHEAD_UA = 2.5
+# bias currents per half, multiples of the reference
+REFERENCE_UA = 10.0
+MULTIPLES = {"ib1": 0.4, "ib2": 0.55, "ib3": 1.3}
 
-# group: kind, current in uA, gm/ID, L in um, widest finger in um
+# booster current, M4's width over M5's at the same density
+BOOSTER_FRACTION = 0.02
+
+# group: kind, current, gm/ID, L in um, widest unit in um
 GROUPS = {
-    "MA": ("pmos", I_A, 14.0, 1.0, 8.0),
-    "M5": ("pmos", I_A + I_1, 3.5, 8.0, 8.0),
-    "M6": ("nmos", I_A, 8.0, 2.0, 8.0),
-    "M7": ("nmos", I_A, 5.0, 8.0, 8.0),
-    "MA1": ("nmos", I_1, 5.0, 8.0, 8.0),
+    "M5": ("pmos", "ib", 5.5, 3.0, 16.0),
+    "MA": ("pmos", "ib1", 13.2, 1.0, 10.0),
+    "M6": ("nmos", "ib1", 15.0, 1.0, 5.0),
+    "M7": ("nmos", "ib1", 7.7, 10.0, 10.0),
+    "MA2": ("nmos", "ib2", 19.7, 0.45, 5.5),
+    "M8": ("pmos", "ib2", 1.9, 10.0, 2.5),
+    "M9": ("pmos", "ib2", 6.2, 1.0, 2.5),
+    "MA1": ("pmos", "ib3", 11.4, 0.4, 8.0),
+    "M1": ("nmos", "ib3", 6.0, 6.0, 10.0),
+    "M2": ("nmos", "ib3", 16.0, 1.0, 20.0),
+    "M3": ("nmos", "booster", 20.0, 2.0, 5.0),
 }
+# M4 mirrors M5's density into the booster
+GROUPS["M4"] = ("pmos", "booster", *GROUPS["M5"][2:])
+
+# per-half W/L of the core study, on ideal bias
+STUDY_SIZES = {
+    "M5": (30.0, 3.0), "MA": (20.0, 1.0), "M6": (8.0, 1.0), "M7": (16.0, 10.0), "MA2": (10.0, 0.45),
+    "M8": (4.0, 10.0), "MA1": (16.0, 0.4), "MT": (4.0, 2.0),
+}
+
+# tuning device, both directions together
+MT_W_UM = 4.0
+MT_L_UM = 2.0
+MT_UNITS = 2
+
+# translator law VGT = voff + gain (VTUNE - 0.8 V), VGT below SC
+VOFF_V = 0.64
+TRANSLATOR_GAIN = 0.62
+VTUNE_LOW = 0.8
+VTUNE_HIGH = 2.0
+GM_LOW_LIMIT_US = 35.0
+GM_HIGH_LIMIT_US = 65.0
+GATE_GUARD_V = 0.3
+VCM = 1.2
+OUTPUT_SWING_V = 0.175
+GM_NOMINAL_US = 50.0
+
+# passives, rppd at w = 1 um, cmim square units
+R_WIDTH_UM = 1.0
+R_LENGTH_UM = 220.0
+R_SEGMENTS = 4
+RZ_WIDTH_UM = 1.0
+RZ_LENGTH_UM = 23.3
+RZ_SEGMENTS = 1
+CZ_SIDE_UM, CZ_UNITS = 20.4, 4
+CSX_SIDE_UM, CSX_UNITS = 5.77, 1
+CP_SIDE_UM, CP_UNITS = 4.83, 2
+
+# the kit's rppd and cap_cmim models. Its rppd strip is 12 nm wider than drawn and has 35 Ohm um
+# of head resistance at each end, which a segment of R's 27.5 um feels as 1%.
+RPPD_SHEET = {"typ": 260.0, "bcs": 234.0, "wcs": 286.0}
+RPPD_WIDTH_GAIN_UM = 0.012
+RPPD_END_OHM_UM = 35.0
+CMIM_FF_PER_UM2 = 1.5
+CMIM_FF_PER_UM = 0.04
+
+# n-well of MA and MA1 at SP, which the device model leaves out
+WELL_FF = 20.0
+
+# budgets at tt, 3.3 V
+SUPPLY_TARGET_UA = 50.0
+SUPPLY_LIMIT_UA = 60.0
+OVERHEAD_LIMIT_UA = 5.0
+MODULATION_LIMIT = 0.75
+PEAK_OUTPUT_UA = 8.75
+FF_HI_SCALE = 1.11 * 1.01
+
+# overheads beside the boosters, allocated. M4's units sit at the kit's least width, where it
+# draws about a third more than the 10 um table says (0.46 against 0.35 uA per half at tt in
+# simulation), so the allocations leave room for that.
+OVERHEADS_UA = {"reference and bias replicas": 1.8, "CMFB": 1.2, "translator": 0.8, "start-up": 0.2}
+
+# node voltages of the interim sizing in simulation, tt 3.3 V, ideal bias
+NODES_V = {"SP": 1.92, "XP": 0.61, "YP": 1.21, "DP": 0.65, "GP": 1.52}
+VDD_LOW = 2.97
+
+# M7's drain, which VBC sets, and M8's drop below VDD, which VBLC sets. M8 runs at a gm/ID
+# near 2, so it needs about 0.65 V of its own.
+CASCODE_NODE_V = 0.30
+LOAD_DROP_V = 0.85
 
 # kit mismatch, A_VT in mV um and current factor in % um
 MISMATCH = {"nmos": (7.0, 0.5), "pmos": (4.5, 0.4)}
-
-# Gm targets in uS, with margin inside the rows gm_low (35) and gm_high (65)
-GM_TARGET = 50.0
-GM_LOW_TARGET = 32.0
-GM_HIGH_TARGET = 70.0
-RPPD_SHEET = {"typ": 260.0, "bcs": 234.0, "wcs": 286.0}
-R_WIDTH_UM = 1.0
-R_SEGMENTS = 4
-MT_GATE_DRIVE_V = 1.9
-MT_LENGTH_UM = 4.0
-
-# local loop and phase lead, in fF and kOhm
-CP_FF = 230.0
-CP_UNITS = 4
-CC_FF = 80.0
-RC_KOHM = 40.0
-CMIM_FF_PER_UM2 = 1.5
-RC_WIDTH_UM = 1.0
-RC_SEGMENTS = 2      # per half, so that RC is as long as a segment of R in the layout
-
-# budget bounds
-SUPPLY_TARGET_UA = 47.0
-OVERHEAD_LIMIT_UA = 5.0
-MODULATION_LIMIT = 0.6
-PEAK_OUTPUT_UA = 8.75
+NOISE_GAMMA = 0.8
 
 
 def grid(value: float, step: float = 0.01) -> float:
     return round(round(value / step) * step, 4)
 
 
-def size_group(kind: str, current_ua: float, gm_id: float, l_um: float, widest_um: float) -> dict:
-    point = gmid.table(kind, l_um, CORNER).at_gmid(gm_id)
+def currents(multiples: dict = MULTIPLES, reference_ua: float = REFERENCE_UA) -> dict:
+    found = {name: round(multiple * reference_ua, 4) for name, multiple in multiples.items()}
+    found["ib"] = found["ib1"] + found["ib3"]
+    found["booster"] = BOOSTER_FRACTION * found["ib"]
+    return found
+
+
+def size_group(kind: str, current_ua: float, gm_id: float, l_um: float, widest_um: float, cache: Path = CACHE) -> dict:
+    point = gmid.table(kind, l_um, CORNER, cache).at_gmid(gm_id)
     width = current_ua * 1e-6 / point["id_per_w"]
     fingers = 2 * max(1, math.ceil(width / (2 * widest_um)))
-    finger = grid(width / fingers)
+    unit = grid(width / fingers)
+    if unit < MIN_WIDTH_UM:
+        raise ValueError(f"{kind} at {current_ua} uA, gm/ID {gm_id}, L {l_um} um: unit of {unit} um is below {MIN_WIDTH_UM} um")
     return {
-        "model": f"sg13_hv_{kind}",
-        "w_um": finger,
+        "model": gmid.MODELS[kind],
+        "w_um": unit,
         "l_um": l_um,
         "fingers": fingers,
+        "kind": kind,
+        "current_ua": current_ua,
+        "gm_id": gm_id,
         "gm_us": gm_id * current_ua,
         "vgs_v": point["vgs"],
-        "cgg_ff": point["cgg_per_w"] * finger * fingers * 1e15,
+        "vdsat_v": point["vdsat"],
+        "cgg_ff": point["cgg_total_per_w"] * unit * fingers * 1e15,
     }
 
 
-def follower_gain(kind: str = "pmos", l_um: float = 1.0) -> float:
-    """1/n of the source follower, n from the weak-inversion peak of gm/ID."""
-    peak = gmid.table(kind, l_um, CORNER).gm_id.max()
-    return peak * THERMAL_VOLTAGE
+def total_width(device: dict) -> float:
+    return device["w_um"] * device["fingers"]
 
 
-def triode_conductance_per_um(kind: str, l_um: float, gate_drive_v: float, corner: str) -> float:
-    """Conductance at small VDS, taken as the saturated gm at the same gate drive (square law)."""
-    table = gmid.table(kind, l_um, corner)
-    return table.gm_per_w_at_vgs(gate_drive_v)
+def vgs_at_density(table: gmid.Table, id_per_w: float) -> float:
+    if not np.all(np.diff(table.id_per_w) > 0):
+        raise ValueError(f"{table.label}: drain current does not rise with VGS")
+    if not table.id_per_w[0] <= id_per_w <= table.id_per_w[-1]:
+        raise ValueError(f"{table.label}: {id_per_w:.3g} A/um outside the sweep")
+    return float(np.interp(math.log(id_per_w), np.log(table.id_per_w), table.vgs))
 
 
-def degeneration(k: int, gain: float) -> dict:
-    r_bcs = gain * k / (GM_LOW_TARGET * 1e-6)
-    r_typ = r_bcs * RPPD_SHEET["typ"] / RPPD_SHEET["bcs"]
-    r_wcs = r_typ * RPPD_SHEET["wcs"] / RPPD_SHEET["typ"]
-    length = r_typ / RPPD_SHEET["typ"] * R_WIDTH_UM
-    segment = grid(length / (2 * R_SEGMENTS), 0.1)
-    return {
-        "r_typ_kohm": r_typ / 1e3,
-        "r_min_bcs_kohm": gain * k / 35e-6 / 1e3,
-        "r_wcs_kohm": r_wcs / 1e3,
-        "w_um": R_WIDTH_UM,
-        "l_um": grid(segment * 2 * R_SEGMENTS, 0.1),
-        "segments": R_SEGMENTS,
-        "mt_needed_us": GM_HIGH_TARGET / (gain * k) - 1e6 / r_wcs,
-    }
+def rppd_ohm(length_um: float, width_um: float, segments: int, sheet: float) -> float:
+    segment = length_um / segments
+    return segments * (sheet * segment / (width_um + RPPD_WIDTH_GAIN_UM) + 2 * RPPD_END_OHM_UM / width_um)
 
 
-def cmim_side(capacitance_ff: float) -> float:
-    return grid(math.sqrt(capacitance_ff / CMIM_FF_PER_UM2), 0.05)
+def rppd_length_um(resistance: float, width_um: float, segments: int, sheet: float) -> float:
+    return segments * (resistance / segments - 2 * RPPD_END_OHM_UM / width_um) * (width_um + RPPD_WIDTH_GAIN_UM) / sheet
 
 
-def budget(i_a: float, i_1: float, k: float, overhead: float) -> dict:
-    half = i_a + (1 + k) * i_1
+def cmim_ff(side_um: float) -> float:
+    return CMIM_FF_PER_UM2 * side_um**2 + CMIM_FF_PER_UM * 4 * side_um
+
+
+def gate_drive(vtune: float) -> float:
+    return VOFF_V + TRANSLATOR_GAIN * (vtune - VTUNE_LOW)
+
+
+def mt_conductance_us(table: gmid.Table, vgt: float, width_um: float = MT_W_UM) -> float:
+    """Channel conductance of MT at VDS = 0 from its saturated table at the same VGS.
+
+    At VDS = 0 the channel conducts n times the saturated gm, with n from the weak-inversion
+    peak of gm/ID. The table's width is ten times MT's, so narrow-width effects are not in it.
+    """
+    slope = 1 / (table.gm_id[table.strong_to_weak()].max() * THERMAL_VOLTAGE)
+    return slope * table.gm_per_w_at_vgs(vgt) * width_um * 1e6
+
+
+def tuning_rows(ma_density: float, cache: Path = CACHE) -> list[dict]:
+    r_segments = 2 * R_SEGMENTS
+    rows = []
+    for item in load_corners():
+        source = VCM + vgs_at_density(gmid.table("pmos", GROUPS["MA"][3], item.name, cache), ma_density)
+        mt = gmid.table("pmos", MT_L_UM, item.name, cache)
+        g_low = mt_conductance_us(mt, gate_drive(VTUNE_LOW))
+        g_high = mt_conductance_us(mt, gate_drive(VTUNE_HIGH))
+        sheet = RPPD_SHEET[item.res]
+        resistance = rppd_ohm(R_LENGTH_UM, R_WIDTH_UM, r_segments, sheet)
+
+        room_low = (GM_LOW_LIMIT_US - g_low) * 1e-6
+        room_high = (GM_HIGH_LIMIT_US - g_high) * 1e-6
+        least = rppd_length_um(1 / room_low, R_WIDTH_UM, r_segments, sheet) if room_low > 0 else math.inf
+        greatest = rppd_length_um(1 / room_high, R_WIDTH_UM, r_segments, sheet) if room_high > 0 else math.inf
+        rows.append({
+            "corner": item.name,
+            "vdd": item.vdd,
+            "res": item.res,
+            "sc_v": source,
+            "gate_low_v": source - gate_drive(VTUNE_LOW),
+            "gate_high_v": source - gate_drive(VTUNE_HIGH),
+            "top_room_v": item.vdd - (source - gate_drive(VTUNE_LOW)),
+            "g_mt_low_us": g_low,
+            "g_mt_high_us": g_high,
+            "r_kohm": resistance / 1e3,
+            "gm_low_us": 1e6 / resistance + g_low,
+            "gm_high_us": 1e6 / resistance + g_high,
+            "least_um": least,
+            "greatest_um": greatest,
+        })
+    return rows
+
+
+def lowest(rows: list[dict], key: str) -> dict:
+    return min(rows, key=lambda row: row[key])
+
+
+def highest(rows: list[dict], key: str) -> dict:
+    return max(rows, key=lambda row: row[key])
+
+
+def tuning_violations(rows: list[dict], length_um: float = R_LENGTH_UM) -> list[str]:
+    found = []
+    bound = highest(rows, "least_um")
+    if math.isinf(bound["least_um"]):
+        found.append(f"MT alone exceeds gm_low at {bound['corner']}, so no R meets it")
+    elif length_um < bound["least_um"]:
+        found.append(f"R of {length_um} um below the {bound['least_um']:.1f} um that gm_low needs at {bound['corner']}")
+    bound = lowest(rows, "greatest_um")
+    if length_um > bound["greatest_um"]:
+        found.append(f"R of {length_um} um above the {bound['greatest_um']:.1f} um that gm_high allows at {bound['corner']}")
+    bottom = lowest(rows, "gate_high_v")
+    if bottom["gate_high_v"] < GATE_GUARD_V:
+        found.append(f"MT's gate at {bottom['gate_high_v']:.3f} V at {bottom['corner']}, less than {GATE_GUARD_V} V above VSS")
+    top = lowest(rows, "top_room_v")
+    if top["top_room_v"] < GATE_GUARD_V:
+        found.append(f"MT's gate {top['top_room_v']:.3f} V below VDD at {top['corner']}, less than {GATE_GUARD_V} V")
+    return found
+
+
+def headroom(devices: dict, nodes: dict = NODES_V, cascode_v: float = CASCODE_NODE_V, vdd: float = VDD_LOW) -> list[tuple]:
+    """Rows of (device, |VDS|, table vdsat) with M1's drain at M3's VGS and the outputs at their peaks."""
+    def vdsat(name):
+        return devices[name]["vdsat_v"]
+
+    sink = devices["M3"]["vgs_v"]
+    return [
+        ("M5", vdd - nodes["SP"], vdsat("M5")),
+        ("MA", nodes["SP"] - nodes["XP"], vdsat("MA")),
+        ("M6", nodes["XP"] - cascode_v, vdsat("M6")),
+        ("M7", cascode_v, vdsat("M7")),
+        ("MA2", nodes["YP"], vdsat("MA2")),
+        ("M8", LOAD_DROP_V, vdsat("M8")),
+        ("M9", vdd - LOAD_DROP_V - nodes["YP"], vdsat("M9")),
+        ("MA1", nodes["SP"] - VCM - OUTPUT_SWING_V, vdsat("MA1")),
+        ("M2", VCM - OUTPUT_SWING_V - sink, vdsat("M2")),
+        ("M1", sink, vdsat("M1")),
+        ("M3", nodes["GP"], vdsat("M3")),
+        ("M4", vdd - nodes["GP"], vdsat("M4")),
+    ]
+
+
+def operating_point(device: dict, corner_name: str, cache: Path = CACHE) -> tuple[float, float]:
+    """|VGS| and vdsat of a sized group at its current, from the table of the corner."""
+    table = gmid.table(device["kind"], device["l_um"], corner_name, cache)
+    vgs = vgs_at_density(table, device["current_ua"] * 1e-6 / total_width(device))
+    return vgs, float(np.interp(vgs, table.vgs, table.vdsat))
+
+
+def sink_headroom(devices: dict, cache: Path = CACHE) -> list[dict]:
+    """M6 over M7 below XP and M1 below M3's gate at every corner, XP and DP from the tables."""
+    rows = []
+    for item in load_corners():
+        point = {name: operating_point(devices[name], item.name, cache) for name in ("MA2", "M6", "M7", "M3", "M1", "M2")}
+        xp, dp = point["MA2"][0], point["M3"][0]
+        rows.append({
+            "corner": item.name,
+            "xp_v": xp,
+            "dp_v": dp,
+            "devices": [
+                ("M6", xp - CASCODE_NODE_V, point["M6"][1]),
+                ("M7", CASCODE_NODE_V, point["M7"][1]),
+                ("M1", dp, point["M1"][1]),
+                ("M2", VCM - OUTPUT_SWING_V - dp, point["M2"][1]),
+            ],
+        })
+    return rows
+
+
+def headroom_violations(rows: list[tuple]) -> list[str]:
+    return [f"{name} out of saturation, |VDS| {vds:.3f} V under vdsat {vdsat:.3f} V" for name, vds, vdsat in rows if vds < vdsat]
+
+
+def budget(ib1: float, ib2: float, ib3: float, booster_ua: float, other_overheads_ua: float) -> dict:
+    half = ib1 + ib3 + ib2
+    overhead = 2 * booster_ua + other_overheads_ua
+    all_in = 2 * half + overhead
     return {
         "half_ua": half,
         "core_ua": 2 * half,
+        "booster_ua": 2 * booster_ua,
         "overhead_ua": overhead,
-        "all_in_ua": 2 * half + overhead,
-        "modulation": PEAK_OUTPUT_UA / (k * i_1),
+        "all_in_ua": all_in,
+        "ff_hi_ua": all_in * FF_HI_SCALE,
+        "modulation": PEAK_OUTPUT_UA / ib3,
     }
 
 
@@ -135,148 +330,316 @@ def budget_violations(figures: dict) -> list[str]:
     if figures["overhead_ua"] > OVERHEAD_LIMIT_UA:
         found.append(f"overheads {figures['overhead_ua']:.2f} uA above {OVERHEAD_LIMIT_UA} uA")
     if figures["all_in_ua"] > SUPPLY_TARGET_UA:
-        found.append(f"supply {figures['all_in_ua']:.2f} uA above the {SUPPLY_TARGET_UA} uA target")
+        found.append(f"supply all in {figures['all_in_ua']:.2f} uA above {SUPPLY_TARGET_UA} uA")
     if figures["modulation"] > MODULATION_LIMIT:
         found.append(f"modulation m = {figures['modulation']:.3f} above {MODULATION_LIMIT}")
     return found
 
 
-def hd3_estimate_db(modulation: float, c_xp_ff: float, gm_a_us: float) -> float:
-    """HD3 at 1 MHz, tt, scaled from -50.6 dB at m 0.73, C_XP 450 fF and gm_A 60 uS."""
-    return -50.6 + 60 * math.log10(modulation / 0.73) + 20 * math.log10(c_xp_ff / 450 * 60 / gm_a_us)
+def loop_gain(frequency: float, gm_a: float, gm_1: float, gm_2: float, r_eff: float,
+              c_s: float, c_x: float, c_y: float, rz: float, cz: float) -> complex:
+    """Differential local loop broken at MA1's gate, without the sign of the negative loop."""
+    s = 2j * math.pi * frequency
+    z_y = 1 / (s * c_y + 1 / (rz + 1 / (s * cz)))
+    return gm_a * gm_1 * gm_2 * z_y / ((gm_1 + gm_a + 2 / r_eff + s * c_s) * s * c_x)
 
 
-def mismatch_sigma(kind: str, w_um: float, l_um: float, gm_id: float) -> tuple[float, float]:
-    """Sigma of VT in mV and of the drain current in relative units."""
+def unity_gain_hz(gain, low: float = 1e5, high: float = 1e11) -> float:
+    if not abs(gain(low)) > 1 > abs(gain(high)):
+        raise ValueError(f"loop gain does not cross unity between {low:g} and {high:g} Hz")
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if abs(gain(middle)) > 1:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
+def local_loop(devices: dict, r_eff: float) -> dict:
+    gm = {name: devices[name]["gm_us"] * 1e-6 for name in ("MA", "MA1", "MA2")}
+    c_x = (cmim_ff(CSX_SIDE_UM) * CSX_UNITS + devices["MA2"]["cgg_ff"]) * 1e-15
+    c_y = devices["MA1"]["cgg_ff"] * 1e-15
+    c_s = (2 * cmim_ff(CP_SIDE_UM) * CP_UNITS + WELL_FF + devices["MA"]["cgg_ff"]) * 1e-15
+    rz = rppd_ohm(RZ_LENGTH_UM, RZ_WIDTH_UM, RZ_SEGMENTS, RPPD_SHEET["typ"])
+    cz = cmim_ff(CZ_SIDE_UM) * CZ_UNITS * 1e-15
+    values = (gm["MA"], gm["MA1"], gm["MA2"], r_eff, c_s, c_x, c_y, rz, cz)
+    return {
+        "c_x_ff": c_x * 1e15,
+        "c_y_ff": c_y * 1e15,
+        "c_s_ff": c_s * 1e15,
+        "zero_mhz": 1 / (2 * math.pi * rz * cz) / 1e6,
+        "asymptote_mhz": gm["MA"] * gm["MA1"] * gm["MA2"] * rz
+        / (2 * math.pi * c_x * (gm["MA1"] + gm["MA"] + 2 / r_eff)) / 1e6,
+        "unity_mhz": unity_gain_hz(lambda frequency: loop_gain(frequency, *values)) / 1e6,
+    }
+
+
+def booster_loop(devices: dict) -> dict:
+    """Unity gain of the booster M3 into M2's gate and the pole at M1's drain, gate loads only."""
+    return {
+        "booster_mhz": devices["M3"]["gm_us"] * 1e-6 / (2 * math.pi * devices["M2"]["cgg_ff"] * 1e-15) / 1e6,
+        "sink_pole_mhz": devices["M2"]["gm_us"] * 1e-6 / (2 * math.pi * devices["M3"]["cgg_ff"] * 1e-15) / 1e6,
+    }
+
+
+def mismatch_sigma(kind: str, area_um2: float, gm_id: float) -> tuple[float, float]:
+    """Sigma of one device's VT in mV and of its drain current in relative units."""
     a_vt, a_beta = MISMATCH[kind]
-    root_area = math.sqrt(w_um * l_um)
+    root_area = math.sqrt(area_um2)
     sigma_vt = a_vt / root_area
-    sigma_current = math.hypot(gm_id * sigma_vt * 1e-3, a_beta / 100 / root_area)
-    return sigma_vt, sigma_current
+    return sigma_vt, math.hypot(gm_id * sigma_vt * 1e-3, a_beta / 100 / root_area)
 
 
-def offset_estimate_mv(devices: dict, gm: float, resistance: float, gain: float) -> float:
-    """Input-referred offset sigma in mV, each half's errors uncorrelated."""
-    def area(name):
+def offset_terms(devices: dict, r_eff: float) -> dict:
+    """Input offset sigma in mV by source, each the difference of two independent halves."""
+    def current_sigma(name):
         device = devices[name]
-        return device["w_um"] * device["fingers"], device["l_um"]
+        area = total_width(device) * device["l_um"]
+        return mismatch_sigma(device["kind"], area, device["gm_id"])[1]
 
-    terms = []
-    sigma_vt, _ = mismatch_sigma("pmos", *area("MA"), GROUPS["MA"][2])
-    terms.append(sigma_vt * 1e-3)
-
-    # current errors at SP pass into MA1 and out through k
-    _, sigma = mismatch_sigma("pmos", *area("M5"), GROUPS["M5"][2])
-    terms.append(sigma * (I_A + I_1) * 1e-6 * resistance / (2 * gain))
-    _, sigma_1 = mismatch_sigma("nmos", *area("MA1"), GROUPS["MA1"][2])
-    _, sigma_2 = mismatch_sigma("nmos", *area("MA2"), GROUPS["MA1"][2])
-    terms.append(math.hypot(sigma_1, sigma_2) * K * I_1 * 1e-6 / (2 * gm))
-
-    # MA current errors move SP through 1/gm_A
-    _, sigma = mismatch_sigma("nmos", *area("M7"), GROUPS["M7"][2])
-    terms.append(sigma * I_A * 1e-6 / (devices["MA"]["gm_us"] * 1e-6))
-    return math.sqrt(2 * sum(term * term for term in terms)) * 1e3
+    gm_a = devices["MA"]["gm_us"] * 1e-6
+    per_half = {
+        "MA": current_sigma("MA") / devices["MA"]["gm_id"],
+        "M5": current_sigma("M5") * devices["M5"]["current_ua"] * 1e-6 * r_eff / 2,
+        "M7": current_sigma("M7") * devices["M7"]["current_ua"] * 1e-6 * (1 / gm_a + r_eff / 2),
+        "M1": current_sigma("M1") * devices["M1"]["current_ua"] * 1e-6 * r_eff / 2,
+    }
+    return {name: math.sqrt(2) * sigma * 1e3 for name, sigma in per_half.items()}
 
 
-def noise_estimate_nv(devices: dict, gm: float, resistance: float, gain: float, gamma: float = 0.8) -> float:
-    """Input-referred white noise in nV/rtHz, both halves."""
-    def current(name):
-        return 4 * BOLTZMANN_T * gamma * devices[name]["gm_us"] * 1e-6
+def noise_terms(devices: dict, r_eff: float, gamma: float = NOISE_GAMMA) -> dict:
+    """White input noise density in V^2/Hz by source, both halves."""
+    four_kt = 4 * BOLTZMANN * TEMPERATURE_K
 
-    density = 4 * BOLTZMANN_T * resistance / gain**2
-    for name in ("M5", "MA1"):
-        density += 2 * current(name) * (resistance / (2 * gain)) ** 2
-    density += 2 * current("MA2") / (2 * gm) ** 2
-    density += 2 * (current("M7") + current("MA")) / (devices["MA"]["gm_us"] * 1e-6) ** 2
-    return math.sqrt(density) * 1e9
+    def channel(name):
+        return four_kt * gamma * devices[name]["gm_us"] * 1e-6
+
+    gm_a = devices["MA"]["gm_us"] * 1e-6
+    return {
+        "R": four_kt * r_eff,
+        "M5": 2 * channel("M5") * (r_eff / 2) ** 2,
+        "M1": 2 * channel("M1") * (r_eff / 2) ** 2,
+        "M7": 2 * channel("M7") * (1 / gm_a + r_eff / 2) ** 2,
+        "MA": 2 * four_kt * gamma / gm_a,
+    }
 
 
-def hand_sizing() -> tuple[dict, dict]:
-    devices = {name: size_group(*choice) for name, choice in GROUPS.items()}
-    ma1 = devices["MA1"]
-    devices["MA2"] = dict(ma1, fingers=K * ma1["fingers"], gm_us=K * ma1["gm_us"], cgg_ff=K * ma1["cgg_ff"])
+def quadrature(terms) -> float:
+    return math.sqrt(sum(value * value for value in terms))
 
-    gain = follower_gain()
-    resistor = degeneration(K, gain)
-    resistance = resistor["r_typ_kohm"] * 1e3
-    gm = gain * K / resistance
-    mt_per_um = triode_conductance_per_um("pmos", MT_LENGTH_UM, MT_GATE_DRIVE_V, "ss_lo")
-    mt_width = max(resistor["mt_needed_us"] * 1e-6 / mt_per_um, 0.6)
-    devices["MT"] = {"model": "sg13_hv_pmos", "w_um": grid(mt_width / 2), "l_um": MT_LENGTH_UM, "fingers": 2}
 
-    c_xp = devices["MA1"]["cgg_ff"] + devices["MA2"]["cgg_ff"]
-    figures = budget(I_A, I_1, K, OVERHEAD_UA)
+def hand_sizing(cache: Path = CACHE) -> tuple[dict, dict]:
+    bias = currents()
+    devices = {name: size_group(kind, bias[current], gm_id, l_um, widest, cache)
+               for name, (kind, current, gm_id, l_um, widest) in GROUPS.items()}
+    booster = bias["ib"] * total_width(devices["M4"]) / total_width(devices["M5"])
+
+    ma_density = bias["ib1"] * 1e-6 / total_width(devices["MA"])
+    rows = tuning_rows(ma_density, cache)
+    r_eff = 1e6 / GM_NOMINAL_US
+    noise = noise_terms(devices, r_eff)
+    offset = offset_terms(devices, r_eff)
+    other_overheads = sum(OVERHEADS_UA.values())
+
+    figures = budget(bias["ib1"], bias["ib2"], bias["ib3"], booster, other_overheads)
     figures.update({
-        "follower_gain": gain,
-        "gm_mt_off_us": gm * 1e6,
-        "r_typ_kohm": resistor["r_typ_kohm"],
-        "r_min_bcs_kohm": resistor["r_min_bcs_kohm"],
-        "mt_needed_us": resistor["mt_needed_us"],
-        "mt_width_um": mt_width,
-        "c_xp_ff": c_xp,
-        "hd3_db": hd3_estimate_db(figures["modulation"], c_xp, devices["MA"]["gm_us"]),
-        "offset_mv": offset_estimate_mv(devices, GM_TARGET * 1e-6, resistance, gain),
-        "noise_nv": noise_estimate_nv(devices, GM_TARGET * 1e-6, resistance, gain),
+        "devices": devices,
+        "tuning": rows,
+        "headroom": headroom(devices),
+        "sink_headroom": sink_headroom(devices, cache),
+        "loop": local_loop(devices, r_eff),
+        "booster": booster_loop(devices),
+        "noise": {name: math.sqrt(value) * 1e9 for name, value in noise.items()},
+        "noise_nv": math.sqrt(sum(noise.values())) * 1e9,
+        "offset": offset,
+        "offset_mv": quadrature(offset.values()),
     })
 
+    mos = {name: {key: device[key] for key in ("model", "w_um", "l_um", "fingers")} for name, device in devices.items()}
+    mos["MT"] = {"model": gmid.MODELS["pmos"], "w_um": grid(MT_W_UM / MT_UNITS), "l_um": MT_L_UM, "fingers": MT_UNITS}
     sizing = {
-        "core": {"i_a_ua": I_A, "i_1_ua": I_1, "k": K},
-        "mos": {name: {key: device[key] for key in ("model", "w_um", "l_um", "fingers")} for name, device in devices.items()},
+        "core": {"reference_ua": REFERENCE_UA, "ib1_ua": bias["ib1"], "ib2_ua": bias["ib2"], "ib3_ua": bias["ib3"]},
+        "translator": {"voff_v": VOFF_V, "gain": TRANSLATOR_GAIN},
+        "bias": {"cascode_node_v": CASCODE_NODE_V, "load_drop_v": LOAD_DROP_V},
+        "mos": mos,
         "res": {
-            "R": {key: resistor[key] for key in ("w_um", "l_um", "segments")},
-            "RC": {"w_um": RC_WIDTH_UM, "l_um": grid(RC_KOHM * 1e3 / RPPD_SHEET["typ"] * RC_WIDTH_UM, 0.1),
-                   "segments": RC_SEGMENTS},
+            "R": {"w_um": R_WIDTH_UM, "l_um": R_LENGTH_UM, "segments": R_SEGMENTS},
+            "RZ": {"w_um": RZ_WIDTH_UM, "l_um": RZ_LENGTH_UM, "segments": RZ_SEGMENTS},
         },
         "cap": {
-            "CC": {"w_um": cmim_side(CC_FF / 2), "l_um": cmim_side(CC_FF / 2)},
-            "CP": {"w_um": cmim_side(CP_FF / CP_UNITS), "l_um": cmim_side(CP_FF / CP_UNITS), "units": CP_UNITS},
+            "CZ": {"w_um": CZ_SIDE_UM, "l_um": CZ_SIDE_UM, "units": CZ_UNITS},
+            "CSX": {"w_um": CSX_SIDE_UM, "l_um": CSX_SIDE_UM, "units": CSX_UNITS},
+            "CP": {"w_um": CP_SIDE_UM, "l_um": CP_SIDE_UM, "units": CP_UNITS},
         },
     }
     return sizing, figures
 
 
-def report(figures: dict) -> str:
+def violations(figures: dict) -> list[str]:
+    found = budget_violations(figures) + tuning_violations(figures["tuning"]) + headroom_violations(figures["headroom"])
+    for row in figures["sink_headroom"]:
+        found += headroom_violations([(f"{name} at {row['corner']}", vds, vdsat) for name, vds, vdsat in row["devices"]])
+    return found
+
+
+def table_text(header: tuple, rows: list[tuple]) -> str:
+    cells = [tuple(str(cell) for cell in header)] + [tuple(str(cell) for cell in row) for row in rows]
+    widths = [max(len(row[column]) for row in cells) for column in range(len(header))]
+    return "\n".join("  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in cells)
+
+
+def device_table(devices: dict) -> str:
+    rows = []
+    for name, device in devices.items():
+        study = STUDY_SIZES.get(name)
+        rows.append((
+            name, device["kind"], f"{device['current_ua']:.2f}", f"{device['gm_id']:g}",
+            f"{device['fingers']} x {device['w_um']:g}/{device['l_um']:g}",
+            f"{total_width(device):.2f}/{device['l_um']:g}",
+            f"{study[0]:g}/{study[1]:g}" if study else "",
+            f"{device['vgs_v']:.3f}", f"{device['vdsat_v']:.3f}", f"{device['gm_us']:.1f}", f"{device['cgg_ff']:.1f}",
+        ))
+    rows.append(("MT", "pmos", "", "triode", f"{MT_UNITS} x {grid(MT_W_UM / MT_UNITS):g}/{MT_L_UM:g}",
+                 f"{MT_W_UM:.2f}/{MT_L_UM:g}", "4/2", "", "", "", ""))
+    header = ("group", "kind", "I (uA)", "gm/ID", "units x W/L", "W/L per half", "study", "VGS (V)",
+              "vdsat (V)", "gm (uS)", "Cgg (fF)")
+    return table_text(header, rows)
+
+
+def gate_voltage_table(devices: dict) -> str:
+    nodes = NODES_V
     rows = [
-        ("supply per half, I_A + (1 + k) I_1", f"{figures['half_ua']:.2f} uA"),
-        ("supply of the core", f"{figures['core_ua']:.2f} uA"),
-        ("overheads allowed for", f"{figures['overhead_ua']:.2f} uA (at most {OVERHEAD_LIMIT_UA} uA)"),
-        ("supply all in, tt 3.3 V", f"{figures['all_in_ua']:.2f} uA (target {SUPPLY_TARGET_UA} uA)"),
-        ("signal modulation m", f"{figures['modulation']:.3f} (at most {MODULATION_LIMIT})"),
-        ("follower gain a", f"{figures['follower_gain']:.3f}"),
-        ("R between SP and SN, tt", f"{figures['r_typ_kohm']:.1f} kOhm"),
-        ("R least for gm_low at ff with bcs rppd", f"{figures['r_min_bcs_kohm'] / (RPPD_SHEET['bcs'] / RPPD_SHEET['typ']):.1f} kOhm at tt"),
-        ("Gm with MT off, tt", f"{figures['gm_mt_off_us']:.1f} uS"),
-        ("MT conductance needed at ss with wcs rppd", f"{figures['mt_needed_us']:.1f} uS ({figures['mt_width_um']:.2f} um wide)"),
-        ("C_XP", f"{figures['c_xp_ff']:.0f} fF"),
-        ("HD3 estimate, 1 MHz, tt", f"{figures['hd3_db']:.1f} dB"),
-        ("offset sigma estimate", f"{figures['offset_mv']:.2f} mV (target 3.2 mV)"),
-        ("input noise estimate, white", f"{figures['noise_nv']:.1f} nV/rtHz (target 60 nV/rtHz)"),
+        ("MA", "SP - VCM", nodes["SP"] - VCM, devices["MA"]["vgs_v"]),
+        ("MA2", "XP", nodes["XP"], devices["MA2"]["vgs_v"]),
+        ("MA1", "SP - YP", nodes["SP"] - nodes["YP"], devices["MA1"]["vgs_v"]),
+        ("M3", "DP", nodes["DP"], devices["M3"]["vgs_v"]),
     ]
-    width = max(len(label) for label, _ in rows)
-    return "\n".join(f"{label:<{width}}  {value}" for label, value in rows)
+    return table_text(("group", "node", "interim (V)", "table VGS (V)"),
+                      [(name, node, f"{simulated:.2f}", f"{table:.3f}") for name, node, simulated, table in rows])
+
+
+def budget_table(figures: dict) -> str:
+    rows = [
+        ("supply per half, IB1 + IB3 + IB2", f"{figures['half_ua']:.2f} uA", ""),
+        ("core, 2 (IB1 + IB3 + IB2)", f"{figures['core_ua']:.2f} uA", ""),
+        ("boosters M3, M4, both halves", f"{figures['booster_ua']:.2f} uA", ""),
+    ]
+    rows += [(f"{name}, allocated", f"{value:.2f} uA", "") for name, value in OVERHEADS_UA.items()]
+    rows += [
+        ("overheads", f"{figures['overhead_ua']:.2f} uA", f"at most {OVERHEAD_LIMIT_UA:g} uA"),
+        ("supply all in, tt 3.3 V", f"{figures['all_in_ua']:.2f} uA", f"at most {SUPPLY_TARGET_UA:g} uA"),
+        ("supply at ff_hi, x 1.11 x 1.01", f"{figures['ff_hi_ua']:.2f} uA", f"at most {SUPPLY_LIMIT_UA:g} uA"),
+        ("modulation m = 8.75 uA / IB3", f"{figures['modulation']:.3f}", f"at most {MODULATION_LIMIT}"),
+    ]
+    return table_text(("item", "value", "limit"), rows)
+
+
+def headroom_table(rows: list[tuple]) -> str:
+    return table_text(("device", "|VDS| (V)", "vdsat (V)", "margin (V)"),
+                      [(name, f"{vds:.3f}", f"{vdsat:.3f}", f"{vds - vdsat:.3f}") for name, vds, vdsat in rows])
+
+
+def sink_table(rows: list[dict]) -> str:
+    names = [name for name, _, _ in rows[0]["devices"]]
+    return table_text(
+        ("corner", "XP (V)", "DP (V)", *(f"{name} margin (V)" for name in names)),
+        [(row["corner"], f"{row['xp_v']:.3f}", f"{row['dp_v']:.3f}",
+          *(f"{vds - vdsat:.3f}" for _, vds, vdsat in row["devices"])) for row in rows])
+
+
+def tuning_table(rows: list[dict]) -> str:
+    return table_text(
+        ("corner", "rppd", "SC (V)", "gate 0.8 V", "gate 2.0 V", "MT 0.8 V (uS)", "MT 2.0 V (uS)", "R (kOhm)",
+         "Gm 0.8 V (uS)", "Gm 2.0 V (uS)", "R least (um)", "R greatest (um)"),
+        [(row["corner"], row["res"], f"{row['sc_v']:.3f}", f"{row['gate_low_v']:.3f}", f"{row['gate_high_v']:.3f}",
+          f"{row['g_mt_low_us']:.2f}", f"{row['g_mt_high_us']:.2f}", f"{row['r_kohm']:.2f}",
+          f"{row['gm_low_us']:.2f}", f"{row['gm_high_us']:.2f}", f"{row['least_um']:.1f}", f"{row['greatest_um']:.1f}")
+         for row in rows])
+
+
+def tuning_summary(rows: list[dict]) -> str:
+    least = highest(rows, "least_um")
+    greatest = lowest(rows, "greatest_um")
+    bottom = lowest(rows, "gate_high_v")
+    top = highest(rows, "gate_low_v")
+    r_segments = 2 * R_SEGMENTS
+    chosen = ", ".join(f"{rppd_ohm(R_LENGTH_UM, R_WIDTH_UM, r_segments, sheet) / 1e3:.2f} kOhm {name}"
+                       for name, sheet in RPPD_SHEET.items())
+    typical = RPPD_SHEET["typ"]
+    return "\n".join([
+        f"R least {least['least_um']:.1f} um ({rppd_ohm(least['least_um'], R_WIDTH_UM, r_segments, typical) / 1e3:.1f} kOhm typ),"
+        f" for Gm at VTUNE {VTUNE_LOW} V at most {GM_LOW_LIMIT_US:g} uS at {least['corner']}",
+        f"R greatest {greatest['greatest_um']:.1f} um ({rppd_ohm(greatest['greatest_um'], R_WIDTH_UM, r_segments, typical) / 1e3:.1f} kOhm typ),"
+        f" for Gm at VTUNE {VTUNE_HIGH} V at least {GM_HIGH_LIMIT_US:g} uS at {greatest['corner']}",
+        f"R chosen {R_LENGTH_UM:g} um in {r_segments} segments: {chosen}",
+        f"MT's gate from {bottom['gate_high_v']:.3f} V ({bottom['corner']}) to {top['gate_low_v']:.3f} V ({top['corner']}),"
+        f" guard {GATE_GUARD_V} V from either rail",
+    ])
+
+
+def report(figures: dict) -> str:
+    devices = figures["devices"]
+    loop = figures["loop"]
+    booster = figures["booster"]
+    rz = rppd_ohm(RZ_LENGTH_UM, RZ_WIDTH_UM, RZ_SEGMENTS, RPPD_SHEET["typ"])
+    noise = ", ".join(f"{name} {value:.1f}" for name, value in figures["noise"].items())
+    offset = ", ".join(f"{name} {value:.2f}" for name, value in figures["offset"].items())
+    return "\n\n".join([
+        "device groups per half, tables at tt\n" + device_table(devices),
+        "gate-source voltages, interim simulation against the tables\n" + gate_voltage_table(devices),
+        f"headroom at {VDD_LOW} V, outputs {OUTPUT_SWING_V} V from VCM, M7's drain at {CASCODE_NODE_V} V\n"
+        + headroom_table(figures["headroom"])
+        + f"\nM7's drain may sit from {devices['M7']['vdsat_v']:.3f} V to XP less M6's vdsat,"
+        f" {NODES_V['XP'] - devices['M6']['vdsat_v']:.3f} V",
+        f"sinks at every corner, XP at MA2's VGS, DP at M3's VGS, M7's drain at {CASCODE_NODE_V} V\n"
+        + sink_table(figures["sink_headroom"]),
+        "budget at tt, 3.3 V\n" + budget_table(figures),
+        "\n".join([
+            "local loop, differential, tt, R_eff 20 kOhm",
+            f"C_X {loop['c_x_ff']:.1f} fF (Csx and MA2's gate), C_Y {loop['c_y_ff']:.1f} fF (MA1's gate),"
+            f" C_S {loop['c_s_ff']:.1f} fF (2 CP, well and MA's gate), Rz {rz / 1e3:.2f} kOhm,"
+            f" Cz {cmim_ff(CZ_SIDE_UM) * CZ_UNITS / 1e3:.3f} pF, Csx {cmim_ff(CSX_SIDE_UM) * CSX_UNITS:.1f} fF,"
+            f" CP {cmim_ff(CP_SIDE_UM) * CP_UNITS:.1f} fF",
+            f"Rz Cz zero {loop['zero_mhz']:.1f} MHz",
+            f"f_u {loop['unity_mhz']:.1f} MHz, gm_A gm_1 gm_2 Rz / (2 pi C_X (gm_1 + gm_A + 2/R_eff))"
+            f" {loop['asymptote_mhz']:.1f} MHz, no junction or wiring capacitance"
+            " (study 36 MHz at tt with IB2 5.5 uA, 35 to 49 MHz with IB2 7 uA)",
+            f"booster gm_3 / (2 pi C_G) {booster['booster_mhz']:.1f} MHz, pole at M1's drain"
+            f" gm_2 / C_D {booster['sink_pole_mhz']:.0f} MHz",
+        ]),
+        "tuning range\n" + tuning_table(figures["tuning"]) + "\n" + tuning_summary(figures["tuning"]),
+        "\n".join([
+            f"input noise, white, 1 MHz: {figures['noise_nv']:.1f} nV/rtHz (target 60, limit 120), by source {noise}"
+            " (study 43.7 with ideal IB3 sinks, about 46 with them)",
+            f"offset sigma: {figures['offset_mv']:.2f} mV (target 3, limit 4), by source {offset}"
+            " (study 2.11 with ideal IB3 sinks, about 2.2 with a 100 um2 pair)",
+        ]),
+    ])
 
 
 def write_sizing(sizing: dict, path: Path) -> None:
+    def value_text(value):
+        return f'"{value}"' if isinstance(value, str) else f"{value}"
+
     lines = ["# generated by designs/gmcell/hand.py"]
     for section, entries in sizing.items():
-        if section == "core":
-            lines += ["", "[core]"] + [f"{key} = {value}" for key, value in entries.items()]
+        if all(not isinstance(value, dict) for value in entries.values()):
+            lines += ["", f"[{section}]"] + [f"{key} = {value_text(value)}" for key, value in entries.items()]
             continue
         for name, values in entries.items():
-            lines += ["", f"[{section}.{name}]"]
-            for key, value in values.items():
-                lines.append(f'{key} = "{value}"' if isinstance(value, str) else f"{key} = {value}")
+            lines += ["", f"[{section}.{name}]"] + [f"{key} = {value_text(value)}" for key, value in values.items()]
     path.write_text("\n".join(lines) + "\n")
 
 
 def main() -> int:
     sizing, figures = hand_sizing()
     print(report(figures))
-    violations = budget_violations(figures)
-    for violation in violations:
-        print(f"budget: {violation}")
+    found = violations(figures)
+    for violation in found:
+        print(f"violation: {violation}")
     write_sizing(sizing, ROOT / "designs/gmcell/sizing.toml")
-    return 1 if violations else 0
+    return 1 if found else 0
 
 
 if __name__ == "__main__":

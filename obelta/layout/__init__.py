@@ -25,7 +25,8 @@ def build(cell: str = "gmcore", sizing_path: Path | str | None = None, gds_path:
     netlist.write_netlist(cell, sizing_path, spice_path)
     devices = netlist.CELLS[cell](netlist.load_sizing(sizing_path))
     plan = importlib.import_module(PLANS[cell])
-    floor = Floor(*plan.columns(devices), netlist.PORTS[cell])
+    floor = Floor(*plan.columns(devices), netlist.PORTS[cell], getattr(plan, "LABELS", ()),
+                  getattr(plan, "QUIET", ()), getattr(plan, "TRUNKS", ()))
     floor.arrange()
     kit = Kit()
     canvas = Canvas(kit, cell)

@@ -1,11 +1,20 @@
 """Rows of single-gate units in guard-ringed groups, joined by channels and trunks.
 
-A group is a stack of rows inside its own guard ring. Every row has a channel below it, into
-which the sources and drains (or a resistor's or capacitor's first terminal) come down, and a
-channel above it for the gates (or the second terminal). A net that is in more than one
-channel, or is a port, runs on a vertical Metal3 trunk of its own between the two columns of
-groups; its tracks run out to the trunks and cross the rings there. The whole cell has a p+
-ring.
+A group is a stack of rows; its units sit in one or more guard rings side by side (a row of
+n-wells at different potentials is one group with a ring per well). Every row has a channel
+below it, into which the sources and drains (or a resistor's or capacitor's first terminal) come
+down, and a channel above it for the gates (or the second terminal). A pin on the net of its own
+ring does not enter a channel: it is strapped on Metal1 straight to the ring or to the tie bar
+next to it. A net that is in more than one channel, a ring's net, or a port runs on a vertical
+Metal3 trunk of its own between the two columns of groups; its tracks run out to the trunks
+and cross the rings there, and each ring meets the track of its net through a via on the side
+that faces the trunks. A tight group (one row, such as the n-wells at S) has its channels outside
+its rings instead: its pins leave on Metal3 from a via stack, and each ring comes down to the
+track of its net on Metal1 from its corner. The whole cell has a p+ ring.
+
+The floor is built in passes that do not hand data back: the plan places the units along their
+rows (x), `route` gives every channel its tracks from the pins' x alone, `place` stacks the rows
+and groups (y) on the depths of those channels, and `draw` draws what the passes fixed.
 """
 
 from __future__ import annotations
@@ -18,12 +27,15 @@ UNIT_GAP = 1.0      # between the Activ of neighbouring MOS units
 RES_PITCH = 1.9     # between neighbouring rppd bodies
 CAP_GAP = 1.5       # between the Metal5 plates of neighbouring capacitors
 ROW_GAP = 0.8       # between a row's outline and the first track of its channel
-RING_MARGIN = 2.0   # between a ring and what it holds
-GROUP_GAP = 3.0     # between neighbouring group rings
+RING_MARGIN = 1.0   # between a ring and what it holds
+GROUP_GAP = 3.4     # between neighbouring rings: their n-wells, 0.7 past a ring, keep NW.b1's 1.8
 TRUNK_PITCH = 0.8
+QUIET_PITCH = 2.5   # between a quiet trunk and its neighbours
 TRUNK_WIDTH = 0.3
-TRUNK_CLEARANCE = 4.0   # between the outermost trunks and the outer edge of a group's ring
+TRUNK_CLEARANCE = 2.0   # between the outermost trunks and the outer edge of a group's ring
 GATE_PAD = 0.55     # gate poly drawn past the PCell's Activ end, holding its contact
+WELL_EDGE = 0.7     # NWell past an n+ ring (NW.e1: 0.62 around an n+ tie in ThickGateOx)
+BREAK = 2 * (RING_MARGIN + RING_WIDTH) + GROUP_GAP   # between the units of two rings in one row
 
 
 @dataclass
@@ -40,15 +52,26 @@ class Row:
     units: list[Placed] = field(default_factory=list)
     below: Channel | None = None
     above: Channel | None = None
+    y: float = 0.0                   # the units' bottoms
+    straps: list[tuple[Pin, int]] = field(default_factory=list)   # pins on their ring's net, down (-1) or up (+1)
+    ends: dict[int, float] = field(default_factory=dict)          # where the straps end: the ring or bar below and above
 
     @property
     def width(self) -> float:
         return max(unit_right(unit) for unit in self.units)
 
+    def shift(self, dx: float) -> None:
+        for unit in self.units:
+            unit.x += dx
+
 
 def mos_width(device) -> float:
     """The Activ width of a single-gate HV unit: two 0.34 um source/drain ends and the gate."""
     return device.l_um + 0.68
+
+
+def unit_left(unit: Placed) -> float:
+    return unit.x - 0.6 if unit.device.kind == "cmim" else unit.x
 
 
 def unit_right(unit: Placed) -> float:
@@ -79,12 +102,15 @@ def unit_top(unit: Placed) -> float:
 
 
 def make_row(kind: str, devices: list) -> Row:
-    """Place the devices left to right, from x = 0, bottoms on y = 0."""
+    """Place the devices left to right, from x = 0, bottoms on y = 0; None leaves room for a ring's break."""
     row = Row(kind)
     x = 0.0
     down: set[str] = set()
     up: set[str] = set()
     for device in devices:
+        if device is None:
+            x += BREAK - (UNIT_GAP if kind in ("nmos", "pmos") else 0.0)
+            continue
         if device.kind != kind:
             raise ValueError(f"{device.name} is {device.kind}, not {kind}, in a {kind} row")
         if kind in ("nmos", "pmos"):
@@ -155,119 +181,292 @@ def draw_unit(canvas, unit: Placed) -> None:
 
 
 @dataclass
+class Ring:
+    """A guard ring around some units of a group: "p" a p+ ring on the substrate, "n" an n+ ring
+    in an n-well of its own; tie is the net of the ring (and of the well)."""
+
+    tie: str
+    well: str
+    names: set[str]
+    box: tuple[float, float, float, float] = (0.0, 0.0, 0.0, 0.0)
+
+
+@dataclass
 class Group:
     name: str
     rows: list[Row]
-    tie: str            # the net of its ring
-    well: str           # "p" for a p+ ring on the substrate, "n" for an n+ ring in an n-well
-    box: tuple[float, float, float, float] = (0.0, 0.0, 0.0, 0.0)
-    bars: list[float] = field(default_factory=list)   # bottoms of tie bars across the ring
+    tie: str = ""       # one ring around every unit, on this net
+    well: str = "p"
+    rings: list[Ring] = field(default_factory=list)   # or rings side by side, each around some units
+    tight: bool = False     # one row, its rings tight around the units and its channels outside them
+    box: tuple[float, float, float, float] = (0.0, 0.0, 0.0, 0.0)    # around the rings
+    bars: list[float] = field(default_factory=list)   # bottoms of tie bars across the rings
+    extent: tuple[float, float] = (0.0, 0.0)          # bottom and top, with the channels outside the rings
+
+    def __post_init__(self):
+        if self.tight and len(self.rows) != 1:
+            raise ValueError(f"group {self.name}: a tight group has one row, not {len(self.rows)}")
+        names = [unit.device.name for row in self.rows for unit in row.units]
+        if not self.rings:
+            self.rings = [Ring(self.tie, self.well, set(names))]
+        held = [name for ring in self.rings for name in ring.names]
+        if sorted(held) != sorted(names):
+            raise ValueError(f"group {self.name}: the rings hold {sorted(set(held) ^ set(names))} wrongly")
 
     @property
     def width(self) -> float:
         return max(row.width for row in self.rows)
 
+    @property
+    def mos(self) -> bool:
+        return self.rows[0].kind in ("nmos", "pmos")
+
     def shift(self, dx: float) -> None:
         for row in self.rows:
-            for unit in row.units:
-                unit.x += dx
+            row.shift(dx)
+
+    def ring_of(self, name: str) -> Ring:
+        return next(ring for ring in self.rings if name in ring.names)
+
+    def units(self):
+        return [unit for row in self.rows for unit in row.units]
 
 
 class Floor:
-    """Two columns of groups, each stacked upwards in its ring, with the trunks between them.
+    """Two columns of groups, each stacked upwards, with the trunks between them.
 
     The right column's tracks run left to the trunks on Metal2, the left column's run right on
-    Metal4, so that tracks of the two columns at one height never meet.
+    Metal4, so that tracks of the two columns at one height never meet. The left column's rows
+    are aligned on their right ends, the right column's on their left ends, next to the trunks.
     """
 
-    def __init__(self, left: list[Group], right: list[Group], ports: list[str]):
+    def __init__(self, left: list[Group], right: list[Group], ports: list[str], labels: list[str] = (),
+                 quiet: list[str] = (), order: list[str] = ()):
         self.columns = {"left": left, "right": right}
         self.groups = left + right
         self.ports = ports
+        self.labels = list(labels)
+        for group in left:
+            width = group.width
+            for row in group.rows:
+                row.shift(width - row.width)
+        # which channels each net is in, once the pins on their own ring's net are strapped
         channels: dict[str, set[int]] = {}
         index = 0
         for group in self.groups:
             for row in group.rows:
-                for pins in row_pins(row):
+                for pins in self._split(group, row):
                     for pin in pins:
                         channels.setdefault(pin.net, set()).add(index)
                     index += 1
-            channels.setdefault(group.tie, set()).add(-1 - index)
+            for ring in group.rings:
+                channels.setdefault(ring.tie, set()).add(-1 - index)
+                channels[ring.tie].add(-2 - index)
         nets = {net for net, where in channels.items() if len(where) > 1} | set(ports)
-        self.trunk_nets = sorted(nets, key=lambda net: (net not in ("VSS", "VDD"), net))
-        self.trunks = {net: index * TRUNK_PITCH for index, net in enumerate(self.trunk_nets)}
+        # in the given order, then the others (VSS and VDD first); a wider gap either side of a quiet trunk
+        rest = sorted(nets - set(order), key=lambda net: (net not in ("VSS", "VDD"), net))
+        self.trunk_nets = [net for net in order if net in nets] + rest
+        self.trunks = {}
+        x = 0.0
+        for index, net in enumerate(self.trunk_nets):
+            if index:
+                x += QUIET_PITCH if {net, self.trunk_nets[index - 1]} & set(quiet) else TRUNK_PITCH
+            self.trunks[net] = x
         # a ring's outer edge lies RING_MARGIN + RING_WIDTH beyond its units
         inset = TRUNK_CLEARANCE + RING_MARGIN + RING_WIDTH
         for group in left:
             group.shift(-inset - group.width)
         for group in right:
             group.shift(max(self.trunks.values()) + inset)
+        for group in self.groups:
+            for ring in group.rings:
+                units = [unit for unit in group.units() if unit.device.name in ring.names]
+                ring.box = (min(unit_left(unit) for unit in units) - RING_MARGIN - RING_WIDTH, 0.0,
+                            max(unit_right(unit) for unit in units) + RING_MARGIN + RING_WIDTH, 0.0)
 
-    def arrange(self) -> None:
-        """Give every row its y and every channel its tracks, bottom up in each column."""
+    def side(self, group: Group) -> str:
+        return "left" if group in self.columns["left"] else "right"
+
+    def _split(self, group: Group, row: Row) -> tuple[list[Pin], list[Pin]]:
+        """The row's pins that enter its channels, below and above; the others become its straps.
+
+        A strap runs on Metal1 to the ring or tie bar next to the row: MOS rows have a bar between
+        them, other rows only the ring, so only the first row's straps go down and the last's up."""
+        row.straps = []
+        channel_pins = ([], [])
+        first, last = row is group.rows[0], row is group.rows[-1]
+        for unit in row.units:
+            tie = group.ring_of(unit.device.name).tie
+            for direction, pins, kept in zip((-1, +1), unit_pins(unit), channel_pins):
+                free = group.mos or (first if direction < 0 else last)
+                for pin in pins:
+                    if pin.net == tie and pin.layer == "Metal1" and free:
+                        row.straps.append((pin, direction))
+                    elif group.tight and pin.layer == "Metal1":
+                        # out over the ring on Metal3, from a via stack at the pin
+                        kept.append(Pin(pin.net, pin.x, pin.y, "Metal3", 0.2, start="Metal1"))
+                    else:
+                        kept.append(pin)
+        return channel_pins
+
+    def route(self) -> None:
+        """Give every channel its tracks, from the pins' x alone. The rows are still at y = 0, and
+        each channel keeps its pins relative to its row's bottom."""
         for side, groups in self.columns.items():
             layer = "Metal2" if side == "right" else "Metal4"
+            for group in groups:
+                for index, row in enumerate(group.rows):
+                    for unit in row.units:
+                        unit.y = 0.0
+                    down, up = self._split(group, row)
+                    if index == 0:
+                        # each ring meets the track of its net on the side that faces the trunks: across
+                        # it, or where the channel is outside the ring, down from its corner on Metal1
+                        low = min(unit_bottom(unit) for unit in row.units)
+                        for ring in group.rings:
+                            x = ring.box[2] - RING_WIDTH / 2 if side == "left" else ring.box[0] + RING_WIDTH / 2
+                            y = low - RING_MARGIN - RING_WIDTH / 2 if group.tight else None
+                            down.append(Pin(ring.tie, x, y))
+                    row.below = Channel(-1, 0.0, down, layer)
+                    row.below.assign(self.trunks)
+                    row.above = Channel(+1, 0.0, up, layer)
+                    row.above.assign(self.trunks)
+
+    def place(self) -> None:
+        """Stack the rows and groups of each column bottom up, on the depths of their channels."""
+        for groups in self.columns.values():
             y = 0.0
             for group in groups:
+                if group.tight:
+                    y = self._tight(group, y) + GROUP_GAP
+                    continue
                 bottom = y
-                y += 0.3 + RING_MARGIN
+                y += RING_WIDTH + RING_MARGIN
                 group.bars = []
+                ends = [bottom + RING_WIDTH / 2]
                 for index, row in enumerate(group.rows):
-                    if index and row.kind in ("nmos", "pmos"):
+                    if index and group.mos:
                         # LU.a, LU.b: a tie bar between rows keeps every device within 20 um of a tie
                         group.bars.append(y + 0.4)
+                        ends.append(y + 0.4 + RING_WIDTH / 2)
                         y += 0.4 + RING_WIDTH + 0.8
-                    y = self._row(row, y, layer)
-                x1 = min(unit.x for row in group.rows for unit in row.units) - RING_MARGIN - RING_WIDTH
-                x2 = group.width + RING_MARGIN + RING_WIDTH
+                    else:
+                        ends.append(None)
+                    y = self._row(row, y)
                 y += RING_MARGIN
-                group.box = (x1, bottom, x2, y + 0.3)
-                y += 0.3 + GROUP_GAP
+                top = y + RING_WIDTH
+                ends.append(top - RING_WIDTH / 2)
+                # the straps of a row end on the nearest tie below and above it
+                for index, row in enumerate(group.rows):
+                    below = next(end for end in reversed(ends[:index + 2]) if end is not None)
+                    above = next(end for end in ends[index + 2:] if end is not None)
+                    row.ends = {-1: below, +1: above}
+                for ring in group.rings:
+                    ring.box = (ring.box[0], bottom, ring.box[2], top)
+                group.box = (min(ring.box[0] for ring in group.rings), bottom,
+                             max(ring.box[2] for ring in group.rings), top)
+                group.extent = (bottom, top)
+                y = top + GROUP_GAP
 
-    def _row(self, row: Row, y: float, layer: str) -> float:
-        reach = self.trunks
-        down, _ = row_pins(row)
-        low = min(unit_bottom(unit) for unit in row.units)
-        probe = Channel(-1, low - ROW_GAP, down, layer)
-        probe.assign(reach)
-        row_y = y + probe.depth + ROW_GAP - low
-        for unit in row.units:
-            unit.y = row_y
-        down, up = row_pins(row)
-        row.below = Channel(-1, row_y + low - ROW_GAP, down, layer)
-        row.below.assign(reach)
+    def _tight(self, group: Group, y: float) -> float:
+        """Place a tight group from y up: its lower channel, its rings around the row, its upper
+        channel. Each channel's nearest track keeps 0.6 um from the ring's edge."""
+        (row,) = group.rows
+        group.bars = []
+        low = min(unit_bottom(unit) for unit in row.units)      # the units are at y = 0 here
         high = max(unit_top(unit) for unit in row.units)
-        row.above = Channel(+1, high + ROW_GAP, up, layer)
-        row.above.assign(reach)
+        bottom = y + row.below.depth
+        row.y = bottom + RING_WIDTH + RING_MARGIN - low
+        for unit in row.units:
+            unit.y = row.y
+        top = row.y + high + RING_MARGIN + RING_WIDTH
+        row.below.move(bottom, row.y)
+        row.above.move(top, row.y)
+        row.ends = {-1: bottom + RING_WIDTH / 2, +1: top - RING_WIDTH / 2}
+        for ring in group.rings:
+            ring.box = (ring.box[0], bottom, ring.box[2], top)
+        group.box = (min(ring.box[0] for ring in group.rings), bottom, max(ring.box[2] for ring in group.rings), top)
+        group.extent = (y, row.above.edge + row.above.depth + 0.4)
+        return group.extent[1]
+
+    def arrange(self) -> None:
+        """Both passes: the tracks of every channel, then the place of every row."""
+        self.route()
+        self.place()
+
+    def _row(self, row: Row, y: float) -> float:
+        low = min(unit_bottom(unit) for unit in row.units)      # the units are at y = 0 here
+        row.y = y + row.below.depth + ROW_GAP - low
+        for unit in row.units:
+            unit.y = row.y
+        row.below.move(row.y + low - ROW_GAP, row.y)
+        high = max(unit_top(unit) for unit in row.units)
+        row.above.move(high + ROW_GAP, row.y)
         return row.above.edge + row.above.depth + 0.4
 
     def draw(self, canvas) -> None:
-        for side, groups in self.columns.items():
+        for groups in self.columns.values():
             for group in groups:
                 for row in group.rows:
                     for unit in row.units:
                         draw_unit(canvas, unit)
-                x1, y1, x2, y2 = group.box
-                # the ring side that faces the trunks, which the tracks cross
-                ties = {group.tie: x1 + 0.15 if side == "right" else x2 - 0.15}
-                canvas.ring(x1, y1, x2, y2, group.well)
-                for bar in group.bars:
-                    canvas.bar(x1, bar, x2, group.well)
+                for ring in group.rings:
+                    x1, y1, x2, y2 = ring.box
+                    canvas.ring(x1, y1, x2, y2, ring.well)
+                    for bar in group.bars:
+                        canvas.bar(x1, bar, x2, ring.well)
                 for row in group.rows:
                     for channel in (row.below, row.above):
-                        canvas.channel(channel, self.trunks, ties)
+                        canvas.channel(channel, self.trunks)
+                    for pin, direction in row.straps:
+                        canvas.rect("Metal1", pin.x - pin.width / 2, row.y + pin.y, pin.x + pin.width / 2,
+                                    row.ends[direction])
                 self._implants(canvas, group)
         self._trunks(canvas)
         self._outer_ring(canvas)
 
     def _implants(self, canvas, group: Group) -> None:
         x1, y1, x2, y2 = group.box
-        if group.rows[0].kind in ("nmos", "pmos"):
+        if group.mos:
             canvas.rect("ThickGateOx", x1 - 0.5, y1 - 0.5, x2 + 0.5, y2 + 0.5)
-        if group.well == "n":     # NW.e1: 0.62 around an n+ tie in ThickGateOx
-            canvas.rect("NWell", x1 - 0.7, y1 - 0.7, x2 + 0.7, y2 + 0.7)
+        for ring in group.rings:
+            if ring.well == "n":
+                x1, y1, x2, y2 = ring.box
+                canvas.rect("NWell", x1 - WELL_EDGE, y1 - WELL_EDGE, x2 + WELL_EDGE, y2 + WELL_EDGE)
 
-    def _trunks(self, canvas) -> None:
+    def well_errors(self) -> list[str]:
+        """What is wrong with the n-wells: a pMOS unit not in exactly one n-well, or in a well whose
+        net is not its bulk's, or a p+ terminal at VDD in a well that is not at VDD (it would
+        forward-bias the well), or two wells at different nets closer than NW.b1's 1.8 um."""
+        errors = []
+        wells = [ring for group in self.groups for ring in group.rings if ring.well == "n"]
+        for group in self.groups:
+            for unit in group.units():
+                d = unit.device
+                if d.kind != "pmos":
+                    continue
+                inside = [ring for ring in wells if ring.box[0] < unit_left(unit) and unit_right(unit) < ring.box[2]
+                          and ring.box[1] < unit_bottom(unit) and unit_top(unit) < ring.box[3]]
+                if len(inside) != 1:
+                    errors.append(f"{d.name} is in {len(inside)} n-wells")
+                    continue
+                tie = inside[0].tie
+                if tie != d.nets["b"]:
+                    errors.append(f"{d.name} has its bulk at {d.nets['b']} in a well at {tie}")
+                if tie != "VDD" and "VDD" in (d.nets["d"], d.nets["s"]):
+                    errors.append(f"{d.name} puts p+ at VDD in the well at {tie}")
+        for index, one in enumerate(wells):
+            for other in wells[index + 1:]:
+                if one.tie == other.tie:
+                    continue
+                gap = max(other.box[0] - one.box[2], one.box[0] - other.box[2],
+                          other.box[1] - one.box[3], one.box[1] - other.box[3]) - 2 * WELL_EDGE
+                if gap < 1.8:
+                    errors.append(f"wells at {one.tie} and {other.tie} {gap:.2f} um apart")
+        return errors
+
+    def spans(self) -> dict[str, list[float]]:
+        """The lowest and highest track of each trunk's net."""
         spans: dict[str, list[float]] = {}
         for group in self.groups:
             for row in group.rows:
@@ -276,7 +475,11 @@ class Floor:
                         if track.net in self.trunks:
                             low, high = spans.setdefault(track.net, [track.y, track.y])
                             spans[track.net] = [min(low, track.y), max(high, track.y)]
-        top = max(group.box[3] for group in self.groups)
+        return spans
+
+    def _trunks(self, canvas) -> None:
+        spans = self.spans()
+        top = max(group.extent[1] for group in self.groups)
         self.outer = (min(g.box[0] for g in self.groups) - GROUP_GAP - 0.3, -GROUP_GAP - 0.3,
                       max(g.box[2] for g in self.groups) + GROUP_GAP + 0.3, top + GROUP_GAP + 0.3)
         for net, x in self.trunks.items():
@@ -290,6 +493,12 @@ class Floor:
             if net in self.ports:
                 canvas.rect("Metal3.pin", x - TRUNK_WIDTH / 2, high + 0.3, x + TRUNK_WIDTH / 2, high + 1.3)
                 canvas.label(net, "Metal3.pin", x, high + 0.8)
+            if net in self.labels:
+                # a net's name on its own metal, so that extraction keeps it
+                canvas.label(net, "Metal3", x, (low + high) / 2)
+        for net in self.labels:
+            if net not in self.trunks:
+                raise ValueError(f"label {net} is on no trunk")
 
     def _outer_ring(self, canvas) -> None:
         x1, y1, x2, y2 = self.outer

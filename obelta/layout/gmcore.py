@@ -1,62 +1,197 @@
-"""The floor plan of gmcore: which unit goes where.
+"""The floor plan of gmcore: which unit goes where, from the names of the device list.
 
-Left of the trunks, bottom up: the capacitors (two rows of cmim) and the resistors (R and RC in
-one row). Right of them: the nMOS and the pMOS. Each group is in its own ring. The pair MA/MAP
-is in common centroid (ABBA ABBA) with end dummies; M5/M5P, M6/M6P and M7/M7P are ABBA; the
-mirrors MA1/MA2 of both halves are interleaved over four rows, half B the mirror of half A, so
-that both sides share one centroid; R's segments of halves A and B are interdigitated between
-end dummies.
+Right of the trunks, bottom up: MA and MA1 of both halves in four n-wells (two rows), MT in its
+own n-well at SC, the pMOS sources in an n-well at VDD (M9 and M4, M5, M8), the regulated-cascode
+output sinks (M1, M2 and M3) and side N's CZ. Left of them, bottom up: CP and CSX, the sinks of X
+and the second stage (MA2 and M6, M7), the resistors (RZ, R) and side P's CZ. Every well and every
+group has its own ring. The groups of S, X and Y sit at the bottom of both columns, next to the
+wells, so that their trunks stay short.
+
+- MA and MA1 of each half sit in two n-wells at its own S; the four wells are a cross-coupled
+  quad, SP SN below and SN SP above, the upper row the lower turned through 180 degrees with its
+  units of half B, so that MA and MAP, MA1 and MA1P share one centroid and SP and SN have the
+  same wiring: in each row the tie of one runs to the nearer well and the other's to the
+  farther. Every well ends in a dummy at its own S on both sides, and holds nothing else: its
+  channels run outside its ring (a tight group), which keeps the well small.
+- Matched pairs of the sources and sinks lie in common centroid along their rows, half A of
+  both sides interleaved on the left and half B the mirror of it on the right (A B B A); M5 and
+  M1 between end dummies; M7 in two rows (A B over B A), each between two dummies.
+- R's segments of halves A and B fill mirrored slots (A B A B B A B A for four each) between two
+  dummies, the ends at SP and SN next to the trunks and SC's at the far end; RZ and RZP below it.
+- CP and CSX are two rows, each one CP unit and one side's CSX, CSX next to the trunks.
+- The trunks are side P's nets, then side N's in the mirrored order (TRUNKS), so that in every
+  channel a net of one side has the mirror of the other's neighbours; S, X and Y keep a wider
+  gap (QUIET). YP and YN are named on their trunks (LABELS).
 """
 
 from __future__ import annotations
 
-from obelta.layout.floor import Group, make_row
+import re
 
-PAIR = ["Dpair_0", "MA_A0", "MAP_A0", "MAP_A1", "MA_A1", "MA_B0", "MAP_B0", "MAP_B1", "MA_B1", "Dpair_1"]
-SOURCE = ["Dsource_0", "M5_A0", "M5P_A0", "M5P_B0", "M5_B0", "Dsource_1", "MT_A0", "MT_B0"]
-SINK = ["Dsink_0", "M6_A0", "M6P_A0", "M6P_B0", "M6_B0", "M7_A0", "M7P_A0", "M7P_B0", "M7_B0", "Dsink_1"]
+from obelta.layout.floor import Group, Ring, make_row
 
 
-def mirror_rows() -> list[list[str]]:
-    """Four rows of five units between two dummies: P N P N P, then N P N P N, in each half.
+def units(names: list[str], base: str, half: str) -> list[str]:
+    """The units of half A or B of device base, in order."""
+    found = [name for name in names if re.fullmatch(rf"{re.escape(base)}_{half}\d+", name)]
+    return sorted(found, key=lambda name: int(name.rsplit("_", 1)[1][1:]))
 
-    The units of half A fill the first two rows, those of half B the last two in the mirrored
-    order, so that MA1, MA2 and their primed copies share one centroid.
-    """
+
+def numbered(names: list[str], prefix: str) -> list[str]:
+    found = [name for name in names if re.fullmatch(rf"{re.escape(prefix)}\d+", name)]
+    return sorted(found, key=lambda name: int(name[len(prefix):]))
+
+
+def centroid_row(names: list[str], pairs: list[tuple[str, str]], dummies: list[str] = ()) -> list[str]:
+    """Half A of every pair interleaved from the left, half B the mirror of it, between the dummies."""
+    left, right = [], []
+    for first, second in pairs:
+        for half, out in (("A", left), ("B", right)):
+            a, b = units(names, first, half), units(names, second, half)
+            if len(a) != len(b):
+                raise ValueError(f"{first} and {second} differ in units of half {half}")
+            for pair in zip(a, b):
+                out.extend(pair)
+    dummies = list(dummies)
+    ends = dummies[: len(dummies) // 2], dummies[len(dummies) // 2:]
+    return [*ends[0], *left, *reversed(right), *ends[1]]
+
+
+def cross_rows(names: list[str], first: str, second: str, dummies: list[str]) -> tuple[list[str], list[str]]:
+    """A pair in two rows, half A interleaved in the lower, half B in the mirror of it in the upper
+    (A B over B A), each row between two dummies: a two-dimensional common centroid."""
+    if len(dummies) != 4:
+        raise ValueError(f"{first} in two rows needs four dummies, not {len(dummies)}")
     rows = []
     for half in "AB":
-        p = iter([f"MA2_{half}0", f"MA2_{half}1", f"MA1_{half}0", f"MA2_{half}2", f"MA2_{half}3"])
-        n = iter([f"MA2P_{half}0", f"MA2P_{half}1", f"MA1P_{half}0", f"MA2P_{half}2", f"MA2P_{half}3"])
-        units = [next(p) if side == "P" else next(n) for side in "PNPNPNPNPN"]
-        rows += [units[:5], units[5:]]
-    rows[2], rows[3] = rows[3][::-1], rows[2][::-1]
-    return [[f"Dmirror_{2 * index}", *units, f"Dmirror_{2 * index + 1}"] for index, units in enumerate(rows)]
+        a, b = units(names, first, half), units(names, second, half)
+        if len(a) != len(b):
+            raise ValueError(f"{first} and {second} differ in units of half {half}")
+        rows.append([name for pair in zip(a, b) for name in pair])
+    return [dummies[0], *rows[0], dummies[1]], [dummies[2], *reversed(rows[1]), dummies[3]]
 
 
-MIRROR = mirror_rows()
-RES = ["DR_0", "R_A0", "R_B0", "R_A1", "R_B1", "R_A2", "R_B2", "R_A3", "R_B3", "DR_1"]
-RC = ["RC_A0", "RCP_A0", "RC_A1", "RCP_A1", "RCP_B0", "RC_B0", "RCP_B1", "RC_B1"]
-CAPS = [["CC_A", "CP_0", "CP_1", "CCP_A"], ["CCP_B", "CP_2", "CP_3", "CC_B"]]
+def well_rows(names: list[str]) -> tuple[list, list]:
+    """The four wells: (row, [(tie, names of the well), ...]) for the lower and the upper row."""
+    sides = {"SP": ("", "wellP"), "SN": ("P", "wellN")}
+
+    def well(tie, half, low):
+        suffix, group = sides[tie]
+        dummies = numbered(names, f"D{group}_")
+        if len(dummies) != 4:
+            raise ValueError(f"the wells at {tie} need four dummies, not {len(dummies)}")
+        core = units(names, f"MA{suffix}", half) + units(names, f"MA1{suffix}", half)
+        if low:
+            return [dummies[0], *core, dummies[1]]
+        return [dummies[3], *reversed(core), dummies[2]]
+
+    lower = [("SP", well("SP", "A", True)), ("SN", well("SN", "A", True))]
+    upper = [("SN", well("SN", "B", False)), ("SP", well("SP", "B", False))]
+    return lower, upper
+
+
+def res_row(names: list[str]) -> list[str]:
+    """R's halves in mirrored slots, SP's and SN's ends on the right (next to the trunks)."""
+    a, b = numbered(names, "R_A"), numbered(names, "R_B")
+    if len(a) != len(b) or len(a) % 2:
+        raise ValueError(f"R needs halves of one even number of segments, not {len(a)} and {len(b)}")
+    left = ["A" if index % 2 == 0 else "B" for index in range(len(a))]
+    slots = left + left[::-1]
+    # fill the slots from the right: A from SP inwards, B from SN inwards
+    chains = {"A": iter(a), "B": iter(reversed(b))}
+    row = [None] * len(slots)
+    for index in reversed(range(len(slots))):
+        row[index] = next(chains[slots[index]])
+    dummies = numbered(names, "DR_")
+    return [dummies[0], *row, *dummies[1:]]
+
+
+def plan(devices) -> tuple[dict[str, list], tuple]:
+    """The rows by name, each a list of unit names with None between two rings, and the wells."""
+    names = [device.name for device in devices]
+    lower, upper = well_rows(names)
+    cp = numbered(names, "CP_")
+    m7 = cross_rows(names, "M7", "M7P", numbered(names, "Dsink_"))
+    rows = {
+        "wells_low": [*lower[0][1], None, *lower[1][1]],
+        "wells_high": [*upper[0][1], None, *upper[1][1]],
+        "mt": [*numbered(names, "Dtune_")[:1], *units(names, "MT", "B"), *units(names, "MT", "A"),
+               *numbered(names, "Dtune_")[1:]],
+        "m5": centroid_row(names, [("M5", "M5P")], numbered(names, "Dsource_")),
+        "m9m4": centroid_row(names, [("M9", "M9P"), ("M4", "M4P")]),
+        "m8": centroid_row(names, [("M8", "M8P")]),
+        "ma2m6": centroid_row(names, [("MA2", "MA2P"), ("M6", "M6P")]),
+        "m7a": m7[0],
+        "m7b": m7[1],
+        "m1": centroid_row(names, [("M1", "M1P")], numbered(names, "Doutput_")),
+        "m2m3": centroid_row(names, [("M2", "M2P"), ("M3", "M3P")]),
+        "cp_a": [*cp[0::2], *numbered(names, "CSX_")],
+        "cp_b": [*cp[1::2], *numbered(names, "CSXP_")],
+        "r": res_row(names),
+        "rz": [name for pair in zip(numbered(names, "RZ_"), numbered(names, "RZP_")) for name in pair],
+    }
+    for side, prefix in (("p", "CZ_"), ("n", "CZP_")):
+        for index, row in enumerate(cz_rows(numbered(names, prefix))):
+            rows[f"cz{side}{index}"] = row
+    return rows, (lower, upper)
+
+
+def cz_rows(units: list[str], per_row: int = 2) -> list[list[str]]:
+    """One side's CZ units, per_row to a row."""
+    return [units[index:index + per_row] for index in range(0, len(units), per_row)]
+
+
+# the groups of each column, bottom up: (name, rows bottom up, ring's net, "p" or "n")
+LEFT = [("caps", ["cp_a", "cp_b"], "VSS", "p"), ("sink", ["ma2m6", "m7a", "m7b"], "VSS", "p"),
+        ("res", ["rz", "r"], "VSS", "p"), ("czp", ["czp*"], "VSS", "p")]
+RIGHT = [("wells_low", ["wells_low"], None, "n"), ("wells_high", ["wells_high"], None, "n"),
+         ("tune", ["mt"], "SC", "n"), ("source", ["m9m4", "m5", "m8"], "VDD", "n"),
+         ("output", ["m1", "m2m3"], "VSS", "p"), ("czn", ["czn*"], "VSS", "p")]
+# groups whose wells hold only their units: the channels run outside the rings, the pins leave on Metal3
+TIGHT = ["wells_low", "wells_high", "tune"]
+LABELS = ["YP", "YN"]      # MA1's gates, named in the extracted netlist for the benches that probe them
+# the trunks left to right: the nets of side P, then those of side N in the mirrored order, so that in
+# every channel each net of one side has the mirror of the other's neighbours; S, X and Y in the
+# middle with a wider gap either side of each (QUIET)
+SIDE_P = ["DP", "GP", "KP", "QP", "ZP", "OUTP", "INP", "YP", "XP", "SP"]
+TRUNKS = ["VSS", "VDD", "SC", "VBC", "VBL", "VBLC", *SIDE_P,
+          *[net[:-1] + "N" for net in reversed(SIDE_P)], "VBN", "VBP", "VCMFB", "VTG"]
+QUIET = ["YP", "XP", "SP", "SN", "XN", "YN"]
+
+
+def matching(rows: dict, patterns: list[str]) -> list[str]:
+    """The names of rows that match the patterns (cz* for cz0, cz1 ...), in order."""
+    found = []
+    for pattern in patterns:
+        if pattern.endswith("*"):
+            found += sorted((r for r in rows if re.fullmatch(re.escape(pattern[:-1]) + r"\d+", r)),
+                            key=lambda r: int(r[len(pattern) - 1:]))
+        else:
+            found.append(pattern)
+    return found
 
 
 def columns(devices) -> tuple[list[Group], list[Group]]:
     """The groups left of the trunks and right of them, each list bottom up."""
     by_name = {device.name: device for device in devices}
-    placed = [name for rows in (PAIR, SOURCE, SINK, *MIRROR, RES, RC, *CAPS) for name in rows]
+    rows, wells = plan(devices)
+    used = [row for _, patterns, _, _ in LEFT + RIGHT for row in matching(rows, patterns)]
+    placed = [name for row in used for name in rows[row] if name is not None]
     missing = set(by_name) - set(placed)
     unknown = set(placed) - set(by_name)
-    if missing or unknown or len(placed) != len(set(placed)):
-        raise ValueError(f"gmcore floor plan: unplaced {sorted(missing)}, unknown {sorted(unknown)}")
+    twice = sorted({name for name in placed if placed.count(name) > 1})
+    if missing or unknown or twice:
+        raise ValueError(f"gmcore floor plan: unplaced {sorted(missing)}, unknown {sorted(unknown)}, twice {twice}")
+    ties = {"wells_low": wells[0], "wells_high": wells[1]}
 
-    def row(kind, names):
-        return make_row(kind, [by_name[name] for name in names])
+    def group(name, patterns, tie, well):
+        made = []
+        for row in matching(rows, patterns):
+            kind = by_name[next(n for n in rows[row] if n is not None)].kind
+            made.append(make_row(kind, [by_name[n] if n is not None else None for n in rows[row]]))
+        tight = name in TIGHT
+        if tie is None:
+            return Group(name, made, rings=[Ring(net, well, set(names)) for net, names in ties[name]], tight=tight)
+        return Group(name, made, tie=tie, well=well, tight=tight)
 
-    left = [
-        Group("cap", [row("cmim", names) for names in CAPS], tie="VSS", well="p"),
-        Group("res", [row("rppd", RES + RC)], tie="VSS", well="p"),
-    ]
-    right = [
-        Group("nmos", [row("nmos", SINK), *(row("nmos", names) for names in MIRROR)], tie="VSS", well="p"),
-        Group("pmos", [row("pmos", PAIR), row("pmos", SOURCE)], tie="VDD", well="n"),
-    ]
-    return left, right
+    return [group(*spec) for spec in LEFT], [group(*spec) for spec in RIGHT]

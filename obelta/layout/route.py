@@ -28,19 +28,24 @@ def snap(value: float) -> int:
 
 @dataclass
 class Pin:
+    """Where a net enters a channel. y is relative to the channel's base (its row's bottom); a pin
+    of y None is met by a via on the track itself (a ring's side, which crosses every track)."""
+
     net: str
     x: float
-    y: float
+    y: float | None
     layer: str = "Metal1"
     width: float = 0.16
+    start: str | None = None    # a via stack from this metal at the pin's own end (a wire that leaves a ring)
 
 
 @dataclass
 class Track:
     net: str
-    y: float
+    index: int
     left: float
     right: float
+    y: float = 0.0
 
 
 @dataclass
@@ -55,6 +60,13 @@ class Channel:
     pins: list[Pin] = field(default_factory=list)
     layer: str = "Metal2"
     tracks: list[Track] = field(default_factory=list)
+    base: float = 0.0
+
+    def move(self, edge: float, base: float = 0.0) -> None:
+        """Put the channel's edge and its pins' base at their place; the tracks keep their order."""
+        self.edge, self.base = edge, base
+        for track in self.tracks:
+            track.y = self.track_y(track.index)
 
     def assign(self, reach: dict[str, float] | None = None) -> None:
         """Left-edge track assignment. A net in reach runs on to its x there (its trunk)."""
@@ -77,7 +89,7 @@ class Channel:
             else:
                 rows[net] = len(ends)
                 ends.append(high)
-        self.tracks = [Track(net, self.track_y(rows[net]), spans[net][0], spans[net][1]) for net in order]
+        self.tracks = [Track(net, rows[net], spans[net][0], spans[net][1], self.track_y(rows[net])) for net in order]
 
     def track_y(self, index: int) -> float:
         return self.edge + self.side * (0.6 + TRACK_WIDTH / 2 + index * TRACK_PITCH)
@@ -156,20 +168,24 @@ class Canvas:
         for x in _stations(x1 + w + 0.5, x2 - w - 0.5):     # clear of the ring's own contacts
             self.cont(x, y + w / 2)
 
-    def channel(self, channel: Channel, trunks: dict[str, float], ties: dict[str, float] | None = None) -> None:
-        """Draw the pins' vertical wires, the tracks and the vias to the trunks (Metal3) and ring ties (Metal1)."""
+    def channel(self, channel: Channel, trunks: dict[str, float]) -> None:
+        """Draw the pins' vertical wires, the tracks and the vias to the pins and the trunks (Metal3)."""
         layer = channel.layer
         for pin in channel.pins:
             track = channel.track(pin.net)
-            self.rect(pin.layer, pin.x - pin.width / 2, pin.y, pin.x + pin.width / 2, track.y)
+            if pin.y is not None:
+                self.rect(pin.layer, pin.x - pin.width / 2, channel.base + pin.y, pin.x + pin.width / 2, track.y)
+                if pin.start:
+                    y = channel.base + pin.y
+                    self.via(pin.start, pin.layer, pin.x, y)
+                    # M1.d: a gate's contact pad and the stack's are too small alone; grow them up
+                    self.rect(pin.start, pin.x - VIA_PAD / 2, y - 0.13, pin.x + VIA_PAD / 2, y + 0.2)
             self.via(*sorted((pin.layer, layer), key=STACK.index), pin.x, track.y)
         for track in channel.tracks:
             self.rect(layer, track.left - TRACK_END, track.y - TRACK_WIDTH / 2,
                       track.right + TRACK_END, track.y + TRACK_WIDTH / 2)
             if track.net in trunks:
                 self.via(*sorted(("Metal3", layer), key=STACK.index), trunks[track.net], track.y)
-            if ties and track.net in ties:
-                self.via("Metal1", layer, ties[track.net], track.y)
 
 
 def _stations(start: float, stop: float) -> list[float]:

@@ -1,0 +1,366 @@
+"""Run one bench of a cell at a set of corners and collect its figures.
+
+A bench is a template benches/FAMILY/BENCH.sp.j2. Each corner gets its own folder
+build/bench/CELL/BENCH/CORNER/ with a copy of the cell netlist and a deck rendered with the
+corner's libraries and the sizing, and the decks run in a pool of workers, one ngspice process of
+one thread each.
+"""
+
+from __future__ import annotations
+
+import csv
+import math
+import re
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from obelta import corners as corner_table
+from obelta import ngspice
+from obelta.corners import Corner
+
+FAMILIES = {"gmcore": "gmcell"}
+DEFAULT_SIZING = "designs/gmcell/sizing.toml"
+CROSSINGS = "benches/{family}/crossings.toml"
+RUN_ROOT = "build/bench"
+NETLIST_COPY = "cell.spice"
+
+MOS_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos")
+PASSIVE_MODELS = ("rppd", "rsil", "rhigh", "cap_cmim", "cap_rfcmim")
+# Magic's extraction writes the pieces of a net as NET__PIECE
+PIECE = "__"
+INSTANCE = re.compile(r"^[A-Za-z]\w*$")
+
+AC_FIGURES = [
+    "tune_clamped", "vtune_v", "gm_tuned_us", "gm_ac_us", "phase_excess_deg", "phase_5meg_deg",
+    "gm_ratio_5meg", "gm_peak_ratio", "cm_gain", "idd_ua", "sat_min_v",
+]
+BENCHES = {"ac": AC_FIGURES}
+
+# sizing keys that the gmcore bias block reads
+CORE_KEYS = ("reference_ua", "ib1_ua", "ib2_ua", "ib3_ua")
+TRANSLATOR_KEYS = ("voff_v", "gain")
+BIAS_KEYS = ("cascode_node_v", "load_drop_v")
+REPLICAS = ("M5", "M6", "M7", "M8", "M9", "M1")
+SIZE_KEYS = ("w_um", "l_um", "fingers")
+
+
+class BenchError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Mos:
+    name: str
+    model: str
+    nets: tuple[str, str, str, str]
+
+    @property
+    def figure(self) -> str:
+        return f"sat_{self.name}"
+
+
+@dataclass
+class Result:
+    corner: Corner
+    deck: Path
+    figures: dict[str, float] = field(default_factory=dict)
+    error: str | None = None
+
+
+def _net(token: str) -> str:
+    return token.split(PIECE, 1)[0].upper()
+
+
+def _logical_lines(text: str, path: Path) -> list[tuple[int, str]]:
+    """Lines with their continuations joined, comments and blank lines left out."""
+    lines: list[tuple[int, str]] = []
+    for number, raw in enumerate(text.splitlines(), start=1):
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise BenchError(f"netlist {path}, line {number}: continuation with nothing to continue")
+            lines[-1] = (lines[-1][0], f"{lines[-1][1]} {line[1:].strip()}")
+        else:
+            lines.append((number, line))
+    return lines
+
+
+def signal_devices(path: Path, cell: str) -> list[Mos]:
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise BenchError(f"netlist {path}: {error.strerror}") from error
+    return devices_of(text, path, cell)
+
+
+def devices_of(text: str, path: Path, cell: str) -> list[Mos]:
+    """MOS devices of the cell's subcircuit less shorted dummies and the tuning device.
+
+    Works on the schematic netlist and on the extracted one, where a net may come in pieces
+    NET__PIECE. A dummy has its four terminals on one net; the tuning device MT is the one whose
+    drain and source are SP and SN.
+    """
+    inside = False
+    found = False
+    devices: list[Mos] = []
+    names: set[str] = set()
+    for number, line in _logical_lines(text, path):
+        tokens = line.split()
+        keyword = tokens[0].lower()
+        where = f"netlist {path}, line {number}"
+        if keyword == ".subckt":
+            if inside:
+                raise BenchError(f"{where}: subcircuit inside {cell}, the saturation check reads one level only")
+            if len(tokens) > 1 and tokens[1].lower() == cell.lower():
+                inside = found = True
+            continue
+        if keyword == ".ends":
+            inside = False
+            continue
+        if not inside:
+            continue
+        if keyword.startswith("m"):
+            raise BenchError(f"{where}: bare MOS {tokens[0]}, expected the kit's subcircuits: {line!r}")
+        if not keyword.startswith("x"):
+            continue
+
+        positional = []
+        for index, token in enumerate(tokens[1:], start=1):
+            if "=" in token:
+                if any("=" not in rest for rest in tokens[index:]):
+                    raise BenchError(f"{where}: garbled parameters: {line!r}")
+                break
+            positional.append(token)
+        if len(positional) < 2:
+            raise BenchError(f"{where}: instance without nets or model: {line!r}")
+        model = positional[-1].lower()
+        nets = tuple(_net(token) for token in positional[:-1])
+        if model in PASSIVE_MODELS:
+            continue
+        if model not in MOS_MODELS:
+            raise BenchError(f"{where}: unknown subcircuit {positional[-1]}, the saturation check cannot see inside it")
+        if len(nets) != 4:
+            raise BenchError(f"{where}: {model} needs four nets, not {len(nets)}: {line!r}")
+        if not INSTANCE.match(tokens[0]):
+            raise BenchError(f"{where}: instance name {tokens[0]!r} cannot name a figure")
+
+        name = tokens[0].lower()
+        if name in names:
+            raise BenchError(f"{where}: instance {tokens[0]} given twice")
+        names.add(name)
+        drain, _, source, _ = nets
+        if len(set(nets)) == 1 or {drain, source} == {"SP", "SN"}:
+            continue
+        devices.append(Mos(name, model, nets))
+
+    if not found:
+        raise BenchError(f"netlist {path}: no subcircuit {cell}")
+    if inside:
+        raise BenchError(f"netlist {path}: subcircuit {cell} has no .ends")
+    if not devices:
+        raise BenchError(f"netlist {path}: no MOS device of {cell} in the signal path")
+    return devices
+
+
+def expected_figures(bench: str, devices: list[Mos]) -> list[str]:
+    return BENCHES[bench] + [device.figure for device in devices]
+
+
+def least_saturated(figures: dict[str, float], devices: list[Mos]) -> tuple[str, float]:
+    margins = {device.name: figures[device.figure] for device in devices if device.figure in figures}
+    if not margins:
+        raise BenchError("no saturation margin among the figures")
+    return ngspice.worst(margins, "min")
+
+
+def _number(section: dict, key: str, where: str) -> float:
+    value = section.get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise BenchError(f"{where}: {key} must be a number, not {value!r}")
+    return value
+
+
+def load_sizing(path: str | Path | None = None) -> dict:
+    path = Path(path) if path is not None else corner_table.project_root() / DEFAULT_SIZING
+    try:
+        with open(path, "rb") as stream:
+            sizing = tomllib.load(stream)
+    except OSError as error:
+        raise BenchError(f"sizing {path}: {error.strerror}") from error
+    except tomllib.TOMLDecodeError as error:
+        raise BenchError(f"sizing {path}: not valid TOML: {error}") from error
+
+    for section, keys in (("core", CORE_KEYS), ("translator", TRANSLATOR_KEYS), ("bias", BIAS_KEYS)):
+        if not isinstance(sizing.get(section), dict):
+            raise BenchError(f"sizing {path}: no [{section}] table")
+        for key in keys:
+            value = _number(sizing[section], key, f"sizing {path}, [{section}]")
+            if section != "translator" and value <= 0:
+                raise BenchError(f"sizing {path}, [{section}]: {key} must be positive, not {value}")
+    if not isinstance(sizing.get("mos"), dict):
+        raise BenchError(f"sizing {path}: no [mos] tables")
+    for name in REPLICAS:
+        device = sizing["mos"].get(name)
+        if not isinstance(device, dict):
+            raise BenchError(f"sizing {path}: no [mos.{name}] table")
+        if device.get("model") not in MOS_MODELS:
+            raise BenchError(f"sizing {path}, [mos.{name}]: unknown model {device.get('model')!r}")
+        for key in SIZE_KEYS:
+            if _number(device, key, f"sizing {path}, [mos.{name}]") <= 0:
+                raise BenchError(f"sizing {path}, [mos.{name}]: {key} must be positive")
+        if not isinstance(device["fingers"], int):
+            raise BenchError(f"sizing {path}, [mos.{name}]: fingers must be a whole number")
+    return sizing
+
+
+def bench_template(cell: str, bench: str) -> Path:
+    if cell not in FAMILIES:
+        raise BenchError(f"unknown cell {cell!r}, known cells {sorted(FAMILIES)}")
+    folder = corner_table.project_root() / "benches" / FAMILIES[cell]
+    template = folder / f"{bench}.sp.j2"
+    if bench not in BENCHES or not template.is_file():
+        known = sorted(name for name in BENCHES if (folder / f"{name}.sp.j2").is_file())
+        raise BenchError(f"unknown bench {bench!r} for {cell}, known benches {known}")
+    return template
+
+
+def select_corners(cell: str, names: list[str], crossings: bool) -> list[Corner]:
+    path = CROSSINGS.format(family=FAMILIES[cell]) if crossings else corner_table.DEFAULT_LIMITS
+    try:
+        table = corner_table.load_corners(path)
+    except (OSError, ValueError) as error:
+        raise BenchError(str(error)) from error
+    if not names:
+        return table
+    known = {item.name: item for item in table}
+    unknown = [name for name in names if name not in known]
+    if unknown:
+        raise BenchError(f"unknown corner {unknown[0]!r}, known corners {list(known)}")
+    return [known[name] for name in dict.fromkeys(names)]
+
+
+def context(cell: str, corner: Corner, netlist: Path, sizing: dict, devices: list[Mos]) -> dict:
+    return {
+        "cell": cell,
+        "libraries": corner_table.library_lines(corner),
+        "temp": corner.temp,
+        "vdd": corner.vdd,
+        "netlist": str(netlist),
+        "core": sizing["core"],
+        "translator": sizing["translator"],
+        "bias": sizing["bias"],
+        "mos": sizing["mos"],
+        "devices": devices,
+    }
+
+
+def _printed(text: str, names: list[str]) -> dict[str, float]:
+    """Figures that a failed run printed before it stopped, for the table only."""
+    figures = {}
+    for line in text.splitlines():
+        match = ngspice.FIGURE.match(line)
+        if match and match.group(1) in names:
+            try:
+                value = float(match.group(2))
+            except ValueError:
+                continue
+            if math.isfinite(value):
+                figures[match.group(1)] = value
+    return figures
+
+
+def _run(result: Result, expected: list[str]) -> Result:
+    try:
+        result.figures = ngspice.run(result.deck, expected)
+    except ngspice.NgspiceError as error:
+        result.error = str(error) if str(result.deck) in str(error) else f"{result.deck}: {error}"
+        log = result.deck.parent / "run.log"
+        if log.is_file():
+            result.figures = _printed(log.read_text(errors="replace"), expected)
+    return result
+
+
+def run_bench(cell: str, bench: str, corners: list[Corner], netlist: Path | None = None,
+              sizing_path: str | Path | None = None, workers: int = 4,
+              progress=None) -> tuple[list[str], list[Mos], list[Result]]:
+    """Render and run the bench at each corner; returns the figure names, devices and results."""
+    template = bench_template(cell, bench)
+    root = corner_table.project_root()
+    netlist = Path(netlist) if netlist is not None else root / "cells" / f"{cell}.spice"
+    if not netlist.is_file():
+        raise BenchError(f"no netlist {netlist}")
+    sizing = load_sizing(sizing_path)
+    text = netlist.read_text()
+    devices = devices_of(text, netlist, cell)
+    expected = expected_figures(bench, devices)
+
+    # Each run simulates its own copy of the netlist, so that a netlist written again while
+    # runs are out cannot change the cell between corners or within one run.
+    results = []
+    for corner in corners:
+        run_dir = root / RUN_ROOT / cell / bench / corner.name
+        try:
+            run_dir.mkdir(parents=True, exist_ok=True)
+            (run_dir / NETLIST_COPY).write_text(text)
+            deck = ngspice.render(template, context(cell, corner, Path(NETLIST_COPY), sizing, devices), run_dir)
+        except (ngspice.NgspiceError, OSError) as error:
+            raise BenchError(f"corner {corner.name}: cannot write the deck: {error}") from error
+        results.append(Result(corner, deck))
+
+    done = 0
+    if progress:
+        progress(done, len(results))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(_run, result, expected) for result in results]
+        for future in as_completed(futures):
+            future.result()
+            done += 1
+            if progress:
+                progress(done, len(results))
+    return expected, devices, results
+
+
+def _format(value: float | None) -> str:
+    return "-" if value is None else f"{value:.4g}"
+
+
+def table(results: list[Result], devices: list[Mos], bench: str) -> str:
+    names = BENCHES[bench]
+    header = ["corner", "run"] + names + ["least_saturated"]
+    rows = [header]
+    for result in results:
+        least = "-"
+        if any(device.figure in result.figures for device in devices):
+            least = least_saturated(result.figures, devices)[0]
+        row = [result.corner.name, "FAIL" if result.error else "ok"]
+        row += [_format(result.figures.get(name)) for name in names] + [least]
+        rows.append(row)
+    widths = [max(len(row[column]) for row in rows) for column in range(len(header))]
+    lines = []
+    for row in rows:
+        cells = [row[0].ljust(widths[0]), row[1].ljust(widths[1])]
+        cells += [cell.rjust(width) for cell, width in zip(row[2:-1], widths[2:-1])]
+        cells.append(row[-1].ljust(widths[-1]))
+        lines.append("  ".join(cells).rstrip())
+    return "\n".join(lines)
+
+
+def write_csv(path: str | Path, results: list[Result], expected: list[str]) -> None:
+    with open(path, "w", newline="") as stream:
+        writer = csv.writer(stream)
+        writer.writerow(["corner"] + expected + ["error"])
+        for result in results:
+            values = [repr(result.figures[name]) if name in result.figures else "" for name in expected]
+            writer.writerow([result.corner.name] + values + [result.error or ""])
+
+
+def progress_line(done: int, total: int) -> None:
+    end = "\n" if done == total else ""
+    sys.stderr.write(f"\r{done}/{total} runs done{end}")
+    sys.stderr.flush()

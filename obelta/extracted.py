@@ -1,0 +1,104 @@
+"""Capacitance per net in an extracted netlist.
+
+Magic splits a net into pieces: NET itself and NET__<suffix> (a label's or a node's piece), in
+either case. The capacitance on a net is the sum over every capacitor element (C...) with a
+terminal on one of its pieces: a coupling capacitor between two nets counts on both, a
+capacitor to ground counts on its net, and one with both ends on the net counts once. Device
+instances (X... cap_cmim) are not wiring and are not counted.
+
+    python3 -m obelta.extracted build/extracted/gmcore.spice SP SN XP XN
+"""
+
+from __future__ import annotations
+
+import re
+import sys
+from pathlib import Path
+
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(?:(meg|[tgkmunpfa])(f?))?", re.IGNORECASE)
+
+
+def value(text: str) -> float:
+    """A SPICE number: 8.57e-16, 1.5f, 2.2pF (a scale, then at most an F)."""
+    match = NUMBER.fullmatch(text)
+    if not match:
+        raise ValueError(f"not a SPICE number: {text!r}")
+    number, scale, _ = match.groups()
+    return float(number) * (SCALES[scale.lower()] if scale else 1.0)
+
+
+def lines(text: str) -> list[str]:
+    """The netlist's logical lines, continuations joined and comments dropped."""
+    joined: list[str] = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line)
+    return joined
+
+
+def capacitors(text: str) -> list[tuple[str, str, str, float]]:
+    """Every capacitor element as (name, node, node, farads); an unreadable one fails."""
+    found = []
+    for line in lines(text):
+        if line[0] not in "cC":
+            continue
+        fields = line.split()
+        if len(fields) < 4:
+            raise ValueError(f"capacitor line not understood: {line!r}")
+        try:
+            farads = value(fields[3])
+        except ValueError as error:
+            raise ValueError(f"capacitor line not understood: {line!r}") from error
+        found.append((fields[0], fields[1], fields[2], farads))
+    return found
+
+
+def nodes(text: str) -> set[str]:
+    """Every node named on an element or a subcircuit line (a crude but sufficient reading)."""
+    seen: set[str] = set()
+    for line in lines(text):
+        fields = line.split()
+        head = fields[0].lower()
+        if head.startswith("."):
+            if head == ".subckt":
+                seen.update(fields[2:])
+            continue
+        for word in fields[1:]:
+            if "=" in word:
+                break
+            seen.add(word)
+    return seen
+
+
+def piece_of(node: str, net: str) -> bool:
+    node, net = node.lower(), net.lower()
+    return node == net or node.startswith(net + "__")
+
+
+def net_capacitance(netlist: Path | str, net: str) -> float:
+    """The capacitance in farads on net (all its pieces) in the extracted netlist at path netlist
+    (or in the text itself, given a string with newlines). A net with no piece fails."""
+    text = netlist if isinstance(netlist, str) and "\n" in netlist else Path(netlist).read_text()
+    if not any(piece_of(node, net) for node in nodes(text)):
+        raise KeyError(f"no net {net} in the extracted netlist")
+    return sum(farads for _, a, b, farads in capacitors(text) if piece_of(a, net) or piece_of(b, net))
+
+
+def main(argv: list[str]) -> int:
+    if len(argv) < 2:
+        print(__doc__.strip().splitlines()[-1].strip(), file=sys.stderr)
+        return 2
+    path, nets = argv[0], argv[1:]
+    for net in nets:
+        print(f"{net}\t{net_capacitance(path, net) * 1e15:.2f} fF")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,362 @@
+"""The ac bench and `obelta bench`, on stand-in networks of known response and on gmcore."""
+
+import csv
+import math
+from pathlib import Path
+
+import jinja2
+import pytest
+from click.testing import CliRunner
+
+from obelta import bench, cli, corners, ngspice
+
+CASES = Path(__file__).parent / "cases" / "bench"
+SIZING = CASES / "sizing.toml"
+POLE_LAG_DEG = -math.degrees(math.atan(5 / 50))
+
+
+@pytest.fixture(autouse=True)
+def run_root(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "RUN_ROOT", tmp_path / "runs")
+
+
+def stand_in(tmp_path, network="pole", common_mode="none", scale=1.0, triode=False, held=(), law="linear") -> Path:
+    """The stand-in cell; held lists the drain voltages of devices at a gate drive of 1 V."""
+    template = jinja2.Environment(undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+    text = template.from_string((CASES / "stand_in.spice.j2").read_text()).render(
+        network=network, common_mode=common_mode, scale=scale, triode=triode, held=held, law=law)
+    path = tmp_path / "stand_in.spice"
+    path.write_text(text)
+    return path
+
+
+def run_ac(netlist, sizing=SIZING, corner="tt_lo") -> bench.Result:
+    _, _, results = bench.run_bench("gmcore", "ac", [corners.corner(corner)], netlist=netlist, sizing_path=sizing, workers=1)
+    return results[0]
+
+
+def passed(result: bench.Result) -> dict[str, float]:
+    assert result.error is None, result.error
+    return result.figures
+
+
+# phase and magnitude
+
+def test_single_pole_reads_a_lag(tmp_path):
+    netlist = stand_in(tmp_path, "pole")
+    result = run_ac(netlist)
+    assert (result.deck.parent / bench.NETLIST_COPY).read_text() == netlist.read_text()
+    figures = passed(result)
+    assert figures["phase_5meg_deg"] == pytest.approx(POLE_LAG_DEG, abs=0.05)
+    assert figures["phase_excess_deg"] == pytest.approx(-POLE_LAG_DEG, abs=0.05)
+    assert figures["gm_ac_us"] == pytest.approx(50.0, rel=1e-3)
+    assert figures["gm_ratio_5meg"] == pytest.approx(1 / math.hypot(1, 0.1), rel=1e-4)
+    # largest at the low end of 1 MHz to 1 GHz
+    assert figures["gm_peak_ratio"] == pytest.approx(1 / math.hypot(1, 1 / 50), rel=1e-4)
+
+
+def test_zero_reads_a_lead(tmp_path):
+    figures = passed(run_ac(stand_in(tmp_path, "zero", common_mode="zero")))
+    assert figures["phase_5meg_deg"] == pytest.approx(-POLE_LAG_DEG, abs=0.05)
+    assert figures["phase_excess_deg"] == pytest.approx(-POLE_LAG_DEG, abs=0.05)
+    assert figures["gm_ratio_5meg"] == pytest.approx(math.hypot(1, 0.1), rel=1e-4)
+    # largest at the top end, 1 GHz for Gm and 200 MHz for the common mode (zero at 20 MHz)
+    assert figures["gm_peak_ratio"] == pytest.approx(math.hypot(1, 1000 / 50), rel=1e-3)
+    assert figures["cm_gain"] == pytest.approx(math.hypot(1, 200 / 20), rel=1e-3)
+
+
+# common mode
+
+def test_cm_gain_of_100_ff_is_one(tmp_path):
+    figures = passed(run_ac(stand_in(tmp_path, "pole")))
+    assert figures["cm_gain"] == pytest.approx(1.0, rel=0.02)
+
+
+def test_cm_gain_takes_the_largest_value(tmp_path):
+    # a pole at 20 MHz, largest at 1 MHz
+    figures = passed(run_ac(stand_in(tmp_path, "pole", common_mode="pole")))
+    assert figures["cm_gain"] == pytest.approx(1 / math.hypot(1, 1 / 20), rel=1e-3)
+
+
+# tuning step
+
+def scale_for_crossing(vtune):
+    """Scale of the linear law that puts 50 uS at vtune."""
+    return 1.012 / (0.64 + 0.62 * (vtune - 0.8))
+
+
+@pytest.mark.parametrize("scale, vtune, gm_us", [(2.0, 0.8, 2 * 50 * 0.64 / 1.012),
+                                                 (0.5, 2.0, 0.5 * 50 * 1.384 / 1.012)])
+def test_no_crossing_clamps_at_the_nearer_end_and_runs(tmp_path, scale, vtune, gm_us):
+    figures = passed(run_ac(stand_in(tmp_path, scale=scale)))
+    assert figures["tune_clamped"] == 1
+    assert figures["vtune_v"] == pytest.approx(vtune, abs=1e-6)
+    assert figures["gm_tuned_us"] == pytest.approx(gm_us, rel=1e-4)
+    assert figures["gm_ac_us"] == pytest.approx(gm_us, rel=1e-3)
+    assert figures["phase_5meg_deg"] == pytest.approx(POLE_LAG_DEG, abs=0.05)
+
+
+@pytest.mark.parametrize("crossing, clamped, vtune", [(0.805, 0, 0.805), (0.795, 1, 0.8),
+                                                      (1.995, 0, 1.995), (2.005, 1, 2.0)])
+def test_crossing_just_inside_and_outside_each_end(tmp_path, crossing, clamped, vtune):
+    figures = passed(run_ac(stand_in(tmp_path, scale=scale_for_crossing(crossing))))
+    assert figures["tune_clamped"] == clamped
+    assert figures["vtune_v"] == pytest.approx(vtune, abs=1e-4)
+    if not clamped:
+        assert figures["gm_tuned_us"] == pytest.approx(50.0, abs=0.01)
+
+
+@pytest.mark.parametrize("law, scale, message", [("inverted", 1.0, "falls to"), ("linear", 20.0, "reaches")])
+def test_sweep_off_the_operating_region_fails(tmp_path, law, scale, message):
+    # a negative Gm, or one of over 1 mS, is a wrong operating point and no tuning
+    result = run_ac(stand_in(tmp_path, law=law, scale=scale))
+    assert result.error is not None
+    assert message in result.error
+
+
+def test_ac_gm_apart_from_the_tuned_gm_fails(tmp_path):
+    result = run_ac(stand_in(tmp_path, law="compressive"))
+    assert result.error is not None
+    assert "at the tuned point" in result.error
+
+
+def test_just_inside_the_operating_region_passes(tmp_path):
+    # 1 mS is reached at VTUNE 2.0 V only just
+    figures = passed(run_ac(stand_in(tmp_path, scale=0.999e-3 / (50e-6 * 1.384 / 1.012))))
+    assert figures["tune_clamped"] == 1
+
+
+def test_first_of_two_crossings_is_taken(tmp_path):
+    figures = passed(run_ac(stand_in(tmp_path, law="hump")))
+    assert figures["tune_clamped"] == 0
+    assert figures["vtune_v"] == pytest.approx(1.1, abs=1e-3)
+    assert figures["gm_tuned_us"] == pytest.approx(50.0, abs=0.05)
+
+
+# saturation
+
+def test_device_out_of_saturation_fails_the_run(tmp_path):
+    result = run_ac(stand_in(tmp_path, triode=True))
+    assert result.error is not None
+    assert "xm0 is out of saturation" in result.error
+    assert str(result.deck) in result.error
+    assert result.figures["sat_min_v"] < 0
+
+
+# vdss is 0.301 V at a gate drive of 1 V, tt, 27 C
+@pytest.mark.parametrize("drain_v, fails", [(0.296, True), (0.306, False)])
+def test_margin_just_either_side_of_zero(tmp_path, drain_v, fails):
+    result = run_ac(stand_in(tmp_path, held=[drain_v]))
+    assert (result.error is not None) == fails, result.error
+    assert result.figures["sat_min_v"] == pytest.approx(drain_v - 0.301, abs=0.002)
+    if fails:
+        assert "xh0 is out of saturation" in result.error
+
+
+@pytest.mark.parametrize("held, least", [([0.5, 0.4], "xh1"), ([0.4, 0.5], "xh0")])
+def test_least_margin_in_either_order(tmp_path, held, least):
+    result = run_ac(stand_in(tmp_path, held=held))
+    figures = passed(result)
+    assert figures["sat_min_v"] == pytest.approx(0.4 - 0.301, abs=0.002)
+    devices = bench.signal_devices(tmp_path / "stand_in.spice", "gmcore")
+    assert bench.least_saturated(figures, devices) == (least, figures["sat_min_v"])
+
+
+def test_tuning_device_and_dummy_are_not_judged(tmp_path):
+    figures = passed(run_ac(stand_in(tmp_path)))
+    names = {name for name in figures if name.startswith("sat_")}
+    assert names == {"sat_xm0", "sat_min_v"}
+
+
+def test_least_margin_picks_the_least_in_either_order():
+    devices = [bench.Mos("xa", "sg13_hv_nmos", ("D", "G", "S", "B")), bench.Mos("xb", "sg13_hv_nmos", ("D", "G", "S", "B"))]
+    assert bench.least_saturated({"sat_xa": 0.2, "sat_xb": 0.1}, devices) == ("xb", 0.1)
+    assert bench.least_saturated({"sat_xa": 0.1, "sat_xb": 0.2}, devices) == ("xa", 0.1)
+
+
+# netlist reader
+
+SCHEMATIC = """* a cell
+.subckt gmcore VDD VSS INP INN OUTP OUTN SC VBP VBN VBC VBL VBLC VCMFB VTG
+XMA_A0 XP INP SP SP sg13_hv_pmos w=10u l=1u ng=1
+XM7_A0 KP VBN VSS VSS
++ sg13_hv_nmos w=8u l=10u ng=1
+XR_A0 SP RA1 VSS rppd w=1u l=27.5u b=0
+XCP_0 SP SN cap_cmim w=4.83u l=4.83u
+XMT_A0 SP VTG SN SC sg13_hv_pmos w=2u l=2u ng=1
+XMT_B0 SN VTG SP SC sg13_hv_pmos w=2u l=2u ng=1
+XDsink_0 VSS VSS VSS VSS sg13_hv_nmos w=8u l=10u ng=1
+.ends gmcore
+.subckt other A B
+XQ A A B B sg13_hv_nmos w=1u l=1u ng=1
+.ends other
+"""
+
+EXTRACTED = """* gmcore, extracted by Magic
+.subckt gmcore VDD VSS INP INN OUTP OUTN SC VBP VBN VBC VBL VBLC VCMFB VTG
+X0 VDD__label0xt14 VBP__label8xt1 sn__a_n4880_11036t10 VDD__label0xt1 sg13_hv_pmos ad=2.3p pd=14.5u as=2.3p ps=14.5u w=15u l=3u
+X1 VSS__label1xt66 vss__label1xt64 VSS__label1xt65 VSS__label1xt46 sg13_hv_nmos ad=0.69p pd=4.76u as=0 ps=0 w=8u l=10u
+X2 sn__a_n4880_11036t12 VTG__label9xt1 sp__a_n7540_11036t10 SC__label3xt0 sg13_hv_pmos w=2u l=2u
+X3 sn__a_n4880_11036t14 sp__a_n7540_11036t8 cap_cmim l=4.83u w=4.83u
+X4 net_n13_94_06__a_n2600_18812t0 net_n14_9_55_18 VSS__label1xt77 rppd l=27.5u w=1u b=0
+Rw15 OUTP__label5xn5 OUTP__label5xt6 65.4473
+C12 OUTP VSS 1.2f
+.ends gmcore
+"""
+
+
+def read(tmp_path, text):
+    path = tmp_path / "cell.spice"
+    path.write_text(text)
+    return bench.signal_devices(path, "gmcore")
+
+
+def test_schematic_drops_dummies_and_mt(tmp_path):
+    devices = read(tmp_path, SCHEMATIC)
+    assert [device.name for device in devices] == ["xma_a0", "xm7_a0"]
+    assert devices[1].model == "sg13_hv_nmos"
+
+
+def test_extracted_nets_come_in_pieces(tmp_path):
+    devices = read(tmp_path, EXTRACTED)
+    assert [device.name for device in devices] == ["x0"]
+    assert devices[0].nets == ("VDD", "VBP", "SN", "VDD")
+
+
+@pytest.mark.parametrize("line, message", [
+    ("XM1_A0 DP VCMFB VSS sg13_hv_nmos w=5u l=4u", "needs four nets"),
+    ("XM1_A0 DP VCMFB VSS VSS sg13_hv_nmos w=5u l 4u", "garbled parameters"),
+    ("XM1_A0 DP VCMFB VSS VSS nokit_nmos w=5u l=4u", "unknown subcircuit"),
+    ("XM1_A0", "without nets or model"),
+    ("M1 DP VCMFB VSS VSS sg13_hv_nmos w=5u l=4u", "bare MOS"),
+    ("XMA_A0 XP INP SP SP sg13_hv_pmos w=10u l=1u ng=1", "given twice"),
+])
+def test_garbled_netlist_line_fails(tmp_path, line, message):
+    text = SCHEMATIC.replace(".ends gmcore", f"{line}\n.ends gmcore", 1)
+    with pytest.raises(bench.BenchError, match=message):
+        read(tmp_path, text)
+
+
+@pytest.mark.parametrize("text, message", [
+    (SCHEMATIC.replace(".subckt gmcore", ".subckt gmcell"), "no subcircuit gmcore"),
+    (SCHEMATIC.replace(".ends gmcore\n", "", 1).split(".subckt other")[0], "has no .ends"),
+    ("* empty\n.subckt gmcore A B\nXD A A A A sg13_hv_nmos w=1u l=1u\n.ends gmcore\n", "no MOS device"),
+    ("+ w=1u\n" + SCHEMATIC, "continuation with nothing to continue"),
+])
+def test_netlist_without_the_cell_or_its_devices_fails(tmp_path, text, message):
+    with pytest.raises(bench.BenchError, match=message):
+        read(tmp_path, text)
+
+
+# figures
+
+@pytest.fixture(scope="module")
+def good_log(tmp_path_factory):
+    root = tmp_path_factory.mktemp("log")
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(bench, "RUN_ROOT", root / "runs")
+        result = run_ac(stand_in(root))
+    assert result.error is None, result.error
+    return (result.deck.parent / "run.log").read_text(), result.deck
+
+
+def expected():
+    return bench.expected_figures("ac", [bench.Mos("xm0", "sg13_hv_nmos", ("D0", "D0", "VSS", "VSS"))])
+
+
+def test_every_figure_is_read(good_log):
+    text, deck = good_log
+    assert set(ngspice.parse(text, deck, expected())) == set(expected())
+
+
+@pytest.mark.parametrize("name", ["cm_gain", "sat_xm0", "tune_clamped"])
+def test_missing_figure_fails(good_log, name):
+    text, deck = good_log
+    text = "\n".join(line for line in text.splitlines() if not line.startswith(f"{name} ="))
+    with pytest.raises(ngspice.NgspiceError, match=name):
+        ngspice.parse(text, deck, expected())
+
+
+def test_garbled_figure_fails(good_log):
+    text, deck = good_log
+    lines = [("gm_ac_us = 50 uS" if line.startswith("gm_ac_us =") else line) for line in text.splitlines()]
+    with pytest.raises(ngspice.NgspiceError, match="gm_ac_us"):
+        ngspice.parse("\n".join(lines), deck, expected())
+
+
+# command line
+
+def invoke(*arguments):
+    return CliRunner().invoke(cli.main, ["bench", *arguments])
+
+
+def one_line_error(result, message):
+    assert result.exit_code != 0
+    assert result.exception is None or isinstance(result.exception, SystemExit)
+    lines = result.output.strip().splitlines()
+    assert len(lines) == 1, result.output
+    assert message in lines[0]
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["gmcell", "ac"], "unknown cell 'gmcell'"),
+    (["gmcore", "thd"], "unknown bench 'thd'"),
+    (["gmcore", "ac", "--corner", "tt_mid"], "unknown corner 'tt_mid'"),
+    (["gmcore", "ac", "--crossings", "--corner", "tt_lo"], "unknown corner 'tt_lo'"),
+    (["gmcore", "ac", "--netlist", "absent.spice"], "no netlist absent.spice"),
+    (["gmcore", "ac", "--sizing", "absent.toml"], "absent.toml"),
+])
+def test_bad_input_is_a_one_line_error(arguments, message):
+    one_line_error(invoke(*arguments), message)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("[core\nreference_ua = 10", "not valid TOML"),
+    (SIZING.read_text().replace("ib2_ua = 5.5", "ib2_ua = \"5.5\""), "ib2_ua must be a number"),
+    (SIZING.read_text().replace("[translator]", "[tuning]"), "no [translator] table"),
+    (SIZING.read_text().replace("[mos.M9]", "[mos.M10]"), "no [mos.M9] table"),
+    (SIZING.read_text().replace("fingers = 2", "fingers = 0", 1), "fingers must be positive"),
+])
+def test_bad_sizing_is_a_one_line_error(tmp_path, text, message):
+    sizing = tmp_path / "sizing.toml"
+    sizing.write_text(text)
+    one_line_error(invoke("gmcore", "ac", "--corner", "tt_lo", "--sizing", str(sizing)), message)
+
+
+def test_failed_run_names_its_corner_and_deck(tmp_path):
+    result = invoke("gmcore", "ac", "--corner", "tt_lo", "--netlist", str(stand_in(tmp_path, triode=True)),
+                    "--sizing", str(SIZING))
+    assert result.exit_code == 1
+    deck = bench.RUN_ROOT / "gmcore/ac/tt_lo/deck.sp"
+    assert f"error: corner tt_lo: {deck}" in result.stderr
+    assert "xm0 is out of saturation" in result.stderr
+
+
+def test_csv_has_a_column_per_figure(tmp_path):
+    path = tmp_path / "ac.csv"
+    result = invoke("gmcore", "ac", "--corner", "tt_lo", "--corner", "ss_lo", "--netlist", str(stand_in(tmp_path)),
+                    "--sizing", str(SIZING), "--workers", "2", "--csv", str(path))
+    assert result.exit_code == 0, result.output
+    rows = list(csv.reader(path.open()))
+    assert rows[0] == ["corner"] + expected() + ["error"]
+    assert [row[0] for row in rows[1:]] == ["tt_lo", "ss_lo"]
+    assert float(rows[1][rows[0].index("gm_tuned_us")]) == pytest.approx(50.0, abs=0.01)
+    table = result.stdout.splitlines()
+    assert table[0].split()[:3] == ["corner", "run", "tune_clamped"]
+    assert [line.split()[0] for line in table[1:]] == ["tt_lo", "ss_lo"]
+    assert "2/2 runs done" in result.stderr
+
+
+def test_crossings_are_four():
+    names = [corner.name for corner in bench.select_corners("gmcore", [], True)]
+    assert len(names) == 4
+    assert len(bench.select_corners("gmcore", [], False)) == 10
+
+
+# gmcore
+
+def test_gmcore_tunes_to_50_us_at_tt_lo():
+    result = run_ac(None, sizing=None)
+    figures = passed(result)
+    assert 49 <= figures["gm_tuned_us"] <= 51
+    assert figures["gm_ac_us"] == pytest.approx(figures["gm_tuned_us"], rel=0.02)
