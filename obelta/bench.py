@@ -168,6 +168,43 @@ def devices_of(text: str, path: Path, cell: str) -> list[Mos]:
     return devices
 
 
+def with_well(text: str, path: Path, cell: str, farads: float) -> str:
+    """The netlist with a capacitor of farads from SP and from SN to VSS inside the cell.
+
+    The n-wells of MA and MA1 sit at SP and SN, and neither the device model nor the extraction
+    has their junction to the substrate, so a run may add an estimate of it.
+    """
+    if not math.isfinite(farads) or farads <= 0:
+        raise BenchError(f"well capacitance must be positive, not {farads!r}")
+    lines = text.splitlines()
+    start = end = None
+    for index, line in enumerate(lines):
+        tokens = line.split()
+        if len(tokens) > 1 and tokens[0].lower() == ".subckt" and tokens[1].lower() == cell.lower():
+            start = index
+        elif start is not None and end is None and tokens and tokens[0].lower() == ".ends":
+            end = index
+    if start is None or end is None:
+        raise BenchError(f"netlist {path}: no subcircuit {cell} to add the well to")
+
+    pieces: dict[str, str] = {}
+    ground = None
+    for line in lines[start:end]:
+        for token in line.split()[1:]:
+            if "=" in token:
+                break
+            net = _net(token)
+            if net in ("SP", "SN"):
+                pieces.setdefault(net, token)
+            if net == "VSS" and ground is None:
+                ground = token
+    missing = sorted({"SP", "SN"} - set(pieces)) + ([] if ground else ["VSS"])
+    if missing:
+        raise BenchError(f"netlist {path}: no net {missing[0]} in {cell} for the well")
+    added = [f"CWELL_{net} {pieces[net]} {ground} {farads:.6g}" for net in ("SP", "SN")]
+    return "\n".join(lines[:end] + ["* n-well junction estimate, added by obelta bench"] + added + lines[end:]) + "\n"
+
+
 def expected_figures(bench: str, devices: list[Mos]) -> list[str]:
     return BENCHES[bench] + [device.figure for device in devices]
 
@@ -288,7 +325,7 @@ def _run(result: Result, expected: list[str]) -> Result:
 
 def run_bench(cell: str, bench: str, corners: list[Corner], netlist: Path | None = None,
               sizing_path: str | Path | None = None, workers: int = 4,
-              progress=None) -> tuple[list[str], list[Mos], list[Result]]:
+              progress=None, well_farads: float | None = None) -> tuple[list[str], list[Mos], list[Result]]:
     """Render and run the bench at each corner; returns the figure names, devices and results."""
     template = bench_template(cell, bench)
     root = corner_table.project_root()
@@ -299,6 +336,8 @@ def run_bench(cell: str, bench: str, corners: list[Corner], netlist: Path | None
     text = netlist.read_text()
     devices = devices_of(text, netlist, cell)
     expected = expected_figures(bench, devices)
+    if well_farads is not None:
+        text = with_well(text, netlist, cell, well_farads)
 
     # Each run simulates its own copy of the netlist, so that a netlist written again while
     # runs are out cannot change the cell between corners or within one run.

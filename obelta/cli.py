@@ -69,8 +69,10 @@ def signoff(name: str) -> None:
 @click.option("--csv", "csv_path", metavar="PATH", type=click.Path(dir_okay=False, writable=True), help="write the figures as CSV")
 @click.option("--workers", metavar="N", type=click.IntRange(min=1), default=4, show_default=True, help="ngspice runs at once")
 @click.option("--sizing", metavar="PATH", help="sizing file (default designs/gmcell/sizing.toml)")
+@click.option("--well-ff", metavar="FF", type=click.FloatRange(min=0, min_open=True),
+              help="add FF from SP and from SN to VSS, an estimate of the n-well junctions")
 def bench(cell: str, bench: str, corner_names: tuple[str, ...], crossings: bool, netlist: str | None,
-          csv_path: str | None, workers: int, sizing: str | None) -> None:
+          csv_path: str | None, workers: int, sizing: str | None, well_ff: float | None) -> None:
     """Run BENCH of CELL at the locked corners, the named ones or the crossings."""
     from obelta import bench as benches
 
@@ -79,7 +81,7 @@ def bench(cell: str, bench: str, corner_names: tuple[str, ...], crossings: bool,
         corners = benches.select_corners(cell, list(corner_names), crossings)
         expected, devices, results = benches.run_bench(
             cell, bench, corners, netlist=netlist, sizing_path=sizing, workers=workers,
-            progress=benches.progress_line)
+            progress=benches.progress_line, well_farads=None if well_ff is None else well_ff * 1e-15)
     except benches.BenchError as error:
         raise click.ClickException(str(error)) from error
 

@@ -248,6 +248,39 @@ def test_netlist_without_the_cell_or_its_devices_fails(tmp_path, text, message):
         read(tmp_path, text)
 
 
+# well estimate
+
+@pytest.mark.parametrize("text, sp, sn, ground", [
+    (SCHEMATIC, "SP", "SN", "VSS"),
+    (EXTRACTED, "sp__a_n7540_11036t10", "sn__a_n4880_11036t10", "VSS"),
+])
+def test_well_goes_inside_the_cell_on_sp_and_sn(text, sp, sn, ground):
+    lines = bench.with_well(text, Path("cell.spice"), "gmcore", 40e-15).splitlines()
+    end = lines.index(".ends gmcore")
+    assert lines[end - 2].split()[1:] == [sp, ground, "4e-14"]
+    assert lines[end - 1].split()[1:] == [sn, ground, "4e-14"]
+    assert "CWELL" not in "\n".join(lines[end + 1:])
+
+
+@pytest.mark.parametrize("text, farads, message", [
+    (SCHEMATIC.replace(" SN ", " SQ ").replace(" SN\n", " SQ\n"), 40e-15, "no net SN"),
+    (SCHEMATIC.replace(".subckt gmcore", ".subckt gmcell"), 40e-15, "no subcircuit gmcore"),
+    (SCHEMATIC, 0.0, "must be positive"),
+    (SCHEMATIC, float("nan"), "must be positive"),
+])
+def test_well_without_its_nets_fails(text, farads, message):
+    with pytest.raises(bench.BenchError, match=message):
+        bench.with_well(text, Path("cell.spice"), "gmcore", farads)
+
+
+def test_well_option_reaches_the_run(tmp_path):
+    netlist = stand_in(tmp_path, "pole")
+    _, _, results = bench.run_bench("gmcore", "ac", [corners.corner("tt_lo")], netlist=netlist,
+                                    sizing_path=SIZING, workers=1, well_farads=30e-15)
+    copy = (results[0].deck.parent / bench.NETLIST_COPY).read_text()
+    assert "CWELL_SP SP VSS 3e-14" in copy and "CWELL_SN SN VSS 3e-14" in copy
+
+
 # figures
 
 @pytest.fixture(scope="module")
