@@ -80,35 +80,34 @@ Findings of the first review
        3.2 mV
      - Not built yet: the trial cost test comes with `obelta size`
    * - 8
-     - Excess phase cannot come from a pole above 200 MHz
+     - Excess phase cannot come from a pole above 200 MHz (superseded by the change of core)
      - C_XP near 450 fF and g_m1 of 60 µS put the local-loop pole near 21 MHz, about 25° of lag
        at 5 MHz
      - high
-     - Lead-lag cancellation with CP (drawn in gmcore between SP and SN), constant-gm bias, and
-       a post-layout trim of CP
-     - Not built yet: excess_phase on the extracted netlist comes with the ac bench, the trim
-       with the post-layout stage of `obelta size`. A first probe of gmcore alone with ideal
-       bias (``designs/gmcell/probe_core.py``; figures in the gmcore report, section A first
-       look at the phase) lags about 41° at 5 MHz near 48 µS, CP included, so the hand sizing
-       does not meet the budget yet
+     - The two-stage core, whose output is MA1's drain with no mirror in the signal path, CP
+       across SP and SN, and a post-layout trim of CP
+     - The ac bench, ``obelta bench gmcore ac`` on the schematic and with ``--netlist`` on the
+       extracted netlist at the ten corners and the crossings (figures in the gmcore report (gmcore: the two-stage core, its layout and its ac bench), sections
+       Results on the schematic and Results after extraction). The trim waits for the
+       post-layout stage of `obelta size`
    * - 9
      - Supply budget mis-added
      - 52 µA at tt becomes 60 µA at ff_hi, more with a strong-inversion reference
      - high
-     - The budget is kept per half in I_A, I_1 and k, with at most 5 µA of overheads and
-       47 µA all in
+     - The budget is kept per half in IB1, IB2 and IB3, with at most 5 µA of overheads and
+       50 µA all in at tt
      - The hand sizing prints the supply budget per half and all in, and
-       ``tests/test_hand.py::test_budget_supply`` checks it against the 47 µA target and
-       the 5 µA overhead bound. supply_current at the 3.63 V corners comes with the dc bench
+       ``tests/test_hand.py::test_overhead_just_either_side`` and
+       ``test_all_in_just_either_side`` hold its bounds. supply_current at the 3.63 V corners
+       comes with the dc bench
    * - 10
      - THD and linear range spend the current the supply caps
      - At m = 0.73, HD3 is about -44.8 dB at ss_lo
      - high
-     - m at most 0.6 with k up to 4, THD checked on the hand sizing at ss_lo, linear_range
+     - m = 8.75 µA / IB3 at most 0.75 in the two-stage core, THD checked at ss_lo, linear_range
        stated out of reach
-     - The hand sizing prints m and its HD3 estimate, and
-       ``tests/test_hand.py::test_budget_modulation`` checks m at most 0.6. The simulated THD
-       at ss_lo comes with the thd bench
+     - The hand sizing prints m, and ``tests/test_hand.py::test_modulation_just_either_side``
+       holds it at 0.75. The simulated THD at ss_lo comes with the thd bench
    * - 11
      - The optimiser takes days on 2 cores
      - 110 runs a trial with long transients cost 10 to 25 core-minutes a trial
@@ -164,8 +163,10 @@ Cases of the second review
      - The lag follows rppd through g_m1 and the lead follows CP, so rppd high with MIM low adds
        both errors, about 4.6° against 2°
      - The crossings study runs res wcs with cap bcs and the reverse, and runs the ac bench
-       there on the hand sizing
-     - Not built yet: the ac bench and the crossings study (unbuilt:gmcell:study/crossings)
+       there
+     - ``obelta bench gmcore ac --crossings`` on gmcore's schematic and extracted netlist, with
+       bench bias that follows 1/R of rppd (figures in the gmcore report (gmcore: the two-stage core, its layout and its ac bench)). The dc bench at the crossings
+       waits for the whole cell (unbuilt:gmcell:study/crossings)
    * - 5
      - The charge pump passes with the wrong current or an oscillating loop
      - A DN sink starved to 2 µA and an UP copied to match read 0% mismatch, and no DC figure
@@ -180,3 +181,66 @@ Cases of the second review
      - A row of our own on thd.vocm_peak_mv, at most 50 mV at the five 2.97 V corners, and the
        thd post script fails above that value until such a row is locked
      - Not built yet: with the thd bench (gmcell:spec:thd* on signoff/pending)
+
+Review of the core change
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 26 7 25 20
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The tuning rows cannot all hold with MT's bulk at VDD
+     - R alone gives 34.6 µS at ff, and MT near cut-off has a slope far under 1 µS/V
+     - high
+     - MT in a well of its own at SC, R of 220 µm, the translator law 0.64 V + 0.62 (VTUNE -
+       0.8 V), the translator's range kept off the rails
+     - ``tests/test_netlist.py::test_tuning_device_bulk_at_sc_and_halves_reversed``; hand.py
+       prints R's bounds and MT's gate at the ten corners, held by
+       ``tests/test_hand.py::test_gate_guard_above_vss_just_either_side``. gm_low, gm_high and
+       tuning_slope come with the dc bench of the whole cell
+   * - C2
+     - guard_ring_removed cannot fail
+     - Without the cell's p+ ring every nMOS group keeps its own, so LU.b stays clean
+     - high
+     - Our own guard-ring script, named by the fault entry as its command
+     - Not built yet (unbuilt:gmcell:rule/guard_rings)
+   * - C3
+     - No gate measures the local-loop margins
+     - Rz, Cz and Ccm searched with an area weight trade the margins for cmim
+     - high
+     - Loop margins as rows of our own, the loop bench on the schematic and on a probed copy of
+       the extracted netlist, and a planted Rz short
+     - Not built yet (unbuilt:gmcell:bench/loop). The layout labels YP and YN for the probe,
+       held by ``tests/test_layout.py``
+   * - C4
+     - Ccm makes two cells in a ring oscillate in common mode
+     - The current into Ccm comes out of MA1, so the cell's common-mode gain into 100 fF reaches
+       about 5.6
+     - high
+     - No capacitor from SC to VSS, Csx from SC to each X, and cm_gain at most 0.7
+     - ``tests/test_netlist.py::test_no_capacitor_from_sc_to_vss``; cm_gain in the ac bench,
+       held against 100 fF by ``tests/test_bench.py::test_cm_gain_of_100_ff_is_one``. On the
+       extracted netlist it is 0.62 to 0.67, but about 1.04 with an estimate of the S wells'
+       junctions, which neither the model nor the extraction has (the gmcore report (gmcore: the two-stage core, its layout and its ac bench), section Attempts
+       on cm_gain). The ring bench waits for the whole cell (unbuilt:gmcell:bench/ring)
+   * - C5
+     - The bias law breaks the supply row when hot
+     - A T/R reference drew 69.3 µA in the core at ff and 125 °C
+     - medium
+     - A reference that follows 1/R of rppd with a temperature coefficient near zero
+     - The ac bench's bias follows 1/R of an rppd replica with no temperature law, and its
+       crossings at -40 and 125 °C draw 41.9 and 49.6 µA in the core. The real reference comes
+       with the whole cell (unbuilt:gmcell:schematic)
+   * - C6
+     - The rout stretch row cannot be met
+     - RS1 and RS2 of 1 MΩ each put 2 MΩ across the outputs
+     - low
+     - Each sense resistor above 5 MΩ, or a sensing that draws no current
+     - Not built yet: the rout bench (unbuilt:gmcell:bench/rout)

@@ -1,125 +1,243 @@
-# gmcore: hand sizing, first DC check and layout
+# gmcore: the two-stage core, its layout and its ac bench
 
-gmcore is the central cell of the transconductor (the plan's section The transconductor): both
-supertransistor halves MA, MA1, MA2, M5, M6, M7 with RC and CC, the degeneration R in rppd, the
-tuning device MT and the phase-lead capacitor CP between SP and SN. Its bias gates, MT's gate
-and the MA2 drains are ports; the output stage, CMFB, bias and translator come with the whole
-cell. Every figure below names the command and the commit that made it. The hand sizing, the
-layout and its sign-off figures are at commit 2c22226; designs/gmcell, cells and obelta/layout
-are unchanged from there to 07b0a7f.
+gmcore is the central cell of the transconductor. Each half is the thesis' two-stage
+supertransistor: the input device MA (pMOS, bulk at its source S) is fed by M5 and loaded at X
+by the cascoded sink M6 over M7, X drives the second stage MA2, whose drain Y is loaded by the
+cascoded source M8 over M9, and Y drives the output device MA1, whose source is S and whose
+drain is the output. The output is held down by the regulated cascode M1 to M4, with M1's gate
+left to the CMFB. The degeneration R sits between SP and SN in two halves around SC, and the
+tuning device MT sits across it in an n-well of its own tied to SC. Rz and Cz from Y to VSS
+make the local loop stable, Csx from SC to each X compensates its common mode, and CP across SP
+and SN trims the phase. There is no capacitor from SC to VSS. Every figure below names the
+command and the commit that made it. Unless a section says otherwise, that is commit 36f9279,
+run from a clean clone of it.
+
+## Ports
+
+| Port | Function |
+|---|---|
+| VDD, VSS | Supply and substrate |
+| INP, INN | Inputs, VCM ± vid/2 |
+| OUTP, OUTN | Drains of MA1 and M2 |
+| SC | Midpoint of R, the translator's reference |
+| VBP | Gate of M5 and of the booster loads M4 |
+| VBN, VBC | Gates of M7 and of the cascode M6 |
+| VBL, VBLC | Gates of M8 and of the cascode M9 |
+| VCMFB | Gate of M1, driven by the CMFB of the whole cell |
+| VTG | Gate of MT, driven by the translator of the whole cell |
+
+The bias gates, VTG and VCMFB are ports until the whole cell makes them.
 
 ## Hand sizing
 
-`python3 designs/gmcell/hand.py` (gm/ID tables at tt_lo from `obelta.sizing.gmid`) prints:
+`python3 designs/gmcell/hand.py` sizes every group from the gm/ID tables at tt and writes
+designs/gmcell/sizing.toml. The currents are multiples of the 10 µA reference: IB1, IB2 and
+IB3 are 0.4, 0.55 and 1.3 of it per half. We took the study's IB2 of 5.5 µA instead of 7 µA,
+because 4, 7 and 13 µA drew 48 µA in the core and left too little for the overheads.
 
-| Item | Value |
+| Group | Units × W/L (µm) | gm/ID | Study, per half | Note |
+|---|---|---|---|---|
+| M5 | 2 × 15.27/3 | 5.5 | 30/3 | |
+| MA | 2 × 9.92/1 | 13.2 | 20/1 | |
+| M6 | 2 × 4.14/1 | 15 | 8/1 | |
+| M7 | 2 × 8.13/10 | 7.7 | 16/10 | |
+| MA2 | 2 × 5/0.45 | 19.7 | 10/0.45 | |
+| M8 | 2 × 2.03/10 | 1.9 | 4/10 | |
+| M9 | 2 × 1.99/1 | 6.2 | | new, the study's M8 had no cascode |
+| MA1 | 2 × 7.96/0.4 | 11.4 | 16/0.4 | |
+| M1 | 2 × 8.26/6 | 6 | | new, 99 µm² per half for matching |
+| M2 | 2 × 16.5/1 | 16 | | new, near weak inversion |
+| M3 | 2 × 2.27/2 | 20 | | new, weak inversion, sets M1's drain at 0.59 V |
+| M4 | 2 × 0.31/3 | 5.5 | | new, 2% of M5 at M5's L and gate |
+| MT | 2 × 2/2 | | 4/2 | halves in opposite directions |
+
+The study's sizes come back within 2% from the tables. M1 to M4 are new, because the study's
+IB3 sinks were ideal. hand.py first put M2 at gm/ID 20 in four units of 18.27 µm, which would
+load M2's gate with about 200 fF and slow the booster to about 5.5 MHz, so we took gm/ID 16.
+The passives are the studies' values: R of 220 µm of rppd in eight segments (57.1 kΩ
+typical), Rz of 6.06 kΩ, Cz of 2.51 pF per half in four units, Csx of 50.9 fF and CP of
+71.5 fF in two units. The translator law is VGT = 0.64 V + 0.62 (VTUNE - 0.8 V).
+
+The script prints this budget:
+
+| Item | Value | Limit |
+|---|---|---|
+| Supply per half, IB1 + IB3 + IB2 | 22.5 µA | |
+| Core | 45.0 µA | |
+| Boosters M3, M4 | 0.69 µA | |
+| Overheads, boosters and allocations for reference, CMFB, translator and start-up | 4.69 µA | 5 µA |
+| Supply all in at tt, 3.3 V | 49.69 µA | 50 µA |
+| Supply at ff_hi, scaled by 1.11 × 1.01 | 55.7 µA | 60 µA |
+| Modulation m = 8.75 µA / IB3 | 0.673 | 0.75 |
+| Local loop unity gain, without junction or wiring capacitance | 41.3 MHz | above 35 MHz |
+| R for the tuning rows | 142 to 358 µm, chosen 220 µm | |
+| MT's gate over the ten corners | 0.485 V (ff) to 1.338 V (ss) | 0.3 V from a rail |
+| Input noise at 1 MHz, white | 44.4 nV/√Hz | 120 nV/√Hz |
+| Offset sigma | 1.88 mV | 4 mV |
+
+The allocations for the reference, CMFB, translator and start-up (1.8, 1.2, 0.8 and 0.2 µA)
+are budgets for blocks that are not drawn yet. M4 sits at the kit's least width, where it draws
+about a third more than its 10 µm table says (0.46 against 0.35 µA per half in an ngspice check
+of the kit at tt), and the allocations leave room for that.
+
+## The ac bench
+
+benches/gmcell/ac.sp.j2 runs gmcore with bias from the bench. A fixed 0.206 V across an rppd
+replica gives the 10 µA reference at typical rppd, so the bias follows 1/R of the rppd corner
+with no temperature law of its own. F sources copy it into diode replicas of one unit of M5,
+M7, M8 and M1. The cascode gates come from replicas of M6 and M9 whose sources are held, so
+that M7's drain sits at 0.30 V and M8's drain 0.85 V below VDD (the [bias] section of the
+sizing). An ideal translator drives VTG at VGT below SC. Each output is held at VCM by a source
+of its own, and Gm = (i(VON) - i(VOP)) / (2 vid), which is positive at low frequency.
+
+Before its analyses the bench tunes. It sweeps VTUNE from 0.8 to 2.0 V in 10 mV steps at vid
+of +5 and -5 mV, takes the first crossing of 50 µS and sets VTUNE there. Where Gm never
+crosses, VTUNE is clamped at the nearer end, tune_clamped reads 1, and the analyses run anyway.
+The bench then prints the saturation margin |vds| - |vdsat| of every device of the signal path
+(all but the dummies and MT) and fails a run where one is below zero.
+
+| Figure | Meaning |
 |---|---|
-| supply per half, I_A + (1 + k) I_1 | 22.25 µA |
-| supply of the core | 44.50 µA |
-| overheads allowed for | 2.50 µA (at most 5.0 µA) |
-| supply all in, tt 3.3 V | 47.00 µA (target 47.0 µA) |
-| signal modulation m | 0.583 (at most 0.6) |
-| follower gain a | 0.650 |
-| R between SP and SN, tt | 90.3 kΩ |
-| R least for gm_low at ff with bcs rppd | 82.6 kΩ at tt |
-| Gm with MT off, tt | 28.8 µS |
-| MT conductance needed at ss with wcs rppd | 16.8 µS (2.38 µm wide) |
-| C_XP | 489 fF |
-| HD3 estimate, 1 MHz, tt | -54.0 dB |
-| offset sigma estimate | 2.39 mV (target 3.2 mV) |
-| input noise estimate, white | 100.6 nV/√Hz (target 60 nV/√Hz) |
+| gm_tuned_us | Gm at the tuned VTUNE by the ±5 mV DC step |
+| gm_ac_us | \|Gm\| at 10 kHz |
+| phase_5meg_deg | Signed phase of Gm at 5 MHz, a lag negative |
+| phase_excess_deg | Its magnitude, the figure of the excess_phase row |
+| gm_ratio_5meg | \|Gm(5 MHz)\| / \|Gm(100 kHz)\| |
+| gm_peak_ratio | Largest \|Gm\| from 1 MHz to 1 GHz over \|Gm(10 kHz)\| |
+| cm_gain | Largest output common-mode current per input common mode over 2πf × 100 fF, 1 to 200 MHz |
+| idd_ua | The core's own supply current (the replicas have a supply of their own) |
 
-The noise estimate is over the 60 nV/√Hz target of the plan's budget, though under the
-120 nV/√Hz limit. It is an estimate of the hand sizing only; the noise bench, which comes with
-the whole cell, is what judges the row.
+The tests hold the measurement against known networks in place of the cell: a single pole at
+50 MHz reads -5.71° at 5 MHz, a zero reads +5.71°, and 100 fF from the input common mode into
+each output reads a cm_gain of 1.00. Two checks guard against a wrong operating point. The
+tuning sweep fails when Gm leaves 0 to 1 mS, and the run fails when Gm at 10 kHz is more than
+5% from the tuned Gm. The first check exists because gmin stepping on the extracted netlist
+once settled on a solution with SC near 18 V through the ideal translator. A guess of SC at
+VCM + 0.7 V now avoids it.
 
-## First DC check
+## Results on the schematic
 
-`python3 -m pytest tests/test_gmcore_dc.py` simulates cells/gmcore.spice at tt, 3.3 V, with
-ideal bias currents into diode-connected replicas (tests/cases/gmcore_dc.sp.j2) and compares
-Gm with a k / R, where a is the hand sizing's own follower gain: 28.8 µS. The test passes
-within its 20% band, and a copy with R halved gives twice the hand value within the same band.
+`obelta bench gmcore ac` and `obelta bench gmcore ac --crossings`:
 
-The probe below runs the same bias in an .ac deck; its Gm at 100 kHz on the schematic netlist
-is 32.65 µS, and tests/test_probe_core.py holds it within 2% of the DC test's figure. The
-simulated follower gain is thus about 0.74 (32.65 µS × 90.3 kΩ / 4), against 0.65 from the
-weak-inversion n that hand.py uses and the 0.77 that the design review of the plan notes
-(section Also noted); the tuning step of the whole cell absorbs the difference.
+| Corner | VTUNE (V) | Phase at 5 MHz (°) | gm_ratio_5meg | gm_peak_ratio | cm_gain | idd (µA) | Least margin (V) |
+|---|---|---|---|---|---|---|---|
+| tt_lo | 1.426 | -0.03 | 1.076 | 1.306 | 0.571 | 45.91 | 0.075 (M7) |
+| tt_hi | 1.426 | -0.04 | 1.076 | 1.305 | 0.571 | 45.98 | 0.075 (M7) |
+| ss_lo | 1.562 | -0.97 | 1.098 | 1.280 | 0.549 | 41.73 | 0.080 (M7) |
+| ss_hi | 1.562 | -0.98 | 1.098 | 1.280 | 0.549 | 41.80 | 0.080 (M7) |
+| ff_lo | 1.289 | +0.57 | 1.056 | 1.341 | 0.596 | 51.00 | 0.070 (M7) |
+| ff_hi | 1.289 | +0.56 | 1.056 | 1.341 | 0.595 | 51.08 | 0.070 (M7) |
+| sf_lo | 1.374 | -0.01 | 1.075 | 1.305 | 0.581 | 45.92 | 0.074 (M7) |
+| sf_hi | 1.374 | -0.02 | 1.075 | 1.304 | 0.581 | 45.99 | 0.074 (M7) |
+| fs_lo | 1.478 | -0.05 | 1.076 | 1.307 | 0.562 | 45.89 | 0.077 (M7) |
+| fs_hi | 1.479 | -0.07 | 1.076 | 1.306 | 0.562 | 45.97 | 0.077 (M7) |
+| tt_lo, res wcs, cap bcs | 1.455 | -0.26 | 1.074 | 1.300 | 0.575 | 41.76 | 0.082 (M7) |
+| tt_lo, res bcs, cap wcs | 1.390 | +0.28 | 1.076 | 1.316 | 0.568 | 50.97 | 0.068 (M7) |
+| ss_lo, -40 °C | 1.518 | +0.15 | 1.068 | 1.231 | 0.594 | 42.22 | 0.100 (M7) |
+| ff_lo, 125 °C | 1.329 | -0.62 | 1.098 | 1.455 | 0.644 | 49.86 | 0.018 (M6) |
 
-## A first look at the phase
+Every run tuned to 50.00 µS without a clamp, and gm_ac_us agrees with gm_tuned_us to 0.001%.
+gm_peak_ratio is the loop's peak near 200 MHz that the plan calls healthy, and gm_ratio_5meg is
+the figure the studies quote (1.045 to 1.078 there, 1.055 to 1.095 with IB2 at 5.5 µA).
 
-`python3 designs/gmcell/probe_core.py build/signoff/gmcell/netlists/gmcore.spice`, at commit
-07b0a7f after `signoff run signoff/gmcell.toml --only pex` had written the extracted netlist,
-runs gmcore alone at mos_tt, 3.3 V, with the ideal bias of the DC test, and prints Gm at
-100 kHz and the phase of Gm at 5 MHz against its phase at 100 kHz:
-
-| res, cap | VTG | Gm schematic | phase schematic | Gm extracted | phase extracted |
-|---|---|---|---|---|---|
-| typ, typ | 3.3 V (MT off) | 32.65 µS | -29.0° | 32.46 µS | -31.5° |
-| wcs, wcs | 3.3 V | 29.71 µS | -24.6° | 29.56 µS | -27.5° |
-| bcs, bcs | 3.3 V | 36.24 µS | -33.8° | 36.01 µS | -35.9° |
-| wcs, bcs | 3.3 V | 29.71 µS | -27.4° | 29.56 µS | -29.4° |
-| bcs, wcs | 3.3 V | 36.24 µS | -31.3° | 36.01 µS | -34.0° |
-| typ, typ | 1.2 V | 36.32 µS | -32.3° | 36.14 µS | -34.8° |
-| typ, typ | 1.0 V | 47.75 µS | -40.6° | 47.56 µS | -43.1° |
-| typ, typ | 0.8 V | 60.69 µS | -47.3° | 60.48 µS | -49.9° |
-
-This is not the excess_phase row: that needs the whole cell with its constant-gm bias, tuned
-to 50 µS. But it shows that the hand sizing is far from the 2° limit. With Gm near 48 µS the
-core lags about 41°, and tests/test_probe_core.py shows that CP does give a lead: the same
-core without CP lags about 54° with MT off (a one-off run of the probe with the XCP lines
-removed gave -53.5°, and one with CP four times as large -26.2°), so a larger CP alone does
-not close the gap. The local loop is slower than the plan's budget assumes: MA1 runs at gm/ID
-5 on I_1 = 3.75 µA, about 19 µS, where the budget takes g_m1 = 60 µS against C_XP near
-450 fF. The ac bench and the mending of the sizing come with the Gm, phase, noise and THD
-benches; the row stays on signoff/pending with this figure.
-
-Extraction adds about 2.5° of lag at every point, from the wiring on XP, XN, SP and SN below.
-In these runs the rppd corner moves the phase more than the MIM corner, because with fixed
-ideal bias g_m1 does not follow rppd; the opposite pairings of the second review's case 4 fall
-between the equal ones here, which says nothing yet about the real bias.
+Two bias settings were mended on the way, by runs of the working tree before commit b22ff5c.
+With M8's drain 0.5 V below VDD, M8 (gm/ID 1.9, vdsat 0.64 V) was out of saturation at every
+corner, so that drop is now 0.85 V. With M7's drain at 0.37 V, M6 was 49 mV out of saturation
+at ff and 125 °C, where X sits at 0.48 V, and with 0.33 V still 11 mV out. M6 at gm/ID 18
+(2 × 7.55/1) with 0.33 V left it 2 mV of margin but raised the lag at ss to 1.16°. M7's drain
+at 0.30 V with M6 at gm/ID 15 leaves M6 18 mV at ff and 125 °C and M7 at least 67 mV
+elsewhere, and is what we kept.
 
 ## Layout
 
-`obelta layout gmcore` (obelta/layout) draws build/gds/gmcore.gds from the same device list as
-the netlist, with the kit's SG13_dev PCells for every device: single-gate HV units with a gate
-contact drawn past the Activ, rppd with `b=0`, and cmim.
+`obelta layout gmcore` draws build/gds/gmcore.gds from the same device list as the netlist,
+with the kit's PCells for every device. Every group has its own guard ring, and one p+ ring
+runs around the cell. MA and MA1 of each half sit in two n-wells tied to that half's S, and the
+four wells form a cross-coupled quad (SP and SN below, SN and SP above), so that MA against MAP
+and MA1 against MA1P share one centroid and SP and SN get the same wiring. Each well holds
+nothing but MA, MA1 and dummies at its own S. MT has its own well at SC. The sources, the
+sinks, M1 and MA2 lie in common-centroid rows between dummies, R's halves fill mirrored slots
+around SC, and Cz, Csx and CP are cmim rows. YP and YN are labelled on their trunks, so the
+extracted netlist keeps those names at the gates of MA1 and MA1P.
 
-- Groups, each in its own guard ring: the pMOS in an n-well with an n+ ring to VDD; the nMOS,
-  the resistors and the capacitors in p+ rings to VSS. A p+ ring runs around the cell. MOS
-  groups of more than one row have a tie bar between rows (LU.a and LU.b, 20 µm to a tie).
-- Rows (obelta/layout/gmcore.py): MA/MAP in ABBA ABBA with end dummies; M5/M5P, M6/M6P and
-  M7/M7P in ABBA with end dummies; MA1/MA2 and their primed copies over four rows, half B the
-  mirror of half A, sharing one centroid; the eight R segments of halves A and B interdigitated
-  between two dummies, with the RC segments in the same row; CC and CP in two rows of cmim.
-- Wiring: each row has a channel below it (drains and sources, a resistor's or capacitor's
-  first terminal) and one above (gates, second terminals). A net in more than one channel, or a
-  port, runs on a vertical Metal3 trunk between the two columns of groups; the right column's
-  tracks are Metal2, the left column's Metal4. Ports are labelled on Metal3 pins on the trunks.
+`signoff run signoff/gmcell.toml` gives drc, lvs and pex PASS, with gmcore.area_um2 = 33,387
+and gmcore.wiring_fF = 694. The area is over the whole cell's 10,000 µm² stretch row. A
+third of it is the block of 30 Metal3 trunks between the columns, and the rest is the many
+rings and wells and 3,300 µm² of Cz.
 
-`.ci/run` on a clean clone at commit 2c22226, which runs `signoff run signoff/gmcell.toml`
-whole, gives drc, lvs (82 devices and 10 ports) and pex PASS and a verdict of OPEN, with
-gmcore.area_um2 = 15,827 and gmcore.wiring_fF = 631.
+`python3 -m obelta.extracted build/extracted/gmcore.spice SP SN XP XN YP YN SC`, after
+`signoff extract signoff/gmcell.toml gmcore`, sums every capacitor on each net:
 
-The area is over the plan's 6,000 µm² target and the 10,000 µm² stretch row of the whole cell,
-and gmcore alone is only part of that cell. What takes it: every MOS unit is a diffusion island
-of its own with its own channels, and the rows of long-L units (M5, M7, MA1, MA2 at 8 µm) are
-wide. Units sharing diffusion in multi-finger rows would save most of it; that belongs to the
-whole-cell layout (unbuilt:gmcell:layout on signoff/pending).
-
-Wiring capacitance per net in the extracted netlist of the same run, summed by a one-off
-script (not committed) over every capacitor that touches the net, coupling counted on both
-nets:
-
-| Net | fF | Net | fF |
+| Net | Side P (fF) | Side N (fF) | P - N (fF) |
 |---|---|---|---|
-| XN | 107.0 | XP | 95.7 |
-| SN | 90.3 | SP | 86.7 |
-| OUTN | 49.9 | OUTP | 48.0 |
-| ZN | 24.8 | ZP | 20.7 |
+| S | 59.87 | 58.92 | +0.95 |
+| X | 39.39 | 40.81 | -1.42 |
+| Y | 40.71 | 38.63 | +2.08 |
+| SC | 29.20 | | |
 
-XP and XN carry about 20% of the hand C_XP more, which by the plan's 0.25° per 1% of C_XP is
-about 5° more lag at 5 MHz before CP is trimmed on the extracted netlist. The two halves differ
-by 11 fF on X and 3.6 fF on S, because their tracks run to the trunks over different lengths.
-Both count against the excess-phase row, which is judged on the extracted netlist once the ac
-bench exists.
+About 15 fF of S is coupling between SP and SN, which acts with CP and not in the common mode.
+The halves differ because their trunks sit at different x.
+
+The kit's extraction rules hold no n-well junction, and the device model has none either, so
+the junction of the S wells to the substrate is in neither the schematic nor the extracted
+netlist. With about 0.07 fF/µm² and 0.47 fF/µm, the two wells of one side (385 µm², 111 µm of
+perimeter) come to about 79 fF at 0 V and 50 fF at 1.5 V of reverse bias. MT's well at SC is
+missing in the same way.
+
+## Results after extraction
+
+`obelta bench gmcore ac --netlist build/extracted/gmcore.spice`, with and without
+`--crossings`:
+
+| Corner | VTUNE (V) | Phase at 5 MHz (°) | gm_ratio_5meg | cm_gain | idd (µA) |
+|---|---|---|---|---|---|
+| tt_lo | 1.433 | +0.18 | 1.112 | 0.650 | 45.60 |
+| tt_hi | 1.433 | +0.17 | 1.112 | 0.626 | 45.68 |
+| ss_lo | 1.569 | -1.23 | 1.143 | 0.656 | 41.47 |
+| ss_hi | 1.569 | -1.24 | 1.143 | 0.630 | 41.54 |
+| ff_lo | 1.296 | +1.13 | 1.085 | 0.645 | 50.64 |
+| ff_hi | 1.296 | +1.12 | 1.085 | 0.640 | 50.72 |
+| sf_lo | 1.381 | +0.22 | 1.112 | 0.646 | 45.61 |
+| sf_hi | 1.381 | +0.20 | 1.111 | 0.623 | 45.69 |
+| fs_lo | 1.486 | +0.15 | 1.114 | 0.655 | 45.59 |
+| fs_hi | 1.486 | +0.14 | 1.113 | 0.629 | 45.67 |
+| tt_lo, res wcs, cap bcs | 1.461 | -0.07 | 1.112 | 0.636 | 41.49 |
+| tt_lo, res bcs, cap wcs | 1.398 | +0.54 | 1.111 | 0.667 | 50.61 |
+| ss_lo, -40 °C | 1.523 | +0.38 | 1.098 | 0.663 | 41.92 |
+| ff_lo, 125 °C | 1.339 | -0.57 | 1.151 | 0.772 | 49.57 |
+
+Every run tuned to 50.00 µS and every device of the signal path is saturated (least margin
+0.070 V at the ten corners, 0.018 V at ff and 125 °C). The excess phase is within 1.24° at the ten corners and
+within 0.57° at the crossings, against the 2° limit, though over the 1° aim at ss and ff.
+Extraction moves ss towards a lag and ff towards a lead, so a trim of CP would not bring both
+inside 1°. cm_gain is 0.62 to 0.67 at the ten corners, under 0.7, and 0.77 at ff and 125 °C.
+
+The missing well junction changes the picture. `--well-ff 40` adds 40 fF from SP and from SN
+to VSS, about the junction at its operating bias:
+
+| Corner | Phase at 5 MHz (°) | cm_gain |
+|---|---|---|
+| tt_lo | +0.91 | 1.038 |
+| ss_lo | -0.50 | 1.044 |
+| ff_hi | +1.84 | 1.014 |
+| worst of the ten corners | +1.85 (ff_lo) | 1.044 (ss_lo) |
+| worst of the crossings | +1.26 (res bcs, cap wcs) | 1.053 (res bcs, cap wcs) |
+
+The phase stays inside 2°, and a smaller CP can centre it. cm_gain, however, rises by about
+0.01 per fF, because at low frequency it is just the current that MA1 supplies to the common-mode
+capacitance at S. With the wells counted, the cell misses the cm_gain row by a wide margin.
+
+## Attempts on cm_gain
+
+Each attempt ran at tt_lo, ss_lo and ff_hi on a copy of the extracted netlist with 40 fF of well
+per side, at commit 36f9279.
+
+| Attempt | Phase at 5 MHz (°) | cm_gain |
+|---|---|---|
+| As drawn | +0.91, -0.50, +1.84 | 1.038, 1.044, 1.014 |
+| Csx doubled to 100 fF | -0.65, -3.07, +0.94 | 1.040, 1.046, 1.015 |
+| CP cut to 45 fF | +0.02, -1.49, +1.04 | 1.038, 1.044, 1.014 |
+
+Neither compensation capacitor moves cm_gain, as expected from where it comes from. Only less
+capacitance at S does. A well at S is needed, because MA's bulk must follow its source, so the
+well must be as small as the rules allow.
