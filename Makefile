@@ -18,12 +18,14 @@ extract: layouts
 	signoff extract signoff/gmcell.toml gmcore
 
 ac: netlists
+	mkdir -p build/bench
 	obelta bench gmcore ac --csv build/bench/gmcore_ac.csv
 	obelta bench gmcore ac --crossings --csv build/bench/gmcore_ac_crossings.csv
 
 ac-extracted: extract
-	obelta bench gmcore ac --netlist build/extracted/gmcore.spice --csv build/bench/gmcore_ac_extracted.csv
-	obelta bench gmcore ac --crossings --netlist build/extracted/gmcore.spice --csv build/bench/gmcore_ac_extracted_crossings.csv
+	mkdir -p build/bench
+	obelta bench gmcore ac --netlist build/extracted/gmcore.spice --workers 2 --csv build/bench/gmcore_ac_extracted.csv
+	obelta bench gmcore ac --crossings --netlist build/extracted/gmcore.spice --workers 2 --csv build/bench/gmcore_ac_extracted_crossings.csv
 
 gmid:
 	$(PYTHON) -m obelta.sizing.gmid
