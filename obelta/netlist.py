@@ -70,9 +70,9 @@ def _mos(devices, sizing, name, kind, nets, group, suffix=""):
             devices.append(Device(f"{name}{suffix}_{half}{unit}", kind, dict(nets), size["w_um"], size["l_um"], group))
 
 
-def _dummies(devices, sizing, name, kind, rail, group, count=2):
+def _dummies(devices, sizing, name, kind, rail, group, count=2, first=0):
     size = sizing["mos"][name]
-    for index in range(count):
+    for index in range(first, first + count):
         nets = {"d": rail, "g": rail, "s": rail, "b": rail}
         devices.append(Device(f"D{group}_{index}", kind, nets, size["w_um"], size["l_um"], group, dummy=True))
 
@@ -147,9 +147,10 @@ def gmcore_devices(sizing: dict) -> list[Device]:
         plus, minus = ("SP", "SN") if index % 2 == 0 else ("SN", "SP")
         devices.append(Device(f"CP_{index}", "cmim", {"plus": plus, "minus": minus}, cp["w_um"], cp["l_um"], "cap"))
 
-    # end dummies, each on the rail of its row
-    _dummies(devices, sizing, "MA", "pmos", "SP", "wellP", count=4)
-    _dummies(devices, sizing, "MA", "pmos", "SN", "wellN", count=4)
+    # end dummies, each on the rail of its row; in the wells at S each copies the unit next to it
+    for rail, group in (("SP", "wellP"), ("SN", "wellN")):
+        _dummies(devices, sizing, "MA", "pmos", rail, group)
+        _dummies(devices, sizing, "MA1", "pmos", rail, group, first=2)
     _dummies(devices, sizing, "MT", "pmos", "SC", "tune")
     _dummies(devices, sizing, "M5", "pmos", "VDD", "source")
     _dummies(devices, sizing, "M7", "nmos", "VSS", "sink", count=4)

@@ -106,12 +106,12 @@ def test_crossing_just_inside_and_outside_each_end(tmp_path, crossing, clamped, 
         assert figures["gm_tuned_us"] == pytest.approx(50.0, abs=0.01)
 
 
-@pytest.mark.parametrize("law, scale, message", [("inverted", 1.0, "falls to"), ("linear", 20.0, "reaches")])
-def test_sweep_off_the_operating_region_fails(tmp_path, law, scale, message):
+@pytest.mark.parametrize("law, scale", [("inverted", 1.0), ("linear", 20.0)])
+def test_sweep_off_the_operating_region_fails(tmp_path, law, scale):
     # a negative Gm, or one of over 1 mS, is a wrong operating point and no tuning
     result = run_ac(stand_in(tmp_path, law=law, scale=scale))
     assert result.error is not None
-    assert message in result.error
+    assert "off the operating region" in result.error
 
 
 def test_ac_gm_apart_from_the_tuned_gm_fails(tmp_path):

@@ -190,18 +190,24 @@ def test_wells_at_different_nets_keep_their_distance(placed):
     assert len({ring.tie for ring in wells}) == 4      # SP, SN, SC, VDD
 
 
+def pin_key(pin, base=0.0):
+    """A pin by net and place, y from its row's bottom."""
+    return pin.net, round(pin.x, 3), None if pin.y is None else round(pin.y - base, 3)
+
+
 def test_pins_on_their_rings_net_are_strapped_not_routed(placed):
     plan, _ = placed
     for group in plan.groups:
         if not group.mos:
             continue
         for row in group.rows:
-            straps = {(pin.net, round(pin.x, 3)) for pin, _ in row.straps}
-            routed = {(pin.net, round(pin.x, 3)) for channel in (row.below, row.above) for pin in channel.pins}
+            straps = {pin_key(pin) for pin, _ in row.straps}
+            straps |= {pin_key(floor.unit_pins(unit)[1][0], row.y) for unit in row.links}
+            routed = {pin_key(pin) for channel in (row.below, row.above) for pin in channel.pins}
             for unit in row.units:
                 tie = group.ring_of(unit.device.name).tie
                 for pin in [pin for pins in floor.unit_pins(unit) for pin in pins]:
-                    key = (pin.net, round(pin.x, 3))
+                    key = pin_key(pin, row.y)
                     assert (key in straps) == (pin.net == tie) and (key in routed) == (pin.net != tie)
 
 
@@ -260,7 +266,13 @@ def test_every_unit_inside_its_ring(placed):
     plan, _ = placed
     for group in plan.groups:
         for unit in group.units():
-            x1, y1, x2, y2 = group.ring_of(unit.device.name).box
+            ring = group.ring_of(unit.device.name)
+            x1, y1, x2, y2 = ring.box
+            if ring.strip:
+                assert x1 <= floor.unit_left(unit) and floor.unit_right(unit) <= x2
+                assert unit.y - y1 == pytest.approx(floor.RING_WIDTH + floor.STRIP_GAP)
+                assert unit.y + unit.device.w_um <= y2 + 1e-9
+                continue
             assert x1 + 0.3 < floor.unit_left(unit) and floor.unit_right(unit) < x2 - 0.3
             assert y1 + 0.3 < floor.unit_bottom(unit) and floor.unit_top(unit) < y2 - 0.3
 
@@ -270,7 +282,8 @@ def test_mos_groups_within_twenty_um_of_a_tie(placed):
     for group in plan.groups:
         if group.rows[0].kind not in ("nmos", "pmos"):
             continue
-        ties = sorted([group.box[1], group.box[3]] + group.bars)
+        # a strip ties its well from below only
+        ties = sorted([group.box[1]] + ([] if group.tight else [group.box[3]]) + group.bars)
         for row in group.rows:
             for unit in row.units:
                 low, high = floor.unit_bottom(unit), floor.unit_top(unit)
@@ -320,3 +333,100 @@ def test_tight_wells_keep_their_channels_outside(placed):
                 assert not y1 - 0.6 < track.y < y2 + 0.6, (group.name, track.net)
             for pin in channel.pins:
                 assert pin.layer == "Metal3" or pin.net in {ring.tie for ring in group.rings}
+
+
+def activ(unit):
+    return unit.x, unit.y, unit.x + floor.mos_width(unit.device), unit.y + unit.device.w_um
+
+
+def tight_rings(plan):
+    return [(group, ring) for group in plan.groups if group.tight for ring in group.rings]
+
+
+def test_tight_wells_are_at_the_kits_minimum(placed):
+    plan, _ = placed
+    assert {ring.tie for _, ring in tight_rings(plan)} == {"SP", "SN", "SC"}
+    for group, ring in tight_rings(plan):
+        boxes = [activ(unit) for unit in group.units() if unit.device.name in ring.names]
+        low = min(box[1] for box in boxes)
+        wanted = (min(box[0] for box in boxes) - 0.62, low - floor.STRIP_GAP - floor.RING_WIDTH - 0.62,
+                  max(box[2] for box in boxes) + 0.62, max(box[3] for box in boxes) + 0.62)
+        assert ring.well_box == pytest.approx(wanted), ring.tie
+
+
+def test_drawn_wells_at_s_and_sc_are_the_planned_ones(built, placed):
+    import klayout.db as db
+
+    plan, _ = placed
+    top = built.top_cells()[0]
+    drawn = db.Region(top.begin_shapes_rec(built.layer(31, 0))).merged()
+    boxes = sorted(tuple(round(value / 1000, 3) for value in (b.left, b.bottom, b.right, b.top))
+                   for b in (polygon.bbox() for polygon in drawn.each()))
+    for _, ring in tight_rings(plan):
+        assert tuple(round(value, 3) for value in ring.well_box) in boxes, ring.tie
+
+
+def test_tight_rows_are_packed(placed):
+    plan, _ = placed
+    seen = set()
+    for group in plan.groups:
+        if not group.tight:
+            continue
+        (row,) = group.rows
+        for left, right in zip(row.units, row.units[1:]):
+            gap = right.x - floor.unit_right(left)
+            ring = group.ring_of(left.device.name)
+            if ring is not group.ring_of(right.device.name):
+                wanted = floor.WELL_SPLIT
+            elif ring.tie in (left.device.nets["s"], right.device.nets["d"]):
+                wanted = floor.PACKED_GAP
+            else:
+                wanted = floor.STACKED_GAP
+            assert gap == pytest.approx(wanted), (left.device.name, right.device.name)
+            seen.add(wanted)
+    assert seen == {floor.WELL_SPLIT, floor.PACKED_GAP, floor.STACKED_GAP}
+
+
+def test_well_end_dummies_copy_their_neighbours(placed):
+    _, wells = gmcore.plan(devices())
+    by_name = {device.name: device for device in devices()}
+    for row in wells:
+        for _, names in row:
+            for dummy, neighbour in ((names[0], names[1]), (names[-1], names[-2])):
+                size = by_name[dummy].w_um, by_name[dummy].l_um
+                assert size == (by_name[neighbour].w_um, by_name[neighbour].l_um), dummy
+
+
+def test_a_well_dummy_of_another_size_fails():
+    changed = devices()
+    dummy = next(device for device in changed if device.name == "DwellN_3")
+    dummy.l_um += 0.1
+    with pytest.raises(ValueError, match="two dummies the size of MA1P_A0"):
+        gmcore.plan(changed)
+
+
+def test_a_gate_on_the_tie_with_no_terminal_on_it_fails():
+    changed = devices()
+    dummy = next(device for device in changed if device.name == "Dtune_0")
+    dummy.nets.update(d="SP", s="SP")
+    left, right = gmcore.columns(changed)
+    with pytest.raises(ValueError, match="Dtune_0: its gate is on the tie SC"):
+        floor.Floor(left, right, netlist.PORTS["gmcore"], gmcore.LABELS, gmcore.QUIET, gmcore.TRUNKS)
+
+
+def test_wells_just_under_the_spacing_are_found():
+    plan = make_floor()
+    plan.arrange()
+    low = next(group for group in plan.groups if group.name == "wells_low")
+    assert plan.well_errors() == []
+    ring = low.rings[1]
+    ring.box = (ring.box[0] - 0.01, *ring.box[1:])
+    assert "wells at SP and SN 1.79 um apart" in plan.well_errors()
+
+
+def test_a_unit_just_past_its_wells_edge_is_found():
+    plan = make_floor()
+    plan.arrange()
+    units = {unit.device.name: unit for group in plan.groups for unit in group.units()}
+    units["DwellP_0"].x -= 0.01
+    assert "DwellP_0 is in 0 n-wells" in plan.well_errors()

@@ -60,8 +60,7 @@ XCM VCMFB VCMFB VSS VSS {{ mos.M1.model }} w={{ mos.M1.w_um }}u l={{ mos.M1.l_um
 * translator, MT's gate below SC
 BTG VTG 0 V = v(SC) - ({{ translator.voff_v }} + {{ translator.gain }}*(v(TUNE)-{{ tune_low }}))
 
-* Without a guess at SC, gmin stepping on the extracted netlist has landed on a solution
-* with SC near 18 V through the ideal translator.
+* a guess at SC for the operating points
 .nodeset v(SC)={vcm+0.7}
 
 XDUT VDD VSS INP INN OUTP OUTN SC VBP VBN VBC VBL VBLC VCMFB VTG {{ cell }}
@@ -72,25 +71,38 @@ XDUT VDD VSS INP INN OUTP OUTN SC VBP VBN VBC VBL VBLC VCMFB VTG {{ cell }}
 * rises. A step of vid from -5 to +5 mV thus gives Gm as the difference over 20 mV.
 
 * tune to 50 uS
-alter vid dc = 5m
-dc vtune {{ tune_low }} {{ tune_high }} {{ tune_step }}
-let tune_up = i(von) - i(vop)
-set tune_plot = $curplot
-alter vid dc = -5m
-dc vtune {{ tune_low }} {{ tune_high }} {{ tune_step }}
-let tune_gm = ({$tune_plot}.tune_up - (i(von) - i(vop))) / 20m
+* Gmin stepping on the extracted netlist has landed on solutions far off the cell's operating
+* region (SC near 18 V through the ideal translator), so a sweep that leaves the region is run
+* once more by source stepping, which has found the right one where gmin stepping did not.
+set tune_off = 1
+{%- for stepping in ("gmin", "source") %}
+if $tune_off > 0
+{%- if stepping == "source" %}
+  option gminsteps=0
+{%- endif %}
+  alter vid dc = 5m
+  dc vtune {{ tune_low }} {{ tune_high }} {{ tune_step }}
+  let tune_up = i(von) - i(vop)
+  set tune_plot = $curplot
+  alter vid dc = -5m
+  dc vtune {{ tune_low }} {{ tune_high }} {{ tune_step }}
+  let tune_gm = ({$tune_plot}.tune_up - (i(von) - i(vop))) / 20m
+  let tune_least = vecmin(tune_gm)
+  let tune_most = vecmax(tune_gm)
+  set tune_off = 0
+  if tune_least <= 0
+    set tune_off = 1
+  end
+  if tune_most > 1m
+    set tune_off = 1
+  end
+end
+{%- endfor %}
+if $tune_off > 0
+  echo "error: Gm of the tuning sweep runs from $&tune_least to $&tune_most S, off the operating region"
+end
 let tune_scale = v(tune)
 let tune_last = length(tune_gm) - 1
-
-* a sweep off the cell's operating region is no tuning
-let tune_least = vecmin(tune_gm)
-let tune_most = vecmax(tune_gm)
-if tune_least <= 0
-  echo "error: Gm of the tuning sweep falls to $&tune_least S, off the operating region"
-end
-if tune_most > 1m
-  echo "error: Gm of the tuning sweep reaches $&tune_most S, off the operating region"
-end
 
 * nearer end unless Gm crosses
 let tune_clamped = 1

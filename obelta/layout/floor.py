@@ -8,9 +8,10 @@ ring does not enter a channel: it is strapped on Metal1 straight to the ring or 
 next to it. A net that is in more than one channel, a ring's net, or a port runs on a vertical
 Metal3 trunk of its own between the two columns of groups; its tracks run out to the trunks
 and cross the rings there, and each ring meets the track of its net through a via on the side
-that faces the trunks. A tight group (one row, such as the n-wells at S) has its channels outside
-its rings instead: its pins leave on Metal3 from a via stack, and each ring comes down to the
-track of its net on Metal1 from its corner. The whole cell has a p+ ring.
+that faces the trunks. A tight group (one row, such as the n-wells at S) is as small as the rules
+allow: each of its wells is tied by a strip below its units instead of a ring, its units are
+packed, and its channels are outside the wells. Its pins leave on Metal3 from a via stack, and
+each strip comes down to the track of its net on Metal1 from its end. The whole cell has a p+ ring.
 
 The floor is built in passes that do not hand data back: the plan places the units along their
 rows (x), `route` gives every channel its tracks from the pins' x alone, `place` stacks the rows
@@ -32,9 +33,15 @@ GROUP_GAP = 3.4     # between neighbouring rings: their n-wells, 0.7 past a ring
 TRUNK_PITCH = 0.8
 QUIET_PITCH = 2.5   # between a quiet trunk and its neighbours
 TRUNK_WIDTH = 0.3
-TRUNK_CLEARANCE = 2.0   # between the outermost trunks and the outer edge of a group's ring
+TRUNK_CLEARANCE = 2.0   # between the outermost trunks and the outer edge of a group's ring or tight well
 GATE_PAD = 0.55     # gate poly drawn past the PCell's Activ end, holding its contact
 WELL_EDGE = 0.7     # NWell past an n+ ring (NW.e1: 0.62 around an n+ tie in ThickGateOx)
+# tight groups
+WELL_ENCLOSURE = 0.62   # NW.c1 and NW.e1: NWell past p+ and n+ Activ in ThickGateOx
+STRIP_GAP = 0.43        # a unit's Activ to the tie strip below: the PCell's pSD reaches 0.4 down, pSD.d1 wants 0.03
+PACKED_GAP = 0.21       # Act.b
+STACKED_GAP = 0.31      # facing pins that both leave on a via stack: M2.b between their 0.4 um Metal2 pads
+WELL_SPLIT = 2 * WELL_ENCLOSURE + 1.8   # between the Activ of wells at two nets (NW.b1)
 BREAK = 2 * (RING_MARGIN + RING_WIDTH) + GROUP_GAP   # between the units of two rings in one row
 
 
@@ -54,6 +61,7 @@ class Row:
     above: Channel | None = None
     y: float = 0.0                   # the units' bottoms
     straps: list[tuple[Pin, int]] = field(default_factory=list)   # pins on their ring's net, down (-1) or up (+1)
+    links: list[Placed] = field(default_factory=list)             # units whose gate joins a terminal on their tie
     ends: dict[int, float] = field(default_factory=dict)          # where the straps end: the ring or bar below and above
 
     @property
@@ -183,12 +191,21 @@ def draw_unit(canvas, unit: Placed) -> None:
 @dataclass
 class Ring:
     """A guard ring around some units of a group: "p" a p+ ring on the substrate, "n" an n+ ring
-    in an n-well of its own; tie is the net of the ring (and of the well)."""
+    in an n-well of its own; tie is the net of the ring (and of the well). A strip is a tie below
+    the units only, its box from the strip's bottom to the units' top, sides on their Activ."""
 
     tie: str
     well: str
     names: set[str]
     box: tuple[float, float, float, float] = (0.0, 0.0, 0.0, 0.0)
+    strip: bool = False
+
+    @property
+    def well_box(self) -> tuple[float, float, float, float]:
+        """The box around the ring's n-well."""
+        edge = WELL_ENCLOSURE if self.strip else WELL_EDGE
+        x1, y1, x2, y2 = self.box
+        return x1 - edge, y1 - edge, x2 + edge, y2 + edge
 
 
 @dataclass
@@ -198,7 +215,7 @@ class Group:
     tie: str = ""       # one ring around every unit, on this net
     well: str = "p"
     rings: list[Ring] = field(default_factory=list)   # or rings side by side, each around some units
-    tight: bool = False     # one row, its rings tight around the units and its channels outside them
+    tight: bool = False     # one row of MOS units in tie-strip wells, its channels outside them
     box: tuple[float, float, float, float] = (0.0, 0.0, 0.0, 0.0)    # around the rings
     bars: list[float] = field(default_factory=list)   # bottoms of tie bars across the rings
     extent: tuple[float, float] = (0.0, 0.0)          # bottom and top, with the channels outside the rings
@@ -212,6 +229,29 @@ class Group:
         held = [name for ring in self.rings for name in ring.names]
         if sorted(held) != sorted(names):
             raise ValueError(f"group {self.name}: the rings hold {sorted(set(held) ^ set(names))} wrongly")
+        if self.tight:
+            self._pack()
+
+    def _pack(self) -> None:
+        """Place the row's units left to right from x = 0, as close as the rules allow."""
+        (row,) = self.rows
+        if not self.mos:
+            raise ValueError(f"group {self.name}: a tight group holds MOS units, not {row.kind}")
+        for ring in self.rings:
+            ring.strip = True
+        x = 0.0
+        for index, unit in enumerate(row.units):
+            if index:
+                x += self._gap(row.units[index - 1], unit)
+            unit.x = x
+            x += mos_width(unit.device)
+
+    def _gap(self, left: Placed, right: Placed) -> float:
+        ring = self.ring_of(left.device.name)
+        if ring is not self.ring_of(right.device.name):
+            return WELL_SPLIT
+        facing = (left.device.nets["s"], right.device.nets["d"])
+        return STACKED_GAP if ring.tie not in facing else PACKED_GAP
 
     @property
     def width(self) -> float:
@@ -230,6 +270,16 @@ class Group:
 
     def units(self):
         return [unit for row in self.rows for unit in row.units]
+
+
+def link(canvas, unit: Placed, tie: str) -> None:
+    """Join a unit's gate contact on Metal1 to its source or drain column on the net tie."""
+    d = unit.device
+    top = unit.y + d.w_um
+    gate = unit.x + 0.34 + d.l_um / 2
+    column = unit.x + 0.15 if d.nets["d"] == tie else unit.x + mos_width(d) - 0.15
+    # one box over the column's end and the gate's pad, so that it leaves no notch between them
+    canvas.rect("Metal1", min(column - 0.08, gate - 0.13), top - 0.1, max(column + 0.08, gate + 0.13), top + 0.48)
 
 
 class Floor:
@@ -272,17 +322,19 @@ class Floor:
             if index:
                 x += QUIET_PITCH if {net, self.trunk_nets[index - 1]} & set(quiet) else TRUNK_PITCH
             self.trunks[net] = x
-        # a ring's outer edge lies RING_MARGIN + RING_WIDTH beyond its units
-        inset = TRUNK_CLEARANCE + RING_MARGIN + RING_WIDTH
-        for group in left:
-            group.shift(-inset - group.width)
-        for group in right:
-            group.shift(max(self.trunks.values()) + inset)
+        # a ring's outer edge lies RING_MARGIN + RING_WIDTH beyond its units, a tight group's well WELL_ENCLOSURE
         for group in self.groups:
+            inset = TRUNK_CLEARANCE + (WELL_ENCLOSURE if group.tight else RING_MARGIN + RING_WIDTH)
+            if group in left:
+                group.shift(-inset - group.width)
+            else:
+                group.shift(max(self.trunks.values()) + inset)
+        for group in self.groups:
+            margin = 0.0 if group.tight else RING_MARGIN + RING_WIDTH
             for ring in group.rings:
                 units = [unit for unit in group.units() if unit.device.name in ring.names]
-                ring.box = (min(unit_left(unit) for unit in units) - RING_MARGIN - RING_WIDTH, 0.0,
-                            max(unit_right(unit) for unit in units) + RING_MARGIN + RING_WIDTH, 0.0)
+                ring.box = (min(unit_left(unit) for unit in units) - margin, 0.0,
+                            max(unit_right(unit) for unit in units) + margin, 0.0)
 
     def side(self, group: Group) -> str:
         return "left" if group in self.columns["left"] else "right"
@@ -291,8 +343,10 @@ class Floor:
         """The row's pins that enter its channels, below and above; the others become its straps.
 
         A strap runs on Metal1 to the ring or tie bar next to the row: MOS rows have a bar between
-        them, other rows only the ring, so only the first row's straps go down and the last's up."""
+        them, other rows only the ring, so only the first row's straps go down and the last's up.
+        A tight group's strip is below its row: a gate on the tie joins the unit's own terminal on it."""
         row.straps = []
+        row.links = []
         channel_pins = ([], [])
         first, last = row is group.rows[0], row is group.rows[-1]
         for unit in row.units:
@@ -300,10 +354,14 @@ class Floor:
             for direction, pins, kept in zip((-1, +1), unit_pins(unit), channel_pins):
                 free = group.mos or (first if direction < 0 else last)
                 for pin in pins:
-                    if pin.net == tie and pin.layer == "Metal1" and free:
+                    if pin.net == tie and pin.layer == "Metal1" and group.tight and direction > 0:
+                        if tie not in (unit.device.nets["d"], unit.device.nets["s"]):
+                            raise ValueError(f"{unit.device.name}: its gate is on the tie {tie}, neither terminal is")
+                        row.links.append(unit)
+                    elif pin.net == tie and pin.layer == "Metal1" and free:
                         row.straps.append((pin, direction))
                     elif group.tight and pin.layer == "Metal1":
-                        # out over the ring on Metal3, from a via stack at the pin
+                        # out over the strip on Metal3, from a via stack at the pin
                         kept.append(Pin(pin.net, pin.x, pin.y, "Metal3", 0.2, start="Metal1"))
                     else:
                         kept.append(pin)
@@ -321,11 +379,10 @@ class Floor:
                     down, up = self._split(group, row)
                     if index == 0:
                         # each ring meets the track of its net on the side that faces the trunks: across
-                        # it, or where the channel is outside the ring, down from its corner on Metal1
-                        low = min(unit_bottom(unit) for unit in row.units)
+                        # it, or where the channel is outside the well, down from the strip's end on Metal1
                         for ring in group.rings:
                             x = ring.box[2] - RING_WIDTH / 2 if side == "left" else ring.box[0] + RING_WIDTH / 2
-                            y = low - RING_MARGIN - RING_WIDTH / 2 if group.tight else None
+                            y = -STRIP_GAP - RING_WIDTH / 2 if group.tight else None
                             down.append(Pin(ring.tie, x, y))
                     row.below = Channel(-1, 0.0, down, layer)
                     row.below.assign(self.trunks)
@@ -369,22 +426,22 @@ class Floor:
                 y = top + GROUP_GAP
 
     def _tight(self, group: Group, y: float) -> float:
-        """Place a tight group from y up: its lower channel, its rings around the row, its upper
-        channel. Each channel's nearest track keeps 0.6 um from the ring's edge."""
+        """Place a tight group from y up: its lower channel, its wells (the strips, then the row),
+        its upper channel. Each channel's nearest track keeps 0.6 um from the wells' edge."""
         (row,) = group.rows
         group.bars = []
-        low = min(unit_bottom(unit) for unit in row.units)      # the units are at y = 0 here
-        high = max(unit_top(unit) for unit in row.units)
         bottom = y + row.below.depth
-        row.y = bottom + RING_WIDTH + RING_MARGIN - low
+        strip = bottom + WELL_ENCLOSURE
+        row.y = strip + RING_WIDTH + STRIP_GAP
         for unit in row.units:
             unit.y = row.y
-        top = row.y + high + RING_MARGIN + RING_WIDTH
+        top = row.y + max(unit.device.w_um for unit in row.units) + WELL_ENCLOSURE
         row.below.move(bottom, row.y)
         row.above.move(top, row.y)
-        row.ends = {-1: bottom + RING_WIDTH / 2, +1: top - RING_WIDTH / 2}
+        row.ends = {-1: strip + RING_WIDTH / 2}
         for ring in group.rings:
-            ring.box = (ring.box[0], bottom, ring.box[2], top)
+            high = max(unit.device.w_um for unit in row.units if unit.device.name in ring.names)
+            ring.box = (ring.box[0], strip, ring.box[2], row.y + high)
         group.box = (min(ring.box[0] for ring in group.rings), bottom, max(ring.box[2] for ring in group.rings), top)
         group.extent = (y, row.above.edge + row.above.depth + 0.4)
         return group.extent[1]
@@ -412,7 +469,10 @@ class Floor:
                         draw_unit(canvas, unit)
                 for ring in group.rings:
                     x1, y1, x2, y2 = ring.box
-                    canvas.ring(x1, y1, x2, y2, ring.well)
+                    if ring.strip:
+                        canvas.strip(x1, y1, x2, ring.well)
+                    else:
+                        canvas.ring(x1, y1, x2, y2, ring.well)
                     for bar in group.bars:
                         canvas.bar(x1, bar, x2, ring.well)
                 for row in group.rows:
@@ -421,6 +481,8 @@ class Floor:
                     for pin, direction in row.straps:
                         canvas.rect("Metal1", pin.x - pin.width / 2, row.y + pin.y, pin.x + pin.width / 2,
                                     row.ends[direction])
+                    for unit in row.links:
+                        link(canvas, unit, group.ring_of(unit.device.name).tie)
                 self._implants(canvas, group)
         self._trunks(canvas)
         self._outer_ring(canvas)
@@ -430,14 +492,23 @@ class Floor:
         if group.mos:
             canvas.rect("ThickGateOx", x1 - 0.5, y1 - 0.5, x2 + 0.5, y2 + 0.5)
         for ring in group.rings:
-            if ring.well == "n":
-                x1, y1, x2, y2 = ring.box
-                canvas.rect("NWell", x1 - WELL_EDGE, y1 - WELL_EDGE, x2 + WELL_EDGE, y2 + WELL_EDGE)
+            if ring.well != "n":
+                continue
+            if not ring.strip:
+                canvas.rect("NWell", *ring.well_box)
+                continue
+            # a strip's well steps down over shorter units: each unit's Activ and the strip, by WELL_ENCLOSURE
+            bottom = ring.well_box[1]
+            for unit in group.units():
+                if unit.device.name in ring.names:
+                    canvas.rect("NWell", unit.x - WELL_ENCLOSURE, bottom, unit.x + mos_width(unit.device) + WELL_ENCLOSURE,
+                                unit.y + unit.device.w_um + WELL_ENCLOSURE)
 
     def well_errors(self) -> list[str]:
-        """What is wrong with the n-wells: a pMOS unit not in exactly one n-well, or in a well whose
-        net is not its bulk's, or a p+ terminal at VDD in a well that is not at VDD (it would
-        forward-bias the well), or two wells at different nets closer than NW.b1's 1.8 um."""
+        """What is wrong with the n-wells: a pMOS unit not in exactly one n-well (by NW.c1's 0.62 um
+        around its Activ), or in a well whose net is not its bulk's, or a p+ terminal at VDD in a well
+        that is not at VDD (it would forward-bias the well), or two wells at different nets closer
+        than NW.b1's 1.8 um."""
         errors = []
         wells = [ring for group in self.groups for ring in group.rings if ring.well == "n"]
         for group in self.groups:
@@ -445,8 +516,12 @@ class Floor:
                 d = unit.device
                 if d.kind != "pmos":
                     continue
-                inside = [ring for ring in wells if ring.box[0] < unit_left(unit) and unit_right(unit) < ring.box[2]
-                          and ring.box[1] < unit_bottom(unit) and unit_top(unit) < ring.box[3]]
+                x1, y1, x2, y2 = unit.x, unit.y, unit.x + mos_width(d), unit.y + d.w_um
+                inside = []
+                for ring in wells:
+                    w1, v1, w2, v2 = ring.well_box
+                    if min(x1 - w1, y1 - v1, w2 - x2, v2 - y2) > WELL_ENCLOSURE - 0.001:
+                        inside.append(ring)
                 if len(inside) != 1:
                     errors.append(f"{d.name} is in {len(inside)} n-wells")
                     continue
@@ -459,9 +534,9 @@ class Floor:
             for other in wells[index + 1:]:
                 if one.tie == other.tie:
                     continue
-                gap = max(other.box[0] - one.box[2], one.box[0] - other.box[2],
-                          other.box[1] - one.box[3], one.box[1] - other.box[3]) - 2 * WELL_EDGE
-                if gap < 1.8:
+                a, b = one.well_box, other.well_box
+                gap = max(b[0] - a[2], a[0] - b[2], b[1] - a[3], a[1] - b[3])
+                if gap < 1.8 - 0.001:
                     errors.append(f"wells at {one.tie} and {other.tie} {gap:.2f} um apart")
         return errors
 

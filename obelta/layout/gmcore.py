@@ -3,16 +3,17 @@
 Right of the trunks, bottom up: MA and MA1 of both halves in four n-wells (two rows), MT in its
 own n-well at SC, the pMOS sources in an n-well at VDD (M9 and M4, M5, M8), the regulated-cascode
 output sinks (M1, M2 and M3) and side N's CZ. Left of them, bottom up: CP and CSX, the sinks of X
-and the second stage (MA2 and M6, M7), the resistors (RZ, R) and side P's CZ. Every well and every
-group has its own ring. The groups of S, X and Y sit at the bottom of both columns, next to the
-wells, so that their trunks stay short.
+and the second stage (MA2 and M6, M7), the resistors (RZ, R) and side P's CZ. Every group has its
+own ring, except the wells at S and SC, which a strip below their units ties. The groups of S, X
+and Y sit at the bottom of both columns, next to the wells, so that their trunks stay short.
 
 - MA and MA1 of each half sit in two n-wells at its own S; the four wells are a cross-coupled
-  quad, SP SN below and SN SP above, the upper row the lower turned through 180 degrees with its
+  quad, SP SN below and SN SP above, the upper row the lower mirrored left to right with its
   units of half B, so that MA and MAP, MA1 and MA1P share one centroid and SP and SN have the
   same wiring: in each row the tie of one runs to the nearer well and the other's to the
-  farther. Every well ends in a dummy at its own S on both sides, and holds nothing else: its
-  channels run outside its ring (a tight group), which keeps the well small.
+  farther. Every well ends in a dummy at its own S on both sides, each a copy of the unit next to
+  it, and holds nothing else. Its channels run outside it and its units are packed (a tight
+  group), so that the well, whose junction loads S, is the kit's minimum around them.
 - Matched pairs of the sources and sinks lie in common centroid along their rows, half A of
   both sides interleaved on the left and half B the mirror of it on the right (A B B A); M5 and
   M1 between end dummies; M7 in two rows (A B over B A), each between two dummies.
@@ -71,9 +72,18 @@ def cross_rows(names: list[str], first: str, second: str, dummies: list[str]) ->
     return [dummies[0], *rows[0], dummies[1]], [dummies[2], *reversed(rows[1]), dummies[3]]
 
 
-def well_rows(names: list[str]) -> tuple[list, list]:
+def well_rows(devices) -> tuple[list, list]:
     """The four wells: (row, [(tie, names of the well), ...]) for the lower and the upper row."""
+    by_name = {device.name: device for device in devices}
+    names = list(by_name)
     sides = {"SP": ("", "wellP"), "SN": ("P", "wellN")}
+
+    def like(dummies, name, tie, index):
+        size = by_name[name].w_um, by_name[name].l_um
+        found = [dummy for dummy in dummies if (by_name[dummy].w_um, by_name[dummy].l_um) == size]
+        if len(found) != 2:
+            raise ValueError(f"the wells at {tie} need two dummies the size of {name}, not {len(found)}")
+        return found[index]
 
     def well(tie, half, low):
         suffix, group = sides[tie]
@@ -81,9 +91,12 @@ def well_rows(names: list[str]) -> tuple[list, list]:
         if len(dummies) != 4:
             raise ValueError(f"the wells at {tie} need four dummies, not {len(dummies)}")
         core = units(names, f"MA{suffix}", half) + units(names, f"MA1{suffix}", half)
+        # each end's dummy the size of the unit next to it, the lower well's the first of each size
+        index = 0 if low else 1
+        ends = like(dummies, core[0], tie, index), like(dummies, core[-1], tie, index)
         if low:
-            return [dummies[0], *core, dummies[1]]
-        return [dummies[3], *reversed(core), dummies[2]]
+            return [ends[0], *core, ends[1]]
+        return [ends[1], *reversed(core), ends[0]]
 
     lower = [("SP", well("SP", "A", True)), ("SN", well("SN", "A", True))]
     upper = [("SN", well("SN", "B", False)), ("SP", well("SP", "B", False))]
@@ -109,7 +122,7 @@ def res_row(names: list[str]) -> list[str]:
 def plan(devices) -> tuple[dict[str, list], tuple]:
     """The rows by name, each a list of unit names with None between two rings, and the wells."""
     names = [device.name for device in devices]
-    lower, upper = well_rows(names)
+    lower, upper = well_rows(devices)
     cp = numbered(names, "CP_")
     m7 = cross_rows(names, "M7", "M7P", numbered(names, "Dsink_"))
     rows = {
