@@ -202,7 +202,6 @@ def test_pins_on_their_rings_net_are_strapped_not_routed(placed):
             continue
         for row in group.rows:
             straps = {pin_key(pin) for pin, _ in row.straps}
-            straps |= {pin_key(floor.unit_pins(unit)[1][0], row.y) for unit in row.links}
             routed = {pin_key(pin) for channel in (row.below, row.above) for pin in channel.pins}
             for unit in row.units:
                 tie = group.ring_of(unit.device.name).tie
@@ -262,19 +261,46 @@ def test_chain_nets_stay_in_one_channel(placed):
         assert (net in {p.net for p in down}) != (net in {p.net for p in up}), net
 
 
-def test_every_unit_inside_its_ring(placed):
-    plan, _ = placed
+def too_near_their_rings(plan):
+    """The units closer to their ring than the kit allows: a tight ring's inner edge 0.21 um from the
+    Activ at the sides, 0.43 below (pSD) and 0.73 above (the gates' Metal1), another ring's 0.3 um
+    from the unit's outline."""
+    near = []
     for group in plan.groups:
         for unit in group.units():
             ring = group.ring_of(unit.device.name)
             x1, y1, x2, y2 = ring.box
-            if ring.strip:
-                assert x1 <= floor.unit_left(unit) and floor.unit_right(unit) <= x2
-                assert unit.y - y1 == pytest.approx(floor.RING_WIDTH + floor.STRIP_GAP)
-                assert unit.y + unit.device.w_um <= y2 + 1e-9
-                continue
-            assert x1 + 0.3 < floor.unit_left(unit) and floor.unit_right(unit) < x2 - 0.3
-            assert y1 + 0.3 < floor.unit_bottom(unit) and floor.unit_top(unit) < y2 - 0.3
+            inner = x1 + 0.3, y1 + 0.3, x2 - 0.3, y2 - 0.3
+            if ring.tight:
+                gaps = [0.21, 0.43, 0.21, 0.73]
+                box = activ(unit)
+            else:
+                gaps = [0.3] * 4
+                box = floor.unit_left(unit), floor.unit_bottom(unit), floor.unit_right(unit), floor.unit_top(unit)
+            room = [box[0] - inner[0], box[1] - inner[1], inner[2] - box[2], inner[3] - box[3]]
+            if any(space < gap - 1e-6 for space, gap in zip(room, gaps)):
+                near.append(unit.device.name)
+    return near
+
+
+def test_every_unit_inside_its_ring(placed):
+    plan, _ = placed
+    assert too_near_their_rings(plan) == []
+
+
+@pytest.mark.parametrize("dx, dy", [(-0.01, 0), (0.01, 0), (0, -0.01), (0, 0.01)])
+def test_a_unit_just_too_near_its_tight_ring_is_found(dx, dy):
+    plan = make_floor()
+    plan.arrange()
+    group = next(group for group in plan.groups if group.name == "wells_low")
+    ring = group.rings[0]
+    units = [unit for unit in group.units() if unit.device.name in ring.names]
+    tallest = max(units, key=lambda unit: unit.device.w_um)
+    # the first unit for a step left or down, the last for right, the tallest for up
+    moved = tallest if dy > 0 else units[-1] if dx > 0 else units[0]
+    moved.x += dx
+    moved.y += dy
+    assert too_near_their_rings(plan) == [moved.device.name]
 
 
 def test_mos_groups_within_twenty_um_of_a_tie(placed):
@@ -282,8 +308,7 @@ def test_mos_groups_within_twenty_um_of_a_tie(placed):
     for group in plan.groups:
         if group.rows[0].kind not in ("nmos", "pmos"):
             continue
-        # a strip ties its well from below only
-        ties = sorted([group.box[1]] + ([] if group.tight else [group.box[3]]) + group.bars)
+        ties = sorted([group.box[1], group.box[3]] + group.bars)
         for row in group.rows:
             for unit in row.units:
                 low, high = floor.unit_bottom(unit), floor.unit_top(unit)
@@ -327,7 +352,8 @@ def test_tight_wells_keep_their_channels_outside(placed):
     assert {group.name for group in tight} >= {"wells_low", "wells_high", "tune"}
     for group in tight:
         (row,) = group.rows
-        _, y1, _, y2 = group.box
+        y1 = min(ring.well_box[1] for ring in group.rings)
+        y2 = max(ring.well_box[3] for ring in group.rings)
         for channel in (row.below, row.above):
             for track in channel.tracks:
                 assert not y1 - 0.6 < track.y < y2 + 0.6, (group.name, track.net)
@@ -348,9 +374,9 @@ def test_tight_wells_are_at_the_kits_minimum(placed):
     assert {ring.tie for _, ring in tight_rings(plan)} == {"SP", "SN", "SC"}
     for group, ring in tight_rings(plan):
         boxes = [activ(unit) for unit in group.units() if unit.device.name in ring.names]
-        low = min(box[1] for box in boxes)
-        wanted = (min(box[0] for box in boxes) - 0.62, low - floor.STRIP_GAP - floor.RING_WIDTH - 0.62,
-                  max(box[2] for box in boxes) + 0.62, max(box[3] for box in boxes) + 0.62)
+        # the ring's gap, its 0.3 um and NW.e1's 0.62 um to each side, below and above
+        wanted = (min(box[0] for box in boxes) - 0.21 - 0.3 - 0.62, min(box[1] for box in boxes) - 0.43 - 0.3 - 0.62,
+                  max(box[2] for box in boxes) + 0.21 + 0.3 + 0.62, max(box[3] for box in boxes) + 0.73 + 0.3 + 0.62)
         assert ring.well_box == pytest.approx(wanted), ring.tie
 
 
@@ -364,6 +390,57 @@ def test_drawn_wells_at_s_and_sc_are_the_planned_ones(built, placed):
                    for b in (polygon.bbox() for polygon in drawn.each()))
     for _, ring in tight_rings(plan):
         assert tuple(round(value, 3) for value in ring.well_box) in boxes, ring.tie
+
+
+def open_rings(regions, plan):
+    """The tight rings whose 0.3 um band is not wholly covered on each layer in regions, as "tie layer".
+    A ring is an n+ tie: pSD on its band counts as a gap in its Activ."""
+    import klayout.db as db
+
+    gaps = []
+    for _, ring in tight_rings(plan):
+        x1, y1, x2, y2 = (round(value * 1000) for value in ring.box)
+        w = round(floor.RING_WIDTH * 1000)
+        band = db.Region(db.Box(x1, y1, x2, y2)) - db.Region(db.Box(x1 + w, y1 + w, x2 - w, y2 - w))
+        for name, region in regions.items():
+            covered = region - regions["pSD"] if name == "Activ" else region
+            if name != "pSD" and not (band - covered).is_empty():
+                gaps.append(f"{ring.tie} {name}")
+    return gaps
+
+
+def drawn_regions(layout):
+    """The Activ, Metal1 and pSD of the whole cell, its PCells included, merged."""
+    import klayout.db as db
+
+    top = layout.top_cells()[0]
+    layers = {"Activ": (1, 0), "Metal1": (8, 0), "pSD": (14, 0)}
+    return {name: db.Region(top.begin_shapes_rec(layout.layer(*pair))).merged() for name, pair in layers.items()}
+
+
+def test_tight_rings_are_closed(built, placed):
+    plan, _ = placed
+    assert open_rings(drawn_regions(built), plan) == []
+
+
+@pytest.mark.parametrize("layer, side", [("Activ", "left"), ("Metal1", "top"), ("pSD", "bottom")])
+def test_a_ring_with_a_gap_is_found(built, placed, layer, side):
+    import klayout.db as db
+
+    plan, _ = placed
+    regions = drawn_regions(built)
+    ring = next(ring for _, ring in tight_rings(plan) if ring.tie == "SN")
+    x1, y1, x2, y2 = (round(value * 1000) for value in ring.box)
+    middle = (x1 + x2) // 2, (y1 + y2) // 2
+    # a 0.1 um cut across one side, or for pSD a 0.1 um patch over it
+    cut = {"left": db.Box(x1 - 10, middle[1], x1 + 310, middle[1] + 100),
+           "top": db.Box(middle[0], y2 - 310, middle[0] + 100, y2 + 10),
+           "bottom": db.Box(middle[0], y1, middle[0] + 100, y1 + 300)}[side]
+    if layer == "pSD":
+        regions["pSD"] += db.Region(cut)
+    else:
+        regions[layer] -= db.Region(cut)
+    assert open_rings(regions, plan) == ["SN Activ" if layer == "pSD" else f"SN {layer}"]
 
 
 def test_tight_rows_are_packed(placed):
@@ -405,15 +482,6 @@ def test_a_well_dummy_of_another_size_fails():
         gmcore.plan(changed)
 
 
-def test_a_gate_on_the_tie_with_no_terminal_on_it_fails():
-    changed = devices()
-    dummy = next(device for device in changed if device.name == "Dtune_0")
-    dummy.nets.update(d="SP", s="SP")
-    left, right = gmcore.columns(changed)
-    with pytest.raises(ValueError, match="Dtune_0: its gate is on the tie SC"):
-        floor.Floor(left, right, netlist.PORTS["gmcore"], gmcore.LABELS, gmcore.QUIET, gmcore.TRUNKS)
-
-
 def test_wells_just_under_the_spacing_are_found():
     plan = make_floor()
     plan.arrange()
@@ -428,5 +496,6 @@ def test_a_unit_just_past_its_wells_edge_is_found():
     plan = make_floor()
     plan.arrange()
     units = {unit.device.name: unit for group in plan.groups for unit in group.units()}
-    units["DwellP_0"].x -= 0.01
+    # past the ring's gap and width, 0.51 um, and 0.01 um more
+    units["DwellP_0"].x -= 0.52
     assert "DwellP_0 is in 0 n-wells" in plan.well_errors()

@@ -9,9 +9,9 @@ next to it. A net that is in more than one channel, a ring's net, or a port runs
 Metal3 trunk of its own between the two columns of groups; its tracks run out to the trunks
 and cross the rings there, and each ring meets the track of its net through a via on the side
 that faces the trunks. A tight group (one row, such as the n-wells at S) is as small as the rules
-allow: each of its wells is tied by a strip below its units instead of a ring, its units are
-packed, and its channels are outside the wells. Its pins leave on Metal3 from a via stack, and
-each strip comes down to the track of its net on Metal1 from its end. The whole cell has a p+ ring.
+allow: its units are packed, each of its wells has an n+ ring at the kit's minimum spacing around
+its units, and its channels are outside the wells. Its pins leave on Metal3 from a via stack, and
+each ring comes down to the track of its net on Metal1 from its corner. The whole cell has a p+ ring.
 
 The floor is built in passes that do not hand data back: the plan places the units along their
 rows (x), `route` gives every channel its tracks from the pins' x alone, `place` stacks the rows
@@ -33,15 +33,17 @@ GROUP_GAP = 3.4     # between neighbouring rings: their n-wells, 0.7 past a ring
 TRUNK_PITCH = 0.8
 QUIET_PITCH = 2.5   # between a quiet trunk and its neighbours
 TRUNK_WIDTH = 0.3
-TRUNK_CLEARANCE = 2.0   # between the outermost trunks and the outer edge of a group's ring or tight well
+TRUNK_CLEARANCE = 2.0   # between the outermost trunks and the outer edge of a group's ring
 GATE_PAD = 0.55     # gate poly drawn past the PCell's Activ end, holding its contact
 WELL_EDGE = 0.7     # NWell past an n+ ring (NW.e1: 0.62 around an n+ tie in ThickGateOx)
-# tight groups
+# tight groups: a unit's Activ to the inner edge of its ring, to the sides, below and above
 WELL_ENCLOSURE = 0.62   # NW.c1 and NW.e1: NWell past p+ and n+ Activ in ThickGateOx
-STRIP_GAP = 0.43        # a unit's Activ to the tie strip below: the PCell's pSD reaches 0.4 down, pSD.d1 wants 0.03
+SIDE_GAP = 0.21         # Act.b; the PCell's pSD reaches 0.18 out, pSD.d1 wants 0.03
+BELOW_GAP = 0.43        # the PCell's pSD reaches 0.4 down, pSD.d1 wants 0.03
+ABOVE_GAP = 0.73        # the Metal1 pad of a gate's via stack reaches 0.55 up, M1.b wants 0.18
 PACKED_GAP = 0.21       # Act.b
 STACKED_GAP = 0.31      # facing pins that both leave on a via stack: M2.b between their 0.4 um Metal2 pads
-WELL_SPLIT = 2 * WELL_ENCLOSURE + 1.8   # between the Activ of wells at two nets (NW.b1)
+WELL_SPLIT = 2 * (SIDE_GAP + RING_WIDTH + WELL_ENCLOSURE) + 1.8   # between the Activ of wells at two nets (NW.b1)
 BREAK = 2 * (RING_MARGIN + RING_WIDTH) + GROUP_GAP   # between the units of two rings in one row
 
 
@@ -61,7 +63,6 @@ class Row:
     above: Channel | None = None
     y: float = 0.0                   # the units' bottoms
     straps: list[tuple[Pin, int]] = field(default_factory=list)   # pins on their ring's net, down (-1) or up (+1)
-    links: list[Placed] = field(default_factory=list)             # units whose gate joins a terminal on their tie
     ends: dict[int, float] = field(default_factory=dict)          # where the straps end: the ring or bar below and above
 
     @property
@@ -191,19 +192,24 @@ def draw_unit(canvas, unit: Placed) -> None:
 @dataclass
 class Ring:
     """A guard ring around some units of a group: "p" a p+ ring on the substrate, "n" an n+ ring
-    in an n-well of its own; tie is the net of the ring (and of the well). A strip is a tie below
-    the units only, its box from the strip's bottom to the units' top, sides on their Activ."""
+    in an n-well of its own; tie is the net of the ring (and of the well). A tight ring keeps the
+    kit's minimum gaps to its units and its n-well."""
 
     tie: str
     well: str
     names: set[str]
-    box: tuple[float, float, float, float] = (0.0, 0.0, 0.0, 0.0)
-    strip: bool = False
+    box: tuple[float, float, float, float] = (0.0, 0.0, 0.0, 0.0)     # the ring's outer edge
+    tight: bool = False
+
+    @property
+    def margin(self) -> float:
+        """From the units' Activ (or outline) across the ring to its outer edge, at the sides."""
+        return (SIDE_GAP if self.tight else RING_MARGIN) + RING_WIDTH
 
     @property
     def well_box(self) -> tuple[float, float, float, float]:
         """The box around the ring's n-well."""
-        edge = WELL_ENCLOSURE if self.strip else WELL_EDGE
+        edge = WELL_ENCLOSURE if self.tight else WELL_EDGE
         x1, y1, x2, y2 = self.box
         return x1 - edge, y1 - edge, x2 + edge, y2 + edge
 
@@ -215,7 +221,7 @@ class Group:
     tie: str = ""       # one ring around every unit, on this net
     well: str = "p"
     rings: list[Ring] = field(default_factory=list)   # or rings side by side, each around some units
-    tight: bool = False     # one row of MOS units in tie-strip wells, its channels outside them
+    tight: bool = False     # one row of packed MOS units in tight rings, its channels outside them
     box: tuple[float, float, float, float] = (0.0, 0.0, 0.0, 0.0)    # around the rings
     bars: list[float] = field(default_factory=list)   # bottoms of tie bars across the rings
     extent: tuple[float, float] = (0.0, 0.0)          # bottom and top, with the channels outside the rings
@@ -238,7 +244,7 @@ class Group:
         if not self.mos:
             raise ValueError(f"group {self.name}: a tight group holds MOS units, not {row.kind}")
         for ring in self.rings:
-            ring.strip = True
+            ring.tight = True
         x = 0.0
         for index, unit in enumerate(row.units):
             if index:
@@ -270,16 +276,6 @@ class Group:
 
     def units(self):
         return [unit for row in self.rows for unit in row.units]
-
-
-def link(canvas, unit: Placed, tie: str) -> None:
-    """Join a unit's gate contact on Metal1 to its source or drain column on the net tie."""
-    d = unit.device
-    top = unit.y + d.w_um
-    gate = unit.x + 0.34 + d.l_um / 2
-    column = unit.x + 0.15 if d.nets["d"] == tie else unit.x + mos_width(d) - 0.15
-    # one box over the column's end and the gate's pad, so that it leaves no notch between them
-    canvas.rect("Metal1", min(column - 0.08, gate - 0.13), top - 0.1, max(column + 0.08, gate + 0.13), top + 0.48)
 
 
 class Floor:
@@ -322,19 +318,18 @@ class Floor:
             if index:
                 x += QUIET_PITCH if {net, self.trunk_nets[index - 1]} & set(quiet) else TRUNK_PITCH
             self.trunks[net] = x
-        # a ring's outer edge lies RING_MARGIN + RING_WIDTH beyond its units, a tight group's well WELL_ENCLOSURE
+        # a ring's outer edge lies its margin beyond its units
         for group in self.groups:
-            inset = TRUNK_CLEARANCE + (WELL_ENCLOSURE if group.tight else RING_MARGIN + RING_WIDTH)
+            inset = TRUNK_CLEARANCE + group.rings[0].margin
             if group in left:
                 group.shift(-inset - group.width)
             else:
                 group.shift(max(self.trunks.values()) + inset)
         for group in self.groups:
-            margin = 0.0 if group.tight else RING_MARGIN + RING_WIDTH
             for ring in group.rings:
                 units = [unit for unit in group.units() if unit.device.name in ring.names]
-                ring.box = (min(unit_left(unit) for unit in units) - margin, 0.0,
-                            max(unit_right(unit) for unit in units) + margin, 0.0)
+                ring.box = (min(unit_left(unit) for unit in units) - ring.margin, 0.0,
+                            max(unit_right(unit) for unit in units) + ring.margin, 0.0)
 
     def side(self, group: Group) -> str:
         return "left" if group in self.columns["left"] else "right"
@@ -343,10 +338,8 @@ class Floor:
         """The row's pins that enter its channels, below and above; the others become its straps.
 
         A strap runs on Metal1 to the ring or tie bar next to the row: MOS rows have a bar between
-        them, other rows only the ring, so only the first row's straps go down and the last's up.
-        A tight group's strip is below its row: a gate on the tie joins the unit's own terminal on it."""
+        them, other rows only the ring, so only the first row's straps go down and the last's up."""
         row.straps = []
-        row.links = []
         channel_pins = ([], [])
         first, last = row is group.rows[0], row is group.rows[-1]
         for unit in row.units:
@@ -354,14 +347,10 @@ class Floor:
             for direction, pins, kept in zip((-1, +1), unit_pins(unit), channel_pins):
                 free = group.mos or (first if direction < 0 else last)
                 for pin in pins:
-                    if pin.net == tie and pin.layer == "Metal1" and group.tight and direction > 0:
-                        if tie not in (unit.device.nets["d"], unit.device.nets["s"]):
-                            raise ValueError(f"{unit.device.name}: its gate is on the tie {tie}, neither terminal is")
-                        row.links.append(unit)
-                    elif pin.net == tie and pin.layer == "Metal1" and free:
+                    if pin.net == tie and pin.layer == "Metal1" and free:
                         row.straps.append((pin, direction))
                     elif group.tight and pin.layer == "Metal1":
-                        # out over the strip on Metal3, from a via stack at the pin
+                        # out over the ring on Metal3, from a via stack at the pin
                         kept.append(Pin(pin.net, pin.x, pin.y, "Metal3", 0.2, start="Metal1"))
                     else:
                         kept.append(pin)
@@ -379,10 +368,10 @@ class Floor:
                     down, up = self._split(group, row)
                     if index == 0:
                         # each ring meets the track of its net on the side that faces the trunks: across
-                        # it, or where the channel is outside the well, down from the strip's end on Metal1
+                        # it, or where the channel is outside the well, down from its corner on Metal1
                         for ring in group.rings:
                             x = ring.box[2] - RING_WIDTH / 2 if side == "left" else ring.box[0] + RING_WIDTH / 2
-                            y = -STRIP_GAP - RING_WIDTH / 2 if group.tight else None
+                            y = -BELOW_GAP - RING_WIDTH / 2 if group.tight else None
                             down.append(Pin(ring.tie, x, y))
                     row.below = Channel(-1, 0.0, down, layer)
                     row.below.assign(self.trunks)
@@ -426,23 +415,24 @@ class Floor:
                 y = top + GROUP_GAP
 
     def _tight(self, group: Group, y: float) -> float:
-        """Place a tight group from y up: its lower channel, its wells (the strips, then the row),
+        """Place a tight group from y up: its lower channel, its wells (the rings around the row),
         its upper channel. Each channel's nearest track keeps 0.6 um from the wells' edge."""
         (row,) = group.rows
         group.bars = []
         bottom = y + row.below.depth
-        strip = bottom + WELL_ENCLOSURE
-        row.y = strip + RING_WIDTH + STRIP_GAP
+        low = bottom + WELL_ENCLOSURE       # the rings' outer edge
+        row.y = low + RING_WIDTH + BELOW_GAP
         for unit in row.units:
             unit.y = row.y
-        top = row.y + max(unit.device.w_um for unit in row.units) + WELL_ENCLOSURE
+        high = row.y + max(unit.device.w_um for unit in row.units) + ABOVE_GAP + RING_WIDTH
+        top = high + WELL_ENCLOSURE
         row.below.move(bottom, row.y)
         row.above.move(top, row.y)
-        row.ends = {-1: strip + RING_WIDTH / 2}
+        # the rings' bottom and top sides, at one height for every ring of the row
+        row.ends = {-1: low + RING_WIDTH / 2, +1: high - RING_WIDTH / 2}
         for ring in group.rings:
-            high = max(unit.device.w_um for unit in row.units if unit.device.name in ring.names)
-            ring.box = (ring.box[0], strip, ring.box[2], row.y + high)
-        group.box = (min(ring.box[0] for ring in group.rings), bottom, max(ring.box[2] for ring in group.rings), top)
+            ring.box = (ring.box[0], low, ring.box[2], high)
+        group.box = (min(ring.box[0] for ring in group.rings), low, max(ring.box[2] for ring in group.rings), high)
         group.extent = (y, row.above.edge + row.above.depth + 0.4)
         return group.extent[1]
 
@@ -469,10 +459,7 @@ class Floor:
                         draw_unit(canvas, unit)
                 for ring in group.rings:
                     x1, y1, x2, y2 = ring.box
-                    if ring.strip:
-                        canvas.strip(x1, y1, x2, ring.well)
-                    else:
-                        canvas.ring(x1, y1, x2, y2, ring.well)
+                    canvas.ring(x1, y1, x2, y2, ring.well)
                     for bar in group.bars:
                         canvas.bar(x1, bar, x2, ring.well)
                 for row in group.rows:
@@ -481,8 +468,6 @@ class Floor:
                     for pin, direction in row.straps:
                         canvas.rect("Metal1", pin.x - pin.width / 2, row.y + pin.y, pin.x + pin.width / 2,
                                     row.ends[direction])
-                    for unit in row.links:
-                        link(canvas, unit, group.ring_of(unit.device.name).tie)
                 self._implants(canvas, group)
         self._trunks(canvas)
         self._outer_ring(canvas)
@@ -492,17 +477,8 @@ class Floor:
         if group.mos:
             canvas.rect("ThickGateOx", x1 - 0.5, y1 - 0.5, x2 + 0.5, y2 + 0.5)
         for ring in group.rings:
-            if ring.well != "n":
-                continue
-            if not ring.strip:
+            if ring.well == "n":
                 canvas.rect("NWell", *ring.well_box)
-                continue
-            # a strip's well steps down over shorter units: each unit's Activ and the strip, by WELL_ENCLOSURE
-            bottom = ring.well_box[1]
-            for unit in group.units():
-                if unit.device.name in ring.names:
-                    canvas.rect("NWell", unit.x - WELL_ENCLOSURE, bottom, unit.x + mos_width(unit.device) + WELL_ENCLOSURE,
-                                unit.y + unit.device.w_um + WELL_ENCLOSURE)
 
     def well_errors(self) -> list[str]:
         """What is wrong with the n-wells: a pMOS unit not in exactly one n-well (by NW.c1's 0.62 um

@@ -160,16 +160,12 @@ class Canvas:
 
     def bar(self, x1: float, y: float, x2: float, tie: str) -> None:
         """A tie strip of the ring's width from x1 to x2, bottom at y, joining both sides of a ring."""
-        self.strip(x1, y, x2, tie, inset=RING_WIDTH + 0.5)     # clear of the ring's own contacts
-
-    def strip(self, x1: float, y: float, x2: float, tie: str, inset: float = RING_WIDTH / 2) -> None:
-        """A tie strip of the ring's width from x1 to x2, bottom at y, contacted from inset in."""
         w = RING_WIDTH
         self.rect("Activ", x1, y, x2, y + w)
         self.rect("Metal1", x1, y, x2, y + w)
         if tie == "p":
             self.rect("pSD", x1 - 0.03, y - 0.03, x2 + 0.03, y + w + 0.03)
-        for x in _stations(x1 + inset, x2 - inset):
+        for x in _stations(x1 + w + 0.5, x2 - w - 0.5):     # clear of the ring's own contacts
             self.cont(x, y + w / 2)
 
     def channel(self, channel: Channel, trunks: dict[str, float]) -> None:
