@@ -20,11 +20,12 @@ def run_root(tmp_path, monkeypatch):
     monkeypatch.setattr(bench, "RUN_ROOT", tmp_path / "runs")
 
 
-def stand_in(tmp_path, network="pole", common_mode="none", scale=1.0, triode=False, held=(), law="linear") -> Path:
+def stand_in(tmp_path, network="pole", common_mode="none", scale=1.0, triode=False, held=(), law="linear",
+             leak=False) -> Path:
     """The stand-in cell; held lists the drain voltages of devices at a gate drive of 1 V."""
     template = jinja2.Environment(undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
     text = template.from_string((CASES / "stand_in.spice.j2").read_text()).render(
-        network=network, common_mode=common_mode, scale=scale, triode=triode, held=held, law=law)
+        network=network, common_mode=common_mode, scale=scale, triode=triode, held=held, law=law, leak=leak)
     path = tmp_path / "stand_in.spice"
     path.write_text(text)
     return path
@@ -112,6 +113,13 @@ def test_sweep_off_the_operating_region_fails(tmp_path, law, scale):
     result = run_ac(stand_in(tmp_path, law=law, scale=scale))
     assert result.error is not None
     assert "off the operating region" in result.error
+
+
+def test_outputs_far_off_their_current_fail(tmp_path):
+    # Gm is right but the outputs carry 2 mA each, as on a wrong solution with SC near 20 V
+    result = run_ac(stand_in(tmp_path, leak=True))
+    assert result.error is not None
+    assert "output currents up to" in result.error
 
 
 def test_ac_gm_apart_from_the_tuned_gm_fails(tmp_path):

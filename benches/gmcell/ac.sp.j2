@@ -83,12 +83,14 @@ if $tune_off > 0
   alter vid dc = 5m
   dc vtune {{ tune_low }} {{ tune_high }} {{ tune_step }}
   let tune_up = i(von) - i(vop)
+  let tune_up_peak = vecmax(abs(i(vop))) + vecmax(abs(i(von)))
   set tune_plot = $curplot
   alter vid dc = -5m
   dc vtune {{ tune_low }} {{ tune_high }} {{ tune_step }}
   let tune_gm = ({$tune_plot}.tune_up - (i(von) - i(vop))) / 20m
   let tune_least = vecmin(tune_gm)
   let tune_most = vecmax(tune_gm)
+  let tune_peak = {$tune_plot}.tune_up_peak + vecmax(abs(i(vop))) + vecmax(abs(i(von)))
   set tune_off = 0
   if tune_least <= 0
     set tune_off = 1
@@ -96,10 +98,13 @@ if $tune_off > 0
   if tune_most > 1m
     set tune_off = 1
   end
+  if tune_peak > 1m
+    set tune_off = 1
+  end
 end
 {%- endfor %}
 if $tune_off > 0
-  echo "error: Gm of the tuning sweep runs from $&tune_least to $&tune_most S, off the operating region"
+  echo "error: the tuning sweep is off the operating region, Gm from $&tune_least to $&tune_most S, output currents up to $&tune_peak A"
 end
 let tune_scale = v(tune)
 let tune_last = length(tune_gm) - 1
@@ -147,6 +152,10 @@ end
 * operating point and saturation
 alter vid dc = 0
 op
+let output_current = abs(i(vop)) + abs(i(von))
+if output_current > 1m
+  echo "error: the outputs carry $&output_current A at the operating point, off the operating region"
+end
 let idd_ua = -i(vdd) * 1e6
 print idd_ua
 {%- for device in devices %}

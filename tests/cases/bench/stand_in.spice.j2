@@ -35,6 +35,12 @@ BOP OUTP VSS I = {{ gm }} * v(DF)
 BON OUTN VSS I = -{{ gm }} * v(DF)
 {%- endif %}
 
+{%- if leak %}
+* a leak far beyond any output current of the cell
+ILP OUTP VSS 2m
+ILN OUTN VSS 2m
+{%- endif %}
+
 * input common mode into 100 fF at each output
 BCM CMI VSS V = (v(INP) + v(INN)) / 2
 {%- if common_mode == "none" %}
