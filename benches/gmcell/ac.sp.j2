@@ -62,6 +62,9 @@ BTG VTG 0 V = v(SC) - ({{ translator.voff_v }} + {{ translator.gain }}*(v(TUNE)-
 
 * a guess at SC for the operating points
 .nodeset v(SC)={vcm+0.7}
+* 1 TOhm from every node to ground keeps the kit's rppd nodes from leaving the matrix
+* singular, which is where the operating point found solutions far off the cell's
+.option rshunt=1e12
 
 XDUT VDD VSS INP INN OUTP OUTN SC VBP VBN VBC VBL VBLC VCMFB VTG {{ cell }}
 {%- endif %}
