@@ -227,7 +227,7 @@ Review of the core change
      - No capacitor from SC to VSS, Csx from SC to each X, and cm_gain at most 0.7
      - ``tests/test_netlist.py::test_no_capacitor_from_sc_to_vss``; cm_gain in the ac bench,
        held against 100 fF by ``tests/test_bench.py::test_cm_gain_of_100_ff_is_one``. On the
-       extracted netlist it is 0.62 to 0.67, but about 1.04 with an estimate of the S wells'
+       extracted netlist it is 0.62 to 0.65, but about 0.99 with an estimate of the S wells'
        junctions, which neither the model nor the extraction has (the gmcore report (gmcore: the two-stage core, its layout and its ac bench), section Attempts
        on cm_gain). The ring bench waits for the whole cell (unbuilt:gmcell:bench/ring)
    * - C5

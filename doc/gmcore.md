@@ -9,7 +9,7 @@ left to the CMFB. The degeneration R sits between SP and SN in two halves around
 tuning device MT sits across it in an n-well of its own tied to SC. Rz and Cz from Y to VSS
 make the local loop stable, Csx from SC to each X compensates its common mode, and CP across SP
 and SN trims the phase. There is no capacitor from SC to VSS. Every figure below names the
-command and the commit that made it. Unless a section says otherwise, that is commit 36f9279,
+command and the commit that made it. Unless a section says otherwise, that is commit efb73c0,
 run from a clean clone of it.
 
 ## Ports
@@ -109,11 +109,17 @@ The bench then prints the saturation margin |vds| - |vdsat| of every device of t
 
 The tests hold the measurement against known networks in place of the cell: a single pole at
 50 MHz reads -5.71° at 5 MHz, a zero reads +5.71°, and 100 fF from the input common mode into
-each output reads a cm_gain of 1.00. Two checks guard against a wrong operating point. The
-tuning sweep fails when Gm leaves 0 to 1 mS, and the run fails when Gm at 10 kHz is more than
-5% from the tuned Gm. The first check exists because gmin stepping on the extracted netlist
-once settled on a solution with SC near 18 V through the ideal translator. A guess of SC at
-VCM + 0.7 V now avoids it.
+each output reads a cm_gain of 1.00.
+
+The operating point of the extracted netlist needed care. Gmin stepping there has settled on
+solutions far off the cell's, with SC near 20 V through the ideal translator, and once with a
+Gm near zero that a check of Gm alone let through. The bench therefore guesses SC at VCM + 0.7 V, puts 1 TΩ from
+every node to ground (which keeps the kit's rppd nodes from leaving the matrix singular), and
+judges every sweep and operating point it uses. A tuning sweep whose Gm leaves 0 to 1 mS, or
+whose outputs carry more than 1 mA, is run once more by source stepping and otherwise fails the
+run. The run also fails when Gm at 10 kHz is more than 5% from the tuned Gm, or when the
+outputs carry more than 1 mA at the operating point. Each check has a test with a stand-in
+cell that trips it.
 
 ## Results on the schematic
 
@@ -154,35 +160,44 @@ elsewhere, and is what we kept.
 with the kit's PCells for every device. Every group has its own guard ring, and one p+ ring
 runs around the cell. MA and MA1 of each half sit in two n-wells tied to that half's S, and the
 four wells form a cross-coupled quad (SP and SN below, SN and SP above), so that MA against MAP
-and MA1 against MA1P share one centroid and SP and SN get the same wiring. Each well holds
-nothing but MA, MA1 and dummies at its own S. MT has its own well at SC. The sources, the
-sinks, M1 and MA2 lie in common-centroid rows between dummies, R's halves fill mirrored slots
-around SC, and Cz, Csx and CP are cmim rows. YP and YN are labelled on their trunks, so the
-extracted netlist keeps those names at the gates of MA1 and MA1P.
+and MA1 against MA1P share one centroid and SP and SN get the same wiring. Each of these wells
+holds only MA, MA1 and an end dummy on each side at its own S (MA-sized beside MA, MA1-sized
+beside MA1), packed at the kit's least spacing inside a closed n+ ring, with its channels
+outside. MT has its own small well at SC in the same form. The sources, the sinks, M1 and MA2
+lie in common-centroid rows between dummies, R's halves fill mirrored slots around SC, and Cz,
+Csx and CP are cmim rows. YP and YN are labelled on their trunks, so the extracted netlist keeps
+those names at the gates of MA1 and MA1P.
 
 `signoff run signoff/gmcell.toml` gives drc, lvs and pex PASS, with gmcore.area_um2 = 33,387
-and gmcore.wiring_fF = 694. The area is over the whole cell's 10,000 µm² stretch row. A
+and gmcore.wiring_fF = 690. The area is over the whole cell's 10,000 µm² stretch row. A
 third of it is the block of 30 Metal3 trunks between the columns, and the rest is the many
 rings and wells and 3,300 µm² of Cz.
+
+signoff's drc does not check NW.b1, the 1.8 µm between n-wells on different nets, because the
+kit's deck checks it only with its connectivity rules. A 1.0 µm gap planted between the SP and
+SN wells passed it. The floor plan's own well check and its tests stand in, and the item is a
+'tool:' row of signoff/pending.
 
 `python3 -m obelta.extracted build/extracted/gmcore.spice SP SN XP XN YP YN SC`, after
 `signoff extract signoff/gmcell.toml gmcore`, sums every capacitor on each net:
 
 | Net | Side P (fF) | Side N (fF) | P - N (fF) |
 |---|---|---|---|
-| S | 59.87 | 58.92 | +0.95 |
-| X | 39.39 | 40.81 | -1.42 |
-| Y | 40.71 | 38.63 | +2.08 |
-| SC | 29.20 | | |
+| S | 59.87 | 59.35 | +0.52 |
+| X | 39.07 | 40.59 | -1.52 |
+| Y | 39.34 | 37.23 | +2.11 |
+| SC | 28.85 | | |
 
 About 15 fF of S is coupling between SP and SN, which acts with CP and not in the common mode.
 The halves differ because their trunks sit at different x.
 
 The kit's extraction rules hold no n-well junction, and the device model has none either, so
 the junction of the S wells to the substrate is in neither the schematic nor the extracted
-netlist. With about 0.07 fF/µm² and 0.47 fF/µm, the two wells of one side (385 µm², 111 µm of
-perimeter) come to about 79 fF at 0 V and 50 fF at 1.5 V of reverse bias. MT's well at SC is
-missing in the same way.
+netlist. Measured on the GDS, the two wells of one side have 217 µm² and 85 µm of perimeter,
+which with about 0.07 fF/µm² and 0.47 fF/µm is 55 fF at 0 V and roughly 35 fF at the 1.9 V
+of reverse bias it works at. MT's well at SC (69 µm², 37 µm) adds about 22 fF at 0 V
+and is missing in the same way. The first layout, with wider rings and four dummies in each
+well, had 385 µm² and 111 µm per side (79 fF at 0 V).
 
 ## Results after extraction
 
@@ -191,53 +206,62 @@ missing in the same way.
 
 | Corner | VTUNE (V) | Phase at 5 MHz (°) | gm_ratio_5meg | cm_gain | idd (µA) |
 |---|---|---|---|---|---|
-| tt_lo | 1.433 | +0.18 | 1.112 | 0.650 | 45.60 |
-| tt_hi | 1.433 | +0.17 | 1.112 | 0.626 | 45.68 |
-| ss_lo | 1.569 | -1.23 | 1.143 | 0.656 | 41.47 |
-| ss_hi | 1.569 | -1.24 | 1.143 | 0.630 | 41.54 |
-| ff_lo | 1.296 | +1.13 | 1.085 | 0.645 | 50.64 |
-| ff_hi | 1.296 | +1.12 | 1.085 | 0.640 | 50.72 |
-| sf_lo | 1.381 | +0.22 | 1.112 | 0.646 | 45.61 |
-| sf_hi | 1.381 | +0.20 | 1.111 | 0.623 | 45.69 |
-| fs_lo | 1.486 | +0.15 | 1.114 | 0.655 | 45.59 |
-| fs_hi | 1.486 | +0.14 | 1.113 | 0.629 | 45.67 |
-| tt_lo, res wcs, cap bcs | 1.461 | -0.07 | 1.112 | 0.636 | 41.49 |
-| tt_lo, res bcs, cap wcs | 1.398 | +0.54 | 1.111 | 0.667 | 50.61 |
-| ss_lo, -40 °C | 1.523 | +0.38 | 1.098 | 0.663 | 41.92 |
-| ff_lo, 125 °C | 1.339 | -0.57 | 1.151 | 0.772 | 49.57 |
+| tt_lo | 1.433 | +0.14 | 1.112 | 0.645 | 45.60 |
+| tt_hi | 1.433 | +0.13 | 1.112 | 0.621 | 45.68 |
+| ss_lo | 1.569 | -1.27 | 1.143 | 0.651 | 41.47 |
+| ss_hi | 1.569 | -1.28 | 1.143 | 0.625 | 41.54 |
+| ff_lo | 1.296 | +1.09 | 1.085 | 0.641 | 50.64 |
+| ff_hi | 1.296 | +1.08 | 1.085 | 0.639 | 50.72 |
+| sf_lo | 1.381 | +0.18 | 1.111 | 0.641 | 45.61 |
+| sf_hi | 1.381 | +0.16 | 1.111 | 0.618 | 45.69 |
+| fs_lo | 1.485 | +0.11 | 1.113 | 0.650 | 45.59 |
+| fs_hi | 1.486 | +0.10 | 1.113 | 0.624 | 45.67 |
+| tt_lo, res wcs, cap bcs | 1.461 | -0.11 | 1.112 | 0.631 | 41.50 |
+| tt_lo, res bcs, cap wcs | 1.398 | +0.50 | 1.111 | 0.662 | 50.62 |
+| ss_lo, -40 °C | 1.523 | +0.34 | 1.098 | 0.658 | 41.92 |
+| ff_lo, 125 °C | 1.339 | -0.61 | 1.150 | 0.769 | 49.57 |
 
 Every run tuned to 50.00 µS and every device of the signal path is saturated (least margin
-0.070 V at the ten corners, 0.018 V at ff and 125 °C). The excess phase is within 1.24° at the ten corners and
-within 0.57° at the crossings, against the 2° limit, though over the 1° aim at ss and ff.
-Extraction moves ss towards a lag and ff towards a lead, so a trim of CP would not bring both
-inside 1°. cm_gain is 0.62 to 0.67 at the ten corners, under 0.7, and 0.77 at ff and 125 °C.
+0.070 V at the ten corners, 0.018 V at ff and 125 °C). The excess phase is within 1.28° at the
+ten corners and within 0.61° at the crossings, against the 2° limit, though over the 1° aim at
+ss and ff. Extraction moves ss towards a lag and ff towards a lead, so a trim of CP would not
+bring both inside 1°, and we left CP at 71.5 fF. cm_gain is 0.62 to 0.65 at the ten corners,
+under 0.7, and 0.77 at ff and 125 °C.
 
-The missing well junction changes the picture. `--well-ff 40` adds 40 fF from SP and from SN
+The missing well junction changes the picture. `--well-ff 35` adds 35 fF from SP and from SN
 to VSS, about the junction at its operating bias:
 
 | Corner | Phase at 5 MHz (°) | cm_gain |
 |---|---|---|
-| tt_lo | +0.91 | 1.038 |
-| ss_lo | -0.50 | 1.044 |
-| ff_hi | +1.84 | 1.014 |
-| worst of the ten corners | +1.85 (ff_lo) | 1.044 (ss_lo) |
-| worst of the crossings | +1.26 (res bcs, cap wcs) | 1.053 (res bcs, cap wcs) |
+| tt_lo | +0.78 | 0.984 |
+| ss_lo | -0.63 | 0.989 |
+| ff_hi | +1.71 | 0.960 |
+| worst of the ten corners | +1.72 (ff_lo) | 0.989 (ss_lo) |
+| worst of the crossings | +1.13 (res bcs, cap wcs) | 0.999 (res bcs, cap wcs) |
 
-The phase stays inside 2°, and a smaller CP can centre it. cm_gain, however, rises by about
-0.01 per fF, because at low frequency it is just the current that MA1 supplies to the common-mode
-capacitance at S. With the wells counted, the cell misses the cm_gain row by a wide margin.
+With the 0 V estimate of 55 fF the phase reaches +2.08° at ff_lo. The phase can be centred by a
+smaller CP once the junction is known better, but a CP trimmed for this estimate would put ss
+at -2.2° on the netlist as extracted. cm_gain, however, rises by about 0.01 per fF, because at
+low frequency it is just the current that MA1 supplies to the common-mode capacitance at S. With
+the wells counted, the cell misses the cm_gain row.
 
 ## Attempts on cm_gain
 
-Each attempt ran at tt_lo, ss_lo and ff_hi on a copy of the extracted netlist with 40 fF of well
-per side, at commit 36f9279.
+Each attempt ran at tt_lo, ss_lo and ff_hi on the extracted netlist with 35 fF of well per
+side, except the first row, whose figures are those of the first layout at commit 36f9279 with
+40 fF.
 
 | Attempt | Phase at 5 MHz (°) | cm_gain |
 |---|---|---|
-| As drawn | +0.91, -0.50, +1.84 | 1.038, 1.044, 1.014 |
-| Csx doubled to 100 fF | -0.65, -3.07, +0.94 | 1.040, 1.046, 1.015 |
-| CP cut to 45 fF | +0.02, -1.49, +1.04 | 1.038, 1.044, 1.014 |
+| First layout, wells of 385 µm² a side, 40 fF | +0.91, -0.50, +1.84 | 1.038, 1.044, 1.014 |
+| Wells as small as the rules allow, in closed rings (this layout) | +0.78, -0.63, +1.71 | 0.984, 0.989, 0.960 |
+| Csx doubled to 100 fF, in the extracted netlist only | -0.78, -3.20, +0.81 | 0.986, 0.992, 0.961 |
+| CP cut to 45 fF, in the extracted netlist only | -0.11, -1.61, +0.91 | 0.984, 0.989, 0.960 |
 
 Neither compensation capacitor moves cm_gain, as expected from where it comes from. Only less
-capacitance at S does. A well at S is needed, because MA's bulk must follow its source, so the
-well must be as small as the rules allow.
+capacitance at S does. A well at S is needed, because MA's bulk must follow its source. We also
+built one well per side instead of the quad (28 fF at 0 V a side, cm_gain about 0.94 with that
+estimate), which loses the common centroid of MA against MAP by 12 to 20 µm, and did not take
+it. Dropping MT's dummies would take about 7 fF off SC. None of these reaches 0.7, so the row
+of our own stays unmet for the whole cell unless its layout or the topology finds another
+30 fF at each S.
