@@ -21,7 +21,8 @@ Run the tests:
 | Command | What it does |
 |---|---|
 | `obelta layout gmcore` | Writes cells/gmcore.spice and build/gds/gmcore.gds from designs/gmcell/sizing.toml |
-| `obelta bench gmcore ac` | Runs the ac bench at the ten corners (or `--corner NAME`, or `--crossings`) on cells/gmcore.spice or on `--netlist PATH`, and prints a row per corner (`--csv PATH` writes them) |
+| `obelta bench gmcore ac` | Runs the ac bench at the ten corners (or `--corner NAME`, or `--crossings`) on cells/gmcore.spice or on `--netlist PATH`, and prints a row per corner (`--csv PATH` writes them). `--well-ff FF` adds an estimate of the S wells' junctions, which the extraction leaves out |
+| `make ac`, `make ac-extracted` | The ac bench at the corners and the crossings, on the schematic or on the netlist that `signoff extract` writes |
 | `obelta signoff gmcell` | Replaces itself with `signoff run signoff/gmcell.toml` |
 | `obelta size`, `obelta yield`, `obelta views` | Not built yet. They exit with status 2 and stay on signoff/pending |
 | `python3 designs/gmcell/hand.py` | The gm/ID hand sizing. It prints the budget and writes designs/gmcell/sizing.toml |
