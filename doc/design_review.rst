@@ -244,3 +244,52 @@ Review of the core change
      - low
      - Each sense resistor above 5 MΩ, or a sensing that draws no current
      - Not built yet: the rout bench (unbuilt:gmcell:bench/rout)
+
+Review of the work split
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 24 20
+
+   * - #
+     - Finding
+     - Failing case
+     - Fix
+     - Covered by
+   * - W1
+     - The core's ac bench had no defined output common mode
+     - With a sense short alone the outputs of gmcore run to a rail on any mismatch of the bench
+       bias, while .ac still returns a Gm and a phase
+     - Each output held at VCM by a source of its own, Gm from the difference of their currents,
+       and a run failed when a device of the signal path leaves saturation
+     - benches/gmcell/ac.sp.j2, with
+       ``tests/test_bench.py::test_device_out_of_saturation_fails_the_run`` and the saturation
+       margins printed at every corner (gmcore report, sections Results on the schematic and
+       Results after extraction)
+   * - W2
+     - A loop break written by our template never reaches `signoff`
+     - `signoff` supplies the cell netlist and drops a deck's own copy, so the loop bench would
+       run unbroken
+     - The loop and cmloop benches are command benches that probe $SIGNOFF_NETLIST
+     - Not built yet (unbuilt:gmcell:bench/loop). The layout labels YP and YN so that the probe
+       finds MA1's gates in the extracted netlist
+   * - W3
+     - Issues asked to update pending rows that do not exist
+     - The list holds only rows under which something fails, so our own rows enter it only when
+       their [[spec]] row exists and misses
+     - One row per miss with its figure, and no blanket miss row
+     - ``signoff lock`` in every CI run. The bare miss row is gone, and cm_gain's figure stands
+       in the gmcore report until the whole cell brings its row
+   * - W4
+     - The degeneration fault's reasoning was the first core's
+     - With R at 57 kΩ a third is about 19 kΩ, and the clamped Gm is 49 to 64 µS
+     - The fault comes with the thd bench, the cut stays a third, and a miss is listed with its
+       figures
+     - Not built yet (unbuilt:gmcell:fault/degeneration_third)
+   * - W5
+     - The repairs came after the circuits they protect
+     - A node with no DC path passes today, and the whole schematic adds the most new nodes
+     - The repairs go before the whole-cell schematic
+     - The order of the open issues. The ac bench's own checks of its operating point (gmcore
+       report, section The ac bench) do not replace the floating-node rule
