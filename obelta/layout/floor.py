@@ -1,21 +1,11 @@
 """Rows of single-gate units in guard-ringed groups, joined by channels and trunks.
 
-A group is a stack of rows; its units sit in one or more guard rings side by side (a row of
-n-wells at different potentials is one group with a ring per well). Every row has a channel
-below it, into which the sources and drains (or a resistor's or capacitor's first terminal) come
-down, and a channel above it for the gates (or the second terminal). A pin on the net of its own
-ring does not enter a channel: it is strapped on Metal1 straight to the ring or to the tie bar
-next to it. A net that is in more than one channel, a ring's net, or a port runs on a vertical
-Metal3 trunk of its own between the two columns of groups; its tracks run out to the trunks
-and cross the rings there, and each ring meets the track of its net through a via on the side
-that faces the trunks. A tight group (one row, such as the n-wells at S) is as small as the rules
-allow: its units are packed, each of its wells has an n+ ring at the kit's minimum spacing around
-its units, and its channels are outside the wells. Its pins leave on Metal3 from a via stack, and
-each ring comes down to the track of its net on Metal1 from its corner. The whole cell has a p+ ring.
-
-The floor is built in passes that do not hand data back: the plan places the units along their
-rows (x), `route` gives every channel its tracks from the pins' x alone, `place` stacks the rows
-and groups (y) on the depths of those channels, and `draw` draws what the passes fixed.
+Every row has a channel below it for sources and drains (or a passive's first terminal) and one
+above it for gates (or the second terminal), and a net that leaves its channel, a ring's net or
+a port runs on a Metal3 trunk of its own between the two columns of groups. A tight group, such
+as the n-wells at S, packs its units inside rings at the kit's least spacing and keeps its
+channels outside them. The floor is built in passes that hand no data back: x along the rows,
+tracks from x alone (`route`), y from the channels' depths (`place`), then `draw`.
 """
 
 from __future__ import annotations

@@ -1,29 +1,11 @@
 """The floor plan of gmcore: which unit goes where, from the names of the device list.
 
-Right of the trunks, bottom up: MA and MA1 of both halves in four n-wells (two rows), MT in its
-own n-well at SC, the pMOS sources in an n-well at VDD (M9 and M4, M5, M8), the regulated-cascode
-output sinks (M1, M2 and M3) and side N's CZ. Left of them, bottom up: CP and CSX, the sinks of X
-and the second stage (MA2 and M6, M7), the resistors (RZ, R) and side P's CZ. Every well and every
-group has its own ring. The groups of S, X and Y sit at the bottom of both columns, next to the
-wells, so that their trunks stay short.
-
-- MA and MA1 of each half sit in two n-wells at its own S; the four wells are a cross-coupled
-  quad, SP SN below and SN SP above, the upper row the lower mirrored left to right with its
-  units of half B, so that MA and MAP, MA1 and MA1P share one centroid and SP and SN have the
-  same wiring: in each row the tie of one runs to the nearer well and the other's to the
-  farther. Every well ends in a dummy at its own S on both sides, each a copy of the unit next to
-  it, and holds nothing else. Its channels run outside it, its units are packed and its ring
-  keeps the kit's minimum spacing (a tight group), so that the well, whose junction loads S, is
-  as small as a closed ring allows.
-- Matched pairs of the sources and sinks lie in common centroid along their rows, half A of
-  both sides interleaved on the left and half B the mirror of it on the right (A B B A); M5 and
-  M1 between end dummies; M7 in two rows (A B over B A), each between two dummies.
-- R's segments of halves A and B fill mirrored slots (A B A B B A B A for four each) between two
-  dummies, the ends at SP and SN next to the trunks and SC's at the far end; RZ and RZP below it.
-- CP and CSX are two rows, each one CP unit and one side's CSX, CSX next to the trunks.
-- The trunks are side P's nets, then side N's in the mirrored order (TRUNKS), so that in every
-  channel a net of one side has the mirror of the other's neighbours; S, X and Y keep a wider
-  gap (QUIET). YP and YN are named on their trunks (LABELS).
+MA and MA1 of each half sit in two tight n-wells at its own S, the four wells a cross-coupled
+quad (SP SN below, SN SP above) so that the pairs share a centroid and SP and SN get the same
+wiring. The matched sources and sinks lie in A B B A rows between dummies, R's halves in
+mirrored slots around SC, and the groups of S, X and Y next to the wells so that their trunks
+stay short. The trunks are side P's nets, then side N's mirrored (TRUNKS), S, X and Y with a
+wider gap (QUIET), and YP and YN named on theirs (LABELS).
 """
 
 from __future__ import annotations
