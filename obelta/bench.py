@@ -20,6 +20,7 @@ from pathlib import Path
 from obelta import corners as corner_table
 from obelta import ngspice
 from obelta.corners import Corner
+from obelta.extracted import net_of, numbered_lines
 
 FAMILIES = {"gmcore": "gmcell"}
 DEFAULT_SIZING = "designs/gmcell/sizing.toml"
@@ -29,8 +30,6 @@ NETLIST_COPY = "cell.spice"
 
 MOS_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos")
 PASSIVE_MODELS = ("rppd", "rsil", "rhigh", "cap_cmim", "cap_rfcmim")
-# Magic's extraction writes the pieces of a net as NET__PIECE
-PIECE = "__"
 INSTANCE = re.compile(r"^[A-Za-z]\w*$")
 
 AC_FIGURES = [
@@ -70,24 +69,11 @@ class Result:
     error: str | None = None
 
 
-def _net(token: str) -> str:
-    return token.split(PIECE, 1)[0].upper()
-
-
 def _logical_lines(text: str, path: Path) -> list[tuple[int, str]]:
-    """Lines with their continuations joined, comments and blank lines left out."""
-    lines: list[tuple[int, str]] = []
-    for number, raw in enumerate(text.splitlines(), start=1):
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise BenchError(f"netlist {path}, line {number}: continuation with nothing to continue")
-            lines[-1] = (lines[-1][0], f"{lines[-1][1]} {line[1:].strip()}")
-        else:
-            lines.append((number, line))
-    return lines
+    try:
+        return numbered_lines(text)
+    except ValueError as error:
+        raise BenchError(f"netlist {path}, {error}") from error
 
 
 def signal_devices(path: Path, cell: str) -> list[Mos]:
@@ -140,7 +126,7 @@ def devices_of(text: str, path: Path, cell: str) -> list[Mos]:
         if len(positional) < 2:
             raise BenchError(f"{where}: instance without nets or model: {line!r}")
         model = positional[-1].lower()
-        nets = tuple(_net(token) for token in positional[:-1])
+        nets = tuple(net_of(token) for token in positional[:-1])
         if model in PASSIVE_MODELS:
             continue
         if model not in MOS_MODELS:
@@ -193,7 +179,7 @@ def with_well(text: str, path: Path, cell: str, farads: float) -> str:
         for token in line.split()[1:]:
             if "=" in token:
                 break
-            net = _net(token)
+            net = net_of(token)
             if net in ("SP", "SN"):
                 pieces.setdefault(net, token)
             if net == "VSS" and ground is None:

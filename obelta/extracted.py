@@ -28,18 +28,30 @@ def value(text: str) -> float:
     return float(number) * (SCALES[scale.lower()] if scale else 1.0)
 
 
-def lines(text: str) -> list[str]:
-    """The netlist's logical lines, continuations joined and comments dropped."""
-    joined: list[str] = []
-    for raw in text.splitlines():
+def numbered_lines(text: str) -> list[tuple[int, str]]:
+    """The netlist's logical lines with their first line numbers, continuations joined and
+    comments dropped; a continuation with nothing before it fails."""
+    joined: list[tuple[int, str]] = []
+    for number, raw in enumerate(text.splitlines(), start=1):
         line = raw.strip()
         if not line or line.startswith("*"):
             continue
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:].strip()
+        if line.startswith("+"):
+            if not joined:
+                raise ValueError(f"line {number}: continuation with nothing to continue")
+            joined[-1] = (joined[-1][0], f"{joined[-1][1]} {line[1:].strip()}")
         else:
-            joined.append(line)
+            joined.append((number, line))
     return joined
+
+
+def lines(text: str) -> list[str]:
+    return [line for _, line in numbered_lines(text)]
+
+
+def net_of(node: str) -> str:
+    """The net that a node is a piece of, in capitals."""
+    return node.split("__", 1)[0].upper()
 
 
 def capacitors(text: str) -> list[tuple[str, str, str, float]]:
@@ -77,8 +89,7 @@ def nodes(text: str) -> set[str]:
 
 
 def piece_of(node: str, net: str) -> bool:
-    node, net = node.lower(), net.lower()
-    return node == net or node.startswith(net + "__")
+    return net_of(node) == net.upper()
 
 
 def net_capacitance(netlist: Path | str, net: str) -> float:

@@ -51,3 +51,14 @@ def test_spice_numbers(text, farads):
 def test_not_spice_numbers(text):
     with pytest.raises(ValueError):
         extracted.value(text)
+
+
+def test_continuation_with_nothing_before_it_fails():
+    with pytest.raises(ValueError, match="line 2: continuation"):
+        extracted.net_capacitance("* cell\n+ C1 SP VSS 1f\n.subckt a SP VSS\n.ends a\n", "SP")
+
+
+@pytest.mark.parametrize("node, net", [("sp", "SP"), ("SP__label0xt5", "SP"), ("sp__a_1_2t3", "sp")])
+def test_pieces_belong_to_their_net(node, net):
+    assert extracted.piece_of(node, net)
+    assert not extracted.piece_of(node, "SPX") and not extracted.piece_of("spx__a", net)
