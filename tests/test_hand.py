@@ -129,6 +129,12 @@ def test_worst_corner_in_both_orders(order):
     assert hand.highest(rows, "least_um")["corner"] == "ff_hi"
 
 
+def test_worst_corner_of_a_garbled_row_fails():
+    rows = [tuning_row("ss_lo", gate_high_v=float("nan")), tuning_row("ff_hi", gate_high_v=0.5)]
+    with pytest.raises(ValueError, match="not a number"):
+        hand.lowest(rows, "gate_high_v")
+
+
 @pytest.mark.parametrize("length, failing", [(150.01, False), (149.99, True)])
 def test_r_least_just_either_side(length, failing):
     found = [text for text in hand.tuning_violations([tuning_row()], length) if "gm_low" in text]

@@ -19,6 +19,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from obelta.corners import load_corners  # noqa: E402
+from obelta import ngspice  # noqa: E402
 from obelta.sizing import gmid  # noqa: E402
 
 CORNER = "tt_lo"
@@ -230,12 +231,18 @@ def tuning_rows(ma_density: float, cache: Path = CACHE) -> list[dict]:
     return rows
 
 
+def _pick(rows: list[dict], key: str, sense: str) -> dict:
+    by_corner = {row["corner"]: row for row in rows}
+    corner, _ = ngspice.worst({name: row[key] for name, row in by_corner.items()}, sense)
+    return by_corner[corner]
+
+
 def lowest(rows: list[dict], key: str) -> dict:
-    return min(rows, key=lambda row: row[key])
+    return _pick(rows, key, "min")
 
 
 def highest(rows: list[dict], key: str) -> dict:
-    return max(rows, key=lambda row: row[key])
+    return _pick(rows, key, "max")
 
 
 def tuning_violations(rows: list[dict], length_um: float = R_LENGTH_UM) -> list[str]:
