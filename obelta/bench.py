@@ -36,7 +36,13 @@ AC_FIGURES = [
     "tune_clamped", "vtune_v", "gm_tuned_us", "gm_ac_us", "phase_excess_deg", "phase_5meg_deg",
     "gm_ratio_5meg", "gm_peak_ratio", "cm_gain", "idd_ua", "sat_min_v",
 ]
-BENCHES = {"ac": AC_FIGURES}
+LOOP_FIGURES = [
+    "tune_clamped", "vtune_v", "gm_tuned_us", "loop_dm_fu_mhz", "loop_dm_pm_deg", "loop_dm_gm_db",
+    "loop_cm_fu_mhz", "loop_cm_pm_deg", "loop_cm_gm_db",
+]
+BENCHES = {"ac": AC_FIGURES, "loop": LOOP_FIGURES}
+# benches that obelta.loop runs as signoff's command does, rather than a deck of ours alone
+COMMANDS = ("loop",)
 
 # sizing keys that the gmcore bias block reads
 CORE_KEYS = ("reference_ua", "ib1_ua", "ib2_ua", "ib3_ua")
@@ -64,7 +70,7 @@ class Mos:
 @dataclass
 class Result:
     corner: Corner
-    deck: Path
+    deck: Path  # the deck, or for a command bench the header it runs with
     figures: dict[str, float] = field(default_factory=dict)
     error: str | None = None
 
@@ -192,6 +198,9 @@ def with_well(text: str, path: Path, cell: str, farads: float) -> str:
 
 
 def expected_figures(bench: str, devices: list[Mos]) -> list[str]:
+    if bench in COMMANDS:
+        from obelta import loop
+        return loop.figure_names()
     return BENCHES[bench] + [device.figure for device in devices]
 
 
@@ -309,6 +318,16 @@ def _run(result: Result, expected: list[str]) -> Result:
     return result
 
 
+def _run_loop(result: Result, netlist: Path, sizing: dict) -> Result:
+    from obelta import loop
+
+    try:
+        result.figures = loop.run(netlist, result.deck, result.deck.parent, sizing)
+    except (loop.LoopError, BenchError, ngspice.NgspiceError, OSError) as error:
+        result.error = f"{result.deck.parent}: {error}"
+    return result
+
+
 def run_bench(cell: str, bench: str, corners: list[Corner], netlist: Path | None = None,
               sizing_path: str | Path | None = None, workers: int = 4,
               progress=None, well_farads: float | None = None) -> tuple[list[str], list[Mos], list[Result]]:
@@ -333,7 +352,13 @@ def run_bench(cell: str, bench: str, corners: list[Corner], netlist: Path | None
         try:
             run_dir.mkdir(parents=True, exist_ok=True)
             (run_dir / NETLIST_COPY).write_text(text)
-            deck = ngspice.render(template, context(cell, corner, Path(NETLIST_COPY), sizing, devices), run_dir)
+            if bench in COMMANDS:
+                # the loop bench renders its deck itself; its header stands in for signoff's
+                from obelta import loop
+                deck = loop.write_header(run_dir / loop.HEADER_COPY, corner_table.library_lines(corner),
+                                         corner.temp, corner.vdd)
+            else:
+                deck = ngspice.render(template, context(cell, corner, Path(NETLIST_COPY), sizing, devices), run_dir)
         except (ngspice.NgspiceError, OSError) as error:
             raise BenchError(f"corner {corner.name}: cannot write the deck: {error}") from error
         results.append(Result(corner, deck))
@@ -342,7 +367,10 @@ def run_bench(cell: str, bench: str, corners: list[Corner], netlist: Path | None
     if progress:
         progress(done, len(results))
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(_run, result, expected) for result in results]
+        if bench in COMMANDS:
+            futures = [pool.submit(_run_loop, result, result.deck.parent / NETLIST_COPY, sizing) for result in results]
+        else:
+            futures = [pool.submit(_run, result, expected) for result in results]
         for future in as_completed(futures):
             future.result()
             done += 1

@@ -1,0 +1,48 @@
+* loop bench of {{ cell }}: the local loops broken at the gates of MA1 and MA1P
+{%- set tune_low, tune_high, tune_step = 0.8, 2.0, 0.01 %}
+{%- import "tian.inc.j2" as tian %}
+* models, temperature and vdd
+.include {{ header }}
+* the cell with the gates of MA1 and MA1P on ports of their own (obelta.loop.probe)
+.include {{ netlist }}
+.param vcm=1.2
+
+* supplies
+VDD VDD 0 {vdd}
+VSS VSS 0 0
+
+* inputs at VCM +- vid/2, no ac signal
+VCM CM 0 {vcm}
+VID VD 0 0
+EIP INP CM VD 0 0.5
+EIN INN CM VD 0 -0.5
+
+* outputs held at VCM, as in the ac bench
+VOP OUTP 0 {vcm}
+VON OUTN 0 {vcm}
+
+VTUNE TUNE 0 {{ tune_low }}
+
+{% include "bias.inc.j2" %}
+
+XDUT VDD VSS INP INN OUTP OUTN SC VBP VBN VBC VBL VBLC VCMFB VTG YBP YAP YBN YAN {{ probed }}
+
+* the breaks
+{{ tian.sources() }}
+
+.control
+{% include "tune.inc.j2" %}
+
+* operating point of the ac runs
+alter vid dc = 0
+op
+let output_current = abs(i(vop)) + abs(i(von))
+if output_current > 1m
+  echo "error: the outputs carry $&output_current A at the operating point, off the operating region"
+end
+
+* the loop gains by Tian's double injection
+{{ tian.runs(points_per_decade, f_start, f_stop) }}
+quit
+.endc
+.end

@@ -1,0 +1,349 @@
+"""The local-loop bench of gmcore: the loops of the supertransistor halves broken at the gates
+of MA1 and MA1P and measured by Tian's double injection.
+
+signoff runs it as a command bench, `python3 -m obelta.loop`, once per corner: it reads the
+cell netlist at $SIGNOFF_NETLIST (schematic or extracted), writes a copy in which every MOS gate
+on a piece of YP or YN moves onto a net of its own brought out as a port (probe), runs
+benches/gmcell/loop.sp.j2 with $SIGNOFF_HEADER in $SIGNOFF_DIR, and prints for the differential
+(dm) and common-mode (cm) loop the unity-gain frequency, the phase margin and, where the phase
+reaches -180 degrees in the sweep, the gain margin. `obelta bench gmcore loop` runs the same
+code with a header of its own.
+
+The loop gain follows from two runs per mode (Tian et al., "Striving for small-signal
+stability", IEEE Circuits and Devices Magazine, 2001; Middlebrook's general form). At a break
+from the driving side B to the gates A, a voltage source in series gives Tv = -vb/va, and a
+current injected into B, of which ia flows on into A, gives Ti = (1 - ia)/ia; the loop gain is
+T = (Tv Ti - 1)/(Tv + Ti + 2), written below without a division by ia. T is positive at low
+frequency for negative feedback, and the phase margin is 180 degrees plus its phase where |T|
+crosses 1.
+"""
+
+from __future__ import annotations
+
+import math
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from obelta import ngspice
+from obelta.extracted import net_of, numbered_lines
+
+CELL = "gmcore"
+NETS = ("YP", "YN")
+GATE_SUFFIX = "_LOOP_GATE"
+MOS_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos")
+TEMPLATE = "benches/gmcell/loop.sp.j2"
+MODES = ("dm", "cm")
+RECORD = "{mode}_record.txt"
+PROBED_COPY = "cell_loop.spice"
+HEADER_COPY = "header.spice"
+F_START, F_STOP, POINTS_PER_DECADE = 1e3, 10e9, 40
+TUNE_FIGURES = ["tune_clamped", "vtune_v", "gm_tuned_us"]
+# Past 90 degrees at the lowest frequency the loop is not one of negative feedback there, and a
+# phase margin read from it would mean nothing.
+START_PHASE_LIMIT_DEG = 90.0
+
+
+class LoopError(ValueError):
+    pass
+
+
+def figure_names() -> list[str]:
+    names = list(TUNE_FIGURES)
+    for mode in MODES:
+        names += [f"loop_{mode}_fu_mhz", f"loop_{mode}_pm_deg", f"loop_{mode}_gm_db", f"loop_{mode}_f180_mhz"]
+    return names
+
+
+# ---------------------------------------------------------------- the probed copy
+
+@dataclass(frozen=True)
+class Probe:
+    text: str
+    subckt: str
+    drive: dict[str, str]     # net -> the piece of the net that drives the break
+    gate: dict[str, str]      # net -> the new gate net
+    moved: dict[str, list[str]]  # net -> instances whose gate moved
+
+
+def _positional(tokens: list[str], where: str) -> list[str]:
+    nets = []
+    for index, token in enumerate(tokens[1:], start=1):
+        if "=" in token:
+            if any("=" not in rest for rest in tokens[index:]):
+                raise LoopError(f"{where}: garbled parameters: {' '.join(tokens)!r}")
+            break
+        nets.append(token)
+    return nets
+
+
+def probe(text: str, cell: str = CELL, nets: tuple[str, ...] = NETS) -> Probe:
+    """A copy of the netlist in which the subcircuit cell becomes cell_loop, every MOS gate on a
+    piece of a net in nets moves onto NET_LOOP_GATE, and the subcircuit gains the ports
+    DRIVE GATE for each net in turn: DRIVE is the piece the first moved gate sat on.
+
+    Fails on a missing cell, a net with no piece in it, a net that reaches no gate, or a line
+    it cannot read."""
+    try:
+        lines = numbered_lines(text)
+    except ValueError as error:
+        raise LoopError(f"netlist: {error}") from error
+
+    wanted = [net.upper() for net in nets]
+    subckt = f"{cell}_loop"
+    out: list[str] = []
+    inside = found = False
+    header_index = None
+    seen: set[str] = set()
+    drive: dict[str, str] = {}
+    moved: dict[str, list[str]] = {net: [] for net in wanted}
+    gate = {net: f"{net}{GATE_SUFFIX}" for net in wanted}
+
+    for number, line in lines:
+        tokens = line.split()
+        keyword = tokens[0].lower()
+        where = f"netlist line {number}"
+        if keyword == ".subckt":
+            if inside:
+                raise LoopError(f"{where}: subcircuit inside {cell}")
+            if len(tokens) > 1 and tokens[1].lower() == cell.lower():
+                if found:
+                    raise LoopError(f"{where}: subcircuit {cell} given twice")
+                inside = found = True
+                header_index = len(out)
+                seen.update(net_of(token) for token in tokens[2:] if "=" not in token)
+                tokens[1] = subckt
+                out.append(" ".join(tokens))
+                continue
+        elif keyword == ".ends" and inside:
+            inside = False
+        elif inside and not keyword.startswith("."):
+            if keyword.startswith("m"):
+                raise LoopError(f"{where}: bare MOS {tokens[0]}, expected the kit's subcircuits: {line!r}")
+            positional = _positional(tokens, where)
+            seen.update(net_of(token) for token in (positional[:-1] if keyword.startswith("x") else positional))
+            if keyword.startswith("x"):
+                if len(positional) < 2:
+                    raise LoopError(f"{where}: instance without nets or model: {line!r}")
+                model = positional[-1].lower()
+                if model in MOS_MODELS:
+                    if len(positional) != 5:
+                        raise LoopError(f"{where}: {model} needs four nets, not {len(positional) - 1}: {line!r}")
+                    net = net_of(positional[1])
+                    if net in wanted:
+                        drive.setdefault(net, positional[1])
+                        moved[net].append(tokens[0])
+                        tokens[2] = gate[net]
+                        out.append(" ".join(tokens))
+                        continue
+        out.append(line)
+
+    if not found:
+        raise LoopError(f"netlist: no subcircuit {cell}")
+    if inside:
+        raise LoopError(f"netlist: subcircuit {cell} has no .ends")
+    for net in wanted:
+        if net not in seen:
+            raise LoopError(f"netlist: no net {net} in {cell}")
+        if not moved[net]:
+            raise LoopError(f"netlist: net {net} of {cell} reaches no MOS gate")
+        if gate[net] in seen:
+            raise LoopError(f"netlist: {cell} already has a net {gate[net]}")
+    ports = [token for net in wanted for token in (drive[net], gate[net])]
+    out[header_index] = f"{out[header_index]} {' '.join(ports)}"
+    return Probe("\n".join(out) + "\n", subckt, drive, gate, moved)
+
+
+# ---------------------------------------------------------------- loop gain and margins
+
+def loop_gain(va: np.ndarray, vb: np.ndarray, ia: np.ndarray) -> np.ndarray:
+    """Tian's T from the voltage run (va, vb) and the current run (ia, per unit injected)."""
+    va, vb, ia = (np.asarray(x, dtype=complex) for x in (va, vb, ia))
+    denominator = va * (1 + ia) - vb * ia
+    if np.any(denominator == 0):
+        raise LoopError("the loop gain is undefined where va (1 + ia) = vb ia")
+    return (-vb * (1 - ia) - ia * va) / denominator
+
+
+@dataclass(frozen=True)
+class Margins:
+    fu_hz: float
+    pm_deg: float
+    f180_hz: float | None
+    gm_db: float | None
+
+
+def _crossing(x0: float, x1: float, level: float) -> float:
+    return (x0 - level) / (x0 - x1)
+
+
+def margins(freq, gain) -> Margins:
+    """Unity-gain frequency, phase margin and gain margin of the loop gain over freq.
+
+    Every crossing of |T| = 1 is found by interpolation in log f; the phase margin is the least
+    over them, and fu is that crossing's frequency. The gain margin is -|T| in dB at the first
+    crossing of -180 degrees by the unwrapped phase, or None if the phase stays above it.
+    A loop that never crosses unity, or stays above it to the last point, fails, as does one
+    whose phase at the first point is beyond 90 degrees, and any unreadable input."""
+    freq = np.asarray(freq, dtype=float)
+    gain = np.asarray(gain, dtype=complex)
+    if freq.ndim != 1 or freq.shape != gain.shape:
+        raise LoopError("frequency and loop gain differ in shape")
+    if len(freq) < 2:
+        raise LoopError(f"the loop gain has {len(freq)} points, at least 2 are needed")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(gain))):
+        raise LoopError("the loop gain holds a value that is not finite")
+    if freq[0] <= 0 or np.any(np.diff(freq) <= 0):
+        raise LoopError("the frequencies are not positive and rising")
+    if np.any(gain == 0):
+        raise LoopError("the loop gain is zero at a point")
+
+    log_f = np.log10(freq)
+    db = 20 * np.log10(np.abs(gain))
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    if abs(phase[0]) > START_PHASE_LIMIT_DEG:
+        raise LoopError(f"the loop gain's phase at {freq[0]:.4g} Hz is {phase[0]:.1f} deg, not a negative-feedback loop there")
+
+    crossings = []
+    for index in range(len(freq) - 1):
+        if (db[index] >= 0) != (db[index + 1] >= 0):
+            t = _crossing(db[index], db[index + 1], 0.0)
+            f = 10 ** (log_f[index] + t * (log_f[index + 1] - log_f[index]))
+            crossings.append((180.0 + phase[index] + t * (phase[index + 1] - phase[index]), f))
+    if not crossings:
+        if db.max() < 0:
+            raise LoopError(f"the loop gain never reaches unity, at most {db.max():.2f} dB")
+        raise LoopError(f"the loop gain stays above unity up to {freq[-1]:.4g} Hz, at least {db.min():.2f} dB")
+    pm, fu = min(crossings)
+
+    f180 = gm = None
+    for index in range(len(freq) - 1):
+        if (phase[index] > -180) != (phase[index + 1] > -180):
+            t = _crossing(phase[index], phase[index + 1], -180.0)
+            f180 = 10 ** (log_f[index] + t * (log_f[index + 1] - log_f[index]))
+            gm = -(db[index] + t * (db[index + 1] - db[index]))
+            break
+    return Margins(fu, pm, f180, gm)
+
+
+def read_record(path: Path) -> tuple[np.ndarray, np.ndarray, np.ndarray, np.ndarray]:
+    """freq, va, vb, ia from the wrdata record of one mode: nine columns, frequency, real and
+    imaginary part for each of va, vb and ia."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise LoopError(f"record {path}: {error.strerror}") from error
+    rows = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != 9:
+            raise LoopError(f"record {path}, line {number}: {len(fields)} columns, expected 9: {line.strip()!r}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError as error:
+            raise LoopError(f"record {path}, line {number}: not a number: {line.strip()!r}") from error
+        if not all(math.isfinite(value) for value in values):
+            raise LoopError(f"record {path}, line {number}: a value is not finite: {line.strip()!r}")
+        if not values[0] == values[3] == values[6]:
+            raise LoopError(f"record {path}, line {number}: the three frequency columns differ: {line.strip()!r}")
+        rows.append(values)
+    if len(rows) < 2:
+        raise LoopError(f"record {path}: {len(rows)} rows, at least 2 are needed")
+    data = np.array(rows)
+    freq = data[:, 0]
+    return freq, data[:, 1] + 1j * data[:, 2], data[:, 4] + 1j * data[:, 5], data[:, 7] + 1j * data[:, 8]
+
+
+def mode_figures(mode: str, found: Margins) -> dict[str, float]:
+    figures = {f"loop_{mode}_fu_mhz": found.fu_hz / 1e6, f"loop_{mode}_pm_deg": found.pm_deg}
+    if found.gm_db is not None:
+        figures[f"loop_{mode}_gm_db"] = found.gm_db
+        figures[f"loop_{mode}_f180_mhz"] = found.f180_hz / 1e6
+    return figures
+
+
+# ---------------------------------------------------------------- one run
+
+def write_header(path: Path, libraries: list[str], temp: float, vdd: float) -> Path:
+    """A header like signoff's: the corner's libraries, the temperature and vdd."""
+    path = Path(path)
+    path.write_text("\n".join(["* corner header written by obelta bench", *libraries,
+                               f".temp {temp:g}", f".param vdd={vdd:g}"]) + "\n")
+    return path
+
+
+def run(netlist: Path, header: Path, run_dir: Path, sizing: dict, cell: str = CELL,
+        well_farads: float | None = None) -> dict[str, float]:
+    """Probe the netlist, run the loop deck in run_dir and return its figures."""
+    from obelta import bench
+
+    netlist, header, run_dir = Path(netlist), Path(header).resolve(), Path(run_dir)
+    try:
+        text = netlist.read_text()
+    except OSError as error:
+        raise LoopError(f"netlist {netlist}: {error.strerror}") from error
+    if not header.is_file():
+        raise LoopError(f"no header {header}")
+    if well_farads is not None:
+        text = bench.with_well(text, netlist, cell, well_farads)
+    probed = probe(text, cell)
+
+    run_dir.mkdir(parents=True, exist_ok=True)
+    (run_dir / PROBED_COPY).write_text(probed.text)
+    for mode in MODES:
+        (run_dir / RECORD.format(mode=mode)).unlink(missing_ok=True)
+    root = Path(__file__).resolve().parent.parent
+    deck = ngspice.render(root / TEMPLATE, {
+        "cell": cell, "header": str(header), "netlist": PROBED_COPY, "probed": probed.subckt,
+        "core": sizing["core"], "translator": sizing["translator"], "bias": sizing["bias"],
+        "mos": sizing["mos"], "f_start": f"{F_START:g}", "f_stop": f"{F_STOP:g}",
+        "points_per_decade": POINTS_PER_DECADE,
+    }, run_dir)
+    figures = ngspice.run(deck, TUNE_FIGURES)
+    for mode in MODES:
+        freq, va, vb, ia = read_record(run_dir / RECORD.format(mode=mode))
+        try:
+            found = margins(freq, loop_gain(va, vb, ia))
+        except LoopError as error:
+            raise LoopError(f"{mode} loop: {error}") from error
+        figures.update(mode_figures(mode, found))
+    return figures
+
+
+def print_figures(figures: dict[str, float], stream=sys.stdout) -> None:
+    for name in figure_names():
+        if name in figures:
+            print(f"{name} = {figures[name]:.6g}", file=stream)
+    for mode in MODES:
+        if f"loop_{mode}_gm_db" not in figures:
+            print(f"note: the {mode} loop's phase stays above -180 deg up to {F_STOP:g} Hz, so it has no gain margin in the sweep",
+                  file=stream)
+
+
+def main(argv: list[str] | None = None) -> int:
+    """signoff's command: the netlist, header and folder from its environment."""
+    from obelta import bench
+
+    missing = [name for name in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR") if not os.environ.get(name)]
+    if missing:
+        print(f"error: {missing[0]} is not set; signoff sets it for a command bench", file=sys.stderr)
+        return 2
+    try:
+        sizing = bench.load_sizing()
+        figures = run(Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_HEADER"]),
+                      Path(os.environ["SIGNOFF_DIR"]), sizing)
+    except (LoopError, bench.BenchError, ngspice.NgspiceError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print_figures(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
