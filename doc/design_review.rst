@@ -88,8 +88,13 @@ Findings of the first review
        across SP and SN, and a post-layout trim of CP
      - The ac bench, ``obelta bench gmcore ac`` on the schematic and with ``--netlist`` on the
        extracted netlist at the ten corners and the crossings (figures in the gmcore report (gmcore: the two-stage core, its layout and its ac bench), sections
-       Results on the schematic and Results after extraction). The trim waits for the
-       post-layout stage of `obelta size`
+       Results on the schematic and Results after extraction). After extraction gmcore alone
+       is at -1.28° (ss_hi) to +1.09° (ff_lo) at the ten corners and within 0.61° at the
+       crossings, against the 2° limit, and within 1.72° with 35 fF a side for the S wells'
+       junctions, which the extraction leaves out (commit efb73c0; the same figures at the ten corners at commit
+       e8e8a6e, after the ac and loop benches came to share their bias). The excess_phase row
+       itself waits for the ac bench of the whole cell (gmcell:spec:excess_phase* on
+       signoff/pending), and the trim of CP for the post-layout stage of `obelta size`
    * - 9
      - Supply budget mis-added
      - 52 µA at tt becomes 60 µA at ff_hi, more with a strong-inversion reference
@@ -217,8 +222,17 @@ Review of the core change
      - high
      - Loop margins as rows of our own, the loop bench on the schematic and on a probed copy of
        the extracted netlist, and a planted Rz short
-     - Not built yet (unbuilt:gmcell:bench/loop). The layout labels YP and YN for the probe,
-       held by ``tests/test_layout.py``
+     - The loop bench (obelta/loop.py, a command bench of `signoff`) and its rows
+       loop_dm_margin and loop_cm_margin, judged by ``signoff run signoff/gmcell.toml`` on the
+       extracted netlist at the ten corners: 54.75° to 58.08° differential and 77.99° to
+       83.44° common mode at commit e8e8a6e. ``obelta bench gmcore loop`` gives 59.71° and
+       84.77° or more on the schematic, and 48.90° differential at ff and 125 °C after
+       extraction, under the 50° aim (gmcore report, section Loop margins). The [[fault]]
+       rz_shorted fails loop_dm_margin at -3.83° to -3.06°. ``tests/test_loop.py`` holds the
+       reading against loops computed by hand, and the probe on the schematic and on
+       extracted-style and broken netlists. The layout labels YP and YN for the probe, held by
+       ``tests/test_layout.py``. The margins in every optimiser trial wait for `obelta size`
+       (unbuilt:gmcell:size/tpe)
    * - C4
      - Ccm makes two cells in a ring oscillate in common mode
      - The current into Ccm comes out of MA1, so the cell's common-mode gain into 100 fF reaches
@@ -272,8 +286,10 @@ Review of the work split
      - `signoff` supplies the cell netlist and drops a deck's own copy, so the loop bench would
        run unbroken
      - The loop and cmloop benches are command benches that probe $SIGNOFF_NETLIST
-     - Not built yet (unbuilt:gmcell:bench/loop). The layout labels YP and YN so that the probe
-       finds MA1's gates in the extracted netlist
+     - The loop bench is the command ``python3 -m obelta.loop``, which reads $SIGNOFF_NETLIST
+       and writes a probed copy; ``tests/test_loop.py::test_probe_moves_exactly_the_gates_of_ma1_and_ma1p``
+       and the rz_shorted [[fault]], which signoff catches through that copy, cover it. The
+       cmloop bench comes with the whole cell (unbuilt:gmcell:schematic)
    * - W3
      - Issues asked to update pending rows that do not exist
      - The list holds only rows under which something fails, so our own rows enter it only when

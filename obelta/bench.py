@@ -384,12 +384,15 @@ def _format(value: float | None) -> str:
 
 
 def table(results: list[Result], devices: list[Mos], bench: str) -> str:
+    """A row per corner; a bench that prints saturation margins also names the least saturated
+    device."""
     names = BENCHES[bench]
-    header = ["corner", "run"] + names + ["least_saturated"]
+    saturation = bench not in COMMANDS
+    header = ["corner", "run"] + names + (["least_saturated"] if saturation else [""])
     rows = [header]
     for result in results:
-        least = "-"
-        if any(device.figure in result.figures for device in devices):
+        least = "-" if saturation else ""
+        if saturation and any(device.figure in result.figures for device in devices):
             least = least_saturated(result.figures, devices)[0]
         row = [result.corner.name, "FAIL" if result.error else "ok"]
         row += [_format(result.figures.get(name)) for name in names] + [least]

@@ -2,7 +2,7 @@
 
 obelta sizes, lays out and signs off analog blocks on IHP SG13G2 with the 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos). Its first block is a fully differential, source-degenerated transconductor with common-mode feedback (the gm cell), ported from the 0.35 µm design of the thesis "Design and layout of a source-degenerated transconductor in 0.35 µm CMOS technology". Its second block will be the charge pump of the tuning loop.
 
-Right now the central cell of the transconductor, gmcore, is built from its gm/ID hand sizing into a schematic netlist and a layout, and signed off in DRC, LVS and extraction. gmcore is the two-stage supertransistor core of the thesis: both halves with their regulated-cascode output sinks, the degeneration R split at its midpoint SC, the tuning device MT, and the compensation Rz, Cz, Csx and CP. Its ac bench runs on the schematic or on the extracted netlist at the ten corners of the specification and at the crossings, with the bias and the tuning translator supplied by the bench. The whole cell, its other benches and the optimiser follow. Everything that is not met or not built yet is listed in signoff/pending.
+Right now the central cell of the transconductor, gmcore, is built from its gm/ID hand sizing into a schematic netlist and a layout, and signed off in DRC, LVS and extraction. gmcore is the two-stage supertransistor core of the thesis: both halves with their regulated-cascode output sinks, the degeneration R split at its midpoint SC, the tuning device MT, and the compensation Rz, Cz, Csx and CP. Its ac bench runs on the schematic or on the extracted netlist at the ten corners of the specification and at the crossings, with the bias and the tuning translator supplied by the bench. Its loop bench measures the phase margins of the local loops, and `signoff` judges them on the extracted netlist. The whole cell, its other benches and the optimiser follow. Everything that is not met or not built yet is listed in signoff/pending.
 
 ## Set-up
 
@@ -23,6 +23,8 @@ Run the tests:
 | `obelta layout gmcore` | Writes cells/gmcore.spice and build/gds/gmcore.gds from designs/gmcell/sizing.toml |
 | `obelta bench gmcore ac` | Runs the ac bench at the ten corners (or `--corner NAME`, or `--crossings`) on cells/gmcore.spice or on `--netlist PATH`, and prints a row per corner (`--csv PATH` writes them). `--well-ff FF` adds an estimate of the S wells' junctions, which the extraction leaves out |
 | `make ac`, `make ac-extracted` | The ac bench at the corners and the crossings, on the schematic or on the netlist that `signoff extract` writes |
+| `obelta bench gmcore loop` | The loop bench: the local loops of gmcore broken at the gates of MA1 and MA1P, by Tian's double injection, with the same options as the ac bench. It prints the unity-gain frequency, phase margin and gain margin of the differential and the common-mode loop. `signoff run` runs the same code (`python3 -m obelta.loop`) on the extracted netlist at the ten corners and judges loop_dm_margin and loop_cm_margin |
+| `make loop`, `make loop-extracted` | The loop bench at the corners and the crossings, on the schematic or on the extracted netlist |
 | `obelta signoff gmcell` | Replaces itself with `signoff run signoff/gmcell.toml` |
 | `obelta size`, `obelta yield`, `obelta views` | Not built yet. They exit with status 2 and stay on signoff/pending |
 | `python3 designs/gmcell/hand.py` | The gm/ID hand sizing. It prints the budget and writes designs/gmcell/sizing.toml |
@@ -32,10 +34,10 @@ Run the tests:
 
 | Path | Holds |
 |---|---|
-| obelta/ | The package: cli, corners, ngspice, netlist, sizing, layout |
+| obelta/ | The package: cli, corners, ngspice, netlist, sizing, layout, bench, loop, extracted |
 | designs/gmcell/ | hand.py and the sizing it writes |
 | cells/ | Netlist templates and the generated schematic netlists |
-| benches/gmcell/ | Bench templates and the crossings |
+| benches/gmcell/ | Bench templates, the bias block and tuning step they share, and the crossings |
 | signoff/ | gmcell.toml, the locked limits and pending |
-| tests/ | pytest, with tests/cases/ for our own inputs |
+| tests/ | pytest, with tests/cases/ for our own inputs and tests/faults/ for the planted faults that signoff/gmcell.toml names |
 | doc/ | The design review table and reports |

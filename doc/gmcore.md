@@ -265,3 +265,120 @@ estimate), which loses the common centroid of MA against MAP by 12 to 20 µm, an
 it. Dropping MT's dummies would take about 7 fF off SC. None of these reaches 0.7, so the row
 of our own stays unmet for the whole cell unless its layout or the topology finds another
 30 fF at each S.
+
+## The loop bench
+
+The plan judges the local loop of each supertransistor half by its phase margin, at least 45°
+(aim 50°), because an excess phase inside its limit can hide a loop that rings in a filter.
+`signoff` supplies the cell netlist to a bench and drops a deck's own copy, so the loop bench
+is a command bench, `python3 -m obelta.loop` (obelta/loop.py), which signoff runs once per
+corner on the schematic or the extracted netlist:
+
+- The probe writes a copy of the netlist in which every MOS gate on a piece of YP or YN moves
+  onto a net of its own, YP_LOOP_GATE or YN_LOOP_GATE, and the subcircuit gains the driving
+  piece of Y and the new gate net of each half as ports. In the schematic that moves the gates
+  of MA1 and MA1P; in the extracted netlist, whose YP and YN are labelled in the layout, it
+  moves the four MA1 fingers and takes the piece under the first as the driving side. A netlist
+  without YP or YN, or whose Y reaches no gate, fails.
+- benches/gmcell/loop.sp.j2 uses the ac bench's bias and tuning step (benches/gmcell/bias.inc.j2
+  and tune.inc.j2), so the loops are measured at the tuned Gm of 50 µS with the outputs held
+  at VCM. At each break a voltage source runs from Y to the gates and a current source feeds Y,
+  all zero at dc (obelta/templates/tian.inc.j2). Four ac runs from 1 kHz to 10 GHz at 40
+  points a decade drive the voltage sources, then the current sources, in antiphase for the
+  differential loop and in phase for the common-mode loop.
+- Tian's double injection combines the two runs of each mode: with Tv = -vb/va from the
+  voltage run and Ti = (1 - ia)/ia from the current run, T = (Tv Ti - 1)/(Tv + Ti + 2). This
+  holds with loading on both sides of the break, which the gates of MA1 bring above 100 MHz.
+- The reading takes every crossing of |T| = 1, interpolated in log f, and reports the least
+  phase margin and its frequency, and the gain margin at the first crossing of -180° by the
+  unwrapped phase. A loop that never reaches unity, stays above it to 10 GHz, or starts more
+  than 90° from zero phase fails the run, as does a missing or garbled record.
+
+It prints loop_dm_fu_mhz, loop_dm_pm_deg, loop_dm_gm_db and loop_dm_f180_mhz, the same four for
+cm, and the tuning figures. `obelta bench gmcore loop` runs the same code with a header of its
+own. signoff/gmcell.toml judges loop_dm_margin and loop_cm_margin, at least 45° each, on the
+extracted netlist at the ten corners. The [[fault]] rz_shorted (tests/faults/rz_shorted.patch)
+names Z after Y in each half, so that Rz is shorted and Cz sits on Y, and must fail
+loop_dm_margin.
+
+The tests (tests/test_loop.py) hold the reading against loops computed by hand. A two-pole loop
+of 1000 with poles at 1 kHz and 10 MHz reads 84.37° at 0.995 MHz. Three equal poles with a gain
+of 4 read 27.15° and a gain margin of 6.02 dB. The injection runs themselves run in ngspice on
+two halves of a two-pole loop loaded on both sides of the break and coupled at Y. They give
+65.66° differential and 38.76° common mode, as the hand formula does, and a reversed sign of the
+injected current fails the test. Unequal crossings are tested in both orders, and so are a
+missing record, garbled ones and bad netlists.
+
+## Loop margins
+
+Runs from a clean clone of commit e8e8a6e, the commit that added the loop bench:
+`obelta bench gmcore loop` on the schematic and with `--netlist build/extracted/gmcore.spice`,
+each with and without `--crossings`, and once more on the extracted netlist with
+`--well-ff 35`. Every run tuned to 50.00 µS.
+
+| Corner | DM fu (MHz) | DM margin (°) | DM gain margin (dB) | CM fu (MHz) | CM margin (°) | CM gain margin (dB) |
+|---|---|---|---|---|---|---|
+| Schematic, worst of the ten corners | 29.2 to 40.3 | 59.71 (ff_lo) | 23.42 (ff) | 80.9 to 90.8 | 84.77 (ff_lo) | 19.65 (ff_hi) |
+| Schematic, tt_lo | 34.22 | 61.30 | 24.76 | 85.57 | 87.68 | 20.57 |
+| Schematic, tt_lo, res wcs, cap bcs | 34.25 | 61.23 | 24.41 | 84.54 | 85.08 | 20.37 |
+| Schematic, tt_lo, res bcs, cap wcs | 34.46 | 61.18 | 25.11 | 86.32 | 90.11 | 20.79 |
+| Schematic, ss_lo, -40 °C | 41.49 | 63.26 | 22.82 | 124.8 | 81.01 | 18.11 |
+| Schematic, ff_lo, 125 °C | 24.81 | 55.14 | 28.00 | 48.25 | 82.95 | 24.53 |
+| Extracted, tt_lo | 25.23 | 56.55 | 25.44 | 56.57 | 80.85 | 25.35 |
+| Extracted, tt_hi | 25.25 | 56.60 | 25.45 | 56.65 | 80.97 | 25.33 |
+| Extracted, ss_lo | 21.81 | 58.03 | 26.42 | 52.46 | 83.30 | 25.96 |
+| Extracted, ss_hi | 21.83 | 58.07 | 26.43 | 52.55 | 83.43 | 25.94 |
+| Extracted, ff_lo | 29.36 | 54.75 | 24.47 | 61.22 | 77.99 | 24.73 |
+| Extracted, ff_hi | 29.38 | 54.80 | 24.47 | 61.30 | 78.10 | 24.71 |
+| Extracted, sf_lo | 25.47 | 56.60 | 25.22 | 57.07 | 80.76 | 25.04 |
+| Extracted, sf_hi | 25.49 | 56.65 | 25.22 | 57.15 | 80.87 | 25.02 |
+| Extracted, fs_lo | 24.98 | 56.48 | 25.68 | 56.01 | 80.93 | 25.66 |
+| Extracted, fs_hi | 25.00 | 56.53 | 25.68 | 56.10 | 81.06 | 25.64 |
+| Extracted, tt_lo, res wcs, cap bcs | 24.79 | 56.03 | 25.23 | 55.36 | 78.68 | 25.15 |
+| Extracted, tt_lo, res bcs, cap wcs | 25.87 | 56.81 | 25.69 | 57.84 | 82.79 | 25.55 |
+| Extracted, ss_lo, -40 °C | 30.73 | 59.62 | 23.02 | 77.12 | 78.87 | 23.30 |
+| Extracted, ff_lo, 125 °C | 18.55 | 48.90 | 29.26 | 35.73 | 74.86 | 28.31 |
+| Extracted with 35 fF of well a side, worst of the ten corners | 21.8 to 29.3 | 53.59 (ff_lo) | 24.22 (ff_lo) | 51.1 to 59.9 | 74.44 (ff_lo) | 24.94 (ff_hi) |
+
+`signoff run signoff/gmcell.toml` on the same clone judged the rows on the extracted netlist at
+the ten corners with the same figures to 0.01°: loop_dm_margin 54.75° to 58.08° and
+loop_cm_margin 77.99° to 83.44°, both at least 45°, so neither row is on signoff/pending. In
+the same run the rz_shorted fault failed loop_dm_margin at all ten corners, at -3.83° to
+-3.06°. On the patched schematic, `obelta bench gmcore loop` reads -4.99° (ff_lo) to -3.99°
+(ss_hi) differential and 8.06° to 10.98° common mode, with a gain margin of -11 dB: the phase
+passes -180° while |T| is still above 1, and without the zero the loop is unstable.
+
+Every margin holds the 45° row, and all but one hold the 50° aim: at ff and 125 °C, a crossing
+outside the rows, the extracted differential loop has 48.90°. Heat lowers the gm of MA, MA1 and
+MA2 and the unity-gain frequency falls from 29.4 to 18.6 MHz, towards the Rz Cz zero at
+10.5 MHz. The S-well estimate costs about 1.2° differential and 3.5° common mode.
+
+The hand sizing's loop (hand.py, local loop at tt) gives 41.3 MHz, with C_X = 66 fF and no
+junction or wiring capacitance. Its asymptote gm_A gm_1 gm_2 Rz / (2π C_X (gm_1 + gm_A +
+2/R_eff)) scales as 1/C_X, so the extracted 39 fF on XP puts it at about 41.2 × 66 / 105 =
+25.9 MHz, against 25.23 MHz simulated at tt_lo. The schematic's 34.2 MHz lies between, with
+the devices' junctions but no wiring. At tt_lo on the schematic, the voltage run's ratio -vb/va
+alone is within 0.6° of Tian's T at the crossing, but 35° away at 1 GHz, where the gates'
+loading shows.
+
+### Rz against the margins
+
+To see how much room Rz leaves, a copy of the extracted netlist at commit e8e8a6e had the
+rppd of each Rz lengthened or shortened (23.3 µm is this design, about 6.1 kΩ at typical
+rppd), and the loop and ac benches ran on it at ff_lo and ss_lo (ss_hi for the phase) and at
+the two temperature crossings (`obelta bench gmcore loop` and `ac` with `--netlist` on the
+copy). No layout was drawn for the other lengths.
+
+| Rz length | DM margin (°): ff_lo, ss_lo, ff 125 °C, ss -40 °C | CM margin (°): the same | Phase at 5 MHz (°): ff_lo, ss_hi, ff 125 °C | cm_gain: ff_lo, ss_hi, ff 125 °C |
+|---|---|---|---|---|
+| 18 µm | 48.10, 51.39, 40.57, 55.52 | 74.28, 80.87, 66.73, 81.20 | +1.41, -0.72, -0.05 | 0.758, 0.684, 0.977 |
+| 23.3 µm (this design) | 54.75, 58.03, 48.90, 59.62 | 77.99, 83.30, 74.86, 78.87 | +1.09, -1.28, -0.61 | 0.641, 0.625, 0.769 |
+| 30 µm | 58.34, 61.48, 55.95, 60.01 | 76.75, 80.28, 79.60, 72.35 | +0.78, -1.66, -1.15 | 0.661, 0.623, 0.627 |
+| 40 µm | 57.73, 60.87, 60.57, 55.84 | 69.62, 71.42, 79.38, 61.30 | +0.49, -1.77, -1.62 | 0.736, 0.683, 0.637 |
+
+A longer Rz lifts the differential margin at ff and 125 °C over the 50° aim, but moves the
+phase at 5 MHz towards a lag at ss, from -1.28° to -1.66° at 30 µm, closer to the locked 2°
+limit, and at 40 µm it costs common-mode margin and gain margin (16 dB at ss and -40 °C). The
+phase is the specification's row and the 48.90° is a crossing outside the rows, so Rz stays
+at 23.3 µm. The optimiser, which searches Rz and Cz with both rows in view, is where this
+trade belongs.
