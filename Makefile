@@ -17,25 +17,16 @@ build/gds/%.gds: designs/gmcell/sizing.toml cells/%.spice.j2 $(wildcard obelta/*
 extract: layouts
 	signoff extract signoff/gmcell.toml gmcore
 
-ac: netlists
+# each bench at the corners and at the crossings, on the schematic or the extracted netlist
+ac loop: netlists
 	mkdir -p build/bench
-	obelta bench gmcore ac --csv build/bench/gmcore_ac.csv
-	obelta bench gmcore ac --crossings --csv build/bench/gmcore_ac_crossings.csv
+	obelta bench gmcore $@ --csv build/bench/gmcore_$@.csv
+	obelta bench gmcore $@ --crossings --csv build/bench/gmcore_$@_crossings.csv
 
-ac-extracted: extract
+ac-extracted loop-extracted: extract
 	mkdir -p build/bench
-	obelta bench gmcore ac --netlist build/extracted/gmcore.spice --workers 2 --csv build/bench/gmcore_ac_extracted.csv
-	obelta bench gmcore ac --crossings --netlist build/extracted/gmcore.spice --workers 2 --csv build/bench/gmcore_ac_extracted_crossings.csv
-
-loop: netlists
-	mkdir -p build/bench
-	obelta bench gmcore loop --csv build/bench/gmcore_loop.csv
-	obelta bench gmcore loop --crossings --csv build/bench/gmcore_loop_crossings.csv
-
-loop-extracted: extract
-	mkdir -p build/bench
-	obelta bench gmcore loop --netlist build/extracted/gmcore.spice --workers 2 --csv build/bench/gmcore_loop_extracted.csv
-	obelta bench gmcore loop --crossings --netlist build/extracted/gmcore.spice --workers 2 --csv build/bench/gmcore_loop_extracted_crossings.csv
+	obelta bench gmcore $(@:-extracted=) --netlist build/extracted/gmcore.spice --workers 2 --csv build/bench/gmcore_$(subst -,_,$@).csv
+	obelta bench gmcore $(@:-extracted=) --crossings --netlist build/extracted/gmcore.spice --workers 2 --csv build/bench/gmcore_$(subst -,_,$@)_crossings.csv
 
 gmid:
 	$(PYTHON) -m obelta.sizing.gmid

@@ -20,7 +20,7 @@ from pathlib import Path
 from obelta import corners as corner_table
 from obelta import ngspice
 from obelta.corners import Corner
-from obelta.extracted import net_of, numbered_lines
+from obelta.extracted import net_of, numbered_lines, positional
 
 FAMILIES = {"gmcore": "gmcell"}
 DEFAULT_SIZING = "designs/gmcell/sizing.toml"
@@ -122,21 +122,18 @@ def devices_of(text: str, path: Path, cell: str) -> list[Mos]:
         if not keyword.startswith("x"):
             continue
 
-        positional = []
-        for index, token in enumerate(tokens[1:], start=1):
-            if "=" in token:
-                if any("=" not in rest for rest in tokens[index:]):
-                    raise BenchError(f"{where}: garbled parameters: {line!r}")
-                break
-            positional.append(token)
-        if len(positional) < 2:
+        try:
+            nodes = positional(tokens)
+        except ValueError as error:
+            raise BenchError(f"{where}: {error}") from error
+        if len(nodes) < 2:
             raise BenchError(f"{where}: instance without nets or model: {line!r}")
-        model = positional[-1].lower()
-        nets = tuple(net_of(token) for token in positional[:-1])
+        model = nodes[-1].lower()
+        nets = tuple(net_of(token) for token in nodes[:-1])
         if model in PASSIVE_MODELS:
             continue
         if model not in MOS_MODELS:
-            raise BenchError(f"{where}: unknown subcircuit {positional[-1]}, the saturation check cannot see inside it")
+            raise BenchError(f"{where}: unknown subcircuit {nodes[-1]}, the saturation check cannot see inside it")
         if len(nets) != 4:
             raise BenchError(f"{where}: {model} needs four nets, not {len(nets)}: {line!r}")
         if not INSTANCE.match(tokens[0]):

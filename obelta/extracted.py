@@ -45,6 +45,20 @@ def numbered_lines(text: str) -> list[tuple[int, str]]:
     return joined
 
 
+def positional(tokens: list[str]) -> list[str]:
+    """The words of an element line before its first name=value, less the element's name: its
+    nodes and, for a subcircuit instance, the subcircuit last. A bare word after a parameter
+    fails."""
+    found = []
+    for index, token in enumerate(tokens[1:], start=1):
+        if "=" in token:
+            if any("=" not in rest for rest in tokens[index:]):
+                raise ValueError(f"garbled parameters: {' '.join(tokens)!r}")
+            break
+        found.append(token)
+    return found
+
+
 def lines(text: str) -> list[str]:
     return [line for _, line in numbered_lines(text)]
 

@@ -28,13 +28,13 @@ from pathlib import Path
 
 import numpy as np
 
-from obelta import ngspice
-from obelta.extracted import net_of, numbered_lines
+from obelta import bench, ngspice
+from obelta.bench import MOS_MODELS
+from obelta.extracted import net_of, numbered_lines, positional
 
 CELL = "gmcore"
 NETS = ("YP", "YN")
 GATE_SUFFIX = "_LOOP_GATE"
-MOS_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos")
 TEMPLATE = "benches/gmcell/loop.sp.j2"
 MODES = ("dm", "cm")
 RECORD = "{mode}_record.txt"
@@ -67,17 +67,6 @@ class Probe:
     drive: dict[str, str]     # net -> the piece of the net that drives the break
     gate: dict[str, str]      # net -> the new gate net
     moved: dict[str, list[str]]  # net -> instances whose gate moved
-
-
-def _positional(tokens: list[str], where: str) -> list[str]:
-    nets = []
-    for index, token in enumerate(tokens[1:], start=1):
-        if "=" in token:
-            if any("=" not in rest for rest in tokens[index:]):
-                raise LoopError(f"{where}: garbled parameters: {' '.join(tokens)!r}")
-            break
-        nets.append(token)
-    return nets
 
 
 def probe(text: str, cell: str = CELL, nets: tuple[str, ...] = NETS) -> Probe:
@@ -123,18 +112,21 @@ def probe(text: str, cell: str = CELL, nets: tuple[str, ...] = NETS) -> Probe:
         elif inside and not keyword.startswith("."):
             if keyword.startswith("m"):
                 raise LoopError(f"{where}: bare MOS {tokens[0]}, expected the kit's subcircuits: {line!r}")
-            positional = _positional(tokens, where)
-            seen.update(net_of(token) for token in (positional[:-1] if keyword.startswith("x") else positional))
+            try:
+                nodes = positional(tokens)
+            except ValueError as error:
+                raise LoopError(f"{where}: {error}") from error
+            seen.update(net_of(token) for token in (nodes[:-1] if keyword.startswith("x") else nodes))
             if keyword.startswith("x"):
-                if len(positional) < 2:
+                if len(nodes) < 2:
                     raise LoopError(f"{where}: instance without nets or model: {line!r}")
-                model = positional[-1].lower()
+                model = nodes[-1].lower()
                 if model in MOS_MODELS:
-                    if len(positional) != 5:
-                        raise LoopError(f"{where}: {model} needs four nets, not {len(positional) - 1}: {line!r}")
-                    net = net_of(positional[1])
+                    if len(nodes) != 5:
+                        raise LoopError(f"{where}: {model} needs four nets, not {len(nodes) - 1}: {line!r}")
+                    net = net_of(nodes[1])
                     if net in wanted:
-                        drive.setdefault(net, positional[1])
+                        drive.setdefault(net, nodes[1])
                         moved[net].append(tokens[0])
                         tokens[2] = gate[net]
                         out.append(" ".join(tokens))
@@ -281,8 +273,6 @@ def write_header(path: Path, libraries: list[str], temp: float, vdd: float) -> P
 def run(netlist: Path, header: Path, run_dir: Path, sizing: dict, cell: str = CELL,
         well_farads: float | None = None) -> dict[str, float]:
     """Probe the netlist, run the loop deck in run_dir and return its figures."""
-    from obelta import bench
-
     netlist, header, run_dir = Path(netlist), Path(header).resolve(), Path(run_dir)
     try:
         text = netlist.read_text()
@@ -328,8 +318,6 @@ def print_figures(figures: dict[str, float], stream=sys.stdout) -> None:
 
 def main(argv: list[str] | None = None) -> int:
     """signoff's command: the netlist, header and folder from its environment."""
-    from obelta import bench
-
     missing = [name for name in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR") if not os.environ.get(name)]
     if missing:
         print(f"error: {missing[0]} is not set; signoff sets it for a command bench", file=sys.stderr)
