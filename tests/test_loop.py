@@ -317,3 +317,15 @@ def test_obelta_bench_loop_fails_a_corner_on_a_netlist_without_the_break(tmp_pat
     assert "corner tt_lo" in result.output and "net YN of gmcore reaches no MOS gate" in result.output
     header = tmp_path / "runs" / "gmcore" / "loop" / "tt_lo" / loop.HEADER_COPY
     assert ".lib cornerMOShv.lib mos_tt" in header.read_text() and ".param vdd=2.97" in header.read_text()
+
+
+def test_command_exits_non_zero_when_the_simulation_fails(tmp_path):
+    import os
+    # the probe passes, but with an empty header ngspice knows no sg13_hv_pmos
+    header = tmp_path / "header.spice"
+    header.write_text("* no models\n.param vdd=2.97\n")
+    env = dict(os.environ, SIGNOFF_NETLIST=str(CASES / "extracted_like.spice"), SIGNOFF_HEADER=str(header),
+               SIGNOFF_DIR=str(tmp_path / "run"))
+    result = command(env, tmp_path)
+    assert result.returncode == 1 and "error:" in result.stderr
+    assert "loop_dm_pm_deg" not in result.stdout
