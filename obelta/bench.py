@@ -20,7 +20,7 @@ from pathlib import Path
 from obelta import corners as corner_table
 from obelta import ngspice
 from obelta.corners import Corner
-from obelta.extracted import net_of, numbered_lines, positional
+from obelta.extracted import NetlistError, cell_lines, net_of, numbered_lines, positional
 
 FAMILIES = {"gmcore": "gmcell"}
 DEFAULT_SIZING = "designs/gmcell/sizing.toml"
@@ -98,25 +98,18 @@ def devices_of(text: str, path: Path, cell: str) -> list[Mos]:
     NET__PIECE. A dummy has its four terminals on one net; the tuning device MT is the one whose
     drain and source are SP and SN.
     """
-    inside = False
-    found = False
     devices: list[Mos] = []
     names: set[str] = set()
-    for number, line in _logical_lines(text, path):
-        tokens = line.split()
+    try:
+        walked = list(cell_lines(_logical_lines(text, path), cell))
+    except NetlistError as error:
+        raise BenchError(f"netlist {path}: {error}") from error
+    for number, tokens, part in walked:
+        if part != "body":
+            continue
+        line = " ".join(tokens)
         keyword = tokens[0].lower()
         where = f"netlist {path}, line {number}"
-        if keyword == ".subckt":
-            if inside:
-                raise BenchError(f"{where}: subcircuit inside {cell}, the saturation check reads one level only")
-            if len(tokens) > 1 and tokens[1].lower() == cell.lower():
-                inside = found = True
-            continue
-        if keyword == ".ends":
-            inside = False
-            continue
-        if not inside:
-            continue
         if keyword.startswith("m"):
             raise BenchError(f"{where}: bare MOS {tokens[0]}, expected the kit's subcircuits: {line!r}")
         if not keyword.startswith("x"):
@@ -148,10 +141,6 @@ def devices_of(text: str, path: Path, cell: str) -> list[Mos]:
             continue
         devices.append(Mos(name, model, nets))
 
-    if not found:
-        raise BenchError(f"netlist {path}: no subcircuit {cell}")
-    if inside:
-        raise BenchError(f"netlist {path}: subcircuit {cell} has no .ends")
     if not devices:
         raise BenchError(f"netlist {path}: no MOS device of {cell} in the signal path")
     return devices

@@ -59,6 +59,38 @@ def positional(tokens: list[str]) -> list[str]:
     return found
 
 
+class NetlistError(ValueError):
+    pass
+
+
+def cell_lines(numbered: list[tuple[int, str]], cell: str):
+    """Each logical line as (number, words, part): part is "header" for the .subckt line of
+    cell, "body" inside it, "ends" for its .ends and "outside" elsewhere. A subcircuit inside
+    cell, cell given twice, no cell or no .ends raises NetlistError once the lines are read."""
+    inside = found = False
+    for number, line in numbered:
+        tokens = line.split()
+        keyword = tokens[0].lower()
+        if keyword == ".subckt":
+            if inside:
+                raise NetlistError(f"line {number}: subcircuit inside {cell}, only one level is read")
+            if len(tokens) > 1 and tokens[1].lower() == cell.lower():
+                if found:
+                    raise NetlistError(f"line {number}: subcircuit {cell} given twice")
+                inside = found = True
+                yield number, tokens, "header"
+                continue
+        elif keyword == ".ends" and inside:
+            inside = False
+            yield number, tokens, "ends"
+            continue
+        yield number, tokens, "body" if inside else "outside"
+    if not found:
+        raise NetlistError(f"no subcircuit {cell}")
+    if inside:
+        raise NetlistError(f"subcircuit {cell} has no .ends")
+
+
 def lines(text: str) -> list[str]:
     return [line for _, line in numbered_lines(text)]
 

@@ -30,7 +30,7 @@ import numpy as np
 
 from obelta import bench, ngspice
 from obelta.bench import MOS_MODELS
-from obelta.extracted import net_of, numbered_lines, positional
+from obelta.extracted import NetlistError, cell_lines, net_of, numbered_lines, positional
 
 CELL = "gmcore"
 NETS = ("YP", "YN")
@@ -83,35 +83,27 @@ def probe(text: str, cell: str = CELL, nets: tuple[str, ...] = NETS) -> Probe:
 
     wanted = [net.upper() for net in nets]
     subckt = f"{cell}_loop"
+    try:
+        walked = list(cell_lines(lines, cell))
+    except NetlistError as error:
+        raise LoopError(f"netlist: {error}") from error
     out: list[str] = []
-    inside = found = False
-    header_index = None
+    header_index = 0
     seen: set[str] = set()
     drive: dict[str, str] = {}
     moved: dict[str, list[str]] = {net: [] for net in wanted}
     gate = {net: f"{net}{GATE_SUFFIX}" for net in wanted}
 
-    for number, line in lines:
-        tokens = line.split()
+    for number, tokens, part in walked:
         keyword = tokens[0].lower()
         where = f"netlist line {number}"
-        if keyword == ".subckt":
-            if inside:
-                raise LoopError(f"{where}: subcircuit inside {cell}")
-            if len(tokens) > 1 and tokens[1].lower() == cell.lower():
-                if found:
-                    raise LoopError(f"{where}: subcircuit {cell} given twice")
-                inside = found = True
-                header_index = len(out)
-                seen.update(net_of(token) for token in tokens[2:] if "=" not in token)
-                tokens[1] = subckt
-                out.append(" ".join(tokens))
-                continue
-        elif keyword == ".ends" and inside:
-            inside = False
-        elif inside and not keyword.startswith("."):
+        if part == "header":
+            header_index = len(out)
+            seen.update(net_of(token) for token in tokens[2:] if "=" not in token)
+            tokens[1] = subckt
+        elif part == "body" and not keyword.startswith("."):
             if keyword.startswith("m"):
-                raise LoopError(f"{where}: bare MOS {tokens[0]}, expected the kit's subcircuits: {line!r}")
+                raise LoopError(f"{where}: bare MOS {tokens[0]}, expected the kit's subcircuits: {' '.join(tokens)!r}")
             try:
                 nodes = positional(tokens)
             except ValueError as error:
@@ -119,24 +111,18 @@ def probe(text: str, cell: str = CELL, nets: tuple[str, ...] = NETS) -> Probe:
             seen.update(net_of(token) for token in (nodes[:-1] if keyword.startswith("x") else nodes))
             if keyword.startswith("x"):
                 if len(nodes) < 2:
-                    raise LoopError(f"{where}: instance without nets or model: {line!r}")
+                    raise LoopError(f"{where}: instance without nets or model: {' '.join(tokens)!r}")
                 model = nodes[-1].lower()
                 if model in MOS_MODELS:
                     if len(nodes) != 5:
-                        raise LoopError(f"{where}: {model} needs four nets, not {len(nodes) - 1}: {line!r}")
+                        raise LoopError(f"{where}: {model} needs four nets, not {len(nodes) - 1}: {' '.join(tokens)!r}")
                     net = net_of(nodes[1])
                     if net in wanted:
                         drive.setdefault(net, nodes[1])
                         moved[net].append(tokens[0])
                         tokens[2] = gate[net]
-                        out.append(" ".join(tokens))
-                        continue
-        out.append(line)
+        out.append(" ".join(tokens))
 
-    if not found:
-        raise LoopError(f"netlist: no subcircuit {cell}")
-    if inside:
-        raise LoopError(f"netlist: subcircuit {cell} has no .ends")
     for net in wanted:
         if net not in seen:
             raise LoopError(f"netlist: no net {net} in {cell}")

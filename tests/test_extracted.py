@@ -62,3 +62,22 @@ def test_continuation_with_nothing_before_it_fails():
 def test_pieces_belong_to_their_net(node, net):
     assert extracted.piece_of(node, net)
     assert not extracted.piece_of(node, "SPX") and not extracted.piece_of("spx__a", net)
+
+
+def test_cell_lines_tags_the_parts_of_the_cell():
+    text = "* t\n.subckt other a\nR1 a 0 1\n.ends\n.subckt gmcore A B\nX1 A B\n+ sub\n.ends gmcore\n"
+    walked = list(extracted.cell_lines(extracted.numbered_lines(text), "gmcore"))
+    assert [(number, part) for number, _, part in walked] == [
+        (2, "outside"), (3, "outside"), (4, "outside"), (5, "header"), (6, "body"), (8, "ends")]
+    assert walked[4][1] == ["X1", "A", "B", "sub"]
+
+
+@pytest.mark.parametrize("text, message", [
+    (".subckt gmcore A\n.subckt inner B\n.ends\n.ends\n", "line 2: subcircuit inside gmcore"),
+    (".subckt gmcore A\n.ends\n.subckt gmcore A\n.ends\n", "line 3: subcircuit gmcore given twice"),
+    (".subckt other A\n.ends\n", "no subcircuit gmcore"),
+    (".subckt gmcore A\nR1 A 0 1\n", "subcircuit gmcore has no .ends"),
+])
+def test_cell_lines_fails_on_a_bad_structure(text, message):
+    with pytest.raises(extracted.NetlistError, match=message):
+        list(extracted.cell_lines(extracted.numbered_lines(text), "gmcore"))
