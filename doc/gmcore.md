@@ -278,7 +278,8 @@ corner on the schematic or the extracted netlist:
   onto a net of its own, YP_LOOP_GATE or YN_LOOP_GATE, and the subcircuit gains the driving
   piece of Y and the new gate net of each half as ports. In the schematic that moves the gates
   of MA1 and MA1P; in the extracted netlist, whose YP and YN are labelled in the layout, it
-  moves the four MA1 fingers and takes the piece under the first as the driving side. A netlist
+  moves the two fingers of MA1 and the two of MA1P, and takes the piece under the first finger
+  of each as the driving side. A netlist
   without YP or YN, or whose Y reaches no gate, fails.
 - benches/gmcell/loop.sp.j2 uses the ac bench's bias and tuning step (benches/gmcell/bias.inc.j2
   and tune.inc.j2), so the loops are measured at the tuned Gm of 50 µS with the outputs held
