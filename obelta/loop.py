@@ -30,6 +30,7 @@ import numpy as np
 
 from obelta import bench, ngspice
 from obelta.bench import MOS_MODELS
+from obelta.corners import project_root
 from obelta.extracted import NetlistError, cell_lines, net_of, numbered_lines, positional
 
 CELL = "gmcore"
@@ -256,8 +257,7 @@ def write_header(path: Path, libraries: list[str], temp: float, vdd: float) -> P
     return path
 
 
-def run(netlist: Path, header: Path, run_dir: Path, sizing: dict, cell: str = CELL,
-        well_farads: float | None = None) -> dict[str, float]:
+def run(netlist: Path, header: Path, run_dir: Path, sizing: dict, cell: str = CELL) -> dict[str, float]:
     """Probe the netlist, run the loop deck in run_dir and return its figures."""
     netlist, header, run_dir = Path(netlist), Path(header).resolve(), Path(run_dir)
     try:
@@ -266,16 +266,13 @@ def run(netlist: Path, header: Path, run_dir: Path, sizing: dict, cell: str = CE
         raise LoopError(f"netlist {netlist}: {error.strerror}") from error
     if not header.is_file():
         raise LoopError(f"no header {header}")
-    if well_farads is not None:
-        text = bench.with_well(text, netlist, cell, well_farads)
     probed = probe(text, cell)
 
     run_dir.mkdir(parents=True, exist_ok=True)
     (run_dir / PROBED_COPY).write_text(probed.text)
     for mode in MODES:
         (run_dir / RECORD.format(mode=mode)).unlink(missing_ok=True)
-    root = Path(__file__).resolve().parent.parent
-    deck = ngspice.render(root / TEMPLATE, {
+    deck = ngspice.render(project_root() / TEMPLATE, {
         "cell": cell, "header": str(header), "netlist": PROBED_COPY, "probed": probed.subckt,
         "core": sizing["core"], "translator": sizing["translator"], "bias": sizing["bias"],
         "mos": sizing["mos"], "f_start": f"{F_START:g}", "f_stop": f"{F_STOP:g}",
