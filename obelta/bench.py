@@ -12,7 +12,6 @@ import csv
 import math
 import re
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -21,6 +20,7 @@ from obelta import corners as corner_table
 from obelta import ngspice
 from obelta.corners import Corner
 from obelta.extracted import NetlistError, cell_lines, net_of, numbered_lines, positional
+from obelta.netlist import SizingError, read_sizing
 
 FAMILIES = {"gmcore": "gmcell"}
 DEFAULT_SIZING = "designs/gmcell/sizing.toml"
@@ -207,12 +207,9 @@ def _number(section: dict, key: str, where: str) -> float:
 def load_sizing(path: str | Path | None = None) -> dict:
     path = Path(path) if path is not None else corner_table.project_root() / DEFAULT_SIZING
     try:
-        with open(path, "rb") as stream:
-            sizing = tomllib.load(stream)
-    except OSError as error:
-        raise BenchError(f"sizing {path}: {error.strerror}") from error
-    except tomllib.TOMLDecodeError as error:
-        raise BenchError(f"sizing {path}: not valid TOML: {error}") from error
+        sizing = read_sizing(path)
+    except SizingError as error:
+        raise BenchError(str(error)) from error
 
     for section, keys in (("core", CORE_KEYS), ("translator", TRANSLATOR_KEYS), ("bias", BIAS_KEYS)):
         if not isinstance(sizing.get(section), dict):

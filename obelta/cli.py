@@ -1,15 +1,43 @@
 """The obelta command line."""
 
+import contextlib
 import os
 import sys
+import tomllib
 
 import click
+
+from obelta import kit
+from obelta.netlist import CellError
 
 UNBUILT = {
     "size": "unbuilt:gmcell:size/tpe",
     "yield": "unbuilt:gmcell:yield",
     "views": "unbuilt:gmcell:view/symbol",
 }
+
+
+def echo(text: str) -> None:
+    """click.echo that lets the reader go early, as `| head` does, and carries on."""
+    try:
+        click.echo(text)
+    except BrokenPipeError:
+        # The rest of the output goes nowhere, so that the command still ends as it would
+        # have, and Python's flush at exit finds no closed pipe.
+        devnull = os.open(os.devnull, os.O_WRONLY)
+        os.dup2(devnull, sys.stdout.fileno())
+        os.close(devnull)
+
+
+@contextlib.contextmanager
+def one_line_errors():
+    """Our errors of input as click's one-line error, without a traceback."""
+    from obelta.bench import BenchError
+
+    try:
+        yield
+    except (CellError, BenchError, kit.KitError) as error:
+        raise click.ClickException(str(error)) from error
 
 
 def _not_built(command: str) -> None:
@@ -45,19 +73,30 @@ def views(cell: str) -> None:
 
 @main.command()
 @click.argument("cell")
-@click.option("--sizing", type=click.Path(exists=True, dir_okay=False), help="sizing file (default designs/gmcell/sizing.toml)")
+@click.option("--sizing", metavar="PATH", help="sizing file (default designs/gmcell/sizing.toml)")
 def layout(cell: str, sizing: str | None) -> None:
     """Write cells/CELL.spice and build/gds/CELL.gds from the sizing."""
     from obelta import layout as builder
 
-    click.echo(builder.build(cell, sizing_path=sizing))
+    with one_line_errors():
+        kit.root()
+        gds = builder.build(cell, sizing_path=sizing)
+    echo(str(gds))
 
 
 @main.command()
 @click.argument("name")
 def signoff(name: str) -> None:
     """Replace this process with `signoff run signoff/NAME.toml`."""
-    os.execvp("signoff", ["signoff", "run", f"signoff/{name}.toml"])
+    path = f"signoff/{name}.toml"
+    try:
+        with open(path, "rb") as stream:
+            tomllib.load(stream)
+    except OSError as error:
+        raise click.ClickException(f"configuration {path}: {error.strerror or error}") from error
+    except (UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise click.ClickException(f"configuration {path}: not valid TOML: {error}") from error
+    os.execvp("signoff", ["signoff", "run", path])
 
 
 @main.command()
@@ -76,16 +115,15 @@ def bench(cell: str, bench: str, corner_names: tuple[str, ...], crossings: bool,
     """Run BENCH of CELL at the locked corners, the named ones or the crossings."""
     from obelta import bench as benches
 
-    try:
+    with one_line_errors():
         benches.bench_template(cell, bench)
         corners = benches.select_corners(cell, list(corner_names), crossings)
+        kit.root()
         expected, devices, results = benches.run_bench(
             cell, bench, corners, netlist=netlist, sizing_path=sizing, workers=workers,
             progress=benches.progress_line, well_farads=None if well_ff is None else well_ff * 1e-15)
-    except benches.BenchError as error:
-        raise click.ClickException(str(error)) from error
 
-    click.echo(benches.table(results, devices, bench))
+    echo(benches.table(results, devices, bench))
     if csv_path:
         try:
             benches.write_csv(csv_path, results, expected)

@@ -20,6 +20,24 @@ PORTS = {
                "VBP", "VBN", "VBC", "VBL", "VBLC", "VCMFB", "VTG"],
 }
 MODELS = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos", "rppd": "rppd", "cmim": "cap_cmim"}
+DEFAULT_SIZING = ROOT / "designs/gmcell/sizing.toml"
+# the groups of each sizing section that a cell reads, and their keys; the last key is a count
+NEEDS = {
+    "gmcore": {
+        "mos": (("MA", "MA1", "MA2", "M1", "M2", "M3", "M4", "M5", "M6", "M7", "M8", "M9", "MT"),
+                ("w_um", "l_um", "fingers")),
+        "res": (("R", "RZ"), ("w_um", "l_um", "segments")),
+        "cap": (("CP", "CSX", "CZ"), ("w_um", "l_um", "units")),
+    },
+}
+
+
+class CellError(ValueError):
+    pass
+
+
+class SizingError(CellError):
+    pass
 
 
 @dataclass
@@ -51,16 +69,55 @@ class Device:
         return f"X{self.name} {nets} {self.model} {values}"
 
 
-def load_sizing(path: Path | str = ROOT / "designs/gmcell/sizing.toml") -> dict:
-    with open(path, "rb") as handle:
-        return tomllib.load(handle)
+def check_cell(cell: str) -> None:
+    if cell not in CELLS:
+        raise CellError(f"unknown cell {cell!r}, known cells {sorted(CELLS)}")
+
+
+def read_sizing(path: Path | str) -> dict:
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except OSError as error:
+        raise SizingError(f"sizing {path}: {error.strerror or error}") from error
+    except UnicodeDecodeError as error:
+        raise SizingError(f"sizing {path}: not UTF-8 text ({error.reason} at byte {error.start})") from error
+    except tomllib.TOMLDecodeError as error:
+        raise SizingError(f"sizing {path}: not valid TOML: {error}") from error
+
+
+def check_sizing(cell: str, sizing: dict, path: Path | str) -> None:
+    """Every group and key that CELL reads, each a positive number and each count a whole one."""
+    check_cell(cell)
+    for section, (groups, keys) in NEEDS[cell].items():
+        tables = sizing.get(section)
+        if not isinstance(tables, dict):
+            raise SizingError(f"sizing {path}: no [{section}] tables, which {cell} needs")
+        for group in groups:
+            values = tables.get(group)
+            where = f"sizing {path}, [{section}.{group}]"
+            if not isinstance(values, dict):
+                raise SizingError(f"sizing {path}: no [{section}.{group}] table, which {cell} needs")
+            for key in keys:
+                value = values.get(key)
+                if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+                    raise SizingError(f"{where}: {key} must be a positive number, not {value!r}")
+            count = values[keys[-1]]
+            if not isinstance(count, int):
+                raise SizingError(f"{where}: {keys[-1]} must be a whole number, not {count!r}")
+            # each transistor is drawn as two matched halves
+            if section == "mos" and count % 2:
+                raise SizingError(f"{where}: fingers must be even, not {count}")
+
+
+def load_sizing(path: Path | str = DEFAULT_SIZING, cell: str = "gmcore") -> dict:
+    sizing = read_sizing(path)
+    check_sizing(cell, sizing, path)
+    return sizing
 
 
 def _units(sizing: dict, name: str) -> int:
-    fingers = int(sizing["mos"][name]["fingers"])
-    if fingers < 2 or fingers % 2:
-        raise ValueError(f"{name}: fingers must be even and at least 2, not {fingers}")
-    return fingers // 2
+    return sizing["mos"][name]["fingers"] // 2
 
 
 def _mos(devices, sizing, name, kind, nets, group, suffix=""):
@@ -162,9 +219,10 @@ CELLS = {"gmcore": gmcore_devices}
 
 
 def write_netlist(cell: str, sizing_path: Path | str | None = None, out: Path | str | None = None) -> Path:
-    sizing_path = Path(sizing_path or ROOT / "designs/gmcell/sizing.toml")
+    check_cell(cell)
+    sizing_path = Path(sizing_path or DEFAULT_SIZING)
     out = Path(out or ROOT / f"cells/{cell}.spice")
-    devices = CELLS[cell](load_sizing(sizing_path))
+    devices = CELLS[cell](load_sizing(sizing_path, cell))
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(ROOT / "cells"),
                                      undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
     text = environment.get_template(f"{cell}.spice.j2").render(

@@ -15,7 +15,9 @@ from pathlib import Path
 
 import jinja2
 
-KIT = "ihp-sg13g2"
+from obelta import kit
+
+KIT = kit.NAME
 TEMPLATES = Path(__file__).resolve().parent / "templates"
 
 IDENTIFIER = re.compile(r"^\s*([A-Za-z_]\w*)")
@@ -58,12 +60,10 @@ class NgspiceError(RuntimeError):
 
 
 def spiceinit_path() -> Path:
-    if "PDK_ROOT" not in os.environ:
-        raise NgspiceError("PDK_ROOT is not set, so the kit's .spiceinit cannot be found")
-    path = Path(os.environ["PDK_ROOT"]) / KIT / "libs.tech/ngspice/.spiceinit"
-    if not path.is_file():
-        raise NgspiceError(f"no .spiceinit at {path}")
-    return path
+    try:
+        return kit.spiceinit()
+    except kit.KitError as error:
+        raise NgspiceError(f"the kit's .spiceinit cannot be found: {error}") from error
 
 
 def _template(template: str | Path) -> jinja2.Template:

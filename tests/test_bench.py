@@ -2,6 +2,8 @@
 
 import csv
 import math
+import os
+import sys
 from pathlib import Path
 
 import jinja2
@@ -331,14 +333,6 @@ def invoke(*arguments):
     return CliRunner().invoke(cli.main, ["bench", *arguments])
 
 
-def one_line_error(result, message):
-    assert result.exit_code != 0
-    assert result.exception is None or isinstance(result.exception, SystemExit)
-    lines = result.output.strip().splitlines()
-    assert len(lines) == 1, result.output
-    assert message in lines[0]
-
-
 @pytest.mark.parametrize("arguments, message", [
     (["gmcell", "ac"], "unknown cell 'gmcell'"),
     (["gmcore", "thd"], "unknown bench 'thd'"),
@@ -347,7 +341,7 @@ def one_line_error(result, message):
     (["gmcore", "ac", "--netlist", "absent.spice"], "no netlist absent.spice"),
     (["gmcore", "ac", "--sizing", "absent.toml"], "absent.toml"),
 ])
-def test_bad_input_is_a_one_line_error(arguments, message):
+def test_bad_input_is_a_one_line_error(arguments, message, one_line_error):
     one_line_error(invoke(*arguments), message)
 
 
@@ -358,7 +352,7 @@ def test_bad_input_is_a_one_line_error(arguments, message):
     (SIZING.read_text().replace("[mos.M9]", "[mos.M10]"), "no [mos.M9] table"),
     (SIZING.read_text().replace("fingers = 2", "fingers = 0", 1), "fingers must be positive"),
 ])
-def test_bad_sizing_is_a_one_line_error(tmp_path, text, message):
+def test_bad_sizing_is_a_one_line_error(tmp_path, text, message, one_line_error):
     sizing = tmp_path / "sizing.toml"
     sizing.write_text(text)
     one_line_error(invoke("gmcore", "ac", "--corner", "tt_lo", "--sizing", str(sizing)), message)
@@ -386,6 +380,28 @@ def test_csv_has_a_column_per_figure(tmp_path):
     assert table[0].split()[:3] == ["corner", "run", "tune_clamped"]
     assert [line.split()[0] for line in table[1:]] == ["tt_lo", "ss_lo"]
     assert "2/2 runs done" in result.stderr
+
+
+def closed_pipe() -> object:
+    """A text stream whose reader is gone, as `| head -0` leaves it."""
+    reader, writer = os.pipe()
+    os.close(reader)
+    return os.fdopen(writer, "w")
+
+
+@pytest.mark.parametrize("triode, code", [(False, None), (True, 1)])
+def test_table_into_a_closed_pipe_ends_as_it_would(tmp_path, monkeypatch, triode, code):
+    stream = closed_pipe()
+    monkeypatch.setattr(sys, "stdout", stream)
+    netlist = stand_in(tmp_path, triode=triode)
+    arguments = ["bench", "gmcore", "ac", "--corner", "tt_lo", "--netlist", str(netlist), "--sizing", str(SIZING)]
+    try:
+        cli.main(arguments, standalone_mode=False)
+        ended = None
+    except SystemExit as exit_:
+        ended = exit_.code
+    stream.close()
+    assert ended == code
 
 
 def test_crossings_are_four():

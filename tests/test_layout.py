@@ -86,8 +86,15 @@ def test_a_device_not_in_the_netlist_fails(monkeypatch):
 
 
 def test_unknown_cell_fails(tmp_path):
-    with pytest.raises(ValueError, match="no layout plan"):
+    with pytest.raises(netlist.CellError, match="unknown cell 'nocell'"):
         layout.build("nocell", SIZING, tmp_path / "x.gds", tmp_path / "x.spice")
+
+
+def test_cell_without_a_plan_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(layout, "PLANS", {})
+    with pytest.raises(netlist.CellError, match="no layout plan for cell 'gmcore'"):
+        layout.build("gmcore", SIZING, tmp_path / "x.gds", tmp_path / "x.spice")
+    assert not (tmp_path / "x.spice").exists()
 
 
 def centre(unit):

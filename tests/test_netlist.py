@@ -79,8 +79,9 @@ def test_odd_fingers_fail(tmp_path):
 
 
 def test_missing_sizing_fails(tmp_path):
-    with pytest.raises(FileNotFoundError):
+    with pytest.raises(netlist.SizingError, match="none.toml: No such file"):
         netlist.write_netlist("gmcore", tmp_path / "none.toml", tmp_path / "out.spice")
+    assert not (tmp_path / "out.spice").exists()
 
 
 def test_committed_netlist_is_rebuilt(written):

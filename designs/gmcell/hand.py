@@ -18,6 +18,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
+from obelta.cli import echo  # noqa: E402
 from obelta.corners import load_corners  # noqa: E402
 from obelta import ngspice  # noqa: E402
 from obelta.sizing import gmid  # noqa: E402
@@ -641,11 +642,9 @@ def write_sizing(sizing: dict, path: Path) -> None:
 
 def main() -> int:
     sizing, figures = hand_sizing()
-    print(report(figures))
-    found = violations(figures)
-    for violation in found:
-        print(f"violation: {violation}")
     write_sizing(sizing, ROOT / "designs/gmcell/sizing.toml")
+    found = violations(figures)
+    echo("\n".join([report(figures)] + [f"violation: {violation}" for violation in found]))
     return 1 if found else 0
 
 

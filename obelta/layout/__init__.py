@@ -19,11 +19,12 @@ def build(cell: str = "gmcore", sizing_path: Path | str | None = None, gds_path:
     from obelta.layout.pcells import Kit
     from obelta.layout.route import Canvas
 
+    netlist.check_cell(cell)
     if cell not in PLANS:
-        raise ValueError(f"no layout plan for cell {cell!r}; there are {sorted(PLANS)}")
-    sizing_path = Path(sizing_path or ROOT / "designs/gmcell/sizing.toml")
+        raise netlist.CellError(f"no layout plan for cell {cell!r}, there are plans for {sorted(PLANS)}")
+    sizing_path = Path(sizing_path or netlist.DEFAULT_SIZING)
     netlist.write_netlist(cell, sizing_path, spice_path)
-    devices = netlist.CELLS[cell](netlist.load_sizing(sizing_path))
+    devices = netlist.CELLS[cell](netlist.load_sizing(sizing_path, cell))
     plan = importlib.import_module(PLANS[cell])
     floor = Floor(*plan.columns(devices), netlist.PORTS[cell], getattr(plan, "LABELS", ()),
                   getattr(plan, "QUIET", ()), getattr(plan, "TRUNKS", ()))

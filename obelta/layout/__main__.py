@@ -2,7 +2,7 @@
 
 import sys
 
-from obelta.layout import build
+from obelta.cli import main
 
 if __name__ == "__main__":
-    print(build(sys.argv[1] if len(sys.argv) > 1 else "gmcore"))
+    main(["layout", *sys.argv[1:]], prog_name="python3 -m obelta.layout")

@@ -2,9 +2,10 @@
 
 from __future__ import annotations
 
-import os
 import sys
 from pathlib import Path
+
+from obelta import kit
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0),
@@ -15,13 +16,10 @@ LAYERS = {
 
 
 def kit_python() -> list[Path]:
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise RuntimeError("PDK_ROOT is not set: the layout needs the kit's KLayout PCells")
-    klayout = Path(root) / "ihp-sg13g2/libs.tech/klayout"
+    klayout = kit.root() / "libs.tech/klayout"
     folders = [klayout / "python", klayout / "python/pycell4klayout-api/source/python"]
     if not (folders[0] / "sg13g2_pycell_lib").is_dir():
-        raise RuntimeError(f"no sg13g2_pycell_lib under {folders[0]}")
+        raise kit.KitError(f"no sg13g2_pycell_lib under {folders[0]}")
     return folders
 
 
