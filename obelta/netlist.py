@@ -216,6 +216,29 @@ def gmcore_devices(sizing: dict) -> list[Device]:
 
 
 CELLS = {"gmcore": gmcore_devices}
+# terminals between which a device conducts at DC; a body or a plate does not
+CONDUCTING = {"nmos": ("d", "s"), "pmos": ("d", "s"), "rppd": ("1", "2"), "cmim": ()}
+
+
+def floating_nets(cell: str, devices: list[Device]) -> list[str]:
+    """Nets with no DC path to a port of the cell, such as a net of gates and plates only."""
+    parent: dict[str, str] = {}
+
+    def find(net: str) -> str:
+        parent.setdefault(net, net)
+        while parent[net] != net:
+            parent[net] = parent[parent[net]]
+            net = parent[net]
+        return net
+
+    for device in devices:
+        for net in device.nets.values():
+            find(net)
+        first, *rest = [device.nets[terminal] for terminal in CONDUCTING[device.kind]] or [None]
+        for net in rest:
+            parent[find(net)] = find(first)
+    driven = {find(port) for port in PORTS[cell] if port in parent}
+    return sorted(net for net in parent if find(net) not in driven)
 
 
 def write_netlist(cell: str, sizing_path: Path | str | None = None, out: Path | str | None = None) -> Path:
@@ -223,6 +246,9 @@ def write_netlist(cell: str, sizing_path: Path | str | None = None, out: Path | 
     sizing_path = Path(sizing_path or DEFAULT_SIZING)
     out = Path(out or ROOT / f"cells/{cell}.spice")
     devices = CELLS[cell](load_sizing(sizing_path, cell))
+    floating = floating_nets(cell, devices)
+    if floating:
+        raise CellError(f"{cell}: no DC path from {', '.join(floating)} to a port of the cell")
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(ROOT / "cells"),
                                      undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
     text = environment.get_template(f"{cell}.spice.j2").render(

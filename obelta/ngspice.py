@@ -25,9 +25,7 @@ FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)((?:\s+[A-Za-z_]\w*\s*=\s*\S
 
 # Phrases of ngspice's error output, taken from runs with an unknown model or subcircuit, a
 # syntax error, a missing library or section, a failed measurement, a failed operating point
-# and an unknown vector. A singular matrix is left out: ngspice warns of one whenever the first
-# guess leaves a net undriven, such as a gate net behind the kit's rppd, and gmin stepping
-# then solves the circuit.
+# and an unknown vector. A singular matrix is judged apart (floating_nodes).
 ERROR_PATTERNS = [
     re.compile(pattern, re.IGNORECASE)
     for pattern in (
@@ -53,6 +51,13 @@ NODE_HEADER = re.compile(r"^\s*Node\s+\S")
 # Homotopy steps that ngspice tries in turn on a hard operating point: the failure of one is
 # not the failure of the analysis, which ngspice reports on its own if every step fails.
 STEPPING_NOTES = re.compile(r"^\s*Warning: (Dynamic gmin|True gmin|source) stepping failed\s*$")
+# ngspice warns of a singular matrix whenever a first guess leaves a node undriven, such as a
+# node of the kit's rppd, and gmin stepping then solves the circuit. Stepping completes only
+# when its last step, without the added conductances, solves, which a node with no DC path
+# never lets happen, so a singular node that no completed stepping follows is floating.
+SINGULAR = re.compile(r"singular matrix:\s+check nodes? (\S+)(?: and (\S+))?")
+STEPPING_DONE = re.compile(r"^\s*Note: (Dynamic gmin|True gmin|spice3 gmin|Source) stepping completed\s*$",
+                           re.IGNORECASE)
 
 
 class NgspiceError(RuntimeError):
@@ -86,13 +91,17 @@ def _template(template: str | Path) -> jinja2.Template:
     return environment.from_string(source)
 
 
+def render_text(template: str | Path, context: dict) -> str:
+    return _template(template).render(**context)
+
+
 def render(template: str | Path, context: dict, run_dir: Path, name: str = "deck.sp") -> Path:
     """Write the deck and a copy of the kit's .spiceinit into run_dir.
 
     template is a Path, a file name (found as given or in obelta/templates) or, when it holds a
     newline, the template text itself.
     """
-    text = _template(template).render(**context)
+    text = render_text(template, context)
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     deck = run_dir / name
@@ -169,6 +178,19 @@ def error_lines(text: str) -> list[str]:
     return found
 
 
+def floating_nodes(text: str) -> list[str]:
+    """Nodes of singular-matrix warnings that no completed gmin or source stepping followed."""
+    pending: list[str] = []
+    for line in _own_lines(text):
+        if STEPPING_DONE.match(line):
+            pending = []
+            continue
+        match = SINGULAR.search(line)
+        if match:
+            pending += [node for node in match.groups() if node and node not in pending]
+    return pending
+
+
 def _value(match: re.Match) -> float | None:
     try:
         return float(match.group(2))
@@ -203,6 +225,10 @@ def parse(text: str, deck: Path | str, expected: list[str] | None = None) -> dic
     errors = error_lines(text)
     if errors:
         raise NgspiceError(f"{deck}: ngspice error: {errors[0].strip()!r}")
+    floating = floating_nodes(text)
+    if floating:
+        raise NgspiceError(f"{deck}: floating node {', '.join(floating)}: the matrix stayed singular there,"
+                           " so the node has no DC path")
 
     if wanted is not None:
         missing = [name for name in expected if name not in figures]

@@ -86,3 +86,46 @@ def test_missing_sizing_fails(tmp_path):
 
 def test_committed_netlist_is_rebuilt(written):
     assert written == (netlist.ROOT / "cells/gmcore.spice").read_text()
+
+
+# nets without a DC path
+
+def mos(name, d, g, s, b="VSS"):
+    return netlist.Device(name, "nmos", {"d": d, "g": g, "s": s, "b": b}, 1.0, 1.0, "sink")
+
+
+def rppd(name, one, two):
+    return netlist.Device(name, "rppd", {"1": one, "2": two, "bn": "VSS"}, 1.0, 10.0, "res")
+
+
+def test_gmcore_has_no_floating_net():
+    assert netlist.floating_nets("gmcore", netlist.gmcore_devices(netlist.load_sizing(SIZING))) == []
+
+
+@pytest.mark.parametrize("devices, floating", [
+    ([mos("M1", "OUTP", "G", "VSS"), rppd("R1", "G", "H")], ["G", "H"]),
+    ([mos("M1", "OUTP", "G", "VSS"), rppd("R1", "G", "H"), rppd("R2", "H", "VDD")], []),
+    ([rppd("R2", "H", "VDD"), rppd("R1", "G", "H"), mos("M1", "OUTP", "G", "VSS")], []),
+    ([mos("M1", "OUTP", "INP", "VSS", b="W")], ["W"]),
+    ([mos("M1", "A", "INP", "B"), mos("M2", "B", "INP", "VSS")], []),
+    ([mos("M2", "B", "INP", "VSS"), mos("M1", "A", "INP", "B")], []),
+])
+def test_floating_nets(devices, floating):
+    assert netlist.floating_nets("gmcore", devices) == floating
+
+
+@pytest.mark.parametrize("group, terminal, net", [("MA1", "g", "YX"), ("CZ", "plus", "ZX")])
+def test_a_net_cut_off_in_gmcore_fails_the_netlist(group, terminal, net, tmp_path, monkeypatch):
+    build = netlist.CELLS["gmcore"]
+
+    def cut(sizing):
+        devices = build(sizing)
+        for device in devices:
+            if device.name.startswith(f"{group}_") and not device.dummy:
+                device.nets[terminal] = net
+        return devices
+
+    monkeypatch.setitem(netlist.CELLS, "gmcore", cut)
+    with pytest.raises(netlist.CellError, match=f"no DC path from {net} to a port"):
+        netlist.write_netlist("gmcore", SIZING, tmp_path / "gmcore.spice")
+    assert not (tmp_path / "gmcore.spice").exists()

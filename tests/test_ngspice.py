@@ -2,6 +2,7 @@
 that folder with the kit's .spiceinit beside the deck; their first line names the run."""
 
 import math
+import re
 from pathlib import Path
 
 import jinja2
@@ -77,6 +78,54 @@ def test_stepping_notes_are_not_errors():
 def test_singular_first_guess_is_not_an_error():
     text, deck = recorded("singular_start")
     assert parse(text, deck, ["vx"]) == {"vx": 7.24011e-01}
+
+
+# floating nodes
+
+@pytest.mark.parametrize("case, node", [
+    ("floating_cap", "m"),
+    ("floating_gate", "n.xm1.nsg13_hv_nmos#GP"),
+])
+def test_floating_node_fails_naming_it(case, node):
+    text, deck = recorded(case)
+    with pytest.raises(NgspiceError, match=f"floating node {re.escape(node)}: "):
+        parse(text, deck, ["vd"])
+
+
+@pytest.mark.parametrize("case, fails", [("singular_start", False), ("floating_cap", True)])
+def test_floating_node_in_a_live_run(case, fails, tmp_path):
+    deck = render(CASES / f"{case}.sp", {}, tmp_path / "run")
+    if fails:
+        with pytest.raises(NgspiceError, match="floating node m: "):
+            run(deck)
+    else:
+        run(deck)
+
+
+@pytest.mark.parametrize("done", ["Dynamic gmin", "True gmin", "Source"])
+def test_stepping_that_completes_clears_a_singular_node(done):
+    text = ("Warning: singular matrix:  check node x\nNote: Starting dynamic gmin stepping\n"
+            f"Warning: Dynamic gmin stepping failed\nNote: {done} stepping completed\nvout = 1.0\n")
+    assert parse(text, "deck.sp", ["vout"]) == {"vout": 1.0}
+
+
+@pytest.mark.parametrize("text, nodes", [
+    ("Warning: singular matrix:  check nodes a and b\nNote: Transient op finished successfully\n", "a, b"),
+    ("Warning: singular matrix:  check node x\nNote: Dynamic gmin stepping completed\n"
+     "Warning: singular matrix:  check node y\nNote: Transient op finished successfully\n", "y"),
+    ("Warning: singular matrix:  check node y\nWarning: singular matrix:  check node y\n", "y"),
+])
+def test_singular_node_left_unsolved_fails(text, nodes):
+    with pytest.raises(NgspiceError, match=f"floating node {nodes}: "):
+        parse(text + "vout = 1.0\n", "deck.sp", ["vout"])
+
+
+@pytest.mark.xfail(strict=True, reason="miss:ngspice:floating_rshunt, the 1 TOhm of rshunt from every node "
+                                       "keeps the matrix regular, so ngspice warns of nothing")
+def test_floating_node_behind_rshunt_fails():
+    text, deck = recorded("floating_rshunt")
+    with pytest.raises(NgspiceError, match="floating node m"):
+        parse(text, deck, ["vd"])
 
 
 def test_same_value_twice_is_one_figure():
