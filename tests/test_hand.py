@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from obelta import ngspice
+from obelta import kit, ngspice
 from obelta.corners import corner, library_lines
 from obelta.sizing import gmid
 
@@ -343,7 +343,7 @@ def test_committed_sizing_is_the_hand_sizing(sized, tmp_path):
 
 @pytest.mark.parametrize("name", ["pmos_tt_lo_l3.csv", "pmos_ss_hi_l2.csv"])
 def test_garbled_table_fails(name, sized, tmp_path):
-    for path in (hand.ROOT / hand.CACHE).glob("*.csv"):
+    for path in [*(hand.ROOT / hand.CACHE).glob("*.csv"), *(hand.ROOT / hand.CACHE).glob("*.key")]:
         shutil.copy(path, tmp_path / path.name)
     lines = (tmp_path / name).read_text().splitlines(keepends=True)
     fields = lines[40].split(",")
@@ -356,5 +356,5 @@ def test_garbled_table_fails(name, sized, tmp_path):
 
 def test_missing_table_without_the_kit_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
-    with pytest.raises(ngspice.NgspiceError, match="spiceinit"):
+    with pytest.raises(kit.KitError, match="nokit"):
         hand.hand_sizing(tmp_path / "empty")

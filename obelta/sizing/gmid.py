@@ -7,6 +7,7 @@ magnitudes, so a pMOS table reads like an nMOS one.
 
 from __future__ import annotations
 
+import hashlib
 import math
 import os
 from concurrent.futures import ProcessPoolExecutor
@@ -15,7 +16,7 @@ from pathlib import Path
 
 import numpy as np
 
-from obelta import ngspice
+from obelta import kit, ngspice
 from obelta.corners import Corner, corner, library_lines, load_corners, resolve
 
 GENERATOR = "obelta.sizing.gmid"
@@ -134,16 +135,15 @@ def check_device(device: str, l_um: float) -> None:
         raise ValueError(f"{device}: L = {l_um} um is below the kit's {shortest} um")
 
 
-def sweep(device: str, l_um: float, corner: Corner, run_dir: Path) -> Table:
+def deck_context(device: str, l_um: float, corner: Corner) -> dict:
     check_device(device, l_um)
-    model = MODELS[device]
     if device == "nmos":
         rail, gate_nodes, drain_nodes = 0.0, "g rail", "d rail"
     else:
         rail, gate_nodes, drain_nodes = corner.vdd, "rail g", "rail d"
-    context = {
+    return {
         "generator": GENERATOR,
-        "model": model,
+        "model": MODELS[device],
         "l_um": f"{l_um:g}",
         "w_um": f"{WIDTH_UM:g}",
         "corner": corner,
@@ -156,7 +156,19 @@ def sweep(device: str, l_um: float, corner: Corner, run_dir: Path) -> Table:
         "vgs_step": VGS_STEP,
         "variables": OP_VARIABLES,
     }
-    deck = ngspice.render(DECK, context, Path(run_dir), name="gmid.sp")
+
+
+def cache_key(device: str, l_um: float, corner: Corner) -> str:
+    """SHA-256 of what makes a table: the rendered deck, this module's code and the kit's models."""
+    digest = hashlib.sha256()
+    for part in (ngspice.render_text(DECK, deck_context(device, l_um, corner)), Path(__file__).read_text(),
+                 kit.model_digest()):
+        digest.update(f"{len(part)}\0{part}".encode())
+    return f"sha256:{digest.hexdigest()}"
+
+
+def sweep(device: str, l_um: float, corner: Corner, run_dir: Path) -> Table:
+    deck = ngspice.render(DECK, deck_context(device, l_um, corner), Path(run_dir), name="gmid.sp")
     figures = ngspice.run(deck, ["points"])
     if figures["points"] != POINTS:
         raise ngspice.NgspiceError(f"{deck}: {figures['points']:g} sweep points, expected {POINTS}")
@@ -198,14 +210,25 @@ def cache_path(device: str, l_um: float, corner_name: str, cache: Path) -> Path:
     return resolve(cache) / f"{device}_{corner_name}_l{l_um:g}.csv"
 
 
-def write(table: Table, path: Path) -> None:
+def key_path(path: Path) -> Path:
+    return path.with_suffix(".key")
+
+
+def _replace(path: Path, text: str) -> None:
+    partial = path.with_suffix(f".partial{os.getpid()}")
+    partial.write_text(text)
+    partial.replace(path)
+
+
+def write(table: Table, path: Path, key: str) -> None:
+    """The table, then its key; a run cut off between them leaves a key that does not match."""
     lines = [first_line(table.device, table.l_um, table.corner), ",".join(COLUMNS)]
     rows = np.column_stack([getattr(table, name) for name in COLUMNS])
     lines += [",".join(f"{value:.10e}" for value in row) for row in rows]
     path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_suffix(f".partial{os.getpid()}")
-    partial.write_text("\n".join(lines) + "\n")
-    partial.replace(path)
+    key_path(path).unlink(missing_ok=True)
+    _replace(path, "\n".join(lines) + "\n")
+    _replace(key_path(path), key + "\n")
 
 
 def load(path: Path, device: str, l_um: float, corner_name: str) -> Table:
@@ -244,13 +267,16 @@ def load(path: Path, device: str, l_um: float, corner_name: str) -> Table:
 
 
 def table(device: str, l_um: float, corner_name: str, cache: Path = Path("build/gmid")) -> Table:
+    """The cached table when its key matches what would make it now, else a new sweep."""
     check_device(device, l_um)
+    item = corner(corner_name)
+    key = cache_key(device, l_um, item)
     path = cache_path(device, l_um, corner_name, cache)
-    if path.exists():
+    if path.exists() and key_path(path).exists() and key_path(path).read_text().strip() == key:
         return load(path, device, l_um, corner_name)
 
-    result = sweep(device, l_um, corner(corner_name), path.parent / "run" / path.stem)
-    write(result, path)
+    result = sweep(device, l_um, item, path.parent / "run" / path.stem)
+    write(result, path, key)
     return result
 
 
