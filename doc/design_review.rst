@@ -307,5 +307,11 @@ Review of the work split
      - The repairs came after the circuits they protect
      - A node with no DC path passes today, and the whole schematic adds the most new nodes
      - The repairs go before the whole-cell schematic
-     - The order of the open issues. The ac bench's own checks of its operating point (gmcore
-       report, section The ac bench) do not replace the floating-node rule
+     - The repairs landed before the whole-cell schematic. A singular node that no completed
+       gmin or source stepping follows fails the run
+       (``tests/test_ngspice.py::test_floating_node_fails_naming_it`` and
+       ``test_floating_node_in_a_live_run``, with the kit's rppd case passing), and a cell net
+       with no DC path to a port fails the netlist
+       (``tests/test_netlist.py::test_a_net_cut_off_in_gmcore_fails_the_netlist``). A bench that
+       sets rshunt hides a floating node of its own from ngspice, which is the listed miss
+       miss:ngspice:floating_rshunt

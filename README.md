@@ -28,7 +28,11 @@ Run the tests:
 | `obelta signoff gmcell` | Replaces itself with `signoff run signoff/gmcell.toml` |
 | `obelta size`, `obelta yield`, `obelta views` | Not built yet. They exit with status 2 and stay on signoff/pending |
 | `python3 designs/gmcell/hand.py` | The gm/ID hand sizing. It prints the budget and writes designs/gmcell/sizing.toml |
-| `python3 -m obelta.sizing.gmid` | Fills the gm/ID tables under build/gmid at the ten corners |
+| `python3 -m obelta.sizing.gmid` | Fills the gm/ID tables under build/gmid at the ten corners. Each table has a key beside it, a SHA-256 of its rendered sweep deck, the sweep code and the kit's model files, and a table whose key no longer matches is swept again |
+
+A bad input ends a command with one line that names the input and what is wrong, and status 1. That holds for an unknown cell, bench or corner, a sizing or configuration file that is missing, unreadable or not TOML, a sizing without a group or key that the cell needs, and a missing PDK_ROOT or kit. Output piped into `head` does not fail a command.
+
+Two of our checks guard the operating point. ngspice warns of a singular matrix whenever a first guess leaves a node undriven, as the kit's rppd does, and gmin stepping then solves the circuit. A warning that no completed gmin or source stepping follows means a node with no DC path, and the run fails naming it. Writing a cell's netlist fails as well when a net reaches a port only through gates, bodies or capacitor plates. A bench that sets rshunt hides a floating node of its own from ngspice, which stays on signoff/pending.
 
 ## Layout of the repository
 

@@ -80,6 +80,20 @@ are budgets for blocks that are not drawn yet. M4 sits at the kit's least width,
 about a third more than its 10 µm table says (0.46 against 0.35 µA per half in an ngspice check
 of the kit at tt), and the allocations leave room for that.
 
+The node capacitances in hand.py take the whole gate capacitance of each device at its
+operating point, the PSP model's cgg with the overlaps cgsol and cgdol added. We checked that
+against the gate current of the kit's device in an AC run at 100 kHz, biased at the hand
+sizing's VGS with VDS of 1 V at tt_lo (tests/test_gate_cap.py, at ee19ae2):
+
+| Device | Hand (fF) | AC run (fF) | cgg alone (fF) |
+|---|---|---|---|
+| MA1, 2 × 7.96/0.4 | 21.91 | 21.93 | 16.48 |
+| MA2, 2 × 5/0.45 | 15.09 | 15.32 | 7.23 |
+
+The test allows 10%. MA2 reads 1.5% low, about 0.1 fF per unit that the three variables leave
+out. The kit's nMOS sets a gate-bulk overlap, which may be that part, but we have not
+confirmed it.
+
 ## The ac bench
 
 benches/gmcell/ac.sp.j2 runs gmcore with bias from the bench. A fixed 0.206 V across an rppd
