@@ -20,7 +20,7 @@ from obelta import corners as corner_table
 from obelta import ngspice
 from obelta.corners import Corner
 from obelta.extracted import NetlistError, cell_lines, net_of, numbered_lines, positional
-from obelta.netlist import SizingError, read_sizing
+from obelta.netlist import SizingError, check_groups, read_sizing
 
 FAMILIES = {"gmcore": "gmcell"}
 DEFAULT_SIZING = "designs/gmcell/sizing.toml"
@@ -218,19 +218,14 @@ def load_sizing(path: str | Path | None = None) -> dict:
             value = _number(sizing[section], key, f"sizing {path}, [{section}]")
             if section != "translator" and value <= 0:
                 raise BenchError(f"sizing {path}, [{section}]: {key} must be positive, not {value}")
-    if not isinstance(sizing.get("mos"), dict):
-        raise BenchError(f"sizing {path}: no [mos] tables")
+    try:
+        check_groups(sizing, path, "mos", REPLICAS, SIZE_KEYS, "the bias block")
+    except SizingError as error:
+        raise BenchError(str(error)) from error
     for name in REPLICAS:
-        device = sizing["mos"].get(name)
-        if not isinstance(device, dict):
-            raise BenchError(f"sizing {path}: no [mos.{name}] table")
-        if device.get("model") not in MOS_MODELS:
-            raise BenchError(f"sizing {path}, [mos.{name}]: unknown model {device.get('model')!r}")
-        for key in SIZE_KEYS:
-            if _number(device, key, f"sizing {path}, [mos.{name}]") <= 0:
-                raise BenchError(f"sizing {path}, [mos.{name}]: {key} must be positive")
-        if not isinstance(device["fingers"], int):
-            raise BenchError(f"sizing {path}, [mos.{name}]: fingers must be a whole number")
+        model = sizing["mos"][name].get("model")
+        if model not in MOS_MODELS:
+            raise BenchError(f"sizing {path}, [mos.{name}]: unknown model {model!r}")
     return sizing
 
 

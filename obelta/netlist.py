@@ -8,6 +8,7 @@ single-gate units that the layout places one by one.
 
 from __future__ import annotations
 
+import math
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -86,28 +87,32 @@ def read_sizing(path: Path | str) -> dict:
         raise SizingError(f"sizing {path}: not valid TOML: {error}") from error
 
 
+def check_groups(sizing: dict, path: Path | str, section: str, groups: tuple, keys: tuple, user: str) -> None:
+    """Each group of the section with each key a positive number and the last key a whole one."""
+    tables = sizing.get(section)
+    if not isinstance(tables, dict):
+        raise SizingError(f"sizing {path}: no [{section}] tables, which {user} needs")
+    for group in groups:
+        values = tables.get(group)
+        where = f"sizing {path}, [{section}.{group}]"
+        if not isinstance(values, dict):
+            raise SizingError(f"sizing {path}: no [{section}.{group}] table, which {user} needs")
+        for key in keys:
+            value = values.get(key)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < math.inf:
+                raise SizingError(f"{where}: {key} must be a positive number, not {value!r}")
+        count = values[keys[-1]]
+        if not isinstance(count, int):
+            raise SizingError(f"{where}: {keys[-1]} must be a whole number, not {count!r}")
+        # each transistor is drawn as two matched halves
+        if section == "mos" and count % 2:
+            raise SizingError(f"{where}: fingers must be even, not {count}")
+
+
 def check_sizing(cell: str, sizing: dict, path: Path | str) -> None:
-    """Every group and key that CELL reads, each a positive number and each count a whole one."""
     check_cell(cell)
     for section, (groups, keys) in NEEDS[cell].items():
-        tables = sizing.get(section)
-        if not isinstance(tables, dict):
-            raise SizingError(f"sizing {path}: no [{section}] tables, which {cell} needs")
-        for group in groups:
-            values = tables.get(group)
-            where = f"sizing {path}, [{section}.{group}]"
-            if not isinstance(values, dict):
-                raise SizingError(f"sizing {path}: no [{section}.{group}] table, which {cell} needs")
-            for key in keys:
-                value = values.get(key)
-                if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
-                    raise SizingError(f"{where}: {key} must be a positive number, not {value!r}")
-            count = values[keys[-1]]
-            if not isinstance(count, int):
-                raise SizingError(f"{where}: {keys[-1]} must be a whole number, not {count!r}")
-            # each transistor is drawn as two matched halves
-            if section == "mos" and count % 2:
-                raise SizingError(f"{where}: fingers must be even, not {count}")
+        check_groups(sizing, path, section, groups, keys, cell)
 
 
 def load_sizing(path: Path | str = DEFAULT_SIZING, cell: str = "gmcore") -> dict:

@@ -350,7 +350,8 @@ def test_bad_input_is_a_one_line_error(arguments, message, one_line_error):
     (SIZING.read_text().replace("ib2_ua = 5.5", "ib2_ua = \"5.5\""), "ib2_ua must be a number"),
     (SIZING.read_text().replace("[translator]", "[tuning]"), "no [translator] table"),
     (SIZING.read_text().replace("[mos.M9]", "[mos.M10]"), "no [mos.M9] table"),
-    (SIZING.read_text().replace("fingers = 2", "fingers = 0", 1), "fingers must be positive"),
+    (SIZING.read_text().replace("fingers = 2", "fingers = 0", 1), "fingers must be a positive number"),
+    (SIZING.read_text().replace("fingers = 2", "fingers = 3", 1), "fingers must be even"),
 ])
 def test_bad_sizing_is_a_one_line_error(tmp_path, text, message, one_line_error):
     sizing = tmp_path / "sizing.toml"

@@ -61,6 +61,7 @@ def drop_table(text, name):
     (lambda text: drop_table(text, "res.RZ"), "no [res.RZ] table, which gmcore needs"),
     (lambda text: re.sub(r"\[cap\.(\w+)\]", r"[capacitor.\1]", text), "no [cap] tables"),
     (lambda text: text.replace("w_um = 9.92", "w_um = -9.92", 1), "[mos.MA]: w_um must be a positive number"),
+    (lambda text: text.replace("w_um = 9.92", "w_um = inf", 1), "[mos.MA]: w_um must be a positive number"),
     (lambda text: re.sub(r"(\[res\.R\][^\[]*)segments = \d+", r"\g<1>segments = 2.5", text), "[res.R]: segments must be a whole number"),
     (lambda text: re.sub(r"(\[mos\.MA\][^\[]*fingers = )\d+", r"\g<1>3", text), "[mos.MA]: fingers must be even"),
 ])
