@@ -3,12 +3,12 @@
 import contextlib
 import os
 import sys
-import tomllib
 
 import click
 
 from obelta import kit
 from obelta.netlist import CellError
+from obelta.tomlfile import read_toml
 
 UNBUILT = {
     "size": "unbuilt:gmcell:size/tpe",
@@ -89,13 +89,7 @@ def layout(cell: str, sizing: str | None) -> None:
 def signoff(name: str) -> None:
     """Replace this process with `signoff run signoff/NAME.toml`."""
     path = f"signoff/{name}.toml"
-    try:
-        with open(path, "rb") as stream:
-            tomllib.load(stream)
-    except OSError as error:
-        raise click.ClickException(f"configuration {path}: {error.strerror or error}") from error
-    except (UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
-        raise click.ClickException(f"configuration {path}: not valid TOML: {error}") from error
+    read_toml(path, f"configuration {path}", click.ClickException)
     os.execvp("signoff", ["signoff", "run", path])
 
 

@@ -6,9 +6,10 @@ cornerCAP.lib); library_lines() gives the .lib lines a deck needs for it.
 
 from __future__ import annotations
 
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
+
+from obelta.tomlfile import read_toml
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 PASSIVE_CORNERS = ("typ", "wcs", "bcs")
@@ -71,11 +72,7 @@ class Corner:
 
 def load_corners(path: str | Path = DEFAULT_LIMITS) -> list[Corner]:
     path = resolve(path)
-    with open(path, "rb") as stream:
-        try:
-            document = tomllib.load(stream)
-        except tomllib.TOMLDecodeError as error:
-            raise ValueError(f"{path}: not valid TOML: {error}") from error
+    document = read_toml(path, str(path))
 
     entries = document.get("corner")
     if not isinstance(entries, list) or not entries:

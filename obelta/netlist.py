@@ -9,11 +9,12 @@ single-gate units that the layout places one by one.
 from __future__ import annotations
 
 import math
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import jinja2
+
+from obelta.tomlfile import read_toml
 
 ROOT = Path(__file__).resolve().parent.parent
 PORTS = {
@@ -76,15 +77,7 @@ def check_cell(cell: str) -> None:
 
 
 def read_sizing(path: Path | str) -> dict:
-    try:
-        with open(path, "rb") as handle:
-            return tomllib.load(handle)
-    except OSError as error:
-        raise SizingError(f"sizing {path}: {error.strerror or error}") from error
-    except UnicodeDecodeError as error:
-        raise SizingError(f"sizing {path}: not UTF-8 text ({error.reason} at byte {error.start})") from error
-    except tomllib.TOMLDecodeError as error:
-        raise SizingError(f"sizing {path}: not valid TOML: {error}") from error
+    return read_toml(path, f"sizing {path}", SizingError)
 
 
 def check_groups(sizing: dict, path: Path | str, section: str, groups: tuple, keys: tuple, user: str) -> None:

@@ -80,8 +80,15 @@ def test_bad_tables_fail(case, message):
 
 
 def test_missing_file_fails(tmp_path):
-    with pytest.raises(FileNotFoundError):
+    with pytest.raises(ValueError, match=r"absent\.toml: No such file"):
         load_corners(tmp_path / "absent.toml")
+
+
+def test_non_utf8_file_fails(tmp_path):
+    path = tmp_path / "latin1.toml"
+    path.write_bytes(b'[[corner]]\nname = "t\xe9"\n')
+    with pytest.raises(ValueError, match=r"latin1\.toml: not UTF-8 text"):
+        load_corners(path)
 
 
 def test_unknown_corner_name():
