@@ -32,7 +32,7 @@ def echo(text: str) -> None:
 @contextlib.contextmanager
 def one_line_errors():
     """Our errors of input as click's one-line error, without a traceback."""
-    from obelta.bench import BenchError
+    from obelta.benchbase import BenchError
 
     try:
         yield
@@ -102,20 +102,25 @@ def signoff(name: str) -> None:
 @click.option("--csv", "csv_path", metavar="PATH", type=click.Path(dir_okay=False, writable=True), help="write the figures as CSV")
 @click.option("--workers", metavar="N", type=click.IntRange(min=1), default=4, show_default=True, help="ngspice runs at once")
 @click.option("--sizing", metavar="PATH", help="sizing file (default designs/gmcell/sizing.toml)")
-@click.option("--well-ff", metavar="FF", type=click.FloatRange(min=0, min_open=True),
-              help="add FF from SP and from SN to VSS, an estimate of the n-well junctions")
+@click.option("--wells", "well_path", metavar="PATH",
+              help="add the junctions of this well file (default on an extracted netlist: build/gds/CELL.wells.toml)")
+@click.option("--no-wells", is_flag=True, help="run an extracted netlist without the well junctions")
 def bench(cell: str, bench: str, corner_names: tuple[str, ...], crossings: bool, netlist: str | None,
-          csv_path: str | None, workers: int, sizing: str | None, well_ff: float | None) -> None:
-    """Run BENCH of CELL at the locked corners, the named ones or the crossings."""
+          csv_path: str | None, workers: int, sizing: str | None, well_path: str | None, no_wells: bool) -> None:
+    """Run BENCH of CELL at the locked corners, the named ones or the crossings.
+
+    A netlist other than cells/CELL.spice is taken as extracted, and the junctions of the
+    layout's n-wells, which the extraction leaves out, are added to it."""
     from obelta import bench as benches
 
     with one_line_errors():
         benches.bench_template(cell, bench)
         corners = benches.select_corners(cell, list(corner_names), crossings)
         kit.root()
+        well_file = benches.well_file(cell, netlist, well_path, no_wells)
         expected, devices, results = benches.run_bench(
             cell, bench, corners, netlist=netlist, sizing_path=sizing, workers=workers,
-            progress=benches.progress_line, well_farads=None if well_ff is None else well_ff * 1e-15)
+            progress=benches.progress_line, well_file=well_file)
 
     echo(benches.table(results, devices, bench))
     if csv_path:

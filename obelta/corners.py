@@ -121,3 +121,10 @@ def library_lines(corner: Corner, mismatch: bool = False) -> list[str]:
         f".lib cornerRES.lib {corner.res_section}{suffix}",
         f".lib cornerCAP.lib {corner.cap_section}{suffix}",
     ]
+
+
+def diode_line(corner: Corner) -> str:
+    """The kit's diode library at the corner's MOS process. cornerDIO.lib has no section for sf
+    and fs, which take the typical one, as signoff's header does."""
+    section = corner.process if corner.process in ("ss", "ff") else "tt"
+    return f".lib cornerDIO.lib dio_{section}"

@@ -2,8 +2,9 @@
 of MA1 and MA1P and measured by Tian's double injection.
 
 signoff runs it as a command bench, `python3 -m obelta.loop`, once per corner: it reads the
-cell netlist at $SIGNOFF_NETLIST (schematic or extracted), writes a copy in which every MOS gate
-on a piece of YP or YN moves onto a net of its own brought out as a port (probe), runs
+cell netlist at $SIGNOFF_NETLIST (schematic or extracted), adds the junctions of the layout's
+n-wells where it is given a well file, writes a copy in which every MOS gate on a piece of YP or
+YN moves onto a net of its own brought out as a port (probe), runs
 benches/gmcell/loop.sp.j2 with $SIGNOFF_HEADER in $SIGNOFF_DIR, and prints for the differential
 (dm) and common-mode (cm) loop the unity-gain frequency, the phase margin and, where the phase
 reaches -180 degrees in the sweep, the gain margin. `obelta bench gmcore loop` runs the same
@@ -21,15 +22,14 @@ crosses 1.
 from __future__ import annotations
 
 import math
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from obelta import bench, ngspice
-from obelta.bench import MOS_MODELS
+from obelta import ngspice, wells
+from obelta.benchbase import MOS_MODELS, bias_context, command
 from obelta.corners import project_root
 from obelta.extracted import NetlistError, cell_lines, net_of, numbered_lines, positional
 
@@ -40,7 +40,6 @@ TEMPLATE = "benches/gmcell/loop.sp.j2"
 MODES = ("dm", "cm")
 RECORD = "{mode}_record.txt"
 PROBED_COPY = "cell_loop.spice"
-HEADER_COPY = "header.spice"
 F_START, F_STOP, POINTS_PER_DECADE = 1e3, 10e9, 40
 TUNE_FIGURES = ["tune_clamped", "vtune_v", "gm_tuned_us"]
 # Past 90 degrees at the lowest frequency the loop is not one of negative feedback there, and a
@@ -249,16 +248,10 @@ def mode_figures(mode: str, found: Margins) -> dict[str, float]:
 
 # ---------------------------------------------------------------- one run
 
-def write_header(path: Path, libraries: list[str], temp: float, vdd: float) -> Path:
-    """A header like signoff's: the corner's libraries, the temperature and vdd."""
-    path = Path(path)
-    path.write_text("\n".join(["* corner header written by obelta bench", *libraries,
-                               f".temp {temp:g}", f".param vdd={vdd:g}"]) + "\n")
-    return path
-
-
-def run(netlist: Path, header: Path, run_dir: Path, sizing: dict, cell: str = CELL) -> dict[str, float]:
-    """Probe the netlist, run the loop deck in run_dir and return its figures."""
+def run(netlist: Path, header: Path, run_dir: Path, sizing: dict, well_file: Path | None = None,
+        cell: str = CELL) -> dict[str, float]:
+    """Probe the netlist, with the well junctions where a well file is given, run the loop deck
+    in run_dir and return its figures."""
     netlist, header, run_dir = Path(netlist), Path(header).resolve(), Path(run_dir)
     try:
         text = netlist.read_text()
@@ -266,6 +259,8 @@ def run(netlist: Path, header: Path, run_dir: Path, sizing: dict, cell: str = CE
         raise LoopError(f"netlist {netlist}: {error.strerror}") from error
     if not header.is_file():
         raise LoopError(f"no header {header}")
+    if well_file is not None:
+        text = wells.apply(text, netlist, well_file)
     probed = probe(text, cell)
 
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -274,9 +269,8 @@ def run(netlist: Path, header: Path, run_dir: Path, sizing: dict, cell: str = CE
         (run_dir / RECORD.format(mode=mode)).unlink(missing_ok=True)
     deck = ngspice.render(project_root() / TEMPLATE, {
         "cell": cell, "header": str(header), "netlist": PROBED_COPY, "probed": probed.subckt,
-        "core": sizing["core"], "translator": sizing["translator"], "bias": sizing["bias"],
-        "mos": sizing["mos"], "f_start": f"{F_START:g}", "f_stop": f"{F_STOP:g}",
-        "points_per_decade": POINTS_PER_DECADE,
+        "f_start": f"{F_START:g}", "f_stop": f"{F_STOP:g}", "points_per_decade": POINTS_PER_DECADE,
+        **bias_context(sizing),
     }, run_dir)
     figures = ngspice.run(deck, TUNE_FIGURES)
     for mode in MODES:
@@ -300,20 +294,7 @@ def print_figures(figures: dict[str, float], stream=sys.stdout) -> None:
 
 
 def main(argv: list[str] | None = None) -> int:
-    """signoff's command: the netlist, header and folder from its environment."""
-    missing = [name for name in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR") if not os.environ.get(name)]
-    if missing:
-        print(f"error: {missing[0]} is not set; signoff sets it for a command bench", file=sys.stderr)
-        return 2
-    try:
-        sizing = bench.load_sizing()
-        figures = run(Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_HEADER"]),
-                      Path(os.environ["SIGNOFF_DIR"]), sizing)
-    except (LoopError, bench.BenchError, ngspice.NgspiceError, OSError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    print_figures(figures)
-    return 0
+    return command(run, print_figures, (LoopError, ngspice.NgspiceError, wells.WellError), argv)
 
 
 if __name__ == "__main__":

@@ -10,7 +10,7 @@ import jinja2
 import pytest
 from click.testing import CliRunner
 
-from obelta import bench, cli, corners, ngspice
+from obelta import ac, bench, cli, corners, loop, ngspice, wells
 
 CASES = Path(__file__).parent / "cases" / "bench"
 SIZING = CASES / "sizing.toml"
@@ -48,7 +48,7 @@ def passed(result: bench.Result) -> dict[str, float]:
 def test_single_pole_reads_a_lag(tmp_path):
     netlist = stand_in(tmp_path, "pole")
     result = run_ac(netlist)
-    assert (result.deck.parent / bench.NETLIST_COPY).read_text() == netlist.read_text()
+    assert (result.folder / bench.NETLIST_COPY).read_text() == netlist.read_text()
     figures = passed(result)
     assert figures["phase_5meg_deg"] == pytest.approx(POLE_LAG_DEG, abs=0.05)
     assert figures["phase_excess_deg"] == pytest.approx(-POLE_LAG_DEG, abs=0.05)
@@ -149,7 +149,7 @@ def test_device_out_of_saturation_fails_the_run(tmp_path):
     result = run_ac(stand_in(tmp_path, triode=True))
     assert result.error is not None
     assert "xm0 is out of saturation" in result.error
-    assert str(result.deck) in result.error
+    assert str(result.folder / "deck.sp") in result.error
     assert result.figures["sat_min_v"] < 0
 
 
@@ -258,37 +258,76 @@ def test_netlist_without_the_cell_or_its_devices_fails(tmp_path, text, message):
         read(tmp_path, text)
 
 
-# well estimate
+# well junctions
 
-@pytest.mark.parametrize("text, sp, sn, ground", [
-    (SCHEMATIC, "SP", "SN", "VSS"),
-    (EXTRACTED, "sp__a_n7540_11036t10", "sn__a_n4880_11036t10", "VSS"),
-])
-def test_well_goes_inside_the_cell_on_sp_and_sn(text, sp, sn, ground):
-    lines = bench.with_well(text, Path("cell.spice"), "gmcore", 40e-15).splitlines()
-    end = lines.index(".ends gmcore")
-    assert lines[end - 2].split()[1:] == [sp, ground, "4e-14"]
-    assert lines[end - 1].split()[1:] == [sn, ground, "4e-14"]
-    assert "CWELL" not in "\n".join(lines[end + 1:])
+def stand_in_wells(tmp_path, net="SP"):
+    """A well file of one well at net, written from a stand-in GDS."""
+    gds = tmp_path / "stand_in.gds"
+    gds.write_bytes(b"stand-in")
+    return wells.write("gmcore", gds, [wells.Well(net, 108.6572, 42.66)])
 
 
-@pytest.mark.parametrize("text, farads, message", [
-    (SCHEMATIC.replace(" SN ", " SQ ").replace(" SN\n", " SQ\n"), 40e-15, "no net SN"),
-    (SCHEMATIC.replace(".subckt gmcore", ".subckt gmcell"), 40e-15, "no subcircuit gmcore"),
-    (SCHEMATIC, 0.0, "must be positive"),
-    (SCHEMATIC, float("nan"), "must be positive"),
-])
-def test_well_without_its_nets_fails(text, farads, message):
-    with pytest.raises(bench.BenchError, match=message):
-        bench.with_well(text, Path("cell.spice"), "gmcore", farads)
-
-
-def test_well_option_reaches_the_run(tmp_path):
+def test_well_file_reaches_the_run(tmp_path):
     netlist = stand_in(tmp_path, "pole")
     _, _, results = bench.run_bench("gmcore", "ac", [corners.corner("tt_lo")], netlist=netlist,
-                                    sizing_path=SIZING, workers=1, well_farads=30e-15)
-    copy = (results[0].deck.parent / bench.NETLIST_COPY).read_text()
-    assert "CWELL_SP SP VSS 3e-14" in copy and "CWELL_SN SN VSS 3e-14" in copy
+                                    sizing_path=SIZING, workers=1, well_file=stand_in_wells(tmp_path))
+    figures = passed(results[0])
+    copy = (results[0].folder / ac.CELL_COPY).read_text()
+    assert "XWELL_SP_0 SP VSS ddnwpsub w=8.41u l=12.92u" in copy
+    # the stand-in's Gm and common mode do not pass through SP
+    assert figures["cm_gain"] == pytest.approx(1.0, rel=0.02)
+
+
+def test_loop_bench_adds_the_junctions_too(tmp_path, monkeypatch):
+    netlist = stand_in(tmp_path, "pole")
+    seen = {}
+
+    def probe(text, cell):
+        seen["text"] = text
+        raise loop.LoopError("stopped after the junctions")
+
+    monkeypatch.setattr(loop, "probe", probe)
+    _, _, results = bench.run_bench("gmcore", "loop", [corners.corner("tt_lo")], netlist=netlist,
+                                    sizing_path=SIZING, workers=1, well_file=stand_in_wells(tmp_path))
+    assert "stopped after the junctions" in results[0].error
+    assert "XWELL_SP_0 SP VSS ddnwpsub" in seen["text"]
+
+
+@pytest.mark.parametrize("net, message", [("SQ", "no net SQ in gmcore"), ("SP", "written from another build")])
+def test_bad_well_file_is_a_one_line_error(tmp_path, net, message, one_line_error):
+    path = stand_in_wells(tmp_path, net)
+    if net == "SP":
+        (tmp_path / "stand_in.gds").write_bytes(b"stand-in, drawn again")
+    one_line_error(invoke("gmcore", "ac", "--corner", "tt_lo", "--netlist", str(stand_in(tmp_path)),
+                          "--sizing", str(SIZING), "--wells", str(path)), message)
+
+
+def test_extracted_netlist_without_its_well_file_is_a_one_line_error(tmp_path, monkeypatch, one_line_error):
+    monkeypatch.setattr(bench, "GDS", str(tmp_path / "absent" / "{cell}.gds"))
+    one_line_error(invoke("gmcore", "ac", "--corner", "tt_lo", "--netlist", str(stand_in(tmp_path)),
+                          "--sizing", str(SIZING)), "absent/gmcore.wells.toml")
+
+
+@pytest.mark.parametrize("netlist, given, none, wanted", [
+    (None, None, False, None),
+    ("cells/gmcore.spice", None, False, None),
+    ("build/extracted/gmcore.spice", None, False, "build/gds/gmcore.wells.toml"),
+    ("build/extracted/gmcore.spice", None, True, None),
+    (None, "other.wells.toml", False, "other.wells.toml"),
+])
+def test_which_well_file_a_run_takes(netlist, given, none, wanted):
+    root = corners.project_root()
+    netlist = None if netlist is None else root / netlist
+    found = bench.well_file("gmcore", netlist, given, none)
+    if wanted is None:
+        assert found is None
+    else:
+        assert found == (root / wanted if wanted.startswith("build") else Path(wanted))
+
+
+def test_wells_and_no_wells_exclude_each_other():
+    with pytest.raises(bench.BenchError, match="exclude each other"):
+        bench.well_file("gmcore", None, "other.wells.toml", True)
 
 
 # figures
@@ -300,7 +339,7 @@ def good_log(tmp_path_factory):
         patch.setattr(bench, "RUN_ROOT", root / "runs")
         result = run_ac(stand_in(root))
     assert result.error is None, result.error
-    return (result.deck.parent / "run.log").read_text(), result.deck
+    return (result.folder / "run.log").read_text(), result.folder / "deck.sp"
 
 
 def expected():
@@ -361,7 +400,7 @@ def test_bad_sizing_is_a_one_line_error(tmp_path, text, message, one_line_error)
 
 def test_failed_run_names_its_corner_and_deck(tmp_path):
     result = invoke("gmcore", "ac", "--corner", "tt_lo", "--netlist", str(stand_in(tmp_path, triode=True)),
-                    "--sizing", str(SIZING))
+                    "--sizing", str(SIZING), "--no-wells")
     assert result.exit_code == 1
     deck = bench.RUN_ROOT / "gmcore/ac/tt_lo/deck.sp"
     assert f"error: corner tt_lo: {deck}" in result.stderr
@@ -371,7 +410,7 @@ def test_failed_run_names_its_corner_and_deck(tmp_path):
 def test_csv_has_a_column_per_figure(tmp_path):
     path = tmp_path / "ac.csv"
     result = invoke("gmcore", "ac", "--corner", "tt_lo", "--corner", "ss_lo", "--netlist", str(stand_in(tmp_path)),
-                    "--sizing", str(SIZING), "--workers", "2", "--csv", str(path))
+                    "--sizing", str(SIZING), "--workers", "2", "--csv", str(path), "--no-wells")
     assert result.exit_code == 0, result.output
     rows = list(csv.reader(path.open()))
     assert rows[0] == ["corner"] + expected() + ["error"]
@@ -395,7 +434,8 @@ def test_table_into_a_closed_pipe_ends_as_it_would(tmp_path, monkeypatch, triode
     stream = closed_pipe()
     monkeypatch.setattr(sys, "stdout", stream)
     netlist = stand_in(tmp_path, triode=triode)
-    arguments = ["bench", "gmcore", "ac", "--corner", "tt_lo", "--netlist", str(netlist), "--sizing", str(SIZING)]
+    arguments = ["bench", "gmcore", "ac", "--corner", "tt_lo", "--netlist", str(netlist), "--sizing", str(SIZING),
+                 "--no-wells"]
     try:
         cli.main(arguments, standalone_mode=False)
         ended = None
@@ -418,3 +458,21 @@ def test_gmcore_tunes_to_50_us_at_tt_lo():
     figures = passed(result)
     assert 49 <= figures["gm_tuned_us"] <= 51
     assert figures["gm_ac_us"] == pytest.approx(figures["gm_tuned_us"], rel=0.02)
+
+
+@pytest.mark.parametrize("name", ["ac", "loop"])
+def test_csv_reads_back_as_numbers(tmp_path, name):
+    import numpy as np
+
+    devices = [bench.Mos("xm0", "sg13_hv_nmos", ("D0", "D0", "VSS", "VSS"))]
+    names = bench.expected_figures(name, devices)
+    # the loop reading hands back numpy floats, which once reached the CSV as np.float64(...)
+    figures = {figure: np.float64(index + 0.25) for index, figure in enumerate(names)}
+    results = [bench.Result(corners.corner("tt_lo"), tmp_path, figures),
+               bench.Result(corners.corner("ss_lo"), tmp_path, {}, "failed")]
+    path = tmp_path / f"{name}.csv"
+    bench.write_csv(path, results, names)
+    rows = list(csv.reader(path.open()))
+    assert rows[0] == ["corner"] + names + ["error"]
+    assert [float(cell) for cell in rows[1][1:-1]] == [index + 0.25 for index in range(len(names))]
+    assert rows[2][1:-1] == [""] * len(names) and rows[2][-1] == "failed"

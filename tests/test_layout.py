@@ -6,10 +6,11 @@ on the GDS that `make layouts` builds; these tests judge the floor plan and the 
 
 import re
 from collections import Counter
+from pathlib import Path
 
 import pytest
 
-from obelta import layout, netlist
+from obelta import layout, netlist, wells
 from obelta.layout import floor, gmcore
 from obelta.layout.route import TRACK_GAP, Channel, Pin
 
@@ -22,13 +23,17 @@ def devices():
 
 
 @pytest.fixture(scope="module")
-def built(tmp_path_factory):
+def built_gds(tmp_path_factory):
     folder = tmp_path_factory.mktemp("layout")
-    gds = layout.build("gmcore", SIZING, folder / "gmcore.gds", folder / "gmcore.spice")
+    return layout.build("gmcore", SIZING, folder / "gmcore.gds", folder / "gmcore.spice")
+
+
+@pytest.fixture(scope="module")
+def built(built_gds):
     import klayout.db as db
 
     read = db.Layout()
-    read.read(str(gds))
+    read.read(str(built_gds))
     return read
 
 
@@ -61,10 +66,10 @@ def test_every_port_labelled_once_on_metal3_pin(built):
     assert sorted(texts) == sorted(netlist.PORTS["gmcore"])
 
 
-def test_yp_and_yn_are_named_on_their_metal(built):
+def test_y_and_s_nets_are_named_on_their_metal(built):
     top = built.top_cells()[0]
     texts = [shape.text.string for shape in top.shapes(built.layer(30, 0)).each() if shape.is_text()]
-    assert sorted(texts) == ["YN", "YP"]
+    assert sorted(texts) == ["SN", "SP", "YN", "YP"]
 
 
 def test_every_device_placed_once(placed):
@@ -387,6 +392,56 @@ def test_tight_wells_are_at_the_kits_minimum(placed):
         assert ring.well_box == pytest.approx(wanted), ring.tie
 
 
+def test_well_file_lists_the_wells_not_at_vdd(built_gds, placed):
+    plan, _ = placed
+    gds = Path(built_gds)
+    found = wells.read(wells.well_path(gds))
+    wells.check_gds(found)
+    assert found.cell == "gmcore" and found.gds == gds
+    drawn = sorted((well.net, round(well.area_um2, 4), round(well.perimeter_um, 3)) for well in found.wells)
+    planned = []
+    for _, ring in tight_rings(plan):
+        x1, y1, x2, y2 = ring.well_box
+        planned.append((ring.tie, round((x2 - x1) * (y2 - y1), 4), round(2 * (x2 - x1 + y2 - y1), 3)))
+    assert drawn == sorted(planned)
+    assert [well.net for well in found.wells].count("SP") == 2
+
+
+class FakeRing:
+    def __init__(self, tie, box):
+        self.tie, self.box, self.well = tie, box, "n"
+
+
+class FakeFloor:
+    def __init__(self, *rings):
+        self.groups = [type("Group", (), {"rings": list(rings)})()]
+
+
+def drawn(boxes, floor_plan):
+    from obelta.layout.pcells import Kit
+
+    kit = Kit()
+    top = kit.layout.create_cell("top")
+    for box in boxes:
+        top.shapes(kit.layer("NWell")).insert(kit.db.Box(*(round(value * 1000) for value in box)))
+    return layout.drawn_wells(kit, top, floor_plan)
+
+
+def test_drawn_wells_leave_out_vdd_and_take_each_rings_net():
+    found = drawn([(0, 0, 10, 10), (12, 0, 20, 5), (30, 0, 40, 10)],
+                  FakeFloor(FakeRing("SP", (1, 1, 9, 9)), FakeRing("SC", (13, 1, 19, 4)), FakeRing("VDD", (31, 1, 39, 9))))
+    assert found == [wells.Well("SC", 40.0, 26.0), wells.Well("SP", 100.0, 40.0)]
+
+
+@pytest.mark.parametrize("boxes, rings, message", [
+    ([(0, 0, 10, 10)], [("SP", (1, 1, 4, 9)), ("SN", (6, 1, 9, 9))], "rings of \\['SN', 'SP'\\]"),
+    ([(0, 0, 10, 10), (20, 0, 30, 10)], [("SP", (1, 1, 9, 9))], "holds the rings of no net"),
+])
+def test_a_well_of_no_net_or_of_two_fails(boxes, rings, message):
+    with pytest.raises(ValueError, match=message):
+        drawn(boxes, FakeFloor(*(FakeRing(tie, box) for tie, box in rings)))
+
+
 def test_drawn_wells_at_s_and_sc_are_the_planned_ones(built, placed):
     import klayout.db as db
 
@@ -506,3 +561,23 @@ def test_a_unit_just_past_its_wells_edge_is_found():
     # past the ring's gap and width, 0.51 um, and 0.01 um more
     units["DwellP_0"].x -= 0.52
     assert "DwellP_0 is in 0 n-wells" in plan.well_errors()
+
+
+def test_the_planted_gap_that_signoff_passes_is_found(monkeypatch, tmp_path):
+    # The gap of the NW.b1 probe (tests/cases/nw_b1_probe): WELL_SPLIT cut by 0.8 um brings the SP
+    # and SN wells of each row 1.0 um apart. signoff's drc passes it, because the kit's deck
+    # joins SP and SN through MT's channel, so the floor plan's own check must find it.
+    import klayout.db as db
+
+    monkeypatch.setattr(floor, "WELL_SPLIT", floor.WELL_SPLIT - 0.8)
+    plan = make_floor()
+    plan.arrange()
+    assert sorted(error for error in plan.well_errors() if "apart" in error) == ["wells at SN and SP 1.00 um apart",
+                                                                                  "wells at SP and SN 1.00 um apart"]
+    gds = layout.build("gmcore", SIZING, tmp_path / "gmcore.gds", tmp_path / "gmcore.spice")
+    read = db.Layout()
+    read.read(str(gds))
+    found = wells.read(wells.well_path(gds))
+    assert len(found.wells) == 5
+    drawn = db.Region(read.top_cells()[0].begin_shapes_rec(read.layer(31, 0))).merged()
+    assert sorted(pair.distance() for pair in drawn.space_check(1800).each()) == [1000, 1000]

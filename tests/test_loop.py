@@ -312,11 +312,12 @@ def test_obelta_bench_loop_fails_a_corner_on_a_netlist_without_the_break(tmp_pat
     # the schematic with YN's gates moved onto YP: YN then reaches no gate
     netlist.write_text((ROOT / "cells" / "gmcore.spice").read_text().replace("OUTN YN SN SN", "OUTN YP SN SN"))
     result = CliRunner().invoke(cli.main, ["bench", "gmcore", "loop", "--corner", "tt_lo", "--netlist", str(netlist),
-                                           "--workers", "1"])
+                                           "--workers", "1", "--no-wells"])
     assert result.exit_code == 1
     assert "corner tt_lo" in result.output and "net YN of gmcore reaches no MOS gate" in result.output
-    header = tmp_path / "runs" / "gmcore" / "loop" / "tt_lo" / loop.HEADER_COPY
-    assert ".lib cornerMOShv.lib mos_tt" in header.read_text() and ".param vdd=2.97" in header.read_text()
+    header = (tmp_path / "runs" / "gmcore" / "loop" / "tt_lo" / bench.HEADER_COPY).read_text()
+    assert ".lib cornerMOShv.lib mos_tt" in header and ".param vdd=2.97" in header
+    assert ".lib cornerDIO.lib dio_tt" in header
 
 
 def test_command_exits_non_zero_when_the_simulation_fails(tmp_path):

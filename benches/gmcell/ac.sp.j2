@@ -1,11 +1,9 @@
 * ac bench of {{ cell }}
 {%- set tune_low, tune_high, tune_step = 0.8, 2.0, 0.01 %}
-{%- for line in libraries %}
-{{ line }}
-{%- endfor %}
+* models, temperature and vdd
+.include {{ header }}
 .include {{ netlist }}
-.temp {{ temp }}
-.param vdd={{ vdd }} vcm=1.2
+.param vcm=1.2
 
 * supplies
 VDD VDD 0 {vdd}
@@ -55,6 +53,14 @@ if sat_{{ device.name }} < sat_min_v
 end
 {%- endfor %}
 print sat_min_v
+{%- if wells %}
+
+* the well junctions' capacitance at the operating point, fF per net
+{%- for name, expression in wells.items() %}
+let {{ name }} = {{ expression }}
+print {{ name }}
+{%- endfor %}
+{%- endif %}
 
 * Gm at 10 kHz, 100 kHz and 5 MHz, and its peak
 ac lin 1 10k 10k

@@ -5,7 +5,7 @@ quad (SP SN below, SN SP above) so that the pairs share a centroid and SP and SN
 wiring. The matched sources and sinks lie in A B B A rows between dummies, R's halves in
 mirrored slots around SC, and the groups of S, X and Y next to the wells so that their trunks
 stay short. The trunks are side P's nets, then side N's mirrored (TRUNKS), S, X and Y with a
-wider gap (QUIET), and YP and YN named on theirs (LABELS).
+wider gap (QUIET), and YP, YN, SP and SN named on theirs (LABELS).
 """
 
 from __future__ import annotations
@@ -145,7 +145,9 @@ RIGHT = [("wells_low", ["wells_low"], None, "n"), ("wells_high", ["wells_high"],
          ("output", ["m1", "m2m3"], "VSS", "p"), ("czn", ["czn*"], "VSS", "p")]
 # groups whose wells hold only their units: the channels run outside the rings, the pins leave on Metal3
 TIGHT = ["wells_low", "wells_high", "tune"]
-LABELS = ["YP", "YN"]      # MA1's gates, named in the extracted netlist for the benches that probe them
+# nets named on their trunks, so that the extracted netlist keeps them for the benches: MA1's
+# gates, which the loop bench probes, and the S nets, where the well junctions go (SC is a port)
+LABELS = ["YP", "YN", "SP", "SN"]
 # the trunks left to right: the nets of side P, then those of side N in the mirrored order, so that in
 # every channel each net of one side has the mirror of the other's neighbours; S, X and Y in the
 # middle with a wider gap either side of each (QUIET)
