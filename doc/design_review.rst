@@ -295,8 +295,9 @@ Review of the work split
      - The list holds only rows under which something fails, so our own rows enter it only when
        their [[spec]] row exists and misses
      - One row per miss with its figure, and no blanket miss row
-     - ``signoff lock`` in every CI run. The bare miss row is gone, and cm_gain's figure stands
-       in the gmcore report until the whole cell brings its row
+     - ``signoff lock`` in every CI run. The bare miss row is gone. cm_gain is a row of our own
+       on gmcore, judged on the extracted netlist with the well junctions, and stands on
+       signoff/pending with its figure while it misses
    * - W4
      - The degeneration fault's reasoning was the first core's
      - With R at 57 kΩ a third is about 19 kΩ, and the clamped Gm is 49 to 64 µS
@@ -315,3 +316,63 @@ Review of the work split
        (``tests/test_netlist.py::test_a_net_cut_off_in_gmcore_fails_the_netlist``). A bench that
        sets rshunt hides a floating node of its own from ngspice, which is the listed miss
        miss:ngspice:floating_rshunt
+
+Review of the S node
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 24 20
+
+   * - #
+     - Finding
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1
+     - The budget for C_S leaves out junctions that the benches will add
+     - MT's well at SC and the junction model's fixed corner term were in no run, which adds
+       about 0.09 to cm_gain
+     - C_S is budgeted with every junction that the benches add, through the same model, at most
+       65 fF a side
+     - The junctions of every well not at VDD, MT's well at SC included, with the model's corner
+       term once per well, are added on every extracted run, and cm_gain is judged by signoff
+       there (gmcore report, section Well junctions). The budget itself is measured with the
+       S-node issue (R drawn narrow, the crossings at the loops' temperature ends)
+   * - S2
+     - "M5 beside the well" breaks M5's common centroid
+     - Split beside each well, M5 loses its centroid and about 0.4 mV of offset reaches the
+       output
+     - M5 and M5P as a cross-coupled quad between the two mirrored S wells
+     - Not built yet: the whole cell's layout, its extracted S capacitance and the offset
+       samples (unbuilt:gmcell:layout, gmcell:spec:offset)
+   * - S3
+     - The excess phase spreads over temperature under a zero-TC bias
+     - The loops' own ends (ss at 125 °C, ff at -40 °C) reach about -2.4 to -3.0° and +2.8 to
+       +3.3°
+     - Constant-gm current for IB1 and IB2, zero-TC current for IB3, and the same laws in the
+       core's bench bias
+     - Not built yet: the ac and loop benches at the loops' temperature ends come with the
+       S-node issue, and the bias laws with the whole-cell schematic (unbuilt:gmcell:schematic)
+   * - S4
+     - Sizing trials can't see the junctions
+     - A trial's ac bench on the schematic lacks about 25 fF of well and MT share and 35 fF of S
+       wiring, so the optimiser grows MA and MA1 at no cost
+     - Each trial adds the junctions of a well outline computed from the sizing and a wiring
+       allowance, with a guard band on cm_gain, and a post-layout stage
+     - Not built yet: ``obelta size`` (unbuilt:gmcell:size/tpe, size/nsga2, size/post_layout).
+       The ac bench already prints the junction capacitance it added per net
+       (well_sp_ff, well_sn_ff, well_sc_ff)
+   * - S5
+     - The junction adder can attach to nothing and pass
+     - A junction written to a net name that the extracted netlist doesn't hold makes a node of
+       its own and loads nothing, and a well file from another build gives wrong areas
+     - SP, SN and SC labelled on metal, the well file records the GDS's hash and each well's
+       net, and a hash mismatch, a missing net or a junction count that differs from the file
+       fails the bench
+     - ``tests/test_wells.py``: ``test_missing_file_fails``,
+       ``test_file_from_another_build_fails``, ``test_a_net_the_netlist_does_not_hold_fails``,
+       ``test_junctions_added_twice_fail_on_their_count``, ``test_garbled_file_fails`` (a
+       negative area among them) and ``test_junction_capacitance_is_the_hand_calculation``;
+       ``tests/test_ac.py`` and ``tests/test_bench.py`` for the same failures through the
+       signoff command and ``obelta bench``; ``tests/test_layout.py::test_y_and_s_nets_are_named_on_their_metal``

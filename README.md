@@ -2,7 +2,7 @@
 
 obelta sizes, lays out and signs off analog blocks on IHP SG13G2 with the 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos). Its first block is a fully differential, source-degenerated transconductor with common-mode feedback (the gm cell), ported from the 0.35 µm design of the thesis "Design and layout of a source-degenerated transconductor in 0.35 µm CMOS technology". Its second block will be the charge pump of the tuning loop.
 
-Right now the central cell of the transconductor, gmcore, is built from its gm/ID hand sizing into a schematic netlist and a layout, and signed off in DRC, LVS and extraction. gmcore is the two-stage supertransistor core of the thesis: both halves with their regulated-cascode output sinks, the degeneration R split at its midpoint SC, the tuning device MT, and the compensation Rz, Cz, Csx and CP. Its ac bench runs on the schematic or on the extracted netlist at the ten corners of the specification and at the crossings, with the bias and the tuning translator supplied by the bench. Its loop bench measures the phase margins of the local loops, and `signoff` judges them on the extracted netlist. The whole cell, its other benches and the optimiser follow. Everything that is not met or not built yet is listed in signoff/pending.
+Right now the central cell of the transconductor, gmcore, is built from its gm/ID hand sizing into a schematic netlist and a layout, and signed off in DRC, LVS and extraction. gmcore is the two-stage supertransistor core of the thesis: both halves with their regulated-cascode output sinks, the degeneration R split at its midpoint SC, the tuning device MT, and the compensation Rz, Cz, Csx and CP. Its ac bench runs on the schematic or on the extracted netlist at the ten corners of the specification and at the crossings, with the bias and the tuning translator supplied by the bench. Its loop bench measures the phase margins of the local loops. Both run on the extracted netlist with the junctions of the n-wells that are not at VDD, which the extraction leaves out, and `signoff` judges cm_gain and both loop margins there. The whole cell, its other benches and the optimiser follow. Everything that is not met or not built yet is listed in signoff/pending.
 
 ## Set-up
 
@@ -20,8 +20,8 @@ Run the tests:
 
 | Command | What it does |
 |---|---|
-| `obelta layout gmcore` | Writes cells/gmcore.spice and build/gds/gmcore.gds from designs/gmcell/sizing.toml |
-| `obelta bench gmcore ac` | Runs the ac bench at the ten corners (or `--corner NAME`, or `--crossings`) on cells/gmcore.spice or on `--netlist PATH`, and prints a row per corner (`--csv PATH` writes them). `--well-ff FF` adds an estimate of the S wells' junctions, which the extraction leaves out |
+| `obelta layout gmcore` | Writes cells/gmcore.spice and build/gds/gmcore.gds from designs/gmcell/sizing.toml, and beside the GDS the well file build/gds/gmcore.wells.toml: the net, area and perimeter of every n-well not at VDD (the S wells and MT's well at SC) and the GDS's SHA-256 |
+| `obelta bench gmcore ac` | Runs the ac bench at the ten corners (or `--corner NAME`, or `--crossings`) on cells/gmcore.spice or on `--netlist PATH`, and prints a row per corner (`--csv PATH` writes them). A netlist other than cells/gmcore.spice is taken as extracted, and the bench adds to its copy one junction per well of build/gds/gmcore.wells.toml (`--wells PATH` names another file, `--no-wells` runs without), with the kit's ddnwpsub. The run fails on a missing or garbled well file, a GDS whose hash differs from the file's, or a net of the file that the netlist doesn't hold. `signoff run` runs the same code (`python3 -m obelta.ac`) as the bench core_ac on the extracted netlist at the ten corners and judges cm_gain |
 | `make ac`, `make ac-extracted` | The ac bench at the corners and the crossings, on the schematic or on the netlist that `signoff extract` writes |
 | `obelta bench gmcore loop` | The loop bench: the local loops of gmcore broken at the gates of MA1 and MA1P, by Tian's double injection, with the same options as the ac bench. It prints the unity-gain frequency, phase margin and gain margin of the differential and the common-mode loop. `signoff run` runs the same code (`python3 -m obelta.loop`) on the extracted netlist at the ten corners and judges loop_dm_margin and loop_cm_margin |
 | `make loop`, `make loop-extracted` | The loop bench at the corners and the crossings, on the schematic or on the extracted netlist |
@@ -38,7 +38,7 @@ Two of our checks guard the operating point. ngspice warns of a singular matrix 
 
 | Path | Holds |
 |---|---|
-| obelta/ | The package: cli, corners, ngspice, netlist, sizing, layout, bench, loop, extracted |
+| obelta/ | The package: cli, corners, ngspice, netlist, sizing, layout, the bench runner (bench) and the benches beside it (ac, loop) over what they share (benchbase, wells, extracted) |
 | designs/gmcell/ | hand.py and the sizing it writes |
 | cells/ | Netlist templates and the generated schematic netlists |
 | benches/gmcell/ | Bench templates, the bias block and tuning step they share, and the crossings |
