@@ -135,6 +135,13 @@ run. The run also fails when Gm at 10 kHz is more than 5% from the tuned Gm, or 
 outputs carry more than 1 mA at the operating point. Each check has a test with a stand-in
 cell that trips it.
 
+The deck is rendered and read by obelta/ac.py, which signoff runs once per corner as the
+command bench core_ac (`python3 -m obelta.ac --wells build/gds/gmcore.wells.toml`) on the
+netlist it supplies, and which `obelta bench gmcore ac` runs with a corner header of its own.
+signoff/gmcell.toml judges its cm_gain against our row of at most 0.7 on the extracted netlist
+with the well junctions. The bench is a command because the junctions must go inside the cell,
+and signoff drops a deck's own copy of the cell.
+
 ## Results on the schematic
 
 `obelta bench gmcore ac` and `obelta bench gmcore ac --crossings`:
@@ -179,17 +186,24 @@ holds only MA, MA1 and an end dummy on each side at its own S (MA-sized beside M
 beside MA1), packed at the kit's least spacing inside a closed n+ ring, with its channels
 outside. MT has its own small well at SC in the same form. The sources, the sinks, M1 and MA2
 lie in common-centroid rows between dummies, R's halves fill mirrored slots around SC, and Cz,
-Csx and CP are cmim rows. YP and YN are labelled on their trunks, so the extracted netlist keeps
-those names at the gates of MA1 and MA1P.
+Csx and CP are cmim rows. YP, YN, SP and SN are labelled on their trunks, so the extracted
+netlist keeps those names at the gates of MA1 and MA1P and at the S wells' ties, and SC keeps
+its name as a port.
 
 `signoff run signoff/gmcell.toml` gives drc, lvs and pex PASS, with gmcore.area_um2 = 33,387
 and gmcore.wiring_fF = 690. The area is over the whole cell's 10,000 µm² stretch row. A
 third of it is the block of 30 Metal3 trunks between the columns, and the rest is the many
 rings and wells and 3,300 µm² of Cz.
 
-signoff's drc does not check NW.b1, the 1.8 µm between n-wells on different nets, because the
-kit's deck checks it only with its connectivity rules. A 1.0 µm gap planted between the SP and
-SN wells passed it. The floor plan's own well check and its tests stand in, and the item is a
+signoff's drc does not catch a breach of NW.b1, the 1.8 µm between n-wells on different nets,
+between the SP and SN wells. Its log shows that it runs the kit's deck with the connectivity
+rules on and executes NW.b1, but the deck joins nets through every MOS channel, and MT's channel
+runs from SP to SN, so to the deck the two wells are on one net. A 1.0 µm gap planted between
+them (WELL_SPLIT cut by 0.8 µm) passed `signoff run signoff/gmcell.toml --only drc` in signoff
+1.6c. The smallest case is tests/cases/nw_b1_probe, where two ntap1 wells 1.0 µm apart fail
+NW.b1 alone and pass once an nmos joins their ties. The floor plan's own well check
+(Floor.well_errors) stands in. It finds the planted gap in
+`tests/test_layout.py::test_the_planted_gap_that_signoff_passes_is_found`, and the item is a
 'tool:' row of signoff/pending.
 
 `python3 -m obelta.extracted build/extracted/gmcore.spice SP SN XP XN YP YN SC`, after
@@ -206,17 +220,102 @@ About 15 fF of S is coupling between SP and SN, which acts with CP and not in th
 The halves differ because their trunks sit at different x.
 
 The kit's extraction rules hold no n-well junction, and the device model has none either, so
-the junction of the S wells to the substrate is in neither the schematic nor the extracted
-netlist. Measured on the GDS, the two wells of one side have 217 µm² and 85 µm of perimeter,
-which with about 0.07 fF/µm² and 0.47 fF/µm is 55 fF at 0 V and roughly 35 fF at the 1.9 V
-of reverse bias it works at. MT's well at SC (69 µm², 37 µm) adds about 22 fF at 0 V
-and is missing in the same way. The first layout, with wider rings and four dummies in each
-well, had 385 µm² and 111 µm per side (79 fF at 0 V).
+the junction of the S wells and of MT's well to the substrate is in neither the schematic nor
+the extracted netlist. The next section adds it.
+
+## Well junctions
+
+`obelta layout` writes build/gds/gmcore.wells.toml beside the GDS. It lists every n-well that
+is not at VDD with its net, its area and its perimeter, measured on the merged NWell of the
+drawn GDS, and the GDS's SHA-256. A net is taken from the rings that the well holds, and a well
+that holds the rings of two nets, or of none, fails the build. Every bench on an extracted
+netlist, through `obelta bench` and through `signoff run`, adds to its copy of the netlist one
+junction per well, from the well's net to VSS. The model is the kit's ddnwpsub, the
+NWell-to-substrate junction inside its isolbox, which is the nearest the kit has to a plain
+n-well. It takes the well as a rectangle of the same area and perimeter, so its capacitance
+follows the well's bias and temperature, and each instance carries the model's fixed corner
+term. The bench fails on a missing or garbled well file, a GDS whose hash differs from the
+file's, a net of the file that the netlist doesn't hold, and a count of junctions after adding
+that differs from the file's, such as a netlist that held them already. The ac bench prints the
+junctions' capacitance per net at the operating point (well_sp_ff, well_sn_ff, well_sc_ff).
+
+signoff's extraction can't serve the wells. In tests/cases/well_probe a 10 by 10 µm n-well tied
+to W extracts to 0.029 fF from W to VSS in signoff 1.6c, the capacitance of the tie's Metal1,
+against 31.5 fF for ddnwpsub at 0 V. That is a 'tool:' row of signoff/pending, and the added
+junctions are the check that stands in.
+
+The wells below are those of build/gds/gmcore.wells.toml after `obelta layout gmcore` at commit
+2ced2b8. The capacitance at 0 V is the hand calculation below, and the one at the operating
+point is what the ac bench printed at tt_lo in the runs of the section Results after extraction.
+
+| Well | Net | Area (µm²) | Perimeter (µm) | At 0 V (fF) | At the operating point, tt_lo (fF) |
+|---|---|---|---|---|---|
+| S wells, two a side | SP, SN | 108.66 each | 42.66 each | 33.3 each | 41.36 a side |
+| MT's well | SC | 68.55 | 37.42 | 28.1 | 17.67 |
+
+At working bias about two thirds of each junction is sidewall and a sixth is the model's corner
+term, so the number and perimeter of the S wells count far more than their area. Over the ten corners each side's pair reads 41.12 (ss_lo) to 41.60 fF
+(ff_lo), and 38.8 fF at ss and -40 °C and at ff and 125 °C.
+
+We checked the model's capacitance once against a hand calculation from its parameters
+(`tests/test_wells.py::test_junction_capacitance_is_the_hand_calculation`). At xd = 0, ddnwpsub
+is 70.13 aF/µm² of area with vj 0.3357 V and m 0.3874, 471.3 aF/µm of sidewall with vj
+0.6372 V and m 0.2843, and a corner term of 389.8 aF/µm over a fixed 14.4 µm with vj 0.51 V
+and m 0.3029. One S well at 1.9 V of reverse bias comes to 3.66 + 13.57 + 3.51 = 20.74 fF by
+hand and the same within 1% in an ac run of the junction that the bench adds, and so does MT's
+well. A swap of area and perimeter or a factor of 2 would fail that test.
 
 ## Results after extraction
 
-`obelta bench gmcore ac --netlist build/extracted/gmcore.spice`, with and without
-`--crossings`:
+With the well junctions, in the working tree at commit 2ced2b8, after `obelta layout gmcore`
+and `signoff extract signoff/gmcell.toml gmcore`: `obelta bench gmcore ac --netlist
+build/extracted/gmcore.spice` and `obelta bench gmcore loop` with the same netlist, each with
+and without `--crossings`. S well is the junction capacitance of one side's pair at the
+operating point, and the least margin is the least saturation margin of the signal path.
+
+| Corner | VTUNE (V) | Phase at 5 MHz (°) | gm_ratio_5meg | cm_gain | DM margin (°) | CM margin (°) | S well (fF) | idd (µA) | Least margin (V) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_lo | 1.433 | +0.89 | 1.113 | 1.134 | 55.32 | 74.48 | 41.4 | 45.60 | 0.075 |
+| tt_hi | 1.433 | +0.87 | 1.113 | 1.115 | 55.36 | 74.59 | 41.4 | 45.68 | 0.075 |
+| ss_lo | 1.569 | -0.52 | 1.144 | 1.136 | 56.90 | 76.93 | 41.1 | 41.47 | 0.080 |
+| ss_hi | 1.569 | -0.54 | 1.144 | 1.116 | 56.95 | 77.05 | 41.1 | 41.54 | 0.080 |
+| ff_lo | 1.296 | +1.83 | 1.086 | 1.132 | 53.39 | 71.70 | 41.6 | 50.64 | 0.070 |
+| ff_hi | 1.296 | +1.82 | 1.086 | 1.113 | 53.44 | 71.80 | 41.6 | 50.72 | 0.070 |
+| sf_lo | 1.381 | +0.92 | 1.112 | 1.132 | 55.36 | 74.38 | 41.5 | 45.61 | 0.074 |
+| sf_hi | 1.381 | +0.91 | 1.112 | 1.114 | 55.41 | 74.48 | 41.5 | 45.69 | 0.074 |
+| fs_lo | 1.485 | +0.85 | 1.114 | 1.136 | 55.25 | 74.59 | 41.2 | 45.59 | 0.076 |
+| fs_hi | 1.486 | +0.84 | 1.114 | 1.116 | 55.30 | 74.70 | 41.2 | 45.67 | 0.076 |
+| tt_lo, res wcs, cap bcs | 1.461 | +0.64 | 1.113 | 1.122 | 54.76 | 72.25 | 41.4 | 41.50 | 0.082 |
+| tt_lo, res bcs, cap wcs | 1.398 | +1.24 | 1.112 | 1.148 | 55.60 | 76.55 | 41.3 | 50.62 | 0.067 |
+| ss_lo, -40 °C | 1.523 | +1.03 | 1.099 | 1.116 | 58.30 | 72.77 | 38.8 | 41.92 | 0.100 |
+| ff_lo, 125 °C | 1.339 | +0.09 | 1.151 | 1.081 | 47.97 | 70.34 | 38.8 | 49.57 | 0.018 |
+
+Every run tuned to 50.00 µS without a clamp. cm_gain is 1.113 to 1.136 at the ten corners and
+1.081 to 1.148 at the crossings, so gmcore misses the 0.7 of our row everywhere. The S wells
+add 41.4 fF a side and MT's well at SC 17.7 fF, of which half loads each S in common mode, on
+top of about 64 fF of wiring and devices. The phase at 5 MHz moves towards a lead by about
+0.7° and reaches +1.83° at ff_lo, inside the locked 2°, which the whole cell will be judged on.
+Both local loops keep at least 45° everywhere: the differential margin is 53.39° at worst at
+the ten corners and 47.97° at ff and 125 °C, the common-mode margin 71.70° and 70.34°. The
+junctions cost the differential loop about 1.2° and the common-mode loop about 6.4° at tt_lo.
+
+`signoff run signoff/gmcell.toml` on a clean clone of commit 2ced2b8, as .ci/run calls it, runs
+the same code as the command benches core_ac and loop, with the same junctions, and printed the
+same figures to the digits shown. It judged cm_gain at 1.113 (ff_hi) to 1.136 (ss_lo), which
+fails our row of 0.7 at every corner and stands on signoff/pending with that figure, and
+loop_dm_margin at 53.39° (ff_lo) to 56.95° and loop_cm_margin at 71.70° (ff_lo) to 77.05°,
+both at least 45°. In the same run the rz_shorted fault, whose loop bench also adds the
+junctions, failed loop_dm_margin at every corner, at -4.69° (ff_lo) to -3.74°.
+
+Without the junctions (`--no-wells`) the same netlist at tt_lo reads cm_gain 0.645, a phase of
++0.14° and margins of 56.56° and 80.85°, as at commit efb73c0. The study's baseline, with 35 fF
+of well a side added by hand, read 0.984 at tt_lo. The kit's model at the S wells' bias gives
+41.4 fF, and MT's well adds half of its 17.7 fF a side, which together take cm_gain from 0.984
+to 1.134.
+
+The table below is the extracted netlist without the junctions, as it stood at commit efb73c0,
+from `obelta bench gmcore ac --netlist build/extracted/gmcore.spice`, with and without
+`--crossings`.
 
 | Corner | VTUNE (V) | Phase at 5 MHz (°) | gm_ratio_5meg | cm_gain | idd (µA) |
 |---|---|---|---|---|---|
@@ -242,8 +341,9 @@ ss and ff. Extraction moves ss towards a lag and ff towards a lead, so a trim of
 bring both inside 1°, and we left CP at 71.5 fF. cm_gain is 0.62 to 0.65 at the ten corners,
 under 0.7, and 0.77 at ff and 125 °C.
 
-The missing well junction changes the picture. `--well-ff 35` adds 35 fF from SP and from SN
-to VSS, about the junction at its operating bias:
+The missing well junction changes the picture. Before the junction model came in, an option of
+`obelta bench` (since removed) added 35 fF from SP and from SN to VSS, an estimate of the
+junction at its operating bias:
 
 | Corner | Phase at 5 MHz (°) | cm_gain |
 |---|---|---|
@@ -276,9 +376,9 @@ Neither compensation capacitor moves cm_gain, as expected from where it comes fr
 capacitance at S does. A well at S is needed, because MA's bulk must follow its source. We also
 built one well per side instead of the quad (28 fF at 0 V a side, cm_gain about 0.94 with that
 estimate), which loses the common centroid of MA against MAP by 12 to 20 µm, and did not take
-it. Dropping MT's dummies would take about 7 fF off SC. None of these reaches 0.7, so the row
-of our own stays unmet for the whole cell unless its layout or the topology finds another
-30 fF at each S.
+it. Dropping MT's dummies would take about 7 fF off SC. None of these reaches 0.7. With the
+kit's junction model in place of the 35 fF estimate, cm_gain is 1.11 to 1.14, so the whole
+cell's layout or the topology must find about 45 fF at each S.
 
 ## The loop bench
 
@@ -328,8 +428,10 @@ missing record, garbled ones and bad netlists.
 
 Runs from a clean clone of commit e8e8a6e, the commit that added the loop bench:
 `obelta bench gmcore loop` on the schematic and with `--netlist build/extracted/gmcore.spice`,
-each with and without `--crossings`, and once more on the extracted netlist with
-`--well-ff 35`. Every run tuned to 50.00 µS.
+each with and without `--crossings`, and once more on the extracted netlist with 35 fF from SP
+and from SN to VSS, an estimate of the S wells' junctions by an option of `obelta bench` that
+the junction model has since replaced. Every run tuned to 50.00 µS. The margins with the
+junctions stand in the section Results after extraction.
 
 | Corner | DM fu (MHz) | DM margin (°) | DM gain margin (dB) | CM fu (MHz) | CM margin (°) | CM gain margin (dB) |
 |---|---|---|---|---|---|---|
