@@ -12,7 +12,7 @@ import sys
 from pathlib import Path
 
 from obelta import ngspice, wells
-from obelta.benchbase import Mos, bias_context, command, devices_of
+from obelta.benchbase import BenchError, Mos, bias_context, command, devices_of
 from obelta.corners import project_root
 
 CELL = "gmcore"
@@ -42,7 +42,7 @@ def prepare(netlist: Path, well_file: Path | None, cell: str = CELL) -> tuple[st
     try:
         text = netlist.read_text()
     except OSError as error:
-        raise wells.WellError(f"netlist {netlist}: {error.strerror}") from error
+        raise BenchError(f"netlist {netlist}: {error.strerror}") from error
     devices = devices_of(text, netlist, cell)
     capacitance = {}
     if well_file is not None:
