@@ -141,6 +141,10 @@ netlist it supplies, and which `obelta bench gmcore ac` runs with a corner heade
 signoff/gmcell.toml judges its cm_gain against our row of at most 0.7 on the extracted netlist
 with the well junctions. The bench is a command because the junctions must go inside the cell,
 and signoff drops a deck's own copy of the cell.
+The command adds the junctions on whatever netlist signoff hands it, so
+`signoff sim signoff/gmcell.toml core_ac --corner tt_lo --schematic` runs the schematic with
+them and read cm_gain 0.921 at commit dfc2a21, against 0.571 for the schematic alone.
+`obelta bench` adds them by default only to a netlist other than the schematic.
 
 ## Results on the schematic
 
