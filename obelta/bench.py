@@ -147,8 +147,10 @@ def run_bench(cell: str, bench: str, corners: list[Corner], netlist: Path | None
     if well_file is not None:
         # the well file and its GDS are checked once here, so that a bad one is the command's error
         try:
-            wells.apply(text, netlist, well_file)
-            well_nets = sorted({well.net for well in wells.read(well_file).wells})
+            found = wells.read(well_file)
+            wells.check_gds(found)
+            wells.add_junctions(text, netlist, found)
+            well_nets = sorted({well.net for well in found.wells})
         except wells.WellError as error:
             raise BenchError(str(error)) from error
     expected = expected_figures(bench, devices, well_nets)

@@ -5,14 +5,14 @@ import subprocess
 import sys
 from pathlib import Path
 
-import jinja2
 import pytest
 
-from obelta import corners, ngspice, wells
+from obelta import corners, ngspice
 from obelta.benchbase import write_header
 
+from standin import stand_in, stand_in_wells
+
 ROOT = Path(__file__).resolve().parent.parent
-CASES = Path(__file__).parent / "cases" / "bench"
 
 
 def command(module, tmp_path, netlist, *arguments, header=None):
@@ -22,21 +22,6 @@ def command(module, tmp_path, netlist, *arguments, header=None):
     return subprocess.run([sys.executable, "-m", module, *arguments], cwd=ROOT, env=env, capture_output=True, text=True)
 
 
-def stand_in(tmp_path) -> Path:
-    template = jinja2.Environment(undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
-    text = template.from_string((CASES / "stand_in.spice.j2").read_text()).render(
-        network="pole", common_mode="none", scale=1.0, triode=False, held=(), law="linear", leak=False)
-    path = tmp_path / "cells.spice"
-    path.write_text(text)
-    return path
-
-
-def stand_in_wells(tmp_path) -> Path:
-    gds = tmp_path / "stand_in.gds"
-    gds.write_bytes(b"stand-in")
-    return wells.write("gmcore", gds, [wells.Well("SP", 108.6572, 42.66), wells.Well("SN", 108.6572, 42.66)])
-
-
 def test_without_signoff_environment_fails(tmp_path):
     env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
     result = subprocess.run([sys.executable, "-m", "obelta.ac"], cwd=ROOT, env=env, capture_output=True, text=True)
@@ -44,7 +29,8 @@ def test_without_signoff_environment_fails(tmp_path):
 
 
 def test_prints_every_figure_with_the_junctions(tmp_path):
-    result = command("obelta.ac", tmp_path, stand_in(tmp_path), "--wells", str(stand_in_wells(tmp_path)))
+    wells = stand_in_wells(tmp_path, ("SP", "SN"))
+    result = command("obelta.ac", tmp_path, stand_in(tmp_path, name="cells.spice"), "--wells", str(wells))
     assert result.returncode == 0, result.stderr
     figures = ngspice.parse(result.stdout, "stdout")
     assert figures["cm_gain"] == pytest.approx(1.0, rel=0.02)
@@ -59,23 +45,24 @@ def test_prints_every_figure_with_the_junctions(tmp_path):
 
 @pytest.mark.parametrize("module", ["obelta.ac", "obelta.loop"])
 def test_missing_well_file_fails(tmp_path, module):
-    result = command(module, tmp_path, stand_in(tmp_path), "--wells", str(tmp_path / "absent.wells.toml"))
+    absent = tmp_path / "absent.wells.toml"
+    result = command(module, tmp_path, stand_in(tmp_path, name="cells.spice"), "--wells", str(absent))
     assert result.returncode == 1 and "absent.wells.toml" in result.stderr
     assert "_pm_deg =" not in result.stdout and "cm_gain =" not in result.stdout
 
 
 @pytest.mark.parametrize("module", ["obelta.ac", "obelta.loop"])
 def test_well_file_from_another_build_fails(tmp_path, module):
-    path = stand_in_wells(tmp_path)
+    path = stand_in_wells(tmp_path, ("SP", "SN"))
     (tmp_path / "stand_in.gds").write_bytes(b"stand-in, drawn again")
-    result = command(module, tmp_path, stand_in(tmp_path), "--wells", str(path))
+    result = command(module, tmp_path, stand_in(tmp_path, name="cells.spice"), "--wells", str(path))
     assert result.returncode == 1 and "another build" in result.stderr
 
 
 def test_failed_simulation_exits_non_zero(tmp_path):
     header = tmp_path / "empty.spice"
     header.write_text("* no models\n.param vdd=2.97\n")
-    result = command("obelta.ac", tmp_path, stand_in(tmp_path), header=header)
+    result = command("obelta.ac", tmp_path, stand_in(tmp_path, name="cells.spice"), header=header)
     assert result.returncode == 1 and "error:" in result.stderr
     assert "cm_gain =" not in result.stdout
 

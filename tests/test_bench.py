@@ -6,11 +6,12 @@ import os
 import sys
 from pathlib import Path
 
-import jinja2
 import pytest
 from click.testing import CliRunner
 
-from obelta import ac, bench, cli, corners, loop, ngspice, wells
+from obelta import ac, bench, cli, corners, loop, ngspice
+
+from standin import stand_in, stand_in_wells
 
 CASES = Path(__file__).parent / "cases" / "bench"
 SIZING = CASES / "sizing.toml"
@@ -20,17 +21,6 @@ POLE_LAG_DEG = -math.degrees(math.atan(5 / 50))
 @pytest.fixture(autouse=True)
 def run_root(tmp_path, monkeypatch):
     monkeypatch.setattr(bench, "RUN_ROOT", tmp_path / "runs")
-
-
-def stand_in(tmp_path, network="pole", common_mode="none", scale=1.0, triode=False, held=(), law="linear",
-             leak=False) -> Path:
-    """The stand-in cell; held lists the drain voltages of devices at a gate drive of 1 V."""
-    template = jinja2.Environment(undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
-    text = template.from_string((CASES / "stand_in.spice.j2").read_text()).render(
-        network=network, common_mode=common_mode, scale=scale, triode=triode, held=held, law=law, leak=leak)
-    path = tmp_path / "stand_in.spice"
-    path.write_text(text)
-    return path
 
 
 def run_ac(netlist, sizing=SIZING, corner="tt_lo") -> bench.Result:
@@ -260,13 +250,6 @@ def test_netlist_without_the_cell_or_its_devices_fails(tmp_path, text, message):
 
 # well junctions
 
-def stand_in_wells(tmp_path, net="SP"):
-    """A well file of one well at net, written from a stand-in GDS."""
-    gds = tmp_path / "stand_in.gds"
-    gds.write_bytes(b"stand-in")
-    return wells.write("gmcore", gds, [wells.Well(net, 108.6572, 42.66)])
-
-
 def test_well_file_reaches_the_run(tmp_path):
     netlist = stand_in(tmp_path, "pole")
     _, _, results = bench.run_bench("gmcore", "ac", [corners.corner("tt_lo")], netlist=netlist,
@@ -295,7 +278,7 @@ def test_loop_bench_adds_the_junctions_too(tmp_path, monkeypatch):
 
 @pytest.mark.parametrize("net, message", [("SQ", "no net SQ in gmcore"), ("SP", "written from another build")])
 def test_bad_well_file_is_a_one_line_error(tmp_path, net, message, one_line_error):
-    path = stand_in_wells(tmp_path, net)
+    path = stand_in_wells(tmp_path, (net,))
     if net == "SP":
         (tmp_path / "stand_in.gds").write_bytes(b"stand-in, drawn again")
     one_line_error(invoke("gmcore", "ac", "--corner", "tt_lo", "--netlist", str(stand_in(tmp_path)),
