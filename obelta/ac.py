@@ -1,5 +1,6 @@
 """The ac bench of gmcore: Gm, its phase at 5 MHz and its peak with the outputs held at VCM,
-cm_gain into 100 fF at each output, the supply current and the saturation margins.
+cm_gain into 100 fF at each output, the supply current, the saturation margins and the
+common-mode capacitance at each S part by part (obelta.cs).
 
 signoff runs it as a command bench, `python3 -m obelta.ac`, once per corner on the netlist at
 $SIGNOFF_NETLIST; `obelta bench gmcore ac` runs the same code with a header of its own. With a
@@ -11,7 +12,7 @@ from __future__ import annotations
 import sys
 from pathlib import Path
 
-from obelta import ngspice, wells
+from obelta import cs, ngspice, wells
 from obelta.benchbase import BenchError, Mos, bias_context, command, devices_of
 from obelta.corners import project_root
 
@@ -27,30 +28,35 @@ FIGURES = [
 def figure_names(devices: list[Mos], well_nets: list[str] = ()) -> list[str]:
     """The figures, with the saturation margin of each device and the junction capacitance of
     the wells at each net at the operating point."""
-    return FIGURES + [device.figure for device in devices] + [well_figure(net) for net in sorted(well_nets)]
+    return (FIGURES + [device.figure for device in devices] + [well_figure(net) for net in sorted(well_nets)]
+            + cs.figure_names())
 
 
 def well_figure(net: str) -> str:
     return f"well_{net.lower()}_ff"
 
 
-def prepare(netlist: Path, well_file: Path | None, cell: str = CELL) -> tuple[str, list[Mos], dict[str, str]]:
+def prepare(netlist: Path, well_file: Path | None, cell: str = CELL) -> tuple[str, list[Mos], dict[str, str], cs.Plan]:
     """The netlist's text, with the well junctions where a well file is given, the signal
-    devices of the cell as drawn, and per net of a well the expression of its junctions'
-    capacitance in fF."""
+    devices of the cell as drawn, per net of a well the expression of its junctions'
+    capacitance in fF, and the plan of the C_S parts."""
     netlist = Path(netlist)
     try:
         text = netlist.read_text()
     except OSError as error:
         raise BenchError(f"netlist {netlist}: {error.strerror}") from error
     devices = devices_of(text, netlist, cell)
+    try:
+        budget = cs.plan(text, cell)
+    except cs.BudgetError as error:
+        raise BenchError(f"netlist {netlist}: C_S parts: {error}") from error
     capacitance = {}
     if well_file is not None:
         text = wells.apply(text, netlist, well_file)
         for net, names in wells.by_net(wells.junctions(text, cell)).items():
             terms = [f"@d.xdut.{name.lower()}.{diode}[cd]" for name in names for diode in wells.CAPACITORS]
             capacitance[well_figure(net)] = f"({' + '.join(terms)}) * 1e15"
-    return text, devices, capacitance
+    return text, devices, capacitance, budget
 
 
 def run(netlist: Path, header: Path, run_dir: Path, sizing: dict, well_file: Path | None = None,
@@ -59,14 +65,19 @@ def run(netlist: Path, header: Path, run_dir: Path, sizing: dict, well_file: Pat
     header, run_dir = Path(header).resolve(), Path(run_dir)
     if not header.is_file():
         raise ngspice.NgspiceError(f"no header {header}")
-    text, devices, capacitance = prepare(netlist, well_file, cell)
+    text, devices, capacitance, budget = prepare(netlist, well_file, cell)
+    names = {net: well_figure(net) for net in (*cs.SIDES, cs.MIDPOINT) if well_figure(net) in capacitance}
+    try:
+        parts = cs.deck_lines(budget, names)
+    except cs.BudgetError as error:
+        raise BenchError(f"netlist {netlist}: C_S parts: {error}") from error
     run_dir.mkdir(parents=True, exist_ok=True)
     (run_dir / CELL_COPY).write_text(text)
     deck = ngspice.render(project_root() / TEMPLATE, {
         "cell": cell, "header": str(header), "netlist": CELL_COPY, "devices": devices, "wells": capacitance,
-        **bias_context(sizing),
+        "parts": parts, **bias_context(sizing),
     }, run_dir)
-    return ngspice.run(deck, FIGURES + [device.figure for device in devices] + sorted(capacitance))
+    return ngspice.run(deck, FIGURES + [device.figure for device in devices] + sorted(capacitance) + cs.figure_names())
 
 
 def print_figures(figures: dict[str, float], stream=sys.stdout) -> None:

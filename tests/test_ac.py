@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from obelta import corners, ngspice
+from obelta import corners, cs, ngspice
 from obelta.benchbase import write_header
 
 from standin import stand_in, stand_in_wells
@@ -41,6 +41,23 @@ def test_prints_every_figure_with_the_junctions(tmp_path):
     assert figures["well_sn_ff"] == pytest.approx(20.74, rel=0.01)
     copy = (tmp_path / "run" / "cell_ac.spice").read_text()
     assert "XWELL_SP_0" in copy and "XWELL_SN_0" in copy
+    # C_S: the stand-in's one segment of R a side, no wiring or drains, the S well
+    body = 2 * cs.rppd_end_ff(0.5, 13.775)
+    assert figures["cs_sp_r_body_ff"] == pytest.approx(body, rel=1e-4)
+    assert figures["cs_sp_wiring_s_ff"] == 0 and figures["cs_sp_drains_outside_ff"] == 0
+    assert figures["cs_sp_well_ff"] == figures["well_sp_ff"] and figures["cs_sp_mt_share_ff"] == 0
+    assert figures["cs_sp_total_ff"] == pytest.approx(body + figures["well_sp_ff"], rel=1e-4)
+
+
+def test_cs_parts_without_wells_and_on_a_cell_without_r(tmp_path):
+    result = command("obelta.ac", tmp_path, stand_in(tmp_path, name="cells.spice"))
+    assert result.returncode == 0, result.stderr
+    figures = ngspice.parse(result.stdout, "stdout")
+    assert figures["cs_sp_well_ff"] == 0 and figures["cs_sp_total_ff"] == pytest.approx(figures["cs_sp_r_body_ff"])
+    text = (tmp_path / "cells.spice").read_text().replace("XR_A0 SP SC", "XR_A0 SP VSS")
+    (tmp_path / "cells.spice").write_text(text)
+    result = command("obelta.ac", tmp_path, tmp_path / "cells.spice")
+    assert result.returncode == 1 and "C_S parts: R's chain from SP does not reach SC" in result.stderr
 
 
 @pytest.mark.parametrize("module", ["obelta.ac", "obelta.loop"])

@@ -428,9 +428,12 @@ def test_table_into_a_closed_pipe_ends_as_it_would(tmp_path, monkeypatch, triode
     assert ended == code
 
 
-def test_crossings_are_four():
-    names = [corner.name for corner in bench.select_corners("gmcore", [], True)]
-    assert len(names) == 4
+def test_crossings_are_six_with_the_local_loops_ends():
+    crossings = {corner.name: corner for corner in bench.select_corners("gmcore", [], True)}
+    assert len(crossings) == 6
+    hot, cold = crossings["ss_lo_hot"], crossings["ff_hi_cold"]
+    assert (hot.process, hot.vdd, hot.temp) == ("ss", 2.97, 125)
+    assert (cold.process, cold.vdd, cold.temp) == ("ff", 3.63, -40)
     assert len(bench.select_corners("gmcore", [], False)) == 10
 
 

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from obelta import kit, ngspice
+from obelta import cs, kit, ngspice
 from obelta.corners import corner, library_lines
 from obelta.sizing import gmid
 
@@ -21,6 +21,7 @@ hand = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(hand)
 
 MODELS = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2/libs.tech/ngspice/models"
+SEGMENT_UM = hand.R_LENGTH_UM / (2 * hand.R_SEGMENTS)
 
 
 @pytest.fixture(scope="module")
@@ -172,7 +173,7 @@ def test_passives_mt_and_booster_against_the_kit(name, sized, tmp_path):
     m5, m4 = sizing_figures["devices"]["M5"], sizing_figures["devices"]["M4"]
     item = corner(name)
     context = {
-        "libraries": library_lines(item), "r_w_um": 1, "r_l_um": 27.5, "source": 1.92,
+        "libraries": library_lines(item), "r_w_um": hand.R_WIDTH_UM, "r_l_um": SEGMENT_UM, "source": 1.92,
         "mt_w_um": hand.MT_W_UM / hand.MT_UNITS, "mt_l_um": hand.MT_L_UM,
         "vgt_low": round(hand.gate_drive(0.8), 6), "vgt_high": round(hand.gate_drive(2.0), 6),
         "vdd": 3.3, "m5_vgs": round(m5["vgs_v"], 6), "booster_drain": hand.NODES_V["GP"], "m5_l_um": m5["l_um"],
@@ -180,7 +181,7 @@ def test_passives_mt_and_booster_against_the_kit(name, sized, tmp_path):
     }
     deck = ngspice.render(CASES / "hand_op.sp.j2", context, tmp_path)
     figures = ngspice.run(deck, ["r_ohm", "g_low_us", "g_high_us", "booster_ratio"])
-    assert hand.rppd_ohm(27.5, 1.0, 1, hand.RPPD_SHEET[item.res]) == pytest.approx(figures["r_ohm"], rel=1e-3)
+    assert hand.rppd_ohm(SEGMENT_UM, hand.R_WIDTH_UM, 1, hand.RPPD_SHEET[item.res]) == pytest.approx(figures["r_ohm"], rel=1e-3)
 
     table = gmid.table("pmos", hand.MT_L_UM, name)
     assert hand.mt_conductance_us(table, hand.gate_drive(0.8)) == pytest.approx(figures["g_low_us"], rel=0.05)
@@ -201,12 +202,160 @@ def kit_parameter(path: Path, section: str, name: str) -> float:
     return float(value.group(1))
 
 
+# R drawn narrow, its noise, its mismatch and the C_S budget
+
+def test_drawn_r_keeps_the_study_ohms():
+    assert hand.R_WIDTH_UM == 0.5
+    assert SEGMENT_UM == pytest.approx(round(SEGMENT_UM / 0.005) * 0.005, abs=1e-9)
+    study = hand.rppd_ohm(220.0, 1.0, 8, hand.RPPD_SHEET["typ"])
+    assert hand.rppd_ohm(hand.R_LENGTH_UM, 0.5, 8, hand.RPPD_SHEET["typ"]) == pytest.approx(study, rel=1e-3)
+    assert hand.r_violations() == []
+
+
+@pytest.mark.parametrize("width, failing", [(0.5, False), (0.495, True)])
+def test_r_width_just_either_side(width, failing):
+    length = hand.drawn_r_length_um(width)
+    found = [text for text in hand.r_violations(width, length) if "Rppd.a" in text]
+    assert bool(found) == failing
+
+
+@pytest.mark.parametrize("apart, failing", [(0.00099, False), (0.00101, True), (-0.00099, False), (-0.00101, True)])
+def test_r_ohms_just_either_side(apart, failing):
+    study = hand.rppd_ohm(220.0, 1.0, 8, hand.RPPD_SHEET["typ"])
+    length = hand.rppd_length_um(study * (1 + apart), 0.5, 8, hand.RPPD_SHEET["typ"])
+    found = [text for text in hand.r_violations(0.5, length) if "from the study's" in text]
+    assert bool(found) == failing
+
+
+@pytest.mark.parametrize("width, length", [(0.5, 13.775), (1.0, 27.5)])
+def test_flicker_noise_against_the_kit(width, length, tmp_path):
+    current = 6.13e-6
+    context = {"libraries": library_lines(corner("tt_lo")), "current_a": current, "w_um": width, "l_um": length,
+               "low_hz": 1, "high_hz": 1e6}
+    deck = ngspice.render(CASES / "rppd_noise.sp.j2", context, tmp_path)
+    figures = ngspice.run(deck, ["r_ohm", "noise_low_v2_hz", "noise_high_v2_hz"])
+    ohms = hand.rppd_ohm(length, width, 1, hand.RPPD_SHEET["typ"])
+    assert figures["r_ohm"] == pytest.approx(ohms, rel=1e-3)
+    # the noise current flows across the body, between the heads
+    body = hand.RPPD_SHEET["typ"] * length / (width + hand.RPPD_WIDTH_GAIN_UM)
+    white = 4 * hand.BOLTZMANN * hand.TEMPERATURE_K * ohms
+    for name, frequency in (("noise_low_v2_hz", 1.0), ("noise_high_v2_hz", 1e6)):
+        flicker = hand.rppd_flicker_a2_hz(current, width, length, frequency) * body**2
+        assert figures[name] == pytest.approx(flicker + white, rel=0.03)
+    # at 1 Hz the flicker noise is most of it, so the formula is tested and not the white floor
+    assert hand.rppd_flicker_a2_hz(current, width, length, 1.0) * body**2 > 50 * white
+
+
+def test_r_noise_of_the_whole_is_a_segments_share():
+    one = hand.r_noise(0.5, 13.775, 1, 1e-6)
+    eight = hand.r_noise(0.5, 8 * 13.775, 8, 1e-6)
+    # eight segments in series: each segment's current over eight, the white noise over eight
+    assert eight["flicker_a2_hz"] == pytest.approx(one["flicker_a2_hz"] / 8, rel=1e-9)
+    assert eight["white_a2_hz"] == pytest.approx(one["white_a2_hz"] / 8, rel=1e-9)
+    narrow, wide = hand.r_noise(0.5, 110.2, 8, 6e-6), hand.r_noise(1.0, 220.0, 8, 6e-6)
+    assert 3 < narrow["flicker_a2_hz"] / wide["flicker_a2_hz"] < 4.5
+    assert narrow["corner_hz"] > wide["corner_hz"]
+
+
+@pytest.mark.parametrize("width, length", [(0.5, 13.775), (1.0, 27.5)])
+def test_mismatch_of_the_halves_against_the_kit(width, length, tmp_path):
+    context = {"pairs": 200, "segments": 4, "seed": 7, "w_um": width, "l_um": length}
+    deck = ngspice.render(CASES / "rppd_mismatch.sp.j2", context, tmp_path)
+    figures = ngspice.run(deck, ["halves_pct"])
+    hand_pct = hand.r_mismatch_pct(width, 8 * length, 4)["halves"]
+    # 200 pairs give the spread to about 5% (one sigma)
+    assert figures["halves_pct"] == pytest.approx(hand_pct, rel=0.2)
+
+
+def test_narrow_r_has_a_quarter_of_the_body_and_twice_the_mismatch():
+    narrow, wide = hand.r_body_ff(0.5, 110.2, 4), hand.r_body_ff(1.0, 220.0, 4)
+    assert narrow == pytest.approx(5.66, abs=0.01)
+    assert wide == pytest.approx(16.08, abs=0.01)
+    ratio = hand.r_mismatch_pct(0.5, 110.2, 4)["halves"] / hand.r_mismatch_pct(1.0, 220.0, 4)["halves"]
+    assert 2.0 < ratio < 2.5
+
+
+def test_cs_budget_totals_are_the_plans():
+    rows = hand.cs_budget_rows(None)
+    assert rows[-1] == ("total", "113.0", "64.5", "-")
+    drawn = {"wiring_s": 30.0, "wiring_chain": 10.0, "r_body": 4.0, "drains_outside": 12.0, "drains_in_well": 9.0,
+             "well": 40.0, "mt_share": 8.0}
+    rows = hand.cs_budget_rows(drawn)
+    assert rows[0][-1] == "40.0"
+    assert rows[-1][-1] == "113.0"
+
+
+def ac_run(folder: Path, netlist_text: str, log: str | None) -> tuple[Path, Path]:
+    extracted = folder / "gmcore.spice"
+    extracted.write_text(netlist_text)
+    run = folder / "run"
+    run.mkdir()
+    (run / "cell.spice").write_text(netlist_text)
+    if log is not None:
+        (run / "run.log").write_text(log)
+    return extracted, run
+
+
+LOG = """cs_sp_drains_in_well_ff = 9.5
+cs_sp_drains_outside_ff = 12.5
+well_sp_ff = 40.0
+well_sc_ff = 17.0
+cm_gain = 1.0
+"""
+
+
+def test_last_extraction_reads_its_ac_run(tmp_path):
+    text = (Path(__file__).resolve().parents[1] / "cells/gmcore.spice").read_text()
+    found = hand.last_extraction(*ac_run(tmp_path, text, LOG))
+    assert found["drains_in_well"] == 9.5 and found["mt_share"] == 8.5 and found["cm_gain"] == 1.0
+    assert found["r_body"] == pytest.approx(hand.r_body_ff(hand.R_WIDTH_UM, hand.R_LENGTH_UM, hand.R_SEGMENTS))
+
+
+def test_a_run_on_another_netlist_is_not_the_last_extraction(tmp_path):
+    extracted, run = ac_run(tmp_path, "* one netlist\n", LOG)
+    (run / "cell.spice").write_text("* another netlist\n")
+    assert hand.last_extraction(extracted, run) is None
+    assert hand.last_extraction(tmp_path / "none.spice", run) is None
+
+
+@pytest.mark.parametrize("log, message", [
+    (None, "no run.log"),
+    (LOG.replace("well_sc_ff = 17.0\n", ""), "no well_sc_ff"),
+    (LOG.replace("cm_gain = 1.0", "cm_gain = garbled"), "cm_gain = 'garbled' is not a number"),
+])
+def test_an_ac_run_without_its_figures_fails(log, message, tmp_path):
+    text = (Path(__file__).resolve().parents[1] / "cells/gmcore.spice").read_text()
+    with pytest.raises(ValueError, match=message):
+        hand.last_extraction(*ac_run(tmp_path, text, log))
+
+
 def test_passive_constants_are_the_kits():
     for name, sheet in hand.RPPD_SHEET.items():
         assert kit_parameter(MODELS / "cornerRES.lib", f"res_{name}", "rsh_rppd") == sheet
     assert kit_parameter(MODELS / "cornerCAP.lib", "cap_typ", "cap_carea") == pytest.approx(hand.CMIM_FF_PER_UM2 * 1e-15)
     model = (MODELS / "capacitors_mod.lib").read_text()
     assert f"CJSW={hand.CMIM_FF_PER_UM * 1e3:g}E-18" in model
+
+
+def rppd_model_value(name: str) -> float:
+    text = (MODELS / "resistors_mod.lib").read_text()
+    block = re.search(r"^\.subckt rppd .*?^\.ends rppd", text, re.MULTILINE | re.DOTALL)
+    assert block, "no rppd subcircuit in resistors_mod.lib"
+    found = re.search(rf"^\+\s*{name}\s*=\s*([-+0-9.eE]+)", block.group(0), re.MULTILINE)
+    assert found, f"no {name} in rppd"
+    return float(found.group(1))
+
+
+def test_rppd_noise_mismatch_and_body_constants_are_the_kits():
+    assert (rppd_model_value("kfn"), rppd_model_value("afn"), rppd_model_value("bfn")) == (
+        hand.RPPD_KFN, hand.RPPD_AFN, hand.RPPD_BFN)
+    assert (rppd_model_value("smm_rsh"), rppd_model_value("smm_w"), rppd_model_value("smm_l")) == (
+        hand.RPPD_SMM_RSH_PCT, hand.RPPD_SMM_W_UM, hand.RPPD_SMM_L_UM)
+    assert rppd_model_value("lhead") == pytest.approx(cs.RPPD_LHEAD_UM * 1e-6)
+    assert rppd_model_value("cax") == pytest.approx(cs.RPPD_CA_F_PER_UM2)
+    assert rppd_model_value("cpx") == pytest.approx(cs.RPPD_CP_F_PER_UM)
+    assert rppd_model_value("kappa") == cs.RPPD_KAPPA
+    assert rppd_model_value("rzspec") == pytest.approx(hand.RPPD_END_OHM_UM * 1e-6)
 
 
 # headroom

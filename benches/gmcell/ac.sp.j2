@@ -62,6 +62,12 @@ print {{ name }}
 {%- endfor %}
 {%- endif %}
 
+* the common-mode capacitance at each S part by part, fF (obelta/cs.py)
+{%- for name, expression in parts %}
+let {{ name }} = {{ expression }}
+print {{ name }}
+{%- endfor %}
+
 * Gm at 10 kHz, 100 kHz and 5 MHz, and its peak
 ac lin 1 10k 10k
 let gm = (i(von) - i(vop)) / 2

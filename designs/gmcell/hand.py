@@ -20,7 +20,7 @@ sys.path.insert(0, str(ROOT))
 
 from obelta.cli import echo  # noqa: E402
 from obelta.corners import load_corners  # noqa: E402
-from obelta import ngspice  # noqa: E402
+from obelta import cs, ngspice  # noqa: E402
 from obelta.sizing import gmid  # noqa: E402
 
 CORNER = "tt_lo"
@@ -77,10 +77,14 @@ VCM = 1.2
 OUTPUT_SWING_V = 0.175
 GM_NOMINAL_US = 50.0
 
-# passives, rppd at w = 1 um, cmim square units
-R_WIDTH_UM = 1.0
-R_LENGTH_UM = 220.0
+# passives, rppd and cmim square units. R keeps the ohms of the tuning study's 220 um of rppd
+# 1 um wide, drawn 0.5 um wide (the kit's least, Rppd.a) in four segments a half, which takes
+# three quarters of its body capacitance off S (the plan, Topology, the C_S budget).
+R_STUDY_WIDTH_UM, R_STUDY_LENGTH_UM = 1.0, 220.0
+R_WIDTH_UM = 0.5
 R_SEGMENTS = 4
+RPPD_LEAST_WIDTH_UM = 0.5
+LAYOUT_GRID_UM = 0.005
 RZ_WIDTH_UM = 1.0
 RZ_LENGTH_UM = 23.3
 RZ_SEGMENTS = 1
@@ -95,6 +99,29 @@ RPPD_WIDTH_GAIN_UM = 0.012
 RPPD_END_OHM_UM = 35.0
 CMIM_FF_PER_UM2 = 1.5
 CMIM_FF_PER_UM = 0.04
+# the kit's rppd model (r3_cmc res_rppd): a segment's flicker noise current kfn |I/W|^afn W / L
+# / f^bfn in A^2/Hz, and its local mismatch, 1.5 %um of the sheet over the root of its area and
+# 0.01 um^1.5 of width and of length, with W the drawn width and 6 nm and L the drawn length in um
+RPPD_KFN, RPPD_AFN, RPPD_BFN = 4.601e-11, 1.886, 0.9963
+RPPD_SMM_RSH_PCT, RPPD_SMM_W_UM, RPPD_SMM_L_UM = 1.5, 0.01, 0.01
+RPPD_MODEL_WIDTH_UM = 0.006
+# R's largest signal current: the full input swing across it, S following the inputs
+R_SIGNAL_V = 2 * 0.175
+NOISE_FREQUENCY_HZ = 1e6
+
+# the plan's budget of the common-mode capacitance at each S (Topology), fF at working bias:
+# (part, first layout, budget, the ac bench's figures that make this layout's part)
+CS_BUDGET = [
+    ("wiring that loads the common mode", 35.0, 15.0, ("wiring_s", "wiring_chain")),
+    ("R's body to the substrate", 13.4, 3.9, ("r_body",)),
+    ("M5's drains", 9.9, 9.9, ("drains_outside",)),
+    ("drains of MA and MA1", 9.7, 9.7, ("drains_in_well",)),
+    ("S well, area, sidewall and the model's corner term", 38.0, 20.0, ("well",)),
+    ("half of MT's well at SC", 7.0, 6.0, ("mt_share",)),
+]
+CS_BUDGET_LIMIT_FF = 65.0
+EXTRACTED = Path("build/extracted/gmcore.spice")
+AC_RUN = Path("build/bench/gmcore/ac/tt_lo")
 
 # n-well of MA and MA1 at SP, which the device model leaves out
 WELL_FF = 20.0
@@ -178,6 +205,133 @@ def rppd_ohm(length_um: float, width_um: float, segments: int, sheet: float) -> 
 
 def rppd_length_um(resistance: float, width_um: float, segments: int, sheet: float) -> float:
     return segments * (resistance / segments - 2 * RPPD_END_OHM_UM / width_um) * (width_um + RPPD_WIDTH_GAIN_UM) / sheet
+
+
+def drawn_r_length_um(width_um: float = R_WIDTH_UM, segments: int = 2 * R_SEGMENTS) -> float:
+    """R's whole length at width_um with the study's ohms at typical rppd, each segment on the
+    layout grid."""
+    typical = RPPD_SHEET["typ"]
+    ohms = rppd_ohm(R_STUDY_LENGTH_UM, R_STUDY_WIDTH_UM, 2 * R_SEGMENTS, typical)
+    segment = rppd_length_um(ohms, width_um, segments, typical) / segments
+    return round(round(segment / LAYOUT_GRID_UM) * LAYOUT_GRID_UM * segments, 4)
+
+
+R_LENGTH_UM = drawn_r_length_um()
+
+
+def r_violations(width_um: float = R_WIDTH_UM, length_um: float = R_LENGTH_UM) -> list[str]:
+    found = []
+    if width_um < RPPD_LEAST_WIDTH_UM:
+        found.append(f"R {width_um} um wide, under the kit's least rppd width of {RPPD_LEAST_WIDTH_UM} um (Rppd.a)")
+    study = rppd_ohm(R_STUDY_LENGTH_UM, R_STUDY_WIDTH_UM, 2 * R_SEGMENTS, RPPD_SHEET["typ"])
+    drawn = rppd_ohm(length_um, width_um, 2 * R_SEGMENTS, RPPD_SHEET["typ"])
+    if abs(drawn / study - 1) > 0.001:
+        found.append(f"R of {drawn / 1e3:.3f} kOhm typical, more than 0.1% from the study's {study / 1e3:.3f} kOhm")
+    return found
+
+
+def rppd_flicker_a2_hz(current_a: float, width_um: float, segment_um: float, frequency_hz: float) -> float:
+    """A segment's flicker noise current density by the kit's model."""
+    drawn = width_um + RPPD_MODEL_WIDTH_UM
+    return RPPD_KFN * abs(current_a / drawn) ** RPPD_AFN * drawn / segment_um / frequency_hz**RPPD_BFN
+
+
+def r_noise(width_um: float, length_um: float, segments: int, current_a: float,
+            frequency_hz: float = NOISE_FREQUENCY_HZ) -> dict:
+    """R's flicker noise as a current across its ends, against its white noise, at typical rppd
+    and 27 C. Each segment's noise current flows across its body, so the whole sees the sum of
+    the bodies' noise voltages over R squared: the segment's current over the count, times the
+    square of the body's share of the ohms."""
+    ohms = rppd_ohm(length_um, width_um, segments, RPPD_SHEET["typ"])
+    body = RPPD_SHEET["typ"] * length_um / (width_um + RPPD_WIDTH_GAIN_UM)
+    segment = (rppd_flicker_a2_hz(current_a, width_um, length_um / segments, frequency_hz) / segments
+               * (body / ohms) ** 2)
+    white = 4 * BOLTZMANN * TEMPERATURE_K / ohms
+    return {
+        "ohm": ohms,
+        "current_ua": current_a * 1e6,
+        "flicker_a2_hz": segment,
+        "white_a2_hz": white,
+        "ratio": segment / white,
+        # the frequency where flicker meets white, from the 1/f^bfn law
+        "corner_hz": frequency_hz * (segment / white) ** (1 / RPPD_BFN),
+    }
+
+
+def r_mismatch_pct(width_um: float, length_um: float, segments_per_half: int) -> dict:
+    """Sigma of one segment, of one half and of the difference of R's halves, in percent of
+    their ohms, from the kit's local mismatch of sheet, width and length."""
+    segment = length_um / (2 * segments_per_half)
+    drawn = width_um + RPPD_MODEL_WIDTH_UM
+    sheet = RPPD_SMM_RSH_PCT / math.sqrt(segment * drawn)
+    width = 100 * RPPD_SMM_W_UM / math.sqrt(segment) / (width_um + RPPD_WIDTH_GAIN_UM)
+    length = 100 * RPPD_SMM_L_UM / math.sqrt(drawn) / segment
+    body = RPPD_SHEET["typ"] * segment / (width_um + RPPD_WIDTH_GAIN_UM)
+    share = body / (body + 2 * RPPD_END_OHM_UM / width_um)
+    one = math.sqrt(sheet**2 + width**2 + length**2) * share
+    half = one / math.sqrt(segments_per_half)
+    return {"segment": one, "half": half, "halves": math.sqrt(2) * half}
+
+
+def r_body_ff(width_um: float, length_um: float, segments_per_half: int) -> float:
+    """One half's body capacitance to the substrate by the kit's model, as the schematic has it."""
+    return segments_per_half * 2 * cs.rppd_end_ff(width_um, length_um / (2 * segments_per_half))
+
+
+def r_estimates() -> list[dict]:
+    rows = []
+    for label, width, length in (("study, 1 um", R_STUDY_WIDTH_UM, R_STUDY_LENGTH_UM), ("drawn", R_WIDTH_UM, R_LENGTH_UM)):
+        ohms = rppd_ohm(length, width, 2 * R_SEGMENTS, RPPD_SHEET["typ"])
+        rows.append({
+            "label": label, "width_um": width, "length_um": length,
+            "noise": r_noise(width, length, 2 * R_SEGMENTS, R_SIGNAL_V / ohms),
+            "mismatch": r_mismatch_pct(width, length, R_SEGMENTS),
+            "body_ff": r_body_ff(width, length, R_SEGMENTS),
+        })
+    return rows
+
+
+def last_extraction(extracted: Path = EXTRACTED, run: Path = AC_RUN) -> dict | None:
+    """This layout's C_S parts of side P and cm_gain at tt_lo, from the ac bench's run on the
+    last extraction: None where either is missing or the run's netlist is not that extraction.
+    A run that lacks a figure fails."""
+    extracted, run = ROOT / extracted, ROOT / run
+    copy = run / "cell.spice"
+    if not extracted.is_file() or not copy.is_file() or copy.read_text() != extracted.read_text():
+        return None
+    log = run / "run.log"
+    if not log.is_file():
+        raise ValueError(f"{run}: the ac run on the last extraction has no run.log")
+    printed = {}
+    for line in log.read_text(errors="replace").splitlines():
+        match = ngspice.FIGURE.match(line)
+        if match:
+            printed[match.group(1)] = match.group(2)
+    wanted = {part: cs.figure("SP", part) for part in cs.DRAINS}
+    wanted.update({"well": "well_sp_ff", "mt_share": "well_sc_ff", "cm_gain": "cm_gain"})
+    found = {}
+    for part, name in wanted.items():
+        if name not in printed:
+            raise ValueError(f"{log}: no {name}")
+        try:
+            found[part] = float(printed[name])
+        except ValueError as error:
+            raise ValueError(f"{log}: {name} = {printed[name]!r} is not a number") from error
+    found["mt_share"] *= 0.5
+    found.update(cs.plan(extracted.read_text(), "gmcore").static["SP"])
+    return found
+
+
+def cs_budget_rows(drawn: dict | None) -> list[tuple]:
+    rows = []
+    for part, first, budgeted, names in CS_BUDGET:
+        here = f"{sum(drawn[name] for name in names):.1f}" if drawn else "-"
+        rows.append((part, f"{first:.1f}", f"{budgeted:.1f}", here))
+    first = sum(row[1] for row in CS_BUDGET)
+    budgeted = sum(row[2] for row in CS_BUDGET)
+    here = f"{sum(drawn[name] for row in CS_BUDGET for name in row[3]):.1f}" if drawn else "-"
+    rows.append(("total", f"{first:.1f}", f"{budgeted:.1f}", here))
+    return rows
 
 
 def cmim_ff(side_um: float) -> float:
@@ -462,6 +616,7 @@ def hand_sizing(cache: Path = CACHE) -> tuple[dict, dict]:
         "noise_nv": math.sqrt(sum(noise.values())) * 1e9,
         "offset": offset,
         "offset_mv": quadrature(offset.values()),
+        "r": r_estimates(),
     })
 
     mos = {name: {key: device[key] for key in ("model", "w_um", "l_um", "fingers")} for name, device in devices.items()}
@@ -486,6 +641,7 @@ def hand_sizing(cache: Path = CACHE) -> tuple[dict, dict]:
 
 def violations(figures: dict) -> list[str]:
     found = budget_violations(figures) + tuning_violations(figures["tuning"]) + headroom_violations(figures["headroom"])
+    found += r_violations()
     for row in figures["sink_headroom"]:
         found += headroom_violations([(f"{name} at {row['corner']}", vds, vdsat) for name, vds, vdsat in row["devices"]])
     return found
@@ -586,7 +742,7 @@ def tuning_summary(rows: list[dict]) -> str:
     ])
 
 
-def report(figures: dict) -> str:
+def report(figures: dict, drawn: dict | None = None) -> str:
     devices = figures["devices"]
     loop = figures["loop"]
     booster = figures["booster"]
@@ -617,6 +773,8 @@ def report(figures: dict) -> str:
             f" gm_2 / C_D {booster['sink_pole_mhz']:.0f} MHz",
         ]),
         "tuning range\n" + tuning_table(figures["tuning"]) + "\n" + tuning_summary(figures["tuning"]),
+        "R in rppd, typical, 27 C: the study's 1 um wide against the drawn\n" + r_table(figures["r"]),
+        "C_S a side at working bias (fF): the plan's budget beside this layout\n" + cs_table(drawn),
         "\n".join([
             f"input noise, white, 1 MHz: {figures['noise_nv']:.1f} nV/rtHz (target 60, limit 120), by source {noise}"
             " (study 43.7 with ideal IB3 sinks, about 46 with them)",
@@ -624,6 +782,26 @@ def report(figures: dict) -> str:
             " (study 2.11 with ideal IB3 sinks, about 2.2 with a 100 um2 pair)",
         ]),
     ])
+
+
+def r_table(rows: list[dict]) -> str:
+    header = ("R", "segments", "kOhm", "body a half (fF)", f"I at {R_SIGNAL_V:g} V (uA)", "flicker 1 MHz (A2/Hz)",
+              "white (A2/Hz)", "1/f corner (Hz)", "sigma segment (%)", "sigma half (%)", "sigma halves apart (%)")
+    return table_text(header, [(
+        row["label"], f"{2 * R_SEGMENTS} x {row['width_um']:g}/{row['length_um'] / (2 * R_SEGMENTS):g}",
+        f"{row['noise']['ohm'] / 1e3:.2f}", f"{row['body_ff']:.2f}", f"{row['noise']['current_ua']:.2f}",
+        f"{row['noise']['flicker_a2_hz']:.3g}", f"{row['noise']['white_a2_hz']:.3g}", f"{row['noise']['corner_hz']:.3g}",
+        f"{row['mismatch']['segment']:.3f}", f"{row['mismatch']['half']:.3f}", f"{row['mismatch']['halves']:.3f}",
+    ) for row in rows])
+
+
+def cs_table(drawn: dict | None) -> str:
+    text = table_text(("part", "first layout", "budget", "this layout"), cs_budget_rows(drawn))
+    if drawn is None:
+        return text + (f"\nno ac run on the last extraction: `obelta bench gmcore ac --corner tt_lo --netlist {EXTRACTED}`"
+                       " after `signoff extract` fills the last column")
+    return text + (f"\nthis layout: side P at tt_lo from {AC_RUN} on {EXTRACTED}, cm_gain {drawn['cm_gain']:.3f};"
+                   f" the plan asks for at most {CS_BUDGET_LIMIT_FF:g} fF, cm_gain about 0.65")
 
 
 def write_sizing(sizing: dict, path: Path) -> None:
@@ -644,7 +822,7 @@ def main() -> int:
     sizing, figures = hand_sizing()
     write_sizing(sizing, ROOT / "designs/gmcell/sizing.toml")
     found = violations(figures)
-    echo("\n".join([report(figures)] + [f"violation: {violation}" for violation in found]))
+    echo("\n".join([report(figures, last_extraction())] + [f"violation: {violation}" for violation in found]))
     return 1 if found else 0
 
 

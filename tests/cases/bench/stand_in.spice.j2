@@ -60,8 +60,9 @@ VGH GH VSS 1.0
 VDH{{ loop.index0 }} DH{{ loop.index0 }} VSS {{ drain_v }}
 XH{{ loop.index0 }} DH{{ loop.index0 }} GH VSS VSS sg13_hv_nmos w=1u l=1u ng=1
 {%- endfor %}
-RSP SP SC 1k
-RSN SN SC 1k
+* R in one rppd segment a half
+XR_A0 SP SC VSS rppd w=0.5u l=13.775u b=0
+XR_B0 SC SN VSS rppd w=0.5u l=13.775u b=0
 XMT_A0 SP VTG SN SC sg13_hv_pmos w=1u l=1u ng=1
 XD_0 VSS VSS VSS VSS sg13_hv_nmos w=1u l=1u ng=1
 .ends gmcore
