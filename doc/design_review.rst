@@ -335,10 +335,14 @@ Review of the S node
        about 0.09 to cm_gain
      - C_S is budgeted with every junction that the benches add, through the same model, at most
        65 fF a side
-     - The junctions of every well not at VDD, MT's well at SC included, with the model's corner
-       term once per well, are added on every extracted run, and cm_gain is judged by signoff
-       there (gmcore report, section Well junctions). The budget itself is measured with the
-       S-node issue (R drawn narrow, the crossings at the loops' temperature ends)
+     - ``signoff run signoff/gmcell.toml`` judges cm_gain with the command bench core_ac on the
+       extracted netlist at the ten corners, with the junctions of every well not at VDD (MT's
+       well at SC included, the model's corner term once per well): 0.998 to 1.022 with R drawn
+       narrow, open on signoff/pending. ``obelta bench gmcore ac --crossings`` on the same
+       netlist gives 0.967 to 1.034 at the six crossings. The same ac bench prints C_S part by
+       part (cs_sp_*_ff), 126.5 fF a side at tt_lo against the budget of 65 fF (gmcore report,
+       sections Results after extraction and The C_S budget, commit 0e6e484);
+       ``tests/test_cs.py`` holds the parts against ac runs
    * - S2
      - "M5 beside the well" breaks M5's common centroid
      - Split beside each well, M5 loses its centroid and about 0.4 mV of offset reaches the
@@ -352,8 +356,11 @@ Review of the S node
        +3.3°
      - Constant-gm current for IB1 and IB2, zero-TC current for IB3, and the same laws in the
        core's bench bias
-     - Not built yet: the ac and loop benches at the loops' temperature ends come with the
-       S-node issue, and the bias laws with the whole-cell schematic (unbuilt:gmcell:schematic)
+     - The ac and loop benches at the loops' temperature ends (crossings ss_lo_hot and
+       ff_hi_cold, ``obelta bench gmcore ac --crossings`` and ``loop --crossings`` on the
+       extracted netlist, commit 0e6e484) show the finding under the bench's zero-TC bias:
+       -4.74° and +2.35°, listed as miss:core_ac:ss_lo_hot and miss:core_ac:ff_hi_cold. Not
+       built yet: the bias laws, with the whole-cell schematic (unbuilt:gmcell:schematic)
    * - S4
      - Sizing trials can't see the junctions
      - A trial's ac bench on the schematic lacks about 25 fF of well and MT share and 35 fF of S

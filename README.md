@@ -2,7 +2,7 @@
 
 obelta sizes, lays out and signs off analog blocks on IHP SG13G2 with the 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos). Its first block is a fully differential, source-degenerated transconductor with common-mode feedback (the gm cell), ported from the 0.35 µm design of the thesis "Design and layout of a source-degenerated transconductor in 0.35 µm CMOS technology". Its second block will be the charge pump of the tuning loop.
 
-Right now the central cell of the transconductor, gmcore, is built from its gm/ID hand sizing into a schematic netlist and a layout, and signed off in DRC, LVS and extraction. gmcore is the two-stage supertransistor core of the thesis: both halves with their regulated-cascode output sinks, the degeneration R split at its midpoint SC, the tuning device MT, and the compensation Rz, Cz, Csx and CP. Its ac bench runs on the schematic or on the extracted netlist at the ten corners of the specification and at the crossings, with the bias and the tuning translator supplied by the bench. Its loop bench measures the phase margins of the local loops. Both run on the extracted netlist with the junctions of the n-wells that are not at VDD, which the extraction leaves out, and `signoff` judges cm_gain and both loop margins there. The whole cell, its other benches and the optimiser follow. Everything that is not met or not built yet is listed in signoff/pending.
+Right now the central cell of the transconductor, gmcore, is built from its gm/ID hand sizing into a schematic netlist and a layout, and signed off in DRC, LVS and extraction. Its degeneration R is drawn in rppd 0.5 µm wide, the kit's least. gmcore is the two-stage supertransistor core of the thesis: both halves with their regulated-cascode output sinks, the degeneration R split at its midpoint SC, the tuning device MT, and the compensation Rz, Cz, Csx and CP. Its ac bench runs on the schematic or on the extracted netlist at the ten corners of the specification and at the crossings (the local loops' temperature ends among them), with the bias and the tuning translator supplied by the bench, and prints the common-mode capacitance at each S part by part beside the plan's budget. Its loop bench measures the phase margins of the local loops. Both run on the extracted netlist with the junctions of the n-wells that are not at VDD, which the extraction leaves out, and `signoff` judges cm_gain and both loop margins there. The whole cell, its other benches and the optimiser follow. Everything that is not met or not built yet is listed in signoff/pending.
 
 ## Set-up
 
@@ -27,7 +27,7 @@ Run the tests:
 | `make loop`, `make loop-extracted` | The loop bench at the corners and the crossings, on the schematic or on the extracted netlist |
 | `obelta signoff gmcell` | Replaces itself with `signoff run signoff/gmcell.toml` |
 | `obelta size`, `obelta yield`, `obelta views` | Not built yet. They exit with status 2 and stay on signoff/pending |
-| `python3 designs/gmcell/hand.py` | The gm/ID hand sizing. It prints the budget and writes designs/gmcell/sizing.toml |
+| `python3 designs/gmcell/hand.py` | The gm/ID hand sizing. It prints the budget, R's flicker noise and mismatch, and the C_S budget beside this layout's figures from the ac bench's run at tt_lo on the last extraction, and writes designs/gmcell/sizing.toml |
 | `python3 -m obelta.sizing.gmid` | Fills the gm/ID tables under build/gmid at the ten corners. Each table has a key beside it, a SHA-256 of its rendered sweep deck, the sweep code and the kit's model files, and a table whose key no longer matches is swept again |
 
 A bad input ends a command with one line that names the input and what is wrong, and status 1. That holds for an unknown cell, bench or corner, a sizing or configuration file that is missing, unreadable or not TOML, a sizing without a group or key that the cell needs, and a missing PDK_ROOT or kit. Output piped into `head` does not fail a command.

@@ -54,8 +54,9 @@ because 4, 7 and 13 µA drew 48 µA in the core and left too little for the over
 The study's sizes come back within 2% from the tables. M1 to M4 are new, because the study's
 IB3 sinks were ideal. hand.py first put M2 at gm/ID 20 in four units of 18.27 µm, which would
 load M2's gate with about 200 fF and slow the booster to about 5.5 MHz, so we took gm/ID 16.
-The passives are the studies' values: R of 220 µm of rppd in eight segments (57.1 kΩ
-typical), Rz of 6.06 kΩ, Cz of 2.51 pF per half in four units, Csx of 50.9 fF and CP of
+The passives are the studies' values: R of 57.08 kΩ typical, drawn since commit 0e6e484 as
+110.2 µm of rppd 0.5 µm wide in eight segments of 13.775 µm (the studies' 220 µm at 1 µm wide,
+see the section R drawn narrow), Rz of 6.06 kΩ, Cz of 2.51 pF per half in four units, Csx of 50.9 fF and CP of
 71.5 fF in two units. The translator law is VGT = 0.64 V + 0.62 (VTUNE - 0.8 V).
 
 The script prints this budget:
@@ -70,7 +71,7 @@ The script prints this budget:
 | Supply at ff_hi, scaled by 1.11 × 1.01 | 55.7 µA | 60 µA |
 | Modulation m = 8.75 µA / IB3 | 0.673 | 0.75 |
 | Local loop unity gain, without junction or wiring capacitance | 41.3 MHz | above 35 MHz |
-| R for the tuning rows | 142 to 358 µm, chosen 220 µm | |
+| R for the tuning rows, rppd 0.5 µm wide | 70.8 to 180.0 µm, chosen 110.2 µm | |
 | MT's gate over the ten corners | 0.485 V (ff) to 1.338 V (ss) | 0.3 V from a rail |
 | Input noise at 1 MHz, white | 44.4 nV/√Hz | 120 nV/√Hz |
 | Offset sigma | 1.88 mV | 4 mV |
@@ -120,6 +121,7 @@ The bench then prints the saturation margin |vds| - |vdsat| of every device of t
 | gm_peak_ratio | Largest \|Gm\| from 1 MHz to 1 GHz over \|Gm(10 kHz)\| |
 | cm_gain | Largest output common-mode current per input common mode over 2πf × 100 fF, 1 to 200 MHz |
 | idd_ua | The core's own supply current (the replicas have a supply of their own) |
+| cs_sp_*_ff, cs_sn_*_ff | The common-mode capacitance at each S, part by part and in total (section The C_S budget) |
 
 The tests hold the measurement against known networks in place of the cell: a single pole at
 50 MHz reads -5.71° at 5 MHz, a zero reads +5.71°, and 100 fF from the input common mode into
@@ -148,28 +150,35 @@ them and read cm_gain 0.921 at commit dfc2a21, against 0.571 for the schematic a
 
 ## Results on the schematic
 
-`obelta bench gmcore ac` and `obelta bench gmcore ac --crossings`:
+`obelta bench gmcore ac` and `obelta bench gmcore ac --crossings` on a clean clone of commit
+0e6e484, with R drawn narrow:
 
 | Corner | VTUNE (V) | Phase at 5 MHz (°) | gm_ratio_5meg | gm_peak_ratio | cm_gain | idd (µA) | Least margin (V) |
 |---|---|---|---|---|---|---|---|
-| tt_lo | 1.426 | -0.03 | 1.076 | 1.306 | 0.571 | 45.91 | 0.075 (M7) |
-| tt_hi | 1.426 | -0.04 | 1.076 | 1.305 | 0.571 | 45.98 | 0.075 (M7) |
-| ss_lo | 1.562 | -0.97 | 1.098 | 1.280 | 0.549 | 41.73 | 0.080 (M7) |
-| ss_hi | 1.562 | -0.98 | 1.098 | 1.280 | 0.549 | 41.80 | 0.080 (M7) |
-| ff_lo | 1.289 | +0.57 | 1.056 | 1.341 | 0.596 | 51.00 | 0.070 (M7) |
-| ff_hi | 1.289 | +0.56 | 1.056 | 1.341 | 0.595 | 51.08 | 0.070 (M7) |
-| sf_lo | 1.374 | -0.01 | 1.075 | 1.305 | 0.581 | 45.92 | 0.074 (M7) |
-| sf_hi | 1.374 | -0.02 | 1.075 | 1.304 | 0.581 | 45.99 | 0.074 (M7) |
-| fs_lo | 1.478 | -0.05 | 1.076 | 1.307 | 0.562 | 45.89 | 0.077 (M7) |
-| fs_hi | 1.479 | -0.07 | 1.076 | 1.306 | 0.562 | 45.97 | 0.077 (M7) |
-| tt_lo, res wcs, cap bcs | 1.455 | -0.26 | 1.074 | 1.300 | 0.575 | 41.76 | 0.082 (M7) |
-| tt_lo, res bcs, cap wcs | 1.390 | +0.28 | 1.076 | 1.316 | 0.568 | 50.97 | 0.068 (M7) |
-| ss_lo, -40 °C | 1.518 | +0.15 | 1.068 | 1.231 | 0.594 | 42.22 | 0.100 (M7) |
-| ff_lo, 125 °C | 1.329 | -0.62 | 1.098 | 1.455 | 0.644 | 49.86 | 0.018 (M6) |
+| tt_lo | 1.426 | -0.09 | 1.076 | 1.304 | 0.560 | 45.91 | 0.075 (M7) |
+| tt_hi | 1.426 | -0.11 | 1.076 | 1.304 | 0.559 | 45.98 | 0.075 (M7) |
+| ss_lo | 1.562 | -1.03 | 1.098 | 1.279 | 0.542 | 41.73 | 0.080 (M7) |
+| ss_hi | 1.562 | -1.05 | 1.098 | 1.279 | 0.542 | 41.80 | 0.080 (M7) |
+| ff_lo | 1.289 | +0.51 | 1.056 | 1.339 | 0.577 | 51.00 | 0.070 (M7) |
+| ff_hi | 1.289 | +0.49 | 1.056 | 1.339 | 0.577 | 51.08 | 0.070 (M7) |
+| sf_lo | 1.374 | -0.07 | 1.075 | 1.304 | 0.569 | 45.92 | 0.074 (M7) |
+| sf_hi | 1.374 | -0.08 | 1.075 | 1.303 | 0.568 | 45.99 | 0.074 (M7) |
+| fs_lo | 1.478 | -0.12 | 1.076 | 1.305 | 0.551 | 45.89 | 0.077 (M7) |
+| fs_hi | 1.479 | -0.13 | 1.076 | 1.305 | 0.551 | 45.97 | 0.077 (M7) |
+| tt_lo, res wcs, cap bcs | 1.455 | -0.32 | 1.074 | 1.299 | 0.564 | 41.76 | 0.082 (M7) |
+| tt_lo, res bcs, cap wcs | 1.391 | +0.21 | 1.076 | 1.314 | 0.554 | 50.97 | 0.068 (M7) |
+| ss_lo, -40 °C | 1.518 | +0.09 | 1.068 | 1.230 | 0.571 | 42.22 | 0.100 (M7) |
+| ff_lo, 125 °C | 1.329 | -0.68 | 1.098 | 1.453 | 0.646 | 49.86 | 0.018 (M6) |
+| ss, 2.97 V, 125 °C | 1.643 | -3.77 | 1.171 | 1.381 | 0.552 | 40.82 | 0.042 (M7) |
+| ff, 3.63 V, -40 °C | 1.268 | +0.97 | 1.040 | 1.292 | 0.587 | 51.69 | 0.091 (M7) |
 
 Every run tuned to 50.00 µS without a clamp, and gm_ac_us agrees with gm_tuned_us to 0.001%.
 gm_peak_ratio is the loop's peak near 200 MHz that the plan calls healthy, and gm_ratio_5meg is
-the figure the studies quote (1.045 to 1.078 there, 1.055 to 1.095 with IB2 at 5.5 µA).
+the figure the studies quote (1.045 to 1.078 there, 1.055 to 1.095 with IB2 at 5.5 µA). With R
+1 µm wide (commit efb73c0, the same runs without the two last crossings) the schematic read
+VTUNE within 1 mV of these, a phase 0.06 to 0.07° further towards a lead, and cm_gain 0.549
+to 0.596 at the ten corners, 0.007 to 0.019 more than now, which is R's body. The last two rows are the local loops' own temperature ends;
+even the schematic lags 3.77° at ss and 125 °C (section The loops' temperature ends).
 
 Two bias settings were mended on the way, by runs of the working tree before commit b22ff5c.
 With M8's drain 0.5 V below VDD, M8 (gm/ID 1.9, vdsat 0.64 V) was out of saturation at every
@@ -195,7 +204,8 @@ netlist keeps those names at the gates of MA1 and MA1P and at the S wells' ties,
 its name as a port.
 
 `signoff run signoff/gmcell.toml` gives drc, lvs and pex PASS, with gmcore.area_um2 = 33,387
-and gmcore.wiring_fF = 690. The area is over the whole cell's 10,000 µm² stretch row. A
+and gmcore.wiring_fF = 690 (commit efb73c0), and with R drawn narrow gmcore.area_um2 = 32,879
+(commit 0e6e484). The area is over the whole cell's 10,000 µm² stretch row. A
 third of it is the block of 30 Metal3 trunks between the columns, and the rest is the many
 rings and wells and 3,300 µm² of Cz.
 
@@ -269,47 +279,206 @@ and m 0.3029. One S well at 1.9 V of reverse bias comes to 3.66 + 13.57 + 3.51 =
 hand and the same within 1% in an ac run of the junction that the bench adds, and so does MT's
 well. A swap of area and perimeter or a factor of 2 would fail that test.
 
+## R drawn narrow
+
+R keeps the 57.08 kΩ typical of the tuning study and is drawn since commit 0e6e484 in rppd
+0.5 µm wide, eight segments of 13.775 µm, four a half, where it was 1 µm wide and 27.5 µm a
+segment. The kit's least rppd width is 0.50 µm (Rppd.a, the GatPoly of the resistor), so this
+is the narrowest R may be. The kit's model adds 12 nm to the drawn width and 35 Ω·µm of head
+resistance at each end, 70 Ω at 0.5 µm, so the heads are 140 Ω of a segment's 7.14 kΩ, 2% of it
+against 1% before. hand.py sizes the length from the study's ohms at that width and puts each
+segment on the 5 nm grid: 110.2 µm in all, 57.081 kΩ against 57.082 kΩ, and it reports a width
+under 0.5 µm or ohms more than 0.1% from the study's as a violation (tests/test_hand.py, a case
+just past each limit). The ohms of one segment agree with an operating point of the kit's
+device within 0.1% at tt, ss and ff
+(`tests/test_hand.py::test_passives_mt_and_booster_against_the_kit`). The tuning rows allow R
+from 70.8 to 180.0 µm at this width.
+
+The layout places the PCell at 0.5 µm on the same 1.9 µm pitch, in the same mirrored slots.
+`signoff run signoff/gmcell.toml --only drc,lvs,pex` on the working tree of commit 0e6e484
+passed drc, lvs and pex, with gmcore.area_um2 = 32,879.
+
+What R's body puts on S comes from the kit's model: a fixed 90 aF/µm² and 25 aF/µm at each end
+of a segment over half its length and the head, less the part that an extraction is taken to
+hold where the netlist sets postsim. hand.py prints 5.66 fF a half on the schematic against
+16.08 fF at 1 µm wide, and the ac bench reads 4.07 fF against 13.79 fF on the extracted netlist
+(section The C_S budget). An ac run of one segment, both ends driven and the substrate held,
+gives the same capacitance as the formula to six digits at both widths and with postsim
+(`tests/test_cs.py::test_rppd_body_against_an_ac_run`).
+
+The quarter of the area costs flicker noise and matching. hand.py estimates both from the kit's
+model, typical rppd at 27 °C:
+
+| R | Segments | Flicker noise at 1 MHz, 6.13 µA (A²/Hz) | White noise (A²/Hz) | 1/f corner | σ of a segment | σ of a half | σ of the halves apart |
+|---|---|---|---|---|---|---|---|
+| The study's, 1 µm wide | 8 × 27.5 µm | 3.17e-29 | 2.90e-25 | 106 Hz | 0.340% | 0.170% | 0.241% |
+| Drawn, 0.5 µm wide | 8 × 13.775 µm | 1.14e-28 | 2.90e-25 | 382 Hz | 0.766% | 0.383% | 0.541% |
+
+The noise is a current across R's ends. The model's flicker noise of a segment is kfn |I/W|^afn
+W/L / f^bfn (kfn 4.6e-11, afn 1.886, bfn 0.996), with W and L in µm. It needs a current, and R
+carries none at the operating point but what the offset drives. 6.13 µA is the whole input
+swing of 0.35 V across R, the most it carries with a signal. Even then the flicker noise at
+1 MHz is 2,500 times under R's white noise, and its corner is 382 Hz. Referred to the input
+through Gm of 50 µS, R's white noise is 10.8 nV/√Hz and its flicker noise at 1 MHz 0.21 nV/√Hz.
+The noise bench will see R's white noise alone. The formula agrees with an ngspice noise run
+of one segment carrying 6.13 µA within 3% at 1 Hz, where flicker noise is most of it, and at
+1 MHz, at both widths (`tests/test_hand.py::test_flicker_noise_against_the_kit`).
+
+The model's local mismatch of a segment is 1.5 %·µm of the sheet over the root of its area and
+0.01 µm^1.5 of width and of length. The halves of the narrow R differ by 0.541% (σ), 2.2 times
+the 0.241% at 1 µm wide. A Monte Carlo of 200 pairs of halves with the kit's mismatch library
+and a fixed seed gives the same within 20% at both widths
+(`tests/test_hand.py::test_mismatch_of_the_halves_against_the_kit`). The halves are in series,
+so their mismatch moves neither Gm nor the offset at first order. It moves SC off the midpoint
+of SP and SN by a quarter of it times the voltage across R, 0.47 mV (σ) at the full swing, and
+the translator carries SC to MT's gate. Neither effect has been simulated in the cell: the noise
+bench and the offset samples are to confirm them.
+
+## The C_S budget
+
+The plan budgets the common-mode capacitance at each S at 65 fF a side at working bias,
+because cm_gain is about C_S over 100 fF. The ac bench splits it since commit 0e6e484
+(obelta/cs.py). In common mode SP, SN, SC, R's inner nodes, the inputs, Y and MT's gate move
+with S, and every other net is taken as still. Per side the parts are:
+
+| Part | From |
+|---|---|
+| wiring_s | Every capacitor of the netlist between S and a still net |
+| wiring_chain | The same for R's inner nodes on the side, and half of it for SC |
+| r_body | R's segments on the side, by the kit's rppd model |
+| drains_outside | The junctions and gate overlaps between S and a still net of the devices whose bulk is not S, which is M5, read at the operating point (PSP's cjd, cjs, cgdol, cgsol) |
+| drains_in_well | The same for the devices in the S wells, MA's junction to X and MA1's to the output |
+| well | The junctions of the S wells that the bench adds (well_sp_ff) |
+| mt_share | Half of the junction of MT's well at SC |
+
+Device capacitors (CP, Csx, Cz) and the devices' intrinsic capacitances are no part. The walk
+along R fails where the chain from S does not reach SC, meets the other side first, or passes
+a net that joins other than two segments, and a garbled element fails too (tests/test_cs.py).
+As a second simulation of the whole split, a small cell (tests/cases/cs/small.spice) has every
+moving net driven by one ac source and every still net held; the current from SP and half of
+SC's, 28.1 fF, is within 5% of the sum of its parts, 28.8 fF, where the devices' intrinsic
+capacitances make the difference (`tests/test_cs.py::test_parts_against_an_ac_drive_of_the_moving_nets`).
+
+Side P at tt_lo on the extracted netlist with the junctions, from the runs of the section
+Results after extraction, beside the plan's table:
+
+| Part of C_S, side P (fF) | First layout, the plan | Budget, the plan | R 1 µm wide | R drawn narrow |
+|---|---|---|---|---|
+| Wiring that loads the common mode, S itself | 35 | 15 | 35.3 | 34.5 |
+| The same on R's inner nodes and half of SC | not counted | | 13.3 | 12.3 |
+| R's body to the substrate | 13.4 | 3.9 | 13.8 | 4.1 |
+| M5's drains | 9.9 | 9.9 | 12.5 | 12.5 |
+| Drains of MA and MA1 | 9.7 | 9.7 | 12.9 | 12.9 |
+| S wells, area, sidewall and the model's corner term | 38 | 20 | 41.4 | 41.4 |
+| Half of MT's well at SC | 7 | 6 | 8.8 | 8.8 |
+| Total | 113 | 64.5 | 137.9 | 126.5 |
+| cm_gain | 0.96 to 0.99 | about 0.65 | 1.134 | 1.019 |
+
+The total is 124.9 fF (ff) to 128.0 fF (ss) at the ten corners, 121.1 to 127.2 fF at the
+crossings, and side N reads 0.4 fF less, its S wiring. `python3 designs/gmcell/hand.py` prints
+the same budget with this layout's column, taken from the ac bench's run at tt_lo when that run
+is on the last extraction (build/bench/gmcore/ac/tt_lo).
+
+Only R's body meets its budget. The S wells' 41.4 fF needs one compact well a half (20 fF), and
+the 46.8 fF of wiring that loads the common mode needs a short S net (15 fF in the plan, which
+counted S alone). Both are the whole cell's layout. The drains are 5.8 fF over the plan's 19.6
+fF, which the plan took from the study's reading of the operating point; we have not traced
+the difference. MT's well at
+the least enclosure would save part of its 8.8 fF.
+
+cm_gain is not C_S over 100 fF to a few percent here. At tt_lo it is 0.81 times that (1.019
+against 126.5 fF). At the margin a part counts in full: R drawn narrow took 11.45 fF and 0.115
+off cm_gain, and the junctions took 0.489 on for their 50.2 fF (cm_gain 0.645 without them, at
+commit efb73c0). So some 24 fF of the total load the common mode less than in full. Csx moves X
+with S in common mode, so what couples S to X (MA's drain junction, the wiring to XP) is the
+likely share, but we have not measured which part it is.
+
 ## Results after extraction
 
-With the well junctions, in the working tree at commit 2ced2b8, after `obelta layout gmcore`
-and `signoff extract signoff/gmcell.toml gmcore`: `obelta bench gmcore ac --netlist
-build/extracted/gmcore.spice` and `obelta bench gmcore loop` with the same netlist, each with
-and without `--crossings`. S well is the junction capacitance of one side's pair at the
-operating point, and the least margin is the least saturation margin of the signal path.
+With the well junctions and R drawn narrow, on a clean clone of commit 0e6e484, after
+`obelta layout gmcore` and `signoff extract signoff/gmcell.toml gmcore`: `obelta bench gmcore ac
+--netlist build/extracted/gmcore.spice` and `obelta bench gmcore loop` with the same netlist,
+each with and without `--crossings`. C_S is the ac bench's cs_sp_total_ff (section The C_S
+budget), and the least margin is the least saturation margin of the signal path.
 
-| Corner | VTUNE (V) | Phase at 5 MHz (°) | gm_ratio_5meg | cm_gain | DM margin (°) | CM margin (°) | S well (fF) | idd (µA) | Least margin (V) |
+| Corner | VTUNE (V) | Phase at 5 MHz (°) | gm_ratio_5meg | cm_gain | DM margin (°) | CM margin (°) | C_S, side P (fF) | idd (µA) | Least margin (V) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_lo | 1.433 | +0.89 | 1.113 | 1.134 | 55.32 | 74.48 | 41.4 | 45.60 | 0.075 |
-| tt_hi | 1.433 | +0.87 | 1.113 | 1.115 | 55.36 | 74.59 | 41.4 | 45.68 | 0.075 |
-| ss_lo | 1.569 | -0.52 | 1.144 | 1.136 | 56.90 | 76.93 | 41.1 | 41.47 | 0.080 |
-| ss_hi | 1.569 | -0.54 | 1.144 | 1.116 | 56.95 | 77.05 | 41.1 | 41.54 | 0.080 |
-| ff_lo | 1.296 | +1.83 | 1.086 | 1.132 | 53.39 | 71.70 | 41.6 | 50.64 | 0.070 |
-| ff_hi | 1.296 | +1.82 | 1.086 | 1.113 | 53.44 | 71.80 | 41.6 | 50.72 | 0.070 |
-| sf_lo | 1.381 | +0.92 | 1.112 | 1.132 | 55.36 | 74.38 | 41.5 | 45.61 | 0.074 |
-| sf_hi | 1.381 | +0.91 | 1.112 | 1.114 | 55.41 | 74.48 | 41.5 | 45.69 | 0.074 |
-| fs_lo | 1.485 | +0.85 | 1.114 | 1.136 | 55.25 | 74.59 | 41.2 | 45.59 | 0.076 |
-| fs_hi | 1.486 | +0.84 | 1.114 | 1.116 | 55.30 | 74.70 | 41.2 | 45.67 | 0.076 |
-| tt_lo, res wcs, cap bcs | 1.461 | +0.64 | 1.113 | 1.122 | 54.76 | 72.25 | 41.4 | 41.50 | 0.082 |
-| tt_lo, res bcs, cap wcs | 1.398 | +1.24 | 1.112 | 1.148 | 55.60 | 76.55 | 41.3 | 50.62 | 0.067 |
-| ss_lo, -40 °C | 1.523 | +1.03 | 1.099 | 1.116 | 58.30 | 72.77 | 38.8 | 41.92 | 0.100 |
-| ff_lo, 125 °C | 1.339 | +0.09 | 1.151 | 1.081 | 47.97 | 70.34 | 38.8 | 49.57 | 0.018 |
+| tt_lo | 1.433 | +0.80 | 1.113 | 1.019 | 55.45 | 76.26 | 126.5 | 45.60 | 0.075 |
+| tt_hi | 1.433 | +0.79 | 1.113 | 1.000 | 55.50 | 76.38 | 126.5 | 45.68 | 0.075 |
+| ss_lo | 1.569 | -0.61 | 1.144 | 1.022 | 57.03 | 78.75 | 128.0 | 41.47 | 0.080 |
+| ss_hi | 1.569 | -0.62 | 1.144 | 1.001 | 57.07 | 78.87 | 128.0 | 41.54 | 0.080 |
+| ff_lo | 1.297 | +1.75 | 1.086 | 1.017 | 53.54 | 73.43 | 124.9 | 50.64 | 0.070 |
+| ff_hi | 1.297 | +1.74 | 1.086 | 0.998 | 53.58 | 73.53 | 124.9 | 50.72 | 0.070 |
+| sf_lo | 1.381 | +0.84 | 1.112 | 1.017 | 55.50 | 76.16 | 125.7 | 45.61 | 0.074 |
+| sf_hi | 1.382 | +0.82 | 1.112 | 0.999 | 55.54 | 76.27 | 125.7 | 45.69 | 0.074 |
+| fs_lo | 1.486 | +0.76 | 1.114 | 1.022 | 55.39 | 76.36 | 127.2 | 45.59 | 0.076 |
+| fs_hi | 1.486 | +0.75 | 1.114 | 1.001 | 55.43 | 76.48 | 127.2 | 45.67 | 0.076 |
+| tt_lo, res wcs, cap bcs | 1.461 | +0.55 | 1.113 | 1.007 | 54.90 | 74.02 | 126.5 | 41.50 | 0.082 |
+| tt_lo, res bcs, cap wcs | 1.399 | +1.15 | 1.112 | 1.034 | 55.73 | 78.33 | 126.4 | 50.62 | 0.067 |
+| ss_lo, -40 °C | 1.523 | +0.95 | 1.099 | 1.002 | 58.46 | 74.51 | 124.1 | 41.92 | 0.100 |
+| ff_lo, 125 °C | 1.340 | +0.01 | 1.151 | 0.967 | 48.07 | 71.65 | 123.7 | 49.57 | 0.018 |
+| ss, 2.97 V, 125 °C | 1.653 | -4.74 | 1.258 | 0.978 | 51.46 | 78.47 | 127.2 | 40.61 | 0.042 |
+| ff, 3.63 V, -40 °C | 1.274 | +2.35 | 1.060 | 0.977 | 55.02 | 70.72 | 121.1 | 51.26 | 0.091 |
 
-Every run tuned to 50.00 µS without a clamp. cm_gain is 1.113 to 1.136 at the ten corners and
-1.081 to 1.148 at the crossings, so gmcore misses the 0.7 of our row everywhere. The S wells
-add 41.4 fF a side and MT's well at SC 17.7 fF, of which half loads each S in common mode, on
-top of about 64 fF of wiring and devices. The phase at 5 MHz moves towards a lead by about
-0.7° and reaches +1.83° at ff_lo, inside the locked 2°, which the whole cell will be judged on.
-Both local loops keep at least 45° everywhere: the differential margin is 53.39° at worst at
-the ten corners and 47.97° at ff and 125 °C, the common-mode margin 71.70° and 70.34°. The
-junctions cost the differential loop about 1.2° and the common-mode loop about 6.4° at tt_lo.
+The same benches of commit 0e6e484 on the extraction of the layout before R was drawn narrow
+(the layout of commit 3804219, extracted and run with `--netlist` and `--wells` pointing at a
+copy of that extraction and its well file):
 
-`signoff run signoff/gmcell.toml` on a clean clone of commit 2ced2b8, as .ci/run calls it, runs
-the same code as the command benches core_ac and loop, with the same junctions, and printed the
-same figures to the digits shown. It judged cm_gain at 1.113 (ff_hi) to 1.136 (ss_lo), which
-fails our row of 0.7 at every corner and stands on signoff/pending with that figure, and
-loop_dm_margin at 53.39° (ff_lo) to 56.95° and loop_cm_margin at 71.70° (ff_lo) to 77.05°,
-both at least 45°. In the same run the rz_shorted fault, whose loop bench also adds the
-junctions, failed loop_dm_margin at every corner, at -4.69° (ff_lo) to -3.74°.
+| Corner | VTUNE (V) | Phase at 5 MHz (°) | gm_ratio_5meg | cm_gain | DM margin (°) | CM margin (°) | C_S, side P (fF) | idd (µA) | Least margin (V) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_lo | 1.433 | +0.89 | 1.113 | 1.134 | 55.32 | 74.48 | 137.9 | 45.60 | 0.075 |
+| tt_hi | 1.433 | +0.87 | 1.113 | 1.115 | 55.36 | 74.59 | 137.9 | 45.68 | 0.075 |
+| ss_lo | 1.569 | -0.52 | 1.144 | 1.136 | 56.90 | 76.93 | 139.5 | 41.47 | 0.080 |
+| ss_hi | 1.569 | -0.54 | 1.144 | 1.116 | 56.95 | 77.05 | 139.5 | 41.54 | 0.080 |
+| ff_lo | 1.296 | +1.83 | 1.086 | 1.132 | 53.39 | 71.69 | 136.4 | 50.64 | 0.070 |
+| ff_hi | 1.296 | +1.82 | 1.086 | 1.113 | 53.44 | 71.80 | 136.4 | 50.72 | 0.070 |
+| sf_lo | 1.381 | +0.92 | 1.112 | 1.132 | 55.36 | 74.38 | 137.2 | 45.61 | 0.074 |
+| sf_hi | 1.381 | +0.91 | 1.112 | 1.114 | 55.41 | 74.48 | 137.2 | 45.69 | 0.074 |
+| fs_lo | 1.485 | +0.85 | 1.114 | 1.136 | 55.25 | 74.59 | 138.7 | 45.59 | 0.076 |
+| fs_hi | 1.486 | +0.84 | 1.114 | 1.116 | 55.30 | 74.70 | 138.7 | 45.67 | 0.076 |
+| tt_lo, res wcs, cap bcs | 1.461 | +0.64 | 1.113 | 1.122 | 54.76 | 72.25 | 138.0 | 41.50 | 0.082 |
+| tt_lo, res bcs, cap wcs | 1.398 | +1.24 | 1.112 | 1.148 | 55.60 | 76.55 | 137.9 | 50.62 | 0.067 |
+| ss_lo, -40 °C | 1.523 | +1.03 | 1.099 | 1.116 | 58.30 | 72.77 | 135.6 | 41.92 | 0.100 |
+| ff_lo, 125 °C | 1.339 | +0.09 | 1.151 | 1.081 | 47.97 | 70.34 | 135.2 | 49.57 | 0.018 |
+| ss, 2.97 V, 125 °C | 1.653 | -4.66 | 1.258 | 1.092 | 51.38 | 77.03 | 138.7 | 40.61 | 0.042 |
+| ff, 3.63 V, -40 °C | 1.273 | +2.44 | 1.060 | 1.093 | 54.83 | 68.97 | 132.6 | 51.26 | 0.091 |
+
+The first fourteen rows of the second table are those that commit 2ced2b8 printed for the same
+layout, to the digits shown, but for one CM margin 0.01° apart (71.69° at ff_lo against 71.70°).
+Every run tuned to 50.00 µS without a clamp.
+
+R drawn narrow takes 11.4 fF off C_S a side at every corner (9.7 fF of R's body and 1.7 fF of
+wiring) and cm_gain falls by 0.114 to 0.115 at the ten corners, to 0.998 to 1.022, and to 0.967
+to 1.034 at the crossings. That is the 0.1 that the study foresaw. The phase at 5 MHz moves
+0.08 to 0.09° towards a lag, and the loop margins gain 0.08 to 0.19° differential and 1.3 to
+1.8° common mode. cm_gain still misses our row of 0.7 everywhere. The row waits for the whole cell's
+layout (one compact well a half, a short S net), and stands on signoff/pending with its figure.
+
+`signoff run signoff/gmcell.toml` on a tree identical to commit 0e6e484, which runs the same
+code with the same junctions as the command benches core_ac and loop, judged cm_gain at 0.998
+(ff_hi) to 1.022 (ss_lo), open on signoff/pending, loop_dm_margin at 53.54° (ff_lo) to 57.07°
+and loop_cm_margin at 73.43° (ff_lo) to 78.87°, both met. In the same run the rz_shorted fault
+failed loop_dm_margin at every corner, at -4.63° (ff_lo) to -3.69°, and drc, lvs and pex passed.
+
+### The loops' temperature ends
+
+The crossings now hold the local loops' own ends: ss at 2.97 V and 125 °C, where the loops are
+slowest, and ff at 3.63 V and -40 °C, where they are fastest, with rppd and cmim at the
+process's own side (wcs at ss, bcs at ff). The bench bias follows 1/R of rppd with no
+temperature law of its own, the zero-TC bias of the studies. On the extracted netlist with the
+junctions and R drawn narrow the phase at 5 MHz is -4.74° at ss and 125 °C and +2.35° at ff and
+-40 °C, so both exceed 2°. They stand on signoff/pending as misses (miss:core_ac:ss_lo_hot and
+miss:core_ac:ff_hi_cold) with these figures. The Bias law of the local loops study read
+-4.71° and +2.37° there, before R was drawn narrow. The loop margins hold at both ends: 51.46°
+differential and 78.47° common mode at ss and 125 °C, 55.02° and 70.72° at ff and -40 °C. The
+least differential margin of all sixteen conditions is still ff_lo at 125 °C, 48.07°, under the
+50° aim and over the 45° row. At ss and 125 °C gm_ratio_5meg reaches 1.258 and M7 keeps 42 mV of
+saturation margin.
+
+The plan mends the phase with the whole-cell schematic: the loops' branches (IB1 and IB2) take a
+constant-gm current, which rises with temperature so that the transconductances of MA, MA2 and
+MA1 hold. The study put every condition within 2° with IB1 and IB2 scaled by T. The core's
+bench bias is to follow the same laws then; it is not changed in this commit.
 
 Without the junctions (`--no-wells`) the same netlist at tt_lo reads cm_gain 0.645, a phase of
 +0.14° and margins of 56.56° and 80.85°, as at commit efb73c0. The study's baseline, with 35 fF
@@ -375,14 +544,16 @@ side, except the first row, whose figures are those of the first layout at commi
 | Wells as small as the rules allow, in closed rings (this layout) | +0.78, -0.63, +1.71 | 0.984, 0.989, 0.960 |
 | Csx doubled to 100 fF, in the extracted netlist only | -0.78, -3.20, +0.81 | 0.986, 0.992, 0.961 |
 | CP cut to 45 fF, in the extracted netlist only | -0.11, -1.61, +0.91 | 0.984, 0.989, 0.960 |
+| R drawn narrow (commit 0e6e484), drawn and extracted, with the junctions of the kit's model in place of 35 fF | +0.80, -0.61, +1.74 | 1.019, 1.022, 0.998 |
 
 Neither compensation capacitor moves cm_gain, as expected from where it comes from. Only less
 capacitance at S does. A well at S is needed, because MA's bulk must follow its source. We also
 built one well per side instead of the quad (28 fF at 0 V a side, cm_gain about 0.94 with that
 estimate), which loses the common centroid of MA against MAP by 12 to 20 µm, and did not take
 it. Dropping MT's dummies would take about 7 fF off SC. None of these reaches 0.7. With the
-kit's junction model in place of the 35 fF estimate, cm_gain is 1.11 to 1.14, so the whole
-cell's layout or the topology must find about 45 fF at each S.
+kit's junction model in place of the 35 fF estimate, cm_gain was 1.11 to 1.14. R drawn narrow
+took 0.115 off, to 0.998 to 1.022 at the ten corners, so the whole cell's layout (section The
+C_S budget) must still find about 32 fF at each S, at 0.01 of cm_gain per fF.
 
 ## The loop bench
 
