@@ -295,8 +295,10 @@ device within 0.1% at tt, ss and ff
 from 70.8 to 180.0 µm at this width.
 
 The layout places the PCell at 0.5 µm on the same 1.9 µm pitch, in the same mirrored slots.
-`signoff run signoff/gmcell.toml --only drc,lvs,pex` on the working tree of commit 0e6e484
-passed drc, lvs and pex, with gmcore.area_um2 = 32,879.
+`signoff run signoff/gmcell.toml --only drc,lvs,pex`, on the working tree before commit 0e6e484
+with the sizing and cell netlist that it committed, passed drc, lvs and pex, with
+gmcore.area_um2 = 32,879, and so did the whole `signoff run` of the section Results after
+extraction.
 
 What R's body puts on S comes from the kit's model: a fixed 90 aF/µm² and 25 aF/µm at each end
 of a segment over half its length and the head, less the part that an extraction is taken to
@@ -459,6 +461,8 @@ code with the same junctions as the command benches core_ac and loop, judged cm_
 (ff_hi) to 1.022 (ss_lo), open on signoff/pending, loop_dm_margin at 53.54° (ff_lo) to 57.07°
 and loop_cm_margin at 73.43° (ff_lo) to 78.87°, both met. In the same run the rz_shorted fault
 failed loop_dm_margin at every corner, at -4.63° (ff_lo) to -3.69°, and drc, lvs and pex passed.
+`.ci/run` on a clean clone of commit 459d7bc, which extracts again, printed the same figures to
+the digits shown.
 
 ### The loops' temperature ends
 
