@@ -36,10 +36,10 @@ def well_figure(net: str) -> str:
     return f"well_{net.lower()}_ff"
 
 
-def prepare(netlist: Path, well_file: Path | None, cell: str = CELL) -> tuple[str, list[Mos], dict[str, str], cs.Plan]:
+def prepare(netlist: Path, well_file: Path | None, cell: str = CELL) -> tuple[str, list[Mos], dict[str, str], list]:
     """The netlist's text, with the well junctions where a well file is given, the signal
     devices of the cell as drawn, per net of a well the expression of its junctions'
-    capacitance in fF, and the plan of the C_S parts."""
+    capacitance in fF, and the C_S parts as (figure, expression) for the deck."""
     netlist = Path(netlist)
     try:
         text = netlist.read_text()
@@ -47,6 +47,7 @@ def prepare(netlist: Path, well_file: Path | None, cell: str = CELL) -> tuple[st
         raise BenchError(f"netlist {netlist}: {error.strerror}") from error
     devices = devices_of(text, netlist, cell)
     try:
+        # on the cell as given, before the junctions join it
         budget = cs.plan(text, cell)
     except cs.BudgetError as error:
         raise BenchError(f"netlist {netlist}: C_S parts: {error}") from error
@@ -56,7 +57,8 @@ def prepare(netlist: Path, well_file: Path | None, cell: str = CELL) -> tuple[st
         for net, names in wells.by_net(wells.junctions(text, cell)).items():
             terms = [f"@d.xdut.{name.lower()}.{diode}[cd]" for name in names for diode in wells.CAPACITORS]
             capacitance[well_figure(net)] = f"({' + '.join(terms)}) * 1e15"
-    return text, devices, capacitance, budget
+    names = {net: well_figure(net) for net in (*cs.SIDES, cs.MIDPOINT) if well_figure(net) in capacitance}
+    return text, devices, capacitance, cs.deck_lines(budget, names)
 
 
 def run(netlist: Path, header: Path, run_dir: Path, sizing: dict, well_file: Path | None = None,
@@ -65,12 +67,7 @@ def run(netlist: Path, header: Path, run_dir: Path, sizing: dict, well_file: Pat
     header, run_dir = Path(header).resolve(), Path(run_dir)
     if not header.is_file():
         raise ngspice.NgspiceError(f"no header {header}")
-    text, devices, capacitance, budget = prepare(netlist, well_file, cell)
-    names = {net: well_figure(net) for net in (*cs.SIDES, cs.MIDPOINT) if well_figure(net) in capacitance}
-    try:
-        parts = cs.deck_lines(budget, names)
-    except cs.BudgetError as error:
-        raise BenchError(f"netlist {netlist}: C_S parts: {error}") from error
+    text, devices, capacitance, parts = prepare(netlist, well_file, cell)
     run_dir.mkdir(parents=True, exist_ok=True)
     (run_dir / CELL_COPY).write_text(text)
     deck = ngspice.render(project_root() / TEMPLATE, {

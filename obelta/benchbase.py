@@ -14,7 +14,7 @@ from pathlib import Path
 
 from obelta import corners as corner_table
 from obelta.corners import Corner
-from obelta.extracted import NetlistError, cell_lines, net_of, numbered_lines, positional
+from obelta.extracted import NetlistError, instances
 from obelta.netlist import SizingError, check_groups, read_sizing
 
 DEFAULT_SIZING = "designs/gmcell/sizing.toml"
@@ -55,49 +55,26 @@ def devices_of(text: str, path: Path, cell: str) -> list[Mos]:
     devices: list[Mos] = []
     names: set[str] = set()
     try:
-        numbered = numbered_lines(text)
-    except ValueError as error:
-        raise BenchError(f"netlist {path}, {error}") from error
-    try:
-        walked = list(cell_lines(numbered, cell))
+        found = instances(text, cell)
     except NetlistError as error:
-        raise BenchError(f"netlist {path}: {error}") from error
-    for number, tokens, part in walked:
-        if part != "body":
+        raise BenchError(f"netlist {path}, {error}") from error
+    for item in found:
+        where = f"netlist {path}, line {item.number}"
+        if item.model in PASSIVE_MODELS:
             continue
-        line = " ".join(tokens)
-        keyword = tokens[0].lower()
-        where = f"netlist {path}, line {number}"
-        if keyword.startswith("m"):
-            raise BenchError(f"{where}: bare MOS {tokens[0]}, expected the kit's subcircuits: {line!r}")
-        if not keyword.startswith("x"):
+        if item.model not in MOS_MODELS:
+            raise BenchError(f"{where}: unknown subcircuit {item.model}, the saturation check cannot see inside it")
+        if len(item.nets) != 4:
+            raise BenchError(f"{where}: {item.model} needs four nets, not {len(item.nets)}: {item.line!r}")
+        if not INSTANCE.match(item.name):
+            raise BenchError(f"{where}: instance name {item.name!r} cannot name a figure")
+        if item.name in names:
+            raise BenchError(f"{where}: instance {item.name} given twice")
+        names.add(item.name)
+        drain, _, source, _ = item.nets
+        if len(set(item.nets)) == 1 or {drain, source} == {"SP", "SN"}:
             continue
-
-        try:
-            nodes = positional(tokens)
-        except ValueError as error:
-            raise BenchError(f"{where}: {error}") from error
-        if len(nodes) < 2:
-            raise BenchError(f"{where}: instance without nets or model: {line!r}")
-        model = nodes[-1].lower()
-        nets = tuple(net_of(token) for token in nodes[:-1])
-        if model in PASSIVE_MODELS:
-            continue
-        if model not in MOS_MODELS:
-            raise BenchError(f"{where}: unknown subcircuit {nodes[-1]}, the saturation check cannot see inside it")
-        if len(nets) != 4:
-            raise BenchError(f"{where}: {model} needs four nets, not {len(nets)}: {line!r}")
-        if not INSTANCE.match(tokens[0]):
-            raise BenchError(f"{where}: instance name {tokens[0]!r} cannot name a figure")
-
-        name = tokens[0].lower()
-        if name in names:
-            raise BenchError(f"{where}: instance {tokens[0]} given twice")
-        names.add(name)
-        drain, _, source, _ = nets
-        if len(set(nets)) == 1 or {drain, source} == {"SP", "SN"}:
-            continue
-        devices.append(Mos(name, model, nets))
+        devices.append(Mos(item.name, item.model, item.nets))
 
     if not devices:
         raise BenchError(f"netlist {path}: no MOS device of {cell} in the signal path")

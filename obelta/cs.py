@@ -23,13 +23,13 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
-from obelta.extracted import NetlistError, capacitors, cell_lines, net_of, numbered_lines, positional, value
+from obelta.benchbase import MOS_MODELS, PASSIVE_MODELS
+from obelta.extracted import Instance, capacitors, instances, net_of, value
 
 SIDES = ("SP", "SN")
 MIDPOINT = "SC"
 # nets that move with S in common mode, besides R's inner nodes
 MOVING = frozenset({"SP", "SN", "SC", "INP", "INN", "YP", "YN", "VTG"})
-MOS_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos")
 # the couplings of a MOS device that the drains part takes: (terminal, terminal, PSP's variable)
 COUPLINGS = (("d", "b", "cjd"), ("s", "b", "cjs"), ("g", "d", "cgdol"), ("g", "s", "cgsol"))
 TERMINALS = "dgsb"
@@ -40,7 +40,7 @@ RPPD_LHEAD_UM = 0.86
 RPPD_CA_F_PER_UM2 = 90e-18
 RPPD_CP_F_PER_UM = 25e-18
 RPPD_KAPPA = 1.85
-RPPD_WIDTH_GAIN_UM = 0.006
+RPPD_INSTANCE_WIDTH_GAIN_UM = 0.006   # the subcircuit passes w + 6 nm to the model
 RPPD_PS_UM = 0.18
 RPPD_AX_F = 175e-18
 RPPD_PX_F = 115e-18
@@ -60,35 +60,6 @@ def figure(side: str, part: str) -> str:
 
 def figure_names() -> list[str]:
     return [figure(side, part) for side in SIDES for part in PARTS]
-
-
-@dataclass(frozen=True)
-class Instance:
-    name: str
-    model: str
-    nets: tuple[str, ...]
-    params: dict[str, str]
-
-
-def instances(text: str, cell: str) -> list[Instance]:
-    """The subcircuit instances of cell's body with their nets and parameters."""
-    found = []
-    try:
-        walked = list(cell_lines(numbered_lines(text), cell))
-    except (NetlistError, ValueError) as error:
-        raise BudgetError(str(error)) from error
-    for number, tokens, part in walked:
-        if part != "body" or not tokens[0].lower().startswith("x"):
-            continue
-        try:
-            nodes = positional(tokens)
-        except ValueError as error:
-            raise BudgetError(f"line {number}: {error}") from error
-        if len(nodes) < 2:
-            raise BudgetError(f"line {number}: instance without nets or model: {' '.join(tokens)!r}")
-        params = dict(token.split("=", 1) for token in tokens[len(nodes) + 1:])
-        found.append(Instance(tokens[0].lower(), nodes[-1].lower(), tuple(net_of(n) for n in nodes[:-1]), params))
-    return found
 
 
 def inner_nodes(resistors: list[Instance], side: str) -> set[str]:
@@ -131,7 +102,7 @@ def rppd_end_ff(width_um: float, length_um: float, bends: float = 0.0, postsim: 
     """The fixed capacitance to the substrate of one end of an rppd segment, as the kit's model
     computes it: ca a + cp p with a = (leff + lhead) w / 2 and p = leff + lhead + w, less the
     extraction's share where postsim is set."""
-    weff = width_um + RPPD_WIDTH_GAIN_UM
+    weff = width_um + RPPD_INSTANCE_WIDTH_GAIN_UM
     leff = (bends + 1) * length_um + (2 / RPPD_KAPPA * weff + RPPD_PS_UM) * bends
     area = 0.5 * (leff + RPPD_LHEAD_UM) * width_um
     perimeter = leff + RPPD_LHEAD_UM + width_um
@@ -165,35 +136,39 @@ class Plan:
 
 
 def plan(text: str, cell: str) -> Plan:
-    found = instances(text, cell)
+    try:
+        found = instances(text, cell)
+        elements = capacitors(text)
+    except ValueError as error:
+        raise BudgetError(str(error)) from error
+    for item in found:
+        if item.model not in MOS_MODELS + PASSIVE_MODELS:
+            raise BudgetError(f"line {item.number}: unknown subcircuit {item.model}, its capacitance cannot be told")
+        if item.model in MOS_MODELS and len(item.nets) != 4:
+            raise BudgetError(f"{item.model} {item.name} needs four nets, not {len(item.nets)}")
     resistors = [item for item in found if item.model == "rppd"]
     for item in resistors:
         if len(item.nets) != 3:
             raise BudgetError(f"rppd {item.name} needs three nets, not {len(item.nets)}")
     inner = {side: inner_nodes(resistors, side) for side in SIDES}
-    still = lambda net: net not in MOVING and net not in inner["SP"] and net not in inner["SN"]  # noqa: E731
+    moving = MOVING | inner["SP"] | inner["SN"]
+
+    def weight(first: str, second: str, on: set[str], midpoint: float) -> float:
+        """The share of a coupling between two nets that loads the nets in on, SC counting for
+        midpoint of it."""
+        for here, there in ((first, second), (second, first)):
+            if there not in moving:
+                if here in on:
+                    return 1.0
+                if here == MIDPOINT:
+                    return midpoint
+        return 0.0
+
     static, drains = {}, {}
-    try:
-        elements = capacitors(text)
-    except ValueError as error:
-        raise BudgetError(str(error)) from error
     for side in SIDES:
         own = {side} | inner[side]
-
-        def weight(first: str, second: str, on: set[str] = own) -> float:
-            """The share of a coupling between two nets that loads this side, counting only the
-            side's nets in on (and SC, half a side)."""
-            for here, there in ((first, second), (second, first)):
-                if still(there):
-                    if here in on:
-                        return 1.0
-                    if here == MIDPOINT:
-                        return 0.5
-            return 0.0
-
-        wiring = sum(farads * weight(net_of(a), net_of(b)) for _, a, b, farads in elements) * 1e15
-        on_s = sum(farads * weight(net_of(a), net_of(b), {side}) for _, a, b, farads in elements
-                   if MIDPOINT not in (net_of(a), net_of(b))) * 1e15
+        wiring = sum(farads * weight(net_of(a), net_of(b), own, 0.5) for _, a, b, farads in elements) * 1e15
+        on_s = sum(farads * weight(net_of(a), net_of(b), {side}, 0.0) for _, a, b, farads in elements) * 1e15
         segments = chain_segments(resistors, side, inner[side])
         static[side] = {"wiring_s": on_s, "wiring_chain": wiring - on_s,
                         "r_body": sum(segment_ff(item) for item in segments)}
@@ -201,12 +176,10 @@ def plan(text: str, cell: str) -> Plan:
         for item in found:
             if item.model not in MOS_MODELS:
                 continue
-            if len(item.nets) != 4:
-                raise BudgetError(f"{item.model} {item.name} needs four nets, not {len(item.nets)}")
             nets = dict(zip(TERMINALS, item.nets))
             part = "drains_in_well" if nets["b"] == side else "drains_outside"
             for first, second, variable in COUPLINGS:
-                share = weight(nets[first], nets[second])
+                share = weight(nets[first], nets[second], own, 0.5)
                 if share:
                     terms[part].append((f"@n.xdut.{item.name}.n{item.model}[{variable}]", share))
         drains.update({(side, part): found_terms for part, found_terms in terms.items()})

@@ -13,6 +13,7 @@ from __future__ import annotations
 
 import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
@@ -89,6 +90,47 @@ def cell_lines(numbered: list[tuple[int, str]], cell: str):
         raise NetlistError(f"no subcircuit {cell}")
     if inside:
         raise NetlistError(f"subcircuit {cell} has no .ends")
+
+
+@dataclass(frozen=True)
+class Instance:
+    """A subcircuit instance of a cell's body: its line, name (lower case), subcircuit (lower
+    case), nets (the net of each node) and parameters."""
+    number: int
+    line: str
+    name: str
+    model: str
+    nets: tuple[str, ...]
+    params: dict[str, str]
+
+
+def instances(text: str, cell: str) -> list[Instance]:
+    """Every subcircuit instance (X...) of cell's body. A bare MOS element, a garbled parameter
+    list, an instance without nets or subcircuit, and the failures of cell_lines raise
+    NetlistError, the line's failures as "line N: ..."."""
+    try:
+        numbered = numbered_lines(text)
+    except ValueError as error:
+        raise NetlistError(str(error)) from error
+    found = []
+    for number, tokens, part in cell_lines(numbered, cell):
+        if part != "body":
+            continue
+        line = " ".join(tokens)
+        keyword = tokens[0].lower()
+        if keyword.startswith("m"):
+            raise NetlistError(f"line {number}: bare MOS {tokens[0]}, expected the kit's subcircuits: {line!r}")
+        if not keyword.startswith("x"):
+            continue
+        try:
+            nodes = positional(tokens)
+        except ValueError as error:
+            raise NetlistError(f"line {number}: {error}") from error
+        if len(nodes) < 2:
+            raise NetlistError(f"line {number}: instance without nets or model: {line!r}")
+        params = dict(token.split("=", 1) for token in tokens[len(nodes) + 1:])
+        found.append(Instance(number, line, keyword, nodes[-1].lower(), tuple(net_of(n) for n in nodes[:-1]), params))
+    return found
 
 
 def lines(text: str) -> list[str]:

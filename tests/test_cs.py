@@ -88,6 +88,8 @@ def test_deck_lines_without_a_drains_part_fail():
     (lambda text: text.replace("l=13.775u b=0\nXR_A1", "l=long b=0\nXR_A1"), "is not a number"),
     (lambda text: text.replace("XM5 SP VBP VDD VDD", "XM5 SP VBP VDD"), "needs four nets"),
     (lambda text: text.replace("XR_A0 SP RA1 VSS rppd", "XR_A0 SP RA1 rppd"), "needs three nets"),
+    (lambda text: text.replace("XCP SP SN cap_cmim", "XCP SP SN other_cap"), "unknown subcircuit other_cap"),
+    (lambda text: text.replace("XMA XP INP SP SP sg13_hv_pmos", "MMA XP INP SP SP sg13_hv_pmos"), "bare MOS MMA"),
     (lambda text: text.replace(".ends gmcore", ""), "no .ends"),
     (lambda text: text.replace("gmcore", "other"), "no subcircuit gmcore"),
 ])

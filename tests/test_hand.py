@@ -318,14 +318,14 @@ def test_a_run_on_another_netlist_is_not_the_last_extraction(tmp_path):
     assert hand.last_extraction(tmp_path / "none.spice", run) is None
 
 
-@pytest.mark.parametrize("log, message", [
-    (None, "no run.log"),
-    (LOG.replace("well_sc_ff = 17.0\n", ""), "no well_sc_ff"),
-    (LOG.replace("cm_gain = 1.0", "cm_gain = garbled"), "cm_gain = 'garbled' is not a number"),
+@pytest.mark.parametrize("log, error, message", [
+    (None, ValueError, "no run.log"),
+    (LOG.replace("well_sc_ff = 17.0\n", ""), ngspice.NgspiceError, "missing from the output: \\['well_sc_ff'\\]"),
+    (LOG.replace("cm_gain = 1.0", "cm_gain = garbled"), ngspice.NgspiceError, "figure cm_gain does not parse"),
 ])
-def test_an_ac_run_without_its_figures_fails(log, message, tmp_path):
+def test_an_ac_run_without_its_figures_fails(log, error, message, tmp_path):
     text = (Path(__file__).resolve().parents[1] / "cells/gmcore.spice").read_text()
-    with pytest.raises(ValueError, match=message):
+    with pytest.raises(error, match=message):
         hand.last_extraction(*ac_run(tmp_path, text, log))
 
 

@@ -20,7 +20,7 @@ sys.path.insert(0, str(ROOT))
 
 from obelta.cli import echo  # noqa: E402
 from obelta.corners import load_corners  # noqa: E402
-from obelta import cs, ngspice  # noqa: E402
+from obelta import bench, cs, ngspice  # noqa: E402
 from obelta.sizing import gmid  # noqa: E402
 
 CORNER = "tt_lo"
@@ -101,10 +101,10 @@ CMIM_FF_PER_UM2 = 1.5
 CMIM_FF_PER_UM = 0.04
 # the kit's rppd model (r3_cmc res_rppd): a segment's flicker noise current kfn |I/W|^afn W / L
 # / f^bfn in A^2/Hz, and its local mismatch, 1.5 %um of the sheet over the root of its area and
-# 0.01 um^1.5 of width and of length, with W the drawn width and 6 nm and L the drawn length in um
+# 0.01 um^1.5 of width and of length, with W the width that the subcircuit passes to the model
+# (obelta.cs) and L the drawn length in um
 RPPD_KFN, RPPD_AFN, RPPD_BFN = 4.601e-11, 1.886, 0.9963
 RPPD_SMM_RSH_PCT, RPPD_SMM_W_UM, RPPD_SMM_L_UM = 1.5, 0.01, 0.01
-RPPD_MODEL_WIDTH_UM = 0.006
 # R's largest signal current: the full input swing across it, S following the inputs
 R_SIGNAL_V = 2 * 0.175
 NOISE_FREQUENCY_HZ = 1e6
@@ -121,7 +121,7 @@ CS_BUDGET = [
 ]
 CS_BUDGET_LIMIT_FF = 65.0
 EXTRACTED = Path("build/extracted/gmcore.spice")
-AC_RUN = Path("build/bench/gmcore/ac/tt_lo")
+AC_RUN = Path(bench.RUN_ROOT) / "gmcore" / "ac" / "tt_lo"
 
 # n-well of MA and MA1 at SP, which the device model leaves out
 WELL_FF = 20.0
@@ -198,9 +198,13 @@ def vgs_at_density(table: gmid.Table, id_per_w: float) -> float:
     return float(np.interp(math.log(id_per_w), np.log(table.id_per_w), table.vgs))
 
 
+def rppd_body_ohm(length_um: float, width_um: float, sheet: float) -> float:
+    """The body of rppd, between its heads."""
+    return sheet * length_um / (width_um + RPPD_WIDTH_GAIN_UM)
+
+
 def rppd_ohm(length_um: float, width_um: float, segments: int, sheet: float) -> float:
-    segment = length_um / segments
-    return segments * (sheet * segment / (width_um + RPPD_WIDTH_GAIN_UM) + 2 * RPPD_END_OHM_UM / width_um)
+    return rppd_body_ohm(length_um, width_um, sheet) + segments * 2 * RPPD_END_OHM_UM / width_um
 
 
 def rppd_length_um(resistance: float, width_um: float, segments: int, sheet: float) -> float:
@@ -232,7 +236,7 @@ def r_violations(width_um: float = R_WIDTH_UM, length_um: float = R_LENGTH_UM) -
 
 def rppd_flicker_a2_hz(current_a: float, width_um: float, segment_um: float, frequency_hz: float) -> float:
     """A segment's flicker noise current density by the kit's model."""
-    drawn = width_um + RPPD_MODEL_WIDTH_UM
+    drawn = width_um + cs.RPPD_INSTANCE_WIDTH_GAIN_UM
     return RPPD_KFN * abs(current_a / drawn) ** RPPD_AFN * drawn / segment_um / frequency_hz**RPPD_BFN
 
 
@@ -243,7 +247,7 @@ def r_noise(width_um: float, length_um: float, segments: int, current_a: float,
     the bodies' noise voltages over R squared: the segment's current over the count, times the
     square of the body's share of the ohms."""
     ohms = rppd_ohm(length_um, width_um, segments, RPPD_SHEET["typ"])
-    body = RPPD_SHEET["typ"] * length_um / (width_um + RPPD_WIDTH_GAIN_UM)
+    body = rppd_body_ohm(length_um, width_um, RPPD_SHEET["typ"])
     segment = (rppd_flicker_a2_hz(current_a, width_um, length_um / segments, frequency_hz) / segments
                * (body / ohms) ** 2)
     white = 4 * BOLTZMANN * TEMPERATURE_K / ohms
@@ -262,11 +266,11 @@ def r_mismatch_pct(width_um: float, length_um: float, segments_per_half: int) ->
     """Sigma of one segment, of one half and of the difference of R's halves, in percent of
     their ohms, from the kit's local mismatch of sheet, width and length."""
     segment = length_um / (2 * segments_per_half)
-    drawn = width_um + RPPD_MODEL_WIDTH_UM
+    drawn = width_um + cs.RPPD_INSTANCE_WIDTH_GAIN_UM
     sheet = RPPD_SMM_RSH_PCT / math.sqrt(segment * drawn)
     width = 100 * RPPD_SMM_W_UM / math.sqrt(segment) / (width_um + RPPD_WIDTH_GAIN_UM)
     length = 100 * RPPD_SMM_L_UM / math.sqrt(drawn) / segment
-    body = RPPD_SHEET["typ"] * segment / (width_um + RPPD_WIDTH_GAIN_UM)
+    body = rppd_body_ohm(segment, width_um, RPPD_SHEET["typ"])
     share = body / (body + 2 * RPPD_END_OHM_UM / width_um)
     one = math.sqrt(sheet**2 + width**2 + length**2) * share
     half = one / math.sqrt(segments_per_half)
@@ -294,29 +298,18 @@ def r_estimates() -> list[dict]:
 def last_extraction(extracted: Path = EXTRACTED, run: Path = AC_RUN) -> dict | None:
     """This layout's C_S parts of side P and cm_gain at tt_lo, from the ac bench's run on the
     last extraction: None where either is missing or the run's netlist is not that extraction.
-    A run that lacks a figure fails."""
+    A run without its log, or whose log lacks a figure or garbles one, fails."""
     extracted, run = ROOT / extracted, ROOT / run
-    copy = run / "cell.spice"
+    copy = run / bench.NETLIST_COPY
     if not extracted.is_file() or not copy.is_file() or copy.read_text() != extracted.read_text():
         return None
     log = run / "run.log"
     if not log.is_file():
         raise ValueError(f"{run}: the ac run on the last extraction has no run.log")
-    printed = {}
-    for line in log.read_text(errors="replace").splitlines():
-        match = ngspice.FIGURE.match(line)
-        if match:
-            printed[match.group(1)] = match.group(2)
     wanted = {part: cs.figure("SP", part) for part in cs.DRAINS}
     wanted.update({"well": "well_sp_ff", "mt_share": "well_sc_ff", "cm_gain": "cm_gain"})
-    found = {}
-    for part, name in wanted.items():
-        if name not in printed:
-            raise ValueError(f"{log}: no {name}")
-        try:
-            found[part] = float(printed[name])
-        except ValueError as error:
-            raise ValueError(f"{log}: {name} = {printed[name]!r} is not a number") from error
+    printed = ngspice.parse(log.read_text(errors="replace"), log, list(wanted.values()))
+    found = {part: printed[name] for part, name in wanted.items()}
     found["mt_share"] *= 0.5
     found.update(cs.plan(extracted.read_text(), "gmcore").static["SP"])
     return found
