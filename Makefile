@@ -2,14 +2,20 @@
 PYTHON ?= python3
 CELLS := gmcore
 
-.PHONY: install all netlists layouts extract ac ac-extracted loop loop-extracted gmid hand test signoff clean
+.PHONY: install all netlists layouts extract ac ac-extracted loop loop-extracted dc cm startup benches build-benches gmid hand test signoff clean
 
 install:
 	$(PYTHON) -m pip install --quiet -e ".[test]"
 
-all: install layouts signoff
+all: install netlists signoff
 
-netlists layouts: $(CELLS:%=build/gds/%.gds)
+layouts: $(CELLS:%=build/gds/%.gds)
+
+# the whole cell's schematic, which has no layout yet
+netlists: layouts cells/gmcell.spice
+
+cells/gmcell.spice: designs/gmcell/sizing.toml cells/gmcell.spice.j2 cells/gmcore.spice.j2 obelta/netlist.py
+	obelta netlist gmcell
 
 build/gds/%.gds: designs/gmcell/sizing.toml cells/%.spice.j2 $(wildcard obelta/*.py obelta/layout/*.py)
 	obelta layout $*
@@ -28,6 +34,19 @@ ac-extracted loop-extracted: extract
 	obelta bench gmcore $(@:-extracted=) --netlist build/extracted/gmcore.spice --workers 2 --csv build/bench/gmcore_$(subst -,_,$@).csv
 	obelta bench gmcore $(@:-extracted=) --crossings --netlist build/extracted/gmcore.spice --workers 2 --csv build/bench/gmcore_$(subst -,_,$@)_crossings.csv
 
+# the gm cell's benches at the corners and at the crossings, on cells/gmcell.spice
+dc cm startup:
+	mkdir -p build/bench
+	obelta bench gmcell $@ --workers 2 --csv build/bench/gmcell_$@.csv
+	obelta bench gmcell $@ --crossings --workers 2 --csv build/bench/gmcell_$@_crossings.csv
+
+# the plain decks that signoff reads, committed, and the copies its [[rebuilt]] check compares
+benches:
+	$(PYTHON) -m obelta.decks
+
+build-benches:
+	$(PYTHON) -m obelta.decks --out build/benches/gmcell
+
 gmid:
 	$(PYTHON) -m obelta.sizing.gmid
 
@@ -37,7 +56,7 @@ hand:
 test:
 	$(PYTHON) -m pytest -q
 
-signoff: layouts
+signoff: netlists build-benches
 	obelta signoff gmcell
 
 clean:

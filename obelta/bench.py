@@ -1,7 +1,8 @@
 """Run one bench of a cell at a set of corners and collect its figures.
 
-Each bench is a module beside this one (obelta.ac, obelta.loop) that renders and reads its own
-deck, as signoff runs it as a command. Here each corner gets its own folder
+gmcore's benches are modules beside this one (obelta.ac, obelta.loop) that render and read
+their own decks, as signoff runs them as commands. The gm cell's benches are decks that signoff
+runs with a post script (obelta.gmcell, obelta.measure). Here each corner gets its own folder
 build/bench/CELL/BENCH/CORNER/ with a copy of the cell netlist and a corner header like
 signoff's, and the runs go to a pool of workers, one ngspice process of one thread each.
 """
@@ -15,20 +16,22 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from obelta import ac, loop, ngspice, wells
+from obelta import ac, gmcell, loop, ngspice, wells
 from obelta import corners as corner_table
 from obelta.benchbase import BenchError, Mos, devices_of, load_sizing, write_header
 from obelta.corners import Corner
+from obelta.measure import MeasureError
 
-FAMILIES = {"gmcore": "gmcell"}
+FAMILIES = {"gmcore": "gmcell", "gmcell": "gmcell"}
 CROSSINGS = "benches/{family}/crossings.toml"
 RUN_ROOT = "build/bench"
 NETLIST_COPY = "cell.spice"
 GDS = "build/gds/{cell}.gds"
 HEADER_COPY = "header.spice"
 BENCHES = {"ac": ac, "loop": loop}
+CELL_BENCHES = {"gmcore": tuple(BENCHES), "gmcell": tuple(gmcell.MEASURES)}
 # the errors a bench run may end in, each of them the run's failure rather than the command's
-RUN_ERRORS = (BenchError, loop.LoopError, wells.WellError, ngspice.NgspiceError, OSError)
+RUN_ERRORS = (BenchError, loop.LoopError, wells.WellError, ngspice.NgspiceError, MeasureError, OSError)
 
 
 @dataclass
@@ -37,6 +40,7 @@ class Result:
     folder: Path
     figures: dict[str, float] = field(default_factory=dict)
     error: str | None = None
+    notes: list[str] = field(default_factory=list)
 
 
 def signal_devices(path: Path, cell: str) -> list[Mos]:
@@ -49,6 +53,8 @@ def signal_devices(path: Path, cell: str) -> list[Mos]:
 
 
 def expected_figures(bench: str, devices: list[Mos], well_nets: list[str] = ()) -> list[str]:
+    if bench in gmcell.MEASURES:
+        return gmcell.figure_names(bench)
     module = BENCHES[bench]
     return module.figure_names(devices, well_nets) if module is ac else module.figure_names()
 
@@ -65,8 +71,8 @@ def bench_template(cell: str, bench: str) -> Path:
         raise BenchError(f"unknown cell {cell!r}, known cells {sorted(FAMILIES)}")
     folder = corner_table.project_root() / "benches" / FAMILIES[cell]
     template = folder / f"{bench}.sp.j2"
-    if bench not in BENCHES or not template.is_file():
-        known = sorted(name for name in BENCHES if (folder / f"{name}.sp.j2").is_file())
+    if bench not in CELL_BENCHES[cell] or not template.is_file():
+        known = sorted(name for name in CELL_BENCHES[cell] if (folder / f"{name}.sp.j2").is_file())
         raise BenchError(f"unknown bench {bench!r} for {cell}, known benches {known}")
     return template
 
@@ -88,7 +94,12 @@ def select_corners(cell: str, names: list[str], crossings: bool) -> list[Corner]
 
 def well_file(cell: str, netlist: str | Path | None, given: str | Path | None, none: bool) -> Path | None:
     """The well file whose junctions a run adds: the one given, or on a netlist other than the
-    cell's schematic the one beside the cell's GDS; none on the schematic or when asked for none."""
+    cell's schematic the one beside the cell's GDS; none on the schematic or when asked for none.
+    The gm cell has no layout yet, so none of its runs takes one."""
+    if cell == gmcell.CELL:
+        if given is not None:
+            raise BenchError(f"{cell} has no layout and so no well file, --wells does not apply")
+        return None
     if none:
         if given is not None:
             raise BenchError("--wells and --no-wells exclude each other")
@@ -120,7 +131,11 @@ def _printed(text: str, names: list[str]) -> dict[str, float]:
 def _run(bench: str, result: Result, sizing: dict, well_file: Path | None, expected: list[str]) -> Result:
     folder = result.folder
     try:
-        result.figures = BENCHES[bench].run(folder / NETLIST_COPY, folder / HEADER_COPY, folder, sizing, well_file)
+        if bench in gmcell.MEASURES:
+            found = gmcell.run(bench, folder / NETLIST_COPY, folder / HEADER_COPY, folder)
+            result.figures, result.notes = found.figures, found.notes
+        else:
+            result.figures = BENCHES[bench].run(folder / NETLIST_COPY, folder / HEADER_COPY, folder, sizing, well_file)
     except RUN_ERRORS as error:
         message = str(error)
         result.error = message if str(folder) in message else f"{folder}: {message}"
@@ -134,15 +149,21 @@ def run_bench(cell: str, bench: str, corners: list[Corner], netlist: Path | None
               sizing_path: str | Path | None = None, workers: int = 4, progress=None,
               well_file: Path | None = None) -> tuple[list[str], list[Mos], list[Result]]:
     """Run the bench at each corner, with the well junctions of well_file where it is given;
-    returns the figure names, the devices and the results."""
+    returns the figure names, the devices and the results. The gm cell's benches take neither a
+    sizing nor a well file, and judge no devices."""
     bench_template(cell, bench)
     root = corner_table.project_root()
     netlist = Path(netlist) if netlist is not None else root / "cells" / f"{cell}.spice"
     if not netlist.is_file():
         raise BenchError(f"no netlist {netlist}")
-    sizing = load_sizing(sizing_path)
+    whole_cell = cell == gmcell.CELL
+    if whole_cell and sizing_path is not None:
+        raise BenchError(f"{cell}'s benches read no sizing, --sizing does not apply")
+    if whole_cell and well_file is not None:
+        raise BenchError(f"{cell} has no layout and so no well file")
+    sizing = None if whole_cell else load_sizing(sizing_path)
     text = netlist.read_text()
-    devices = devices_of(text, netlist, cell)
+    devices = [] if whole_cell else devices_of(text, netlist, cell)
     well_nets = []
     if well_file is not None:
         # the well file and its GDS are checked once here, so that a bad one is the command's error
@@ -188,8 +209,11 @@ def _format(value: float | None) -> str:
 def table(results: list[Result], devices: list[Mos], bench: str) -> str:
     """A row per corner; a bench that prints saturation margins also names the least saturated
     device."""
-    saturation = BENCHES[bench] is ac
-    names = ac.FIGURES if saturation else loop.figure_names()
+    saturation = bench == "ac"
+    if bench in gmcell.MEASURES:
+        names = gmcell.figure_names(bench)
+    else:
+        names = ac.FIGURES if saturation else loop.figure_names()
     header = ["corner", "run"] + names + (["least_saturated"] if saturation else [""])
     rows = [header]
     for result in results:

@@ -85,6 +85,18 @@ def layout(cell: str, sizing: str | None) -> None:
 
 
 @main.command()
+@click.argument("cell")
+@click.option("--sizing", metavar="PATH", help="sizing file (default designs/gmcell/sizing.toml)")
+def netlist(cell: str, sizing: str | None) -> None:
+    """Write the schematic netlist cells/CELL.spice from the sizing."""
+    from obelta import netlist as cells
+
+    with one_line_errors():
+        path = cells.write_netlist(cell, sizing)
+    echo(str(path))
+
+
+@main.command()
 @click.argument("name")
 def signoff(name: str) -> None:
     """Replace this process with `signoff run signoff/NAME.toml`."""
@@ -109,7 +121,8 @@ def bench(cell: str, bench: str, corner_names: tuple[str, ...], crossings: bool,
           csv_path: str | None, workers: int, sizing: str | None, well_path: str | None, no_wells: bool) -> None:
     """Run BENCH of CELL at the locked corners, the named ones or the crossings.
 
-    A netlist other than cells/CELL.spice is taken as extracted, and the junctions of the
+    gmcore's benches are ac and loop, the gm cell's (gmcell) dc, cm and startup. On gmcore a
+    netlist other than cells/gmcore.spice is taken as extracted, and the junctions of the
     layout's n-wells, which the extraction leaves out, are added to it."""
     from obelta import bench as benches
 
@@ -128,6 +141,9 @@ def bench(cell: str, bench: str, corner_names: tuple[str, ...], crossings: bool,
             benches.write_csv(csv_path, results, expected)
         except OSError as error:
             raise click.ClickException(f"cannot write {csv_path}: {error.strerror}") from error
+    for result in results:
+        for note in result.notes:
+            click.echo(f"note: corner {result.corner.name}: {note}", err=True)
     failed = [result for result in results if result.error]
     for result in failed:
         click.echo(f"error: corner {result.corner.name}: {result.error}", err=True)

@@ -20,8 +20,11 @@ ROOT = Path(__file__).resolve().parent.parent
 PORTS = {
     "gmcore": ["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "SC",
                "VBP", "VBN", "VBC", "VBL", "VBLC", "VCMFB", "VTG"],
+    "gmcell": ["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "VCM", "VTUNE"],
 }
-MODELS = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos", "rppd": "rppd", "cmim": "cap_cmim"}
+MODELS = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos", "rppd": "rppd", "rhigh": "rhigh", "cmim": "cap_cmim",
+          "gmcore": "gmcore"}
+KINDS = {"sg13_hv_nmos": "nmos", "sg13_hv_pmos": "pmos"}
 DEFAULT_SIZING = ROOT / "designs/gmcell/sizing.toml"
 # the groups of each sizing section that a cell reads, and their keys; the last key is a count
 NEEDS = {
@@ -31,6 +34,74 @@ NEEDS = {
         "res": (("R", "RZ"), ("w_um", "l_um", "segments")),
         "cap": (("CP", "CSX", "CZ"), ("w_um", "l_um", "units")),
     },
+}
+# the whole cell around gmcore: per device its group and its nets as drain, gate, source, bulk
+GMCELL_MOS = {
+    # reference, constant-gm core
+    "MB1": ("reference", "NG", "NG", "VSS", "VSS"),
+    "MB2": ("reference", "PD", "NG", "RBT", "VSS"),
+    "MB3": ("reference", "PD", "PD", "VDD", "VDD"),
+    "MB4": ("reference", "NG", "PD", "VDD", "VDD"),
+    # reference, VGS over R core
+    "MB5": ("reference", "D5", "G5", "VSS", "VSS"),
+    "MB6": ("reference", "CD", "D5", "G5", "VSS"),
+    "MB7": ("reference", "CD", "CD", "VDD", "VDD"),
+    "MB8": ("reference", "D5", "CD", "VDD", "VDD"),
+    # start-up
+    "MB9": ("startup", None, "VSS", None, "VDD"),
+    "MB10": ("startup", "DET", "NG", "SB", "VSS"),
+    "MB11": ("startup", "SB", "G5", "VSS", "VSS"),
+    "MB12": ("startup", "PD", "DET", "NG", "VSS"),
+    "MB13": ("startup", "VDD", "DET", "D5", "VSS"),
+    # bias replicas of M7, M6, M8, M9 and M5
+    "MB14": ("replicas", "VBN", "PD", "VDD", "VDD"),
+    "MB15": ("replicas", "VBN", "VBN", "VSS", "VSS"),
+    "MB16": ("replicas", "VBC", "CD", "VDD", "VDD"),
+    "MB17": ("replicas", "VBC", "VBC", "KR", "VSS"),
+    "MB18": ("replicas", "KR", "VBC", "VSS", "VSS"),
+    "MB19": ("replicas", "VBL", "NG", "VSS", "VSS"),
+    "MB20": ("replicas", "VBL", "VBL", "VDD", "VDD"),
+    "MB21": ("replicas", "VBLC", "G5", "VSS", "VSS"),
+    "MB22": ("replicas", "VBLC", "VBLC", "QR", "VDD"),
+    "MB23": ("replicas", "QR", "VBLC", "VDD", "VDD"),
+    "MB24": ("replicas", "VBP", "NG", "VSS", "VSS"),
+    "MB25": ("replicas", "VBP", "G5", "VSS", "VSS"),
+    "MB26": ("replicas", "VBP", "VBP", "VDD", "VDD"),
+    # translator
+    "MB27": ("translator", "TD", "VTUNE", "TS", "VSS"),
+    "MB28": ("translator", "TD", "TD", "VDD", "VDD"),
+    "MB29": ("translator", "TN", "TD", "VDD", "VDD"),
+    "MB30": ("translator", "TN", "TN", "VSS", "VSS"),
+    "MB31": ("translator", "VTG", "TN", "VSS", "VSS"),
+    "MB32": ("translator", "VTG", "NG", "VSS", "VSS"),
+    "MB33": ("translator", "VTG", "VTG", "TR", "TR"),
+    # CMFB
+    "MC1": ("cmfb", "CA", "CMS", "CT", "CT"),
+    "MC2": ("cmfb", "VCMFB", "VCM", "CT", "CT"),
+    "MC3": ("cmfb", "CA", "CA", "VSS", "VSS"),
+    "MC4": ("cmfb", "VCMFB", "CA", "VSS", "VSS"),
+    "MC5": ("cmfb", "CT", "VBP", "VDD", "VDD"),
+}
+# resistors from net to net, and capacitors from plus to minus
+GMCELL_RES = {
+    "RB": ("reference", "rppd", "RBT", "VSS"),
+    "RC": ("reference", "rppd", "G5", "VSS"),
+    "RT": ("translator", "rhigh", "TS", "VSS"),
+    "RG": ("translator", "rhigh", "SC", "TR"),
+    "RS1": ("cmfb", "rhigh", "OUTP", "CMS"),
+    "RS2": ("cmfb", "rhigh", "CMS", "OUTN"),
+}
+GMCELL_CAP = {
+    "CR": ("reference", "D5", "VSS"),
+    "CS1": ("cmfb", "OUTP", "CMS"),
+    "CS2": ("cmfb", "OUTN", "CMS"),
+    "CC1": ("cmfb", "OUTP", "VCMFB"),
+    "CC2": ("cmfb", "OUTN", "VCMFB"),
+}
+NEEDS["gmcell"] = {
+    "bias_mos": (tuple(GMCELL_MOS), ("w_um", "l_um", "units")),
+    "res": (tuple(GMCELL_RES), ("w_um", "l_um", "segments")),
+    "cap": (tuple(GMCELL_CAP), ("w_um", "l_um", "units")),
 }
 
 
@@ -58,10 +129,13 @@ class Device:
         return MODELS[self.kind]
 
     def spice(self) -> str:
+        if self.kind == "gmcore":
+            nets = " ".join(self.nets[port] for port in PORTS["gmcore"])
+            return f"X{self.name} {nets} gmcore"
         if self.kind in ("nmos", "pmos"):
             order = ("d", "g", "s", "b")
             values = f"w={self.w_um:g}u l={self.l_um:g}u ng=1"
-        elif self.kind == "rppd":
+        elif self.kind in ("rppd", "rhigh"):
             order = ("1", "2", "bn")
             values = f"w={self.w_um:g}u l={self.l_um:g}u b=0"
         else:
@@ -104,8 +178,14 @@ def check_groups(sizing: dict, path: Path | str, section: str, groups: tuple, ke
 
 def check_sizing(cell: str, sizing: dict, path: Path | str) -> None:
     check_cell(cell)
-    for section, (groups, keys) in NEEDS[cell].items():
-        check_groups(sizing, path, section, groups, keys, cell)
+    for part in (("gmcore", cell) if cell == "gmcell" else (cell,)):
+        for section, (groups, keys) in NEEDS[part].items():
+            check_groups(sizing, path, section, groups, keys, cell)
+    if cell == "gmcell":
+        for name in GMCELL_MOS:
+            model = sizing["bias_mos"][name].get("model")
+            if model not in KINDS:
+                raise SizingError(f"sizing {path}, [bias_mos.{name}]: unknown model {model!r}")
 
 
 def load_sizing(path: Path | str = DEFAULT_SIZING, cell: str = "gmcore") -> dict:
@@ -132,12 +212,12 @@ def _dummies(devices, sizing, name, kind, rail, group, count=2, first=0):
         devices.append(Device(f"D{group}_{index}", kind, nets, size["w_um"], size["l_um"], group, dummy=True))
 
 
-def _chain(devices, name, size, nodes, group):
-    """Series rppd segments through nodes, each of l / segments."""
+def _chain(devices, name, size, nodes, group, kind="rppd"):
+    """Series resistor segments through nodes, each of l / segments."""
     segments = len(nodes) - 1
     for index in range(segments):
         nets = {"1": nodes[index], "2": nodes[index + 1], "bn": "VSS"}
-        devices.append(Device(f"{name}{index}", "rppd", nets, size["w_um"], size["l_um"] / segments, group))
+        devices.append(Device(f"{name}{index}", kind, nets, size["w_um"], size["l_um"] / segments, group))
 
 
 def gmcore_devices(sizing: dict) -> list[Device]:
@@ -213,9 +293,46 @@ def gmcore_devices(sizing: dict) -> list[Device]:
     return devices
 
 
-CELLS = {"gmcore": gmcore_devices}
-# terminals between which a device conducts at DC; a body or a plate does not
-CONDUCTING = {"nmos": ("d", "s"), "pmos": ("d", "s"), "rppd": ("1", "2"), "cmim": ()}
+def gmcell_devices(sizing: dict) -> list[Device]:
+    """The whole cell: gmcore and, around it, the reference with its start-up, the bias
+    replicas, the translator and the CMFB. Devices of several units repeat the instance."""
+    core_ports = {port: port for port in PORTS["gmcore"]}
+    devices = [Device("CORE", "gmcore", core_ports, 0.0, 0.0, "core")]
+
+    for name, (group, drain, gate, source, bulk) in GMCELL_MOS.items():
+        size = sizing["bias_mos"][name]
+        kind = KINDS[size["model"]]
+        units = int(size["units"])
+        if drain is None:
+            # a series chain from the source rail to the drain net
+            chain = [source or "VDD"] + [f"{name}S{index}" for index in range(1, units)] + ["DET"]
+            for index in range(units):
+                nets = {"d": chain[index + 1], "g": gate, "s": chain[index], "b": bulk}
+                devices.append(Device(f"{name}_{index}", kind, nets, size["w_um"], size["l_um"], group))
+            continue
+        for index in range(units):
+            nets = {"d": drain, "g": gate, "s": source, "b": bulk}
+            devices.append(Device(f"{name}_{index}", kind, nets, size["w_um"], size["l_um"], group))
+
+    for name, (group, kind, first, last) in GMCELL_RES.items():
+        size = sizing["res"][name]
+        segments = int(size["segments"])
+        nodes = [first] + [f"{name}N{index}" for index in range(1, segments)] + [last]
+        _chain(devices, f"{name}_", size, nodes, group, kind)
+
+    for name, (group, plus, minus) in GMCELL_CAP.items():
+        size = sizing["cap"][name]
+        for index in range(int(size["units"])):
+            nets = {"plus": plus, "minus": minus}
+            devices.append(Device(f"{name}_{index}", "cmim", nets, size["w_um"], size["l_um"], group))
+    return devices
+
+
+CELLS = {"gmcore": gmcore_devices, "gmcell": gmcell_devices}
+# terminals between which a device conducts at DC; a body or a plate does not. Inside gmcore the
+# outputs and SC reach the rails through its devices, the bias gates and VTG only reach gates.
+CONDUCTING = {"nmos": ("d", "s"), "pmos": ("d", "s"), "rppd": ("1", "2"), "rhigh": ("1", "2"), "cmim": (),
+              "gmcore": ("VDD", "VSS", "OUTP", "OUTN", "SC")}
 
 
 def floating_nets(cell: str, devices: list[Device]) -> list[str]:
@@ -243,15 +360,20 @@ def write_netlist(cell: str, sizing_path: Path | str | None = None, out: Path | 
     check_cell(cell)
     sizing_path = Path(sizing_path or DEFAULT_SIZING)
     out = Path(out or ROOT / f"cells/{cell}.spice")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(netlist_text(cell, sizing_path))
+    return out
+
+
+def netlist_text(cell: str, sizing_path: Path) -> str:
+    """The cell's subcircuit from its template, after the subcircuits that it instantiates."""
     devices = CELLS[cell](load_sizing(sizing_path, cell))
     floating = floating_nets(cell, devices)
     if floating:
         raise CellError(f"{cell}: no DC path from {', '.join(floating)} to a port of the cell")
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(ROOT / "cells"),
                                      undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
-    text = environment.get_template(f"{cell}.spice.j2").render(
-        cell=cell, ports=PORTS[cell], devices=devices,
+    inner = netlist_text("gmcore", sizing_path) if cell == "gmcell" else ""
+    return environment.get_template(f"{cell}.spice.j2").render(
+        cell=cell, ports=PORTS[cell], devices=devices, inner=inner,
         sizing=sizing_path.relative_to(ROOT) if sizing_path.is_relative_to(ROOT) else sizing_path)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(text)
-    return out

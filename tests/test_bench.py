@@ -356,7 +356,7 @@ def invoke(*arguments):
 
 
 @pytest.mark.parametrize("arguments, message", [
-    (["gmcell", "ac"], "unknown cell 'gmcell'"),
+    (["nocell", "ac"], "unknown cell 'nocell'"),
     (["gmcore", "thd"], "unknown bench 'thd'"),
     (["gmcore", "ac", "--corner", "tt_mid"], "unknown corner 'tt_mid'"),
     (["gmcore", "ac", "--crossings", "--corner", "tt_lo"], "unknown corner 'tt_lo'"),
@@ -428,12 +428,14 @@ def test_table_into_a_closed_pipe_ends_as_it_would(tmp_path, monkeypatch, triode
     assert ended == code
 
 
-def test_crossings_are_six_with_the_local_loops_ends():
+def test_crossings_are_seven_with_the_local_loops_ends_and_the_supply_current_end():
     crossings = {corner.name: corner for corner in bench.select_corners("gmcore", [], True)}
-    assert len(crossings) == 6
+    assert len(crossings) == 7
     hot, cold = crossings["ss_lo_hot"], crossings["ff_hi_cold"]
     assert (hot.process, hot.vdd, hot.temp) == ("ss", 2.97, 125)
     assert (cold.process, cold.vdd, cold.temp) == ("ff", 3.63, -40)
+    supply = crossings["ff_hi_hot"]
+    assert (supply.process, supply.vdd, supply.temp, supply.res, supply.cap) == ("ff", 3.63, 125, "bcs", "bcs")
     assert len(bench.select_corners("gmcore", [], False)) == 10
 
 

@@ -116,7 +116,7 @@ def test_module_layout_is_the_command(tmp_path):
     result = subprocess.run([sys.executable, "-m", "obelta.layout", "nosuchcell"], capture_output=True, text=True)
     assert result.returncode == 1
     assert result.stdout == ""
-    assert result.stderr.strip().splitlines() == ["Error: unknown cell 'nosuchcell', known cells ['gmcore']"]
+    assert result.stderr.strip().splitlines() == ["Error: unknown cell 'nosuchcell', known cells ['gmcell', 'gmcore']"]
 
 
 # output into a pipe that the reader has closed, as `| head` leaves it

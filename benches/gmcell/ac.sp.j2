@@ -1,5 +1,7 @@
 * ac bench of {{ cell }}
 {%- set tune_low, tune_high, tune_step = 0.8, 2.0, 0.01 %}
+{%- set output_difference = "i(von) - i(vop)" %}
+{%- set output_peak = "vecmax(abs(i(vop))) + vecmax(abs(i(von)))" %}
 * models, temperature and vdd
 .include {{ header }}
 .include {{ netlist }}

@@ -1,5 +1,7 @@
 * loop bench of {{ cell }}: the local loops broken at the gates of MA1 and MA1P
 {%- set tune_low, tune_high, tune_step = 0.8, 2.0, 0.01 %}
+{%- set output_difference = "i(von) - i(vop)" %}
+{%- set output_peak = "vecmax(abs(i(vop))) + vecmax(abs(i(von)))" %}
 {%- import "tian.inc.j2" as tian %}
 * models, temperature and vdd
 .include {{ header }}

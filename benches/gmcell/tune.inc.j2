@@ -1,7 +1,9 @@
-* gmcore's tuning step, shared by the ac and loop benches of benches/gmcell: sweeps VTUNE,
-* sets it where Gm is 50 uS and measures Gm there by two operating points.
-* It needs the sources VID, VTUNE, VOP and VON, and tune_low, tune_high and tune_step.
-* Gm = (i(VON) - i(VOP)) / (2 vid) is positive: the cell sinks more current at OUTP as INP
+* The tuning step of the benches of benches/gmcell: sweeps VTUNE, sets it where Gm is 50 uS
+* and measures Gm there by two operating points.
+* It needs the sources VID and VTUNE, the node TUNE, tune_low, tune_high and tune_step, and from
+* the bench output_difference, the current sunk at OUTP less that at OUTN, and output_peak, the
+* sum of the largest output currents of a sweep.
+* Gm = output_difference / (2 vid) is positive: the cell sinks more current at OUTP as INP
 * rises. A step of vid from -5 to +5 mV thus gives Gm as the difference over 20 mV.
 
 * tune to 50 uS
@@ -16,15 +18,16 @@ if $tune_off > 0
 {%- endif %}
   alter vid dc = 5m
   dc vtune {{ tune_low }} {{ tune_high }} {{ tune_step }}
-  let tune_up = i(von) - i(vop)
-  let tune_up_peak = vecmax(abs(i(vop))) + vecmax(abs(i(von)))
+  let tune_up = {{ output_difference }}
+  let tune_up_peak = {{ output_peak }}
   set tune_plot = $curplot
   alter vid dc = -5m
   dc vtune {{ tune_low }} {{ tune_high }} {{ tune_step }}
-  let tune_gm = ({$tune_plot}.tune_up - (i(von) - i(vop))) / 20m
+  let tune_gm = ({$tune_plot}.tune_up - ({{ output_difference }})) / 20m
+  set tune_gm_plot = $curplot
   let tune_least = vecmin(tune_gm)
   let tune_most = vecmax(tune_gm)
-  let tune_peak = {$tune_plot}.tune_up_peak + vecmax(abs(i(vop))) + vecmax(abs(i(von)))
+  let tune_peak = {$tune_plot}.tune_up_peak + {{ output_peak }}
   set tune_off = 0
   if tune_least <= 0
     set tune_off = 1
@@ -69,11 +72,11 @@ alter vtune dc = $&vtune_v
 * Gm at the tuned point
 alter vid dc = 5m
 op
-let tuned_up = i(von) - i(vop)
+let tuned_up = {{ output_difference }}
 set tuned_plot = $curplot
 alter vid dc = -5m
 op
-let gm_tuned_us = ({$tuned_plot}.tuned_up - (i(von) - i(vop))) / 20m * 1e6
+let gm_tuned_us = ({$tuned_plot}.tuned_up - ({{ output_difference }})) / 20m * 1e6
 set gm_tuned_plot = $curplot
 print gm_tuned_us
 if gm_tuned_us <= 0

@@ -134,10 +134,37 @@ MODULATION_LIMIT = 0.75
 PEAK_OUTPUT_UA = 8.75
 FF_HI_SCALE = 1.11 * 1.01
 
-# overheads beside the boosters, allocated. M4's units sit at the kit's least width, where it
-# draws about a third more than the 10 um table says (0.46 against 0.35 uA per half at tt in
-# simulation), so the allocations leave room for that.
-OVERHEADS_UA = {"reference and bias replicas": 1.8, "CMFB": 1.2, "translator": 0.8, "start-up": 0.2}
+# M4's units sit at the kit's least width, where it draws about a third more than the 10 um table
+# says (0.46 against 0.35 uA per half at tt in simulation, 1.36 times at ss)
+BOOSTER_DRAW = 1.36
+
+# whole cell: the reference's two currents at tt and 27 C. The constant-gm core runs MB1 and its
+# four-fold MB2 in weak inversion, so I = n VT ln 4 / RB; n is the slope factor that the cell's
+# run at tt_lo gives (0.228 uA through 200 kOhm). The second core sets MB5's VGS across RC.
+REFERENCE_K = 4
+SLOPE_FACTOR = 1.27
+RB_OHM = 200e3
+VGS_MB5_V = 0.663
+RC_OHM = 2.4e6
+# IB3's current-free temperature coefficient: the share of the constant-gm current in it, from
+# the two cores' currents at -40, 27 and 125 C in the same run
+IB3_PTAT_SHARE = 0.37
+# M5's replica and the CMFB's tail, each at this current
+M5_REPLICA_UA = 0.5
+# the translator: MB27 turns VTUNE into a current through RT, mirrored twice into VTG, where it
+# and a small fixed current (MB32) draw from SC through RG and MT's replica MB33
+RT_OHM = 2.4e6
+RG_OHM = 1.9e6
+VGS_MB27_V = 0.65
+VTUNE_TUNED_V = 1.4
+# CMFB sense, 6.7 MOhm each in rhigh so that the pair across the outputs stays above 10 MOhm at
+# bcs for the rout row
+RS_OHM = 6.7e6
+RHIGH_SHEET = {"typ": 1622.0, "bcs": 1219.0, "wcs": 2027.0}
+# start-up: a chain of long pMOS with gates at VSS pulls DET up until both cores run; it draws
+# 0.15 uA at tt and 3.3 V in simulation
+STARTUP_CHAIN = 4
+STARTUP_UA = 0.15
 
 # node voltages of the interim sizing in simulation, tt 3.3 V, ideal bias
 NODES_V = {"SP": 1.92, "XP": 0.61, "YP": 1.21, "DP": 0.65, "GP": 1.52}
@@ -146,7 +173,7 @@ VDD_LOW = 2.97
 # M7's drain, which VBC sets, and M8's drop below VDD, which VBLC sets. M8 runs at a gm/ID
 # near 2, so it needs about 0.65 V of its own.
 CASCODE_NODE_V = 0.30
-LOAD_DROP_V = 0.85
+LOAD_DROP_V = 0.89
 
 # kit mismatch, A_VT in mV um and current factor in % um
 MISMATCH = {"nmos": (7.0, 0.5), "pmos": (4.5, 0.4)}
@@ -584,6 +611,93 @@ def quadrature(terms) -> float:
     return math.sqrt(sum(value * value for value in terms))
 
 
+def rhigh_length_um(resistance: float, width_um: float) -> float:
+    return grid(resistance / RHIGH_SHEET["typ"] * width_um, LAYOUT_GRID_UM)
+
+
+def reference_currents() -> dict:
+    """The two reference currents at tt and 27 C, uA."""
+    ptat = SLOPE_FACTOR * THERMAL_VOLTAGE * math.log(REFERENCE_K) / RB_OHM * 1e6
+    return {"ptat": ptat, "ctat": VGS_MB5_V / RC_OHM * 1e6}
+
+
+def replica(unit: dict, unit_ua: float, replica_ua: float) -> tuple[float, float]:
+    """W and L of a replica at the unit's current density: W scales at the unit's L, and where W
+    would fall under the kit's least, L grows instead."""
+    width = unit["w_um"] * replica_ua / unit_ua
+    if width >= MIN_WIDTH_UM:
+        return grid(width), unit["l_um"]
+    return MIN_WIDTH_UM, grid(unit["l_um"] * MIN_WIDTH_UM / width)
+
+
+def whole_cell(devices: dict, bias: dict) -> tuple[dict, dict]:
+    """The devices around gmcore and the overheads they draw at tt, 3.3 V."""
+    reference = reference_currents()
+    ptat, ctat = reference["ptat"], reference["ctat"]
+    ib1_unit = bias["ib1"] / devices["M7"]["fingers"]
+    ib2_unit = bias["ib2"] / devices["M8"]["fingers"]
+    ib_unit = bias["ib"] / devices["M5"]["fingers"]
+    nmos, pmos = gmid.MODELS["nmos"], gmid.MODELS["pmos"]
+    mirror_p = {"model": pmos, "w_um": 2.0, "l_um": 8.0, "units": 1}
+    mirror_n = {"model": nmos, "w_um": 5.0, "l_um": 2.0, "units": 1}
+    core_n = {"model": nmos, "w_um": 2.0, "l_um": 4.0, "units": 1}
+
+    def mos(model, w_um, l_um, units=1):
+        return {"model": model, "w_um": w_um, "l_um": l_um, "units": units}
+
+    # M5's replica splits its current into the constant-gm share (IB1 and part of IB3) and the rest
+    m5_ptat = M5_REPLICA_UA * (bias["ib1"] + IB3_PTAT_SHARE * bias["ib3"]) / bias["ib"]
+    m5_ctat = M5_REPLICA_UA - m5_ptat
+    parts = {
+        "MB1": mirror_n, "MB2": dict(mirror_n, units=REFERENCE_K), "MB3": mirror_p, "MB4": mirror_p,
+        "MB5": core_n, "MB6": mos(nmos, 2.0, 2.0), "MB7": mirror_p, "MB8": mirror_p,
+        "MB9": mos(pmos, MIN_WIDTH_UM, 50.0, STARTUP_CHAIN), "MB10": mos(nmos, 20.0, 1.0), "MB11": mos(nmos, 10.0, 1.0),
+        "MB12": mos(nmos, 1.0, 1.0), "MB13": mos(nmos, 1.0, 1.0),
+        "MB14": mirror_p, "MB15": mos(nmos, *replica(devices["M7"], ib1_unit, ptat)),
+        "MB16": mirror_p, "MB17": mos(nmos, *replica(devices["M6"], ib1_unit, ctat)),
+        # triode under M6's replica, long enough to hold KR near 0.3 V
+        "MB18": mos(nmos, MIN_WIDTH_UM, 12.0),
+        "MB19": mirror_n, "MB20": mos(pmos, *replica(devices["M8"], ib2_unit, ptat)),
+        "MB21": core_n, "MB22": mos(pmos, *replica(devices["M9"], ib2_unit, ctat)),
+        # triode under M9's replica, long enough to hold QR about 1 V below VDD
+        "MB23": mos(pmos, MIN_WIDTH_UM, 45.0),
+        "MB24": mos(nmos, grid(mirror_n["w_um"] * m5_ptat / ptat), mirror_n["l_um"]),
+        "MB25": mos(nmos, grid(core_n["w_um"] * m5_ctat / ctat), core_n["l_um"]),
+        "MB26": mos(pmos, *replica(devices["M5"], ib_unit, M5_REPLICA_UA)),
+        "MB27": mos(nmos, 2.0, 2.0), "MB28": mirror_p, "MB29": mirror_p, "MB30": mirror_n, "MB31": mirror_n,
+        "MB32": mos(nmos, MIN_WIDTH_UM, 2.0),
+        # MT's replica, wide so that its VSG sits just above threshold
+        "MB33": mos(pmos, 8.0, MT_L_UM, 4),
+        "MC1": mos(pmos, 4.0, 2.0), "MC2": mos(pmos, 4.0, 2.0), "MC3": core_n, "MC4": core_n,
+        "MC5": mos(pmos, *replica(devices["M5"], ib_unit, M5_REPLICA_UA)),
+    }
+    res = {
+        "RB": {"w_um": R_WIDTH_UM, "l_um": rppd_length_um(RB_OHM, R_WIDTH_UM, 4, RPPD_SHEET["typ"]), "segments": 4},
+        "RC": {"w_um": R_WIDTH_UM, "l_um": rppd_length_um(RC_OHM, R_WIDTH_UM, 16, RPPD_SHEET["typ"]), "segments": 16},
+        "RT": {"w_um": R_WIDTH_UM, "l_um": rhigh_length_um(RT_OHM, R_WIDTH_UM), "segments": 4},
+        "RG": {"w_um": R_WIDTH_UM, "l_um": rhigh_length_um(RG_OHM, R_WIDTH_UM), "segments": 4},
+        "RS1": {"w_um": R_WIDTH_UM, "l_um": rhigh_length_um(RS_OHM, R_WIDTH_UM), "segments": 8},
+        "RS2": {"w_um": R_WIDTH_UM, "l_um": rhigh_length_um(RS_OHM, R_WIDTH_UM), "segments": 8},
+    }
+    # CR holds the VGS-over-R core still; CS and CC compensate the CMFB loop
+    cap = {name: {"w_um": side, "l_um": side, "units": 1}
+           for name, side in (("CR", 10.0), ("CS1", 8.0), ("CS2", 8.0), ("CC1", 8.0), ("CC2", 8.0))}
+
+    tuned_ua = (VTUNE_TUNED_V - VGS_MB27_V) / RT_OHM * 1e6
+    overheads = {
+        "constant-gm core": 2 * ptat,
+        "VGS over R core": 2 * ctat,
+        "start-up": STARTUP_UA,
+        "replicas of M7, M6, M8, M9": 2 * ptat + 2 * ctat,
+        "replica of M5": M5_REPLICA_UA,
+        "CMFB": M5_REPLICA_UA,
+        # the third branch, and MB32's, draw from SC inside the core's current
+        f"translator at VTUNE {VTUNE_TUNED_V} V": 2 * tuned_ua,
+    }
+    figures = {"reference": reference, "whole_cell": parts, "overheads_ua": overheads}
+    return {"bias_mos": parts, "res": res, "cap": cap}, figures
+
+
 def hand_sizing(cache: Path = CACHE) -> tuple[dict, dict]:
     bias = currents()
     devices = {name: size_group(kind, bias[current], gm_id, l_um, widest, cache)
@@ -595,9 +709,12 @@ def hand_sizing(cache: Path = CACHE) -> tuple[dict, dict]:
     r_eff = 1e6 / GM_NOMINAL_US
     noise = noise_terms(devices, r_eff)
     offset = offset_terms(devices, r_eff)
-    other_overheads = sum(OVERHEADS_UA.values())
+    cell_sizing, cell_figures = whole_cell(devices, bias)
+    cell_figures["overheads_ua"]["boosters beyond the tables"] = 2 * booster * (BOOSTER_DRAW - 1)
+    other_overheads = sum(cell_figures["overheads_ua"].values())
 
     figures = budget(bias["ib1"], bias["ib2"], bias["ib3"], booster, other_overheads)
+    figures.update(cell_figures)
     figures.update({
         "devices": devices,
         "tuning": rows,
@@ -627,8 +744,11 @@ def hand_sizing(cache: Path = CACHE) -> tuple[dict, dict]:
             "CZ": {"w_um": CZ_SIDE_UM, "l_um": CZ_SIDE_UM, "units": CZ_UNITS},
             "CSX": {"w_um": CSX_SIDE_UM, "l_um": CSX_SIDE_UM, "units": CSX_UNITS},
             "CP": {"w_um": CP_SIDE_UM, "l_um": CP_SIDE_UM, "units": CP_UNITS},
+            **cell_sizing["cap"],
         },
+        "bias_mos": cell_sizing["bias_mos"],
     }
+    sizing["res"].update(cell_sizing["res"])
     return sizing, figures
 
 
@@ -682,7 +802,7 @@ def budget_table(figures: dict) -> str:
         ("core, 2 (IB1 + IB3 + IB2)", f"{figures['core_ua']:.2f} uA", ""),
         ("boosters M3, M4, both halves", f"{figures['booster_ua']:.2f} uA", ""),
     ]
-    rows += [(f"{name}, allocated", f"{value:.2f} uA", "") for name, value in OVERHEADS_UA.items()]
+    rows += [(name, f"{value:.2f} uA", "") for name, value in figures["overheads_ua"].items()]
     rows += [
         ("overheads", f"{figures['overhead_ua']:.2f} uA", f"at most {OVERHEAD_LIMIT_UA:g} uA"),
         ("supply all in, tt 3.3 V", f"{figures['all_in_ua']:.2f} uA", f"at most {SUPPLY_TARGET_UA:g} uA"),
@@ -690,6 +810,11 @@ def budget_table(figures: dict) -> str:
         ("modulation m = 8.75 uA / IB3", f"{figures['modulation']:.3f}", f"at most {MODULATION_LIMIT}"),
     ]
     return table_text(("item", "value", "limit"), rows)
+
+
+def whole_cell_table(parts: dict) -> str:
+    return table_text(("device", "model", "units x W/L (um)"), [
+        (name, part["model"], f"{part['units']} x {part['w_um']:g}/{part['l_um']:g}") for name, part in parts.items()])
 
 
 def headroom_table(rows: list[tuple]) -> str:
@@ -752,6 +877,8 @@ def report(figures: dict, drawn: dict | None = None) -> str:
         f"sinks at every corner, XP at MA2's VGS, DP at M3's VGS, M7's drain at {CASCODE_NODE_V} V\n"
         + sink_table(figures["sink_headroom"]),
         "budget at tt, 3.3 V\n" + budget_table(figures),
+        f"reference at tt, 27 C: constant-gm {figures['reference']['ptat']:.3f} uA, VGS over R"
+        f" {figures['reference']['ctat']:.3f} uA; devices around gmcore\n" + whole_cell_table(figures["whole_cell"]),
         "\n".join([
             "local loop, differential, tt, R_eff 20 kOhm",
             f"C_X {loop['c_x_ff']:.1f} fF (Csx and MA2's gate), C_Y {loop['c_y_ff']:.1f} fF (MA1's gate),"

@@ -25,6 +25,10 @@ Run the tests:
 | `make ac`, `make ac-extracted` | The ac bench at the corners and the crossings, on the schematic or on the netlist that `signoff extract` writes |
 | `obelta bench gmcore loop` | The loop bench: the local loops of gmcore broken at the gates of MA1 and MA1P, by Tian's double injection, with the same options as the ac bench. It prints the unity-gain frequency, phase margin and gain margin of the differential and the common-mode loop. `signoff run` runs the same code (`python3 -m obelta.loop`) on the extracted netlist at the ten corners and judges loop_dm_margin and loop_cm_margin |
 | `make loop`, `make loop-extracted` | The loop bench at the corners and the crossings, on the schematic or on the extracted netlist |
+| `obelta bench gmcell dc`, `cm`, `startup` | The whole cell's benches on cells/gmcell.spice (or `--netlist PATH`) at the ten corners, `--corner NAME` or `--crossings`, with a row per corner and `--csv PATH` as for gmcore. The dc bench prints the tuning range, the least tuning slope, the worst supply current over the control range, the offset and the linear range, the cm bench the worst output common-mode error into the standard load, and the startup bench the settling of the bias current after a 10 µs and a 10 ms supply ramp. Each deck writes its records with wrdata, and obelta.measure computes the figures from them, in process here and as the bench's post script under `signoff run` |
+| `make dc`, `make cm`, `make startup` | The gm cell's benches at the corners and the crossings |
+| `make benches` | Writes the plain decks that `signoff` reads (benches/gmcell/dc.sp, cm.sp, startup.sp) from the same templates. They are committed |
+| `make build-benches` | Writes the same decks into build/benches/gmcell, where the [[rebuilt]] check of `signoff run` compares them with the committed ones. `make signoff` runs it first |
 | `obelta signoff gmcell` | Replaces itself with `signoff run signoff/gmcell.toml` |
 | `obelta size`, `obelta yield`, `obelta views` | Not built yet. They exit with status 2 and stay on signoff/pending |
 | `python3 designs/gmcell/hand.py` | The gm/ID hand sizing. It prints the budget, R's flicker noise and mismatch, and the C_S budget beside this layout's figures from the ac bench's run at tt_lo on the last extraction, and writes designs/gmcell/sizing.toml |
@@ -38,10 +42,10 @@ Two of our checks guard the operating point. ngspice warns of a singular matrix 
 
 | Path | Holds |
 |---|---|
-| obelta/ | The package: cli, corners, ngspice, netlist, sizing, layout, the bench runner (bench) and the benches beside it (ac, loop) over what they share (benchbase, wells, extracted) |
+| obelta/ | The package: cli, corners, ngspice, netlist, sizing, layout, the bench runner (bench) and the benches beside it (ac, loop, and gmcell with its decks and measurements in decks and measure) over what they share (benchbase, wells, extracted) |
 | designs/gmcell/ | hand.py and the sizing it writes |
 | cells/ | Netlist templates and the generated schematic netlists |
-| benches/gmcell/ | Bench templates, the bias block and tuning step they share, and the crossings |
+| benches/gmcell/ | Bench templates, the bias block and tuning step they share, the crossings, and the plain decks that `make benches` writes |
 | signoff/ | gmcell.toml, the locked limits and pending |
 | tests/ | pytest, with tests/cases/ for our own inputs and tests/faults/ for the planted faults that signoff/gmcell.toml names |
 | doc/ | The design review table and reports |

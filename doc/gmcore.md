@@ -98,9 +98,13 @@ confirmed it.
 ## The ac bench
 
 benches/gmcell/ac.sp.j2 runs gmcore with bias from the bench. A fixed 0.206 V across an rppd
-replica gives the 10 µA reference at typical rppd, so the bias follows 1/R of the rppd corner
-with no temperature law of its own. F sources copy it into diode replicas of one unit of M5,
-M7, M8 and M1. The cascode gates come from replicas of M6 and M9 whose sources are held, so
+replica gives the 10 µA reference at typical rppd, so the reference follows 1/R of the rppd
+corner and stays nearly constant over temperature. It feeds IB3 and the output sinks, and a copy
+of it scaled by T/300.15 K feeds IB1 and IB2, the currents of the local loops' branches. These
+are the two laws of the whole cell's reference (subsection The bias laws), and at 27 °C they
+give the same currents. F sources copy them into diode replicas of one unit of M5, M7, M8 and
+M1, where M5's replica takes its IB1 share from the copy and its IB3 share from the reference.
+The cascode gates come from replicas of M6 and M9 whose sources are held, so
 that M7's drain sits at 0.30 V and M8's drain 0.85 V below VDD (the [bias] section of the
 sizing). An ideal translator drives VTG at VGT below SC. Each output is held at VCM by a source
 of its own, and Gm = (i(VON) - i(VOP)) / (2 vid), which is positive at low frequency.
@@ -468,8 +472,8 @@ the digits shown.
 
 The crossings now hold the local loops' own ends: ss at 2.97 V and 125 °C, where the loops are
 slowest, and ff at 3.63 V and -40 °C, where they are fastest, with rppd and cmim at the
-process's own side (wcs at ss, bcs at ff). The bench bias follows 1/R of rppd with no
-temperature law of its own, the zero-TC bias of the studies. On the extracted netlist with the
+process's own side (wcs at ss, bcs at ff). They were first run with the zero-TC bias of the
+studies, in which every bench current followed 1/R of rppd. On the extracted netlist with the
 junctions and R drawn narrow the phase at 5 MHz is -4.74° at ss and 125 °C and +2.35° at ff and
 -40 °C, so both exceed 2°. They stand on signoff/pending as misses (miss:core_ac:ss_lo_hot and
 miss:core_ac:ff_hi_cold) with these figures. The Bias law of the local loops study read
@@ -482,7 +486,7 @@ saturation margin.
 The plan mends the phase with the whole-cell schematic: the loops' branches (IB1 and IB2) take a
 constant-gm current, which rises with temperature so that the transconductances of MA, MA2 and
 MA1 hold. The study put every condition within 2° with IB1 and IB2 scaled by T. The core's
-bench bias is to follow the same laws then; it is not changed in this commit.
+bench bias now follows the same laws, and the subsection The bias laws gives its figures.
 
 Without the junctions (`--no-wells`) the same netlist at tt_lo reads cm_gain 0.645, a phase of
 +0.14° and margins of 56.56° and 80.85°, as at commit efb73c0. The study's baseline, with 35 fF
@@ -535,6 +539,85 @@ smaller CP once the junction is known better, but a CP trimmed for this estimate
 at -2.2° on the netlist as extracted. cm_gain, however, rises by about 0.01 per fF, because at
 low frequency it is just the current that MA1 supplies to the common-mode capacitance at S. With
 the wells counted, the cell misses the cm_gain row.
+
+### The bias laws
+
+The bench bias follows the two laws of the whole cell's reference (section The ac bench). IB1
+and IB2 rise in proportion to T, as the constant-gm current of the loops' branches will, and IB3
+and the output sinks keep the reference's near-zero temperature coefficient. M5 takes its IB1
+share by the first law and its IB3 share by the second, and so do the booster loads M4, whose
+gate is M5's. A deck of the bias block alone at tt and 3.3 V gives these replica currents:
+
+| Temperature | Reference (µA) | Copy for IB1 and IB2 (µA) | M5's replica (µA) | M7's replica (µA) | M8's replica (µA) | M1's replica (µA) |
+|---|---|---|---|---|---|---|
+| -40 °C | 10.09 | 7.84 | 8.13 | 1.57 | 2.16 | 6.56 |
+| 27 °C | 10.00 | 10.00 | 8.50 | 2.00 | 2.75 | 6.50 |
+| 125 °C | 9.80 | 13.00 | 8.97 | 2.60 | 3.58 | 6.37 |
+
+The copy is the reference times 0.777 and 1.327 at the two ends, which is 233.15 K and 398.15 K
+over 300.15 K. At 27 °C the bias is the one the earlier sections used, and the ten corners,
+which are all at 27 °C, read the same figures as with the zero-TC bias to the last digit that
+the benches print.
+
+M8 needs more room once its current rises with T. With its drain held 0.85 V below VDD it
+leaves saturation at ff and 125 °C, and the ac bench fails there. We ran the hot crossings with
+copies of the sizing that differ only in load_drop_v, the drop that the bench allows across M8:
+
+| load_drop_v (V) | M8's margin at ff, 2.97 V, 125 °C (mV) | At ff, 3.63 V, 125 °C (mV) | At ss, 2.97 V, 125 °C (mV) |
+|---|---|---|---|
+| 0.85 | -29.6 | -28.3 | +30.1 |
+| 0.87 | -10.3 | -8.9 | +49.8 |
+| 0.88 | -0.6 | +0.8 | +59.6 |
+| 0.89 | +9.2 | +10.6 | +69.5 |
+| 0.90 | +18.9 | +20.3 | +79.3 |
+
+0.89 V is the least drop on a 10 mV grid that keeps M8 saturated everywhere, and a size change
+of M8 is not needed. M9 gives up the same 40 mV and keeps at least 0.516 V (ff, 2.97 V,
+125 °C). At the ten corners the drop moves the phase by at most 0.0012°, the loop margins by
+0.002° and idd by 0.006 µA. The sizing still holds 0.85 V, because hand.py writes it, so until
+hand.py takes 0.89 V the ac bench fails at the two hot ff crossings.
+
+The figures below come from `obelta bench gmcore ac --crossings --netlist
+build/extracted/gmcore.spice --workers 2 --sizing COPY`, the same with `loop`, and both without
+`--crossings`, where COPY is the sizing with load_drop_v = 0.89 V. They were run on the working
+tree on top of 1253f29, with the well junctions. The zero-TC figures are those of the first table
+of this section (commit 0e6e484). The crossing ff, 3.63 V, 125 °C (ff_hi_hot) is new, and its
+zero-TC figures come from the same benches on the same tree before the bias changed. That run
+repeated the first table's crossings within 0.01 and named the least saturated devices. Each
+cell gives the zero-TC figure first and the new law's second.
+
+| Crossing | Phase at 5 MHz, zero-TC / new law (°) | DM margin (°) | CM margin (°) | idd (µA) | Least margin (V) |
+|---|---|---|---|---|---|
+| tt_lo, res wcs, cap bcs | +0.55 / +0.55 | 54.90 / 54.90 | 74.02 / 74.02 | 41.50 / 41.50 | 0.082 (M7) / 0.082 (M7) |
+| tt_lo, res bcs, cap wcs | +1.15 / +1.16 | 55.73 / 55.73 | 78.33 / 78.33 | 50.62 / 50.62 | 0.067 (M7) / 0.067 (M7) |
+| ss_lo, -40 °C | +0.95 / -0.32 | 58.46 / 57.68 | 74.51 / 80.47 | 41.92 / 38.03 | 0.100 (M7) / 0.117 (M7) |
+| ff_lo, 125 °C | +0.01 / +1.08 | 48.07 / 52.13 | 71.65 / 71.86 | 49.57 / 56.18 | 0.018 (M6) / 0.005 (M7) |
+| ss, 2.97 V, 125 °C | -4.74 / -1.79 | 51.46 / 55.60 | 78.47 / 77.37 | 40.61 / 46.09 | 0.042 (M7) / 0.018 (M7) |
+| ff, 3.63 V, -40 °C | +2.35 / +1.84 | 55.02 / 54.27 | 70.72 / 75.22 | 51.26 / 46.51 | 0.091 (M7) / 0.108 (M7) |
+| ff, 3.63 V, 125 °C | 0.00 / +1.07 | 48.11 / 52.18 | 71.75 / 71.98 | 49.65 / 56.26 | 0.018 (M6) / 0.005 (M7) |
+| Ten corners | -0.62 to +1.75 / -0.62 to +1.75 | 53.54 to 57.07 / 53.54 to 57.07 | 73.43 to 78.87 / 73.43 to 78.87 | 41.47 to 50.72 / 41.48 to 50.72 | 0.070 (M7) / 0.070 (M7) |
+
+Every run tuned to 50.00 µS without a clamp. The phase at every crossing is now within 2°,
+from -1.79° at ss and 125 °C to +1.84° at ff and -40 °C, where the zero-TC bias spread from
+-4.74° to +2.35°. That is what the Bias law of the local loops study found before R was drawn
+narrow (-1.77° and +1.86°). The differential margin at ff and 125 °C rises from 48.07° to
+52.13°, over the 50° aim, because the larger currents there lift the loop's unity-gain
+frequency from 18.5 to 24.6 MHz, and at ss and 125 °C from 13.8 to 18.7 MHz. With the drop
+left at 0.85 V the same runs read the same phase to 0.02° and the same margins to 0.05°, but
+M8 is out of saturation at both hot ff crossings. cm_gain moves by at most 0.01 at a crossing.
+
+The new law leaves less room for M7. At ff and 125 °C M7 keeps 5 mV of saturation margin where
+it kept 30 mV with the zero-TC bias, because its current is a third higher and its drain stays at
+the 0.30 V that the bench holds (cascode_node_v). M8 keeps 9 mV there (11 mV at 3.63 V) and M6
+27 mV. load_drop_v does not move M7's margin, so the whole cell's cascode bias must keep M7's
+drain at least where the bench holds it.
+
+At ff, 3.63 V and 125 °C the core draws 56.26 µA, 6.6 µA more than with the zero-TC bias and
+the most of all seventeen conditions (56.16 µA with the drop at 0.85 V). With the zero-TC bias
+the most was 51.26 µA, at ff, 3.63 V and -40 °C. The supply row's 60 µA applies to the whole
+cell at the ten corners, which are all at 27 °C, where the core draws at most 50.72 µA under
+either law. The hand sizing's 4.69 µA of overheads on top of 56.26 µA would come to about 61 µA,
+though the overheads' own temperature laws are not known yet.
 
 ## Attempts on cm_gain
 
