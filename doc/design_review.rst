@@ -36,16 +36,24 @@ Findings of the first review
      - high
      - The cm bench sweeps ±0.175 V into RL parallel CL, where one-sided sensing shows
        87.5 mV
-     - Not built yet: the cm bench and its run with RS1 cut come with the whole-cell schematic;
-       the cmfb_sense_open_cm fault with the whole-cell layout
+     - The cm bench of the whole cell (``obelta bench gmcell cm``, and output_cm_corners in
+       ``signoff run``): 0.80 to 0.83 mV at the ten corners at commit 6a55a9c.
+       ``tests/test_gmcell_cell.py::test_cm_bench_with_rs1_cut_from_outp_reads_half_the_swing``
+       reads about 87.5 mV with RS1 cut from OUTP, and ``tests/test_gmcell_benches.py`` holds
+       the reading just either side of 50 mV and on a stand-in that senses OUTP alone. The
+       cmfb_sense_open_cm fault waits for the whole-cell layout
+       (unbuilt:gmcell:fault/cmfb_sense_open)
    * - 3
      - Tuning polarity inverted
      - A non-inverting shifter on the pMOS triode MT makes Gm fall as VTUNE rises
      - high
      - An inverting translator referenced to the SP and SN common mode (the midpoint SC of the
        split degeneration R in gmcore), and the row tuning_slope
-     - Not built yet: tuning_slope at every corner comes with the dc bench. gmcore already
-       brings SC out of the split R for the translator
+     - tuning_slope in the dc bench at every corner, judged by ``signoff run`` on the schematic
+       (tuning_slope/schematic): 44.4 to 48.4 µS/V at the ten corners, positive everywhere, at
+       commit 6a55a9c (gm cell schematic report, section Results at the ten corners).
+       ``tests/test_gmcell_benches.py`` holds the least slope just either side of 1 µS/V and at
+       either end of the sweep
    * - 4
      - CMFB loop neither compensated nor measured
      - A real CMFB with 0.1 to 0.2 pF of CM load has negative phase margin that no
@@ -62,8 +70,11 @@ Findings of the first review
      - high
      - A total tuning step that clamps VTUNE, prints gm_tuned_us and runs the analysis, and the
        row gm_tuned
-     - Not built yet: the tuning step and its no-crossing test come with the bench templates;
-       the degeneration_third fault with the stretch benches
+     - The total tuning step through VTUNE (benches/gmcell/tune.inc.j2), shared by every bench
+       that tunes, and the row gm_tuned, met on the schematic at 50.00 µS at the ten corners.
+       ``tests/test_gmcell_benches.py::test_no_crossing_clamps_at_the_nearer_end_and_runs``
+       holds the clamp at either end and the analysis that still runs. The degeneration_third
+       fault comes with the thd bench (unbuilt:gmcell:fault/degeneration_third)
    * - 6
      - pair_narrow cannot fail at the planned offset
      - 3.2 mV times at most 1.155 is 3.7 mV, under the 4 mV limit
@@ -146,8 +157,10 @@ Cases of the second review
        can only turn M1 off, and nothing pulls the outputs down again
      - An output pull-down that does not depend on MA2 and acts when the sensed common mode is
        well above VCM
-     - Not built yet: a transient of cross-coupled cells from outputs at VDD with a supply ramp,
-       with the whole-cell schematic (unbuilt:gmcell:schematic)
+     - The whole cell's CMFB is a pMOS pair whose output VCMFB turns M1 fully on when the
+       sensed common mode is well above VCM, whatever MA2 does (gm cell schematic report,
+       section CMFB). The transient of cross-coupled cells from outputs at VDD and at VSS is the
+       ring bench of the next step (unbuilt:gmcell:bench/ring)
    * - 2
      - The charge pump's replica loop turns UP off at VTUNE = 0 V
      - With the DN replica at 0 V the loop removes the UP current too, and VTUNE never rises
@@ -162,7 +175,12 @@ Cases of the second review
      - Settling is judged against the live operating-point current with an absolute minimum,
        from discharged nodes, for a 10 µs ramp and a ramp of at least 10 ms, and the worse is
        reported
-     - Not built yet: the startup bench, with the whole-cell schematic
+     - The startup bench (``obelta bench gmcell startup``, and the row startup in ``signoff
+       run`` on the schematic): at most 0.33 µs at the ten corners at commit 6a55a9c.
+       ``tests/test_gmcell_cell.py::test_startup_fails_without_the_start_up_circuit`` leaves the
+       bias off on the 10 ms ramp and reads the record's 50 µs, while the operating point still
+       finds the live current; ``tests/test_gmcell_benches.py`` and ``tests/test_measure.py``
+       hold a dead operating point under the floor, a bias that never starts and the worse ramp
    * - 4
      - Excess phase fails when rppd and MIM spread apart
      - The lag follows rppd through g_m1 and the lead follows CP, so rppd high with MIM low adds
@@ -170,8 +188,10 @@ Cases of the second review
      - The crossings study runs res wcs with cap bcs and the reverse, and runs the ac bench
        there
      - ``obelta bench gmcore ac --crossings`` on gmcore's schematic and extracted netlist, with
-       bench bias that follows 1/R of rppd (figures in the gmcore report (gmcore: the two-stage core, its layout and its ac bench)). The dc bench at the crossings
-       waits for the whole cell (unbuilt:gmcell:study/crossings)
+       the cell's bias laws in the bench bias (figures in the gmcore report (gmcore: the
+       two-stage core, its layout and its ac bench), section The bias laws), and ``obelta bench
+       gmcell dc --crossings`` on the whole cell (gm cell schematic report, section Crossings).
+       The whole cell's ac bench comes with the next step
    * - 5
      - The charge pump passes with the wrong current or an oscillating loop
      - A DN sink starved to 2 µA and an UP copied to match read 0% mismatch, and no DC figure
@@ -208,8 +228,10 @@ Review of the core change
        0.8 V), the translator's range kept off the rails
      - ``tests/test_netlist.py::test_tuning_device_bulk_at_sc_and_halves_reversed``; hand.py
        prints R's bounds and MT's gate at the ten corners, held by
-       ``tests/test_hand.py::test_gate_guard_above_vss_just_either_side``. gm_low, gm_high and
-       tuning_slope come with the dc bench of the whole cell
+       ``tests/test_hand.py::test_gate_guard_above_vss_just_either_side``. The whole cell's
+       translator (a replica of MT in its own well, fed from SC) gives gm_low 21.72 to 30.56 µS,
+       gm_high 81.57 to 96.87 µS and a least slope of 44.4 µS/V at the ten corners in the dc
+       bench, judged by ``signoff run`` on the schematic (commit 6a55a9c)
    * - C2
      - guard_ring_removed cannot fail
      - Without the cell's p+ ring every nMOS group keeps its own, so LU.b stays clean
@@ -249,9 +271,14 @@ Review of the core change
      - A T/R reference drew 69.3 µA in the core at ff and 125 °C
      - medium
      - A reference that follows 1/R of rppd with a temperature coefficient near zero
-     - The ac bench's bias follows 1/R of an rppd replica with no temperature law, and its
-       crossings at -40 and 125 °C draw 41.9 and 49.6 µA in the core. The real reference comes
-       with the whole cell (unbuilt:gmcell:schematic)
+     - The whole cell's reference mixes a constant-gm and a VGS-over-R current on rppd into
+       IB3. The dc bench's supply current, worst over the control range, is 55.08 µA at ff_hi
+       and within 60 µA at the five 3.63 V corners (supply_current/schematic in ``signoff
+       run``), and ``tests/test_gmcell_cell.py::test_supply_current_is_the_sum_of_the_branches``
+       holds the reading. At the crossings it is 38.75 µA at ss, 2.97 V, -40 °C and 62.45 µA at
+       ff, 3.63 V, 125 °C, over 60 µA outside the corners, listed under
+       unbuilt:gmcell:study/crossings (gm cell schematic report, section Crossings). thd at the
+       crossings comes with the thd bench
    * - C6
      - The rout stretch row cannot be met
      - RS1 and RS2 of 1 MΩ each put 2 MΩ across the outputs
@@ -289,7 +316,7 @@ Review of the work split
      - The loop bench is the command ``python3 -m obelta.loop``, which reads $SIGNOFF_NETLIST
        and writes a probed copy; ``tests/test_loop.py::test_probe_moves_exactly_the_gates_of_ma1_and_ma1p``
        and the rz_shorted [[fault]], which signoff catches through that copy, cover it. The
-       cmloop bench comes with the whole cell (unbuilt:gmcell:schematic)
+       cmloop bench on the whole cell comes with the next step
    * - W3
      - Issues asked to update pending rows that do not exist
      - The list holds only rows under which something fails, so our own rows enter it only when
@@ -359,8 +386,13 @@ Review of the S node
      - The ac and loop benches at the loops' temperature ends (crossings ss_lo_hot and
        ff_hi_cold, ``obelta bench gmcore ac --crossings`` and ``loop --crossings`` on the
        extracted netlist, commit 0e6e484) show the finding under the bench's zero-TC bias:
-       -4.74° and +2.35°, listed as miss:core_ac:ss_lo_hot and miss:core_ac:ff_hi_cold. Not
-       built yet: the bias laws, with the whole-cell schematic (unbuilt:gmcell:schematic)
+       -4.74° and +2.35° under the zero-TC bias. With the cell's two laws in the bench bias
+       (IB1 and IB2 proportional to T, M8 given 0.89 V) the same benches give -1.79° to +1.84°
+       at the seven crossings (gmcore report, section The bias laws; the working tree that
+       became commit 6a55a9c), and ``tests/test_bias.py`` holds the replica currents at -40, 27
+       and 125 °C. The whole cell's reference gives IB1 and IB2 a constant-gm current
+       (gm cell schematic report, section Reference); the phase of the whole cell comes with
+       its ac bench
    * - S4
      - Sizing trials can't see the junctions
      - A trial's ac bench on the schematic lacks about 25 fF of well and MT share and 35 fF of S

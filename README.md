@@ -2,7 +2,7 @@
 
 obelta sizes, lays out and signs off analog blocks on IHP SG13G2 with the 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos). Its first block is a fully differential, source-degenerated transconductor with common-mode feedback (the gm cell), ported from the 0.35 µm design of the thesis "Design and layout of a source-degenerated transconductor in 0.35 µm CMOS technology". Its second block will be the charge pump of the tuning loop.
 
-Right now the central cell of the transconductor, gmcore, is built from its gm/ID hand sizing into a schematic netlist and a layout, and signed off in DRC, LVS and extraction. Its degeneration R is drawn in rppd 0.5 µm wide, the kit's least. gmcore is the two-stage supertransistor core of the thesis: both halves with their regulated-cascode output sinks, the degeneration R split at its midpoint SC, the tuning device MT, and the compensation Rz, Cz, Csx and CP. Its ac bench runs on the schematic or on the extracted netlist at the ten corners of the specification and at the crossings (the local loops' temperature ends among them), with the bias and the tuning translator supplied by the bench, and prints the common-mode capacitance at each S part by part beside the plan's budget. Its loop bench measures the phase margins of the local loops. Both run on the extracted netlist with the junctions of the n-wells that are not at VDD, which the extraction leaves out, and `signoff` judges cm_gain and both loop margins there. The whole cell, its other benches and the optimiser follow. Everything that is not met or not built yet is listed in signoff/pending.
+The whole cell, gmcell, is drawn as a schematic around gmcore, with its reference and start-up, bias replicas, tuning translator and CMFB, and its dc, cm and startup benches run through obelta and `signoff run` on that schematic. The central cell of the transconductor, gmcore, is built from its gm/ID hand sizing into a schematic netlist and a layout, and signed off in DRC, LVS and extraction. Its degeneration R is drawn in rppd 0.5 µm wide, the kit's least. gmcore is the two-stage supertransistor core of the thesis: both halves with their regulated-cascode output sinks, the degeneration R split at its midpoint SC, the tuning device MT, and the compensation Rz, Cz, Csx and CP. Its ac bench runs on the schematic or on the extracted netlist at the ten corners of the specification and at the crossings (the local loops' temperature ends among them), with the bias and the tuning translator supplied by the bench, and prints the common-mode capacitance at each S part by part beside the plan's budget. Its loop bench measures the phase margins of the local loops. Both run on the extracted netlist with the junctions of the n-wells that are not at VDD, which the extraction leaves out, and `signoff` judges cm_gain and both loop margins there. The whole cell's layout, its other benches and the optimiser follow. Everything that is not met or not built yet is listed in signoff/pending.
 
 ## Set-up
 
@@ -25,6 +25,7 @@ Run the tests:
 | `make ac`, `make ac-extracted` | The ac bench at the corners and the crossings, on the schematic or on the netlist that `signoff extract` writes |
 | `obelta bench gmcore loop` | The loop bench: the local loops of gmcore broken at the gates of MA1 and MA1P, by Tian's double injection, with the same options as the ac bench. It prints the unity-gain frequency, phase margin and gain margin of the differential and the common-mode loop. `signoff run` runs the same code (`python3 -m obelta.loop`) on the extracted netlist at the ten corners and judges loop_dm_margin and loop_cm_margin |
 | `make loop`, `make loop-extracted` | The loop bench at the corners and the crossings, on the schematic or on the extracted netlist |
+| `obelta netlist gmcell` | Writes cells/gmcell.spice, the whole cell's schematic (gmcore and, around it, the reference with its start-up, the bias replicas, the translator and the CMFB), from designs/gmcell/sizing.toml. The cell has no layout yet, so `signoff run` judges its rows on this schematic. `make netlists` runs it with the gmcore layout |
 | `obelta bench gmcell dc`, `cm`, `startup` | The whole cell's benches on cells/gmcell.spice (or `--netlist PATH`) at the ten corners, `--corner NAME` or `--crossings`, with a row per corner and `--csv PATH` as for gmcore. The dc bench prints the tuning range, the least tuning slope, the worst supply current over the control range, the offset and the linear range, the cm bench the worst output common-mode error into the standard load, and the startup bench the settling of the bias current after a 10 µs and a 10 ms supply ramp. Each deck writes its records with wrdata, and obelta.measure computes the figures from them, in process here and as the bench's post script under `signoff run` |
 | `make dc`, `make cm`, `make startup` | The gm cell's benches at the corners and the crossings |
 | `make benches` | Writes the plain decks that `signoff` reads (benches/gmcell/dc.sp, cm.sp, startup.sp) from the same templates. They are committed |

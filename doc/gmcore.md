@@ -574,13 +574,13 @@ copies of the sizing that differ only in load_drop_v, the drop that the bench al
 0.89 V is the least drop on a 10 mV grid that keeps M8 saturated everywhere, and a size change
 of M8 is not needed. M9 gives up the same 40 mV and keeps at least 0.516 V (ff, 2.97 V,
 125 °C). At the ten corners the drop moves the phase by at most 0.0012°, the loop margins by
-0.002° and idd by 0.006 µA. The sizing still holds 0.85 V, because hand.py writes it, so until
-hand.py takes 0.89 V the ac bench fails at the two hot ff crossings.
+0.002° and idd by 0.006 µA. hand.py writes 0.89 V into the sizing since commit 6a55a9c.
 
 The figures below come from `obelta bench gmcore ac --crossings --netlist
 build/extracted/gmcore.spice --workers 2 --sizing COPY`, the same with `loop`, and both without
-`--crossings`, where COPY is the sizing with load_drop_v = 0.89 V. They were run on the working
-tree on top of 1253f29, with the well junctions. The zero-TC figures are those of the first table
+`--crossings`, where COPY is the sizing with load_drop_v = 0.89 V. They were run, with the well
+junctions, on the working tree that became commit 6a55a9c, whose sizing holds the same gmcore
+part as COPY. The zero-TC figures are those of the first table
 of this section (commit 0e6e484). The crossing ff, 3.63 V, 125 °C (ff_hi_hot) is new, and its
 zero-TC figures come from the same benches on the same tree before the bias changed. That run
 repeated the first table's crossings within 0.01 and named the least saturated devices. Each
