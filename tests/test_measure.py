@@ -267,11 +267,20 @@ def test_an_operating_point_record_of_other_than_one_row_fails(tmp_path, rows):
 
 def good_tuning(folder):
     return write(folder / dc.TUNING_RECORD, "v-sweep", TUNE,
-                 {"tune_gm": linear_gm(40.0), "tune_idd_up": np.full(121, 40e-6), "tune_idd_down": np.full(121, 40e-6)})
+                 {"tune_gm": linear_gm(40.0), "tune_idd_up": np.full(121, 40e-6), "tune_idd_down": np.full(121, 40e-6),
+                  "tune_vtg": np.linspace(1.3, 0.46, 121)})
 
 
 def good_transfer(folder):
     return write_outward(folder, dc.TRANSFER_RECORDS, VID, {"sense": tanh_transfer()})
+
+
+def test_translator_output_is_read_at_either_end_of_the_range(tmp_path):
+    good_tuning(tmp_path)
+    good_transfer(tmp_path)
+    figures = dc.measure(tmp_path).figures
+    assert figures["vtg_at_vtune_low_v"] == pytest.approx(1.3)
+    assert figures["vtg_at_vtune_high_v"] == pytest.approx(0.46)
 
 
 def test_good_records_give_every_dc_figure(tmp_path):
@@ -287,10 +296,11 @@ def test_good_records_give_every_dc_figure(tmp_path):
     (lambda text: text.replace("tune_idd_down", "tune_idd"), "columns"),
     (lambda text: text.replace("v-sweep", "time"), "columns"),
     (lambda text: text.replace(" tune_idd_down", ""), "columns"),
-    (lambda text: text.replace("4.00000000e-05\n", "4.00000000e-05 1\n", 1), "5 columns, expected 4"),
-    (lambda text: text.replace("4.00000000e-05\n", "4.0e-05x\n", 1), "not a number"),
-    (lambda text: text.replace("4.00000000e-05\n", "nan\n", 1), "not finite"),
-    (lambda text: text.replace("4.00000000e-05\n", "inf\n", 1), "not finite"),
+    (lambda text: text.replace("1.30000000e+00\n", "1.30000000e+00 1\n", 1), "6 columns, expected 5"),
+    (lambda text: text.replace("1.30000000e+00\n", "1.3x\n", 1), "not a number"),
+    (lambda text: text.replace("1.30000000e+00\n", "nan\n", 1), "not finite"),
+    (lambda text: text.replace("1.30000000e+00\n", "inf\n", 1), "not finite"),
+    (lambda text: text.replace(" tune_vtg", ""), "columns"),
     (lambda text: "\n".join(text.splitlines()[:61]) + "\n", "60 points, the sweep 0.8 to 2 has 121"),
     (lambda text: text.split("\n", 1)[0] + "\n", "0 rows"),
     (lambda text: text.replace("8.00000000e-01", "7.00000000e-01", 1), "does not run from 0.8 to 2"),

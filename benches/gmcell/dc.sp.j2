@@ -39,7 +39,8 @@ set wr_vecnames
 setplot $tune_gm_plot
 let tune_idd_up = -{$tune_plot}.i(vdd)
 let tune_idd_down = -i(vdd)
-wrdata {{ records.tuning }} tune_gm tune_idd_up tune_idd_down
+let tune_vtg = v(xdut.vtg)
+wrdata {{ records.tuning }} tune_gm tune_idd_up tune_idd_down tune_vtg
 
 * transfer at the tuned point, from vid = 0 outward to either end
 dc vid 0 -{{ transfer_span }} -{{ transfer_step }}

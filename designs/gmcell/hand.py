@@ -151,6 +151,10 @@ RC_OHM = 2.4e6
 IB3_PTAT_SHARE = 0.37
 # M5's replica and the CMFB's tail, each at this current
 M5_REPLICA_UA = 0.5
+# Trims of the replicas' W (M7, M5) and L (M8) from the cell's run at tt and 3.3 V, where the
+# replicas as scaled gave IB1 16% over, IB2 9% under and M5 2% under their values: the
+# mirrors and the replicas sit at other drain voltages than the devices they copy.
+REPLICA_TRIM = {"M7": 1.16, "M8": 1.098, "M5": 0.978}
 # the translator: MB27 turns VTUNE into a current through RT, mirrored twice into VTG, where it
 # and a small fixed current (MB32) draw from SC through RG and MT's replica MB33
 RT_OHM = 2.4e6
@@ -621,13 +625,14 @@ def reference_currents() -> dict:
     return {"ptat": ptat, "ctat": VGS_MB5_V / RC_OHM * 1e6}
 
 
-def replica(unit: dict, unit_ua: float, replica_ua: float) -> tuple[float, float]:
+def replica(unit: dict, unit_ua: float, replica_ua: float, trim: float = 1.0) -> tuple[float, float]:
     """W and L of a replica at the unit's current density: W scales at the unit's L, and where W
-    would fall under the kit's least, L grows instead."""
+    would fall under the kit's least, L grows instead. trim widens it, or where L grew,
+    lengthens it."""
     width = unit["w_um"] * replica_ua / unit_ua
     if width >= MIN_WIDTH_UM:
-        return grid(width), unit["l_um"]
-    return MIN_WIDTH_UM, grid(unit["l_um"] * MIN_WIDTH_UM / width)
+        return grid(width * trim), unit["l_um"]
+    return MIN_WIDTH_UM, grid(unit["l_um"] * MIN_WIDTH_UM / width * trim)
 
 
 def whole_cell(devices: dict, bias: dict) -> tuple[dict, dict]:
@@ -653,17 +658,17 @@ def whole_cell(devices: dict, bias: dict) -> tuple[dict, dict]:
         "MB5": core_n, "MB6": mos(nmos, 2.0, 2.0), "MB7": mirror_p, "MB8": mirror_p,
         "MB9": mos(pmos, MIN_WIDTH_UM, 50.0, STARTUP_CHAIN), "MB10": mos(nmos, 20.0, 1.0), "MB11": mos(nmos, 10.0, 1.0),
         "MB12": mos(nmos, 1.0, 1.0), "MB13": mos(nmos, 1.0, 1.0),
-        "MB14": mirror_p, "MB15": mos(nmos, *replica(devices["M7"], ib1_unit, ptat)),
+        "MB14": mirror_p, "MB15": mos(nmos, *replica(devices["M7"], ib1_unit, ptat, REPLICA_TRIM["M7"])),
         "MB16": mirror_p, "MB17": mos(nmos, *replica(devices["M6"], ib1_unit, ctat)),
         # triode under M6's replica, long enough to hold KR near 0.3 V
         "MB18": mos(nmos, MIN_WIDTH_UM, 12.0),
-        "MB19": mirror_n, "MB20": mos(pmos, *replica(devices["M8"], ib2_unit, ptat)),
+        "MB19": mirror_n, "MB20": mos(pmos, *replica(devices["M8"], ib2_unit, ptat, REPLICA_TRIM["M8"])),
         "MB21": core_n, "MB22": mos(pmos, *replica(devices["M9"], ib2_unit, ctat)),
         # triode under M9's replica, long enough to hold QR about 1 V below VDD
         "MB23": mos(pmos, MIN_WIDTH_UM, 45.0),
         "MB24": mos(nmos, grid(mirror_n["w_um"] * m5_ptat / ptat), mirror_n["l_um"]),
         "MB25": mos(nmos, grid(core_n["w_um"] * m5_ctat / ctat), core_n["l_um"]),
-        "MB26": mos(pmos, *replica(devices["M5"], ib_unit, M5_REPLICA_UA)),
+        "MB26": mos(pmos, *replica(devices["M5"], ib_unit, M5_REPLICA_UA, REPLICA_TRIM["M5"])),
         "MB27": mos(nmos, 2.0, 2.0), "MB28": mirror_p, "MB29": mirror_p, "MB30": mirror_n, "MB31": mirror_n,
         "MB32": mos(nmos, MIN_WIDTH_UM, 2.0),
         # MT's replica, wide so that its VSG sits just above threshold

@@ -4,7 +4,8 @@ transfer of the sense current over vid at the tuned VTUNE.
 gm_min_us and gm_max_us are Gm at VTUNE 0.8 and 2.0 V. tuning_slope_us_per_v is the least
 slope of Gm over any 0.1 V span of the sweep, ten of its steps, so that the solver's rounding
 in a single 10 mV step cannot pass for a flat spot. idd_ua is the largest supply current of
-both sweeps.
+both sweeps. vtg_at_vtune_low_v and vtg_at_vtune_high_v are MT's gate, the translator's
+output, at VTUNE 0.8 and 2.0 V, so that its distance from the rails can be read.
 
 offset_mv is the differential input vid = V(INP) - V(INN) at which the sense current is zero.
 A source of +3 mV in series with INP, which raises the cell's vid by 3 mV, thus reads -3 mV.
@@ -33,7 +34,8 @@ SLOPE_SPAN = 0.1
 SLOPE_HALF_WIDTH = 0.005
 LINEAR_FROM = 0.010
 LINEAR_TOLERANCE = 0.01
-FIGURES = ["gm_min_us", "gm_max_us", "tuning_slope_us_per_v", "idd_ua", "offset_mv", "lin_range_mv"]
+FIGURES = ["gm_min_us", "gm_max_us", "tuning_slope_us_per_v", "idd_ua", "vtg_at_vtune_low_v", "vtg_at_vtune_high_v",
+           "offset_mv", "lin_range_mv"]
 RECORDS = [TUNING_RECORD, *TRANSFER_RECORDS]
 
 
@@ -100,9 +102,10 @@ def transfer(vid: np.ndarray, current: np.ndarray) -> dict[str, float]:
 def measure(folder: str | Path) -> Measurement:
     folder = Path(folder)
     path = folder / TUNING_RECORD
-    swept = read_record(path, ["tune_gm", "tune_idd_up", "tune_idd_down"], "v-sweep")
+    swept = read_record(path, ["tune_gm", "tune_idd_up", "tune_idd_down", "tune_vtg"], "v-sweep")
     check_sweep(path, swept["scale"], TUNE_LOW, TUNE_HIGH, TUNE_STEP)
     figures = tuning(swept["scale"], swept["tune_gm"], [swept["tune_idd_up"], swept["tune_idd_down"]])
+    figures.update(vtg_at_vtune_low_v=float(swept["tune_vtg"][0]), vtg_at_vtune_high_v=float(swept["tune_vtg"][-1]))
 
     swept = read_outward(folder, TRANSFER_RECORDS, ["sense"], TRANSFER_SPAN, TRANSFER_STEP)
     figures.update(transfer(swept["scale"], swept["sense"]))

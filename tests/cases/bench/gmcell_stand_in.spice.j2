@@ -43,6 +43,8 @@ BDD VDD VSS I = v(ALIVE) * 1e-6 * ({{ idd_low_ua }} + ({{ idd_high_ua }} - {{ id
 RIN INP INN 1G
 RCM VCM VSS 1G
 * the nets that the benches' operating-point guess names in the real cell
+* MT's gate, falling with VTUNE as the translator's does
+BVTG VTG VSS V = 1.3 - 0.7 * (v(VTUNE) - 0.8)
 {%- for net in ("NG", "G5", "PD", "CD", "VBP", "SC") %}
 RGUESS{{ net }} {{ net }} VSS 1meg
 {%- endfor %}
