@@ -37,7 +37,7 @@ Findings of the first review
      - The cm bench sweeps ±0.175 V into RL parallel CL, where one-sided sensing shows
        87.5 mV
      - The cm bench of the whole cell (``obelta bench gmcell cm``, and output_cm_corners in
-       ``signoff run``): 0.80 to 0.83 mV at the ten corners at commit 6a55a9c.
+       ``signoff run``): 0.84 to 0.87 mV at the ten corners at commit 1869a85.
        ``tests/test_gmcell_cell.py::test_cm_bench_with_rs1_cut_from_outp_reads_half_the_swing``
        reads about 87.5 mV with RS1 cut from OUTP, and ``tests/test_gmcell_benches.py`` holds
        the reading just either side of 50 mV and on a stand-in that senses OUTP alone. The
@@ -50,8 +50,8 @@ Findings of the first review
      - An inverting translator referenced to the SP and SN common mode (the midpoint SC of the
        split degeneration R in gmcore), and the row tuning_slope
      - tuning_slope in the dc bench at every corner, judged by ``signoff run`` on the schematic
-       (tuning_slope/schematic): 44.4 to 48.4 µS/V at the ten corners, positive everywhere, at
-       commit 6a55a9c (gm cell schematic report, section Results at the ten corners).
+       (tuning_slope/schematic): 44.4 to 48.3 µS/V at the ten corners, positive everywhere, at
+       commit 1869a85 (gm cell schematic report, section Results at the ten corners).
        ``tests/test_gmcell_benches.py`` holds the least slope just either side of 1 µS/V and at
        either end of the sweep
    * - 4
@@ -176,7 +176,7 @@ Cases of the second review
        from discharged nodes, for a 10 µs ramp and a ramp of at least 10 ms, and the worse is
        reported
      - The startup bench (``obelta bench gmcell startup``, and the row startup in ``signoff
-       run`` on the schematic): at most 0.33 µs at the ten corners at commit 6a55a9c.
+       run`` on the schematic): at most 0.38 µs at the ten corners at commit 1869a85.
        ``tests/test_gmcell_cell.py::test_startup_fails_without_the_start_up_circuit`` leaves the
        bias off on the 10 ms ramp and reads the record's 50 µs, while the operating point still
        finds the live current; ``tests/test_gmcell_benches.py`` and ``tests/test_measure.py``
@@ -229,9 +229,10 @@ Review of the core change
      - ``tests/test_netlist.py::test_tuning_device_bulk_at_sc_and_halves_reversed``; hand.py
        prints R's bounds and MT's gate at the ten corners, held by
        ``tests/test_hand.py::test_gate_guard_above_vss_just_either_side``. The whole cell's
-       translator (a replica of MT in its own well, fed from SC) gives gm_low 21.72 to 30.56 µS,
-       gm_high 81.57 to 96.87 µS and a least slope of 44.4 µS/V at the ten corners in the dc
-       bench, judged by ``signoff run`` on the schematic (commit 6a55a9c)
+       translator (a replica of MT in its own well, fed from SC) gives gm_low 21.71 to 30.54 µS,
+       gm_high 81.50 to 96.78 µS and a least slope of 44.4 µS/V at the ten corners in the dc
+       bench, with MT's gate from 0.40 to 1.21 V, judged by ``signoff run`` on the schematic
+       (commit 1869a85)
    * - C2
      - guard_ring_removed cannot fail
      - Without the cell's p+ ring every nMOS group keeps its own, so LU.b stays clean
@@ -272,10 +273,10 @@ Review of the core change
      - medium
      - A reference that follows 1/R of rppd with a temperature coefficient near zero
      - The whole cell's reference mixes a constant-gm and a VGS-over-R current on rppd into
-       IB3. The dc bench's supply current, worst over the control range, is 55.08 µA at ff_hi
+       IB3. The dc bench's supply current, worst over the control range, is 57.01 µA at ff_hi
        and within 60 µA at the five 3.63 V corners (supply_current/schematic in ``signoff
        run``), and ``tests/test_gmcell_cell.py::test_supply_current_is_the_sum_of_the_branches``
-       holds the reading. At the crossings it is 38.75 µA at ss, 2.97 V, -40 °C and 62.45 µA at
+       holds the reading. At the crossings it is 39.97 µA at ss, 2.97 V, -40 °C and 64.77 µA at
        ff, 3.63 V, 125 °C, over 60 µA outside the corners, listed under
        unbuilt:gmcell:study/crossings (gm cell schematic report, section Crossings). thd at the
        crossings comes with the thd bench

@@ -177,3 +177,31 @@ def test_supply_current_is_the_sum_of_the_branches(dc_run, tmp_path):
     found = ngspice.run(path, ["branches_high", "branches_low"])
     assert figures["idd_ua"] == pytest.approx(max(found.values()), rel=0.005)
     assert found["branches_high"] > found["branches_low"]
+
+
+# the replicas against the core's currents
+
+def test_core_currents_at_tt_and_3v3_are_the_sizing_s(tmp_path):
+    sizing = tomllib.loads(netlist.DEFAULT_SIZING.read_text())
+    core = sizing["core"]
+    devices = {"m5": ("xm5", "pmos"), "m7": ("xm7", "nmos"), "m8": ("xm8", "pmos"), "ma1": ("xma1", "pmos")}
+    units = {name: sizing["mos"][instance[1:].upper()]["fingers"] for name, (instance, _) in devices.items()}
+    corner = corners.Corner("tt_3v3", "tt", 3.3, 27, "typ", "typ")
+    write_header(tmp_path / "header.spice", corner)
+    shutil.copy(CELL, tmp_path / "cell.spice")
+    lines = [f"let i_{name} = abs(@n.xdut.xcore.{instance}_a0.nsg13_hv_{kind}[ids]) * {units[name]} * 1e6\nprint i_{name}"
+             for name, (instance, kind) in devices.items()]
+    deck = "\n".join([
+        "* core currents of gmcell at tt and 3.3 V, tuned near 50 uS",
+        f".include {tmp_path / 'header.spice'}", ".include cell.spice", ".param vcm=1.2",
+        "VDD VDD 0 {vdd}", "VSS VSS 0 0", "VCM CM 0 {vcm}", "VTUNE TUNE 0 1.245", "VSENSE OUTN OUTP 0",
+        "XDUT VDD VSS CM CM OUTP OUTN CM TUNE gmcell",
+        (ROOT / "benches/gmcell/guess.inc.j2").read_text().split("\n", 2)[2].replace("{{", "{").replace("}}", "}"),
+        ".control", "op", *lines, ".endc", ".end", "",
+    ])
+    found = ngspice.run(ngspice.render(deck, {}, tmp_path), [f"i_{name}" for name in devices])
+    # per half: M5 carries IB1 + IB3, M7 IB1, M8 IB2, MA1 what the CMFB leaves, IB3 less a share of the translator's
+    assert found["i_m5"] == pytest.approx(core["ib1_ua"] + core["ib3_ua"], rel=0.02)
+    assert found["i_m7"] == pytest.approx(core["ib1_ua"], rel=0.02)
+    assert found["i_m8"] == pytest.approx(core["ib2_ua"], rel=0.02)
+    assert found["i_ma1"] == pytest.approx(core["ib3_ua"], rel=0.02)

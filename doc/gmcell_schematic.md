@@ -6,7 +6,7 @@ reference's two currents, the inverting translator from VTUNE to MT's gate, and 
 feedback that drives M1's gate. Only the bench drives VDD, VSS, VCM, VTUNE and the inputs. The
 cell has no layout yet, so every figure here is on the schematic, cells/gmcell.spice, which
 `obelta netlist gmcell` writes from designs/gmcell/sizing.toml. Every figure names the command
-and the commit that made it. Unless a section says otherwise, that is commit 6a55a9c.
+and the commit that made it. Unless a section says otherwise, that is commit 1869a85.
 
 ## Ports
 
@@ -39,6 +39,14 @@ IB1 + IB3, so its replica MB26 is fed by two nMOS sinks: MB24 from the constant-
 IB1 and that part of IB3, and MB25 from the second core for the rest. IB3 itself is what the
 CMFB leaves in M1, which is M5's current less IB1.
 
+Each replica is scaled from the device it copies to the reference's current, at the same L
+where the kit's least width allows and at a longer L where it does not (M8 and M9). As scaled,
+the replicas gave IB1 16% over, IB2 9% under and M5 2% under their values at tt and 3.3 V,
+because the mirrors and the replicas sit at other drain voltages than the devices they copy.
+hand.py trims M7's and M5's replicas in W and M8's in L by those factors, and
+tests/test_gmcell_cell.py::test_core_currents_at_tt_and_3v3_are_the_sizing_s holds M5, M7, M8
+and MA1 within 2% of 17, 4, 5.5 and 13 µA per half.
+
 The cascode gates come from replicas stacked on a device in triode: M6's replica MB17 sits on
 MB18 (0.3/12 µm), whose gate is VBC too, so that M7's drain lands near 0.3 V, and M9's
 replica MB22 hangs from MB23 (0.3/45 µm) so that M8 gets about 1 V. Both stacks take the
@@ -49,9 +57,9 @@ our trials and M6 left saturation at ff and 125 °C.
 The start-up is a chain of four long pMOS (0.3/50 µm, gates at VSS) that pulls DET up while
 either core is off. DET then turns on MB12, which pulls the constant-gm core's pMOS gate
 down into MB1, and MB13, which lifts MB6's gate. Once both cores run, MB10 and MB11 in series
-pull DET down, and the chain's current is all that is left (hand.py counts 0.15 µA). An earlier version pulled the second core's pMOS
-gate to VSS instead of lifting MB6's gate, which held that core off and the first one far
-above its current.
+pull DET down, and the chain's current is all that is left (hand.py counts 0.15 µA). An
+earlier version pulled the second core's pMOS gate to VSS instead of lifting MB6's gate,
+which held that core off and the first one far above its current.
 
 ## Translator
 
@@ -61,8 +69,8 @@ mirror into VTG. There it and a small constant-gm current (MB32) flow from SC th
 VSG(MB33) plus I RG below SC. It falls as VTUNE rises, and because MB33 is an MT in its own
 well at the same L, the offset follows MT's threshold over the corners. MB33 is four units of
 8/2 µm, wide enough to sit just above threshold at the low end. RG sets the gain. The current
-drawn from SC, 0.05 to 0.55 µA, comes out of both S nodes alike and the CMFB takes it out of
-M1, so it only moves IB3 by a fraction of a µA.
+drawn from SC, about 0.6 µA at VTUNE 2.0 V by hand.py's estimate, comes out of both S nodes
+alike and the CMFB takes it out of M1, so it only moves IB3 by a fraction of a µA.
 
 ## CMFB
 
@@ -76,7 +84,8 @@ like a two-stage amplifier. CC1 and CC2 (8 µm of cmim each) from the outputs to
 the poles, and CS1 and CS2 (8 µm) across the sense resistors keep the sense midpoint from
 making a pole with MC1's gate. We chose the values with a loop probe outside the project's
 benches. Its figures are not recorded here, because the cmloop bench of the next step
-measures the loop at the ten corners. The plain loop without CC and CS had a negative margin.
+measures the loop at the ten corners. In that probe the loop without CC and CS had a negative
+margin.
 
 RS1 and RS2 are 6.7 MΩ each, 2,065 µm of rhigh 0.5 µm wide in eight segments, so the pair
 across the outputs stays at 10 MΩ at bcs, where rhigh is 25% low. That is what the rout
@@ -92,95 +101,102 @@ drew. CS and CC add about 75 fF across the outputs.
 cores 1.01, the replicas of M5 to M9 1.51, the CMFB 0.50, the translator 0.63 at VTUNE 1.4 V
 and the start-up 0.15. All in that is 49.73 µA against the 50 µA target. The translator's
 third branch draws from SC, inside the core's current. The dc bench's worst supply current
-over the control range, at VTUNE 2.0 V, is in the table below, with a test that holds it to
-the sum of the branch currents at the operating point
-(tests/test_gmcell_cell.py::test_supply_current_is_the_sum_of_the_branches).
+over the control range, at VTUNE 2.0 V where the translator draws most, is 48.76 µA at tt_lo and
+51.57 µA at tt_hi, and a test holds that reading to the sum of the branch currents at the
+operating point (tests/test_gmcell_cell.py::test_supply_current_is_the_sum_of_the_branches).
 
 ## Results at the ten corners
 
-`obelta bench gmcell dc` and `obelta bench gmcell cm` (make dc, make cm) at commit 6a55a9c.
-Every run tuned to 50 µS without a clamp.
+`obelta bench gmcell dc` and `obelta bench gmcell cm` (make dc, make cm) at commit 1869a85.
+Every run tuned to 50 µS without a clamp. VTG is MT's gate, the translator's output, at the two
+ends of the control range. The offset read between -4.4e-08 and +7.7e-08 mV, which is that of
+a cell whose halves match exactly; its spread comes from the mismatch samples below.
 
-| Corner | VTUNE at 50 µS (V) | gm_tuned (µS) | gm_low (µS) | gm_high (µS) | Least slope (µS/V) | idd, worst (µA) | Offset (mV) | Linear range (mV) | vocm_err (mV) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt_lo | 1.247 | 50.00 | 25.60 | 88.82 | 46.7 | 47.14 | -3.8e-08 | 235 | 0.80 |
-| tt_hi | 1.242 | 50.00 | 25.83 | 89.09 | 46.7 | 49.84 | 4.5e-08 | 249 | 0.82 |
-| ss_lo | 1.353 | 50.00 | 21.72 | 81.57 | 44.4 | 43.28 | -4.3e-08 | 222 | 0.81 |
-| ss_hi | 1.348 | 50.00 | 21.91 | 81.83 | 44.7 | 45.69 | 4.6e-09 | 234 | 0.83 |
-| ff_lo | 1.140 | 50.00 | 30.31 | 96.58 | 48.4 | 52.01 | 1.4e-10 | 252 | 0.81 |
-| ff_hi | 1.136 | 50.00 | 30.56 | 96.87 | 48.4 | 55.08 | 1.1e-08 | 268 | 0.83 |
-| sf_lo | 1.262 | 50.00 | 24.66 | 88.88 | 48.1 | 47.80 | -6.3e-08 | 241 | 0.80 |
-| sf_hi | 1.257 | 50.00 | 24.88 | 89.17 | 48.1 | 50.53 | 8.4e-09 | 255 | 0.82 |
-| fs_lo | 1.232 | 50.00 | 26.61 | 88.64 | 45.2 | 46.46 | -2.9e-08 | 229 | 0.81 |
-| fs_hi | 1.227 | 50.00 | 26.83 | 88.92 | 45.2 | 49.14 | -3.9e-09 | 243 | 0.83 |
+| Corner | VTUNE at 50 µS (V) | gm_tuned (µS) | gm_low (µS) | gm_high (µS) | Least slope (µS/V) | idd, worst (µA) | VTG at 0.8 V (V) | VTG at 2.0 V (V) | Linear range (mV) | vocm_err (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt_lo | 1.248 | 50.00 | 25.59 | 88.74 | 46.6 | 48.76 | 1.187 | 0.433 | 255 | 0.84 |
+| tt_hi | 1.243 | 50.00 | 25.82 | 89.01 | 46.6 | 51.57 | 1.186 | 0.432 | 270 | 0.86 |
+| ss_lo | 1.354 | 50.00 | 21.71 | 81.50 | 44.4 | 44.75 | 1.214 | 0.463 | 239 | 0.84 |
+| ss_hi | 1.349 | 50.00 | 21.90 | 81.76 | 44.6 | 47.26 | 1.213 | 0.462 | 253 | 0.86 |
+| ff_lo | 1.141 | 50.00 | 30.29 | 96.49 | 48.3 | 53.82 | 1.159 | 0.404 | 274 | 0.84 |
+| ff_hi | 1.136 | 50.00 | 30.54 | 96.78 | 48.3 | 57.01 | 1.159 | 0.403 | 290 | 0.87 |
+| sf_lo | 1.263 | 50.00 | 24.65 | 88.81 | 48.0 | 49.44 | 1.200 | 0.449 | 260 | 0.84 |
+| sf_hi | 1.258 | 50.00 | 24.87 | 89.09 | 48.0 | 52.27 | 1.199 | 0.448 | 276 | 0.86 |
+| fs_lo | 1.233 | 50.00 | 26.59 | 88.56 | 45.1 | 48.07 | 1.172 | 0.417 | 249 | 0.84 |
+| fs_hi | 1.228 | 50.00 | 26.82 | 88.83 | 45.1 | 50.86 | 1.172 | 0.416 | 264 | 0.87 |
 
-Every binding row that these benches feed holds at every corner. gm_low is at most 30.56 µS
-(ff_hi) against 35, gm_high at least 81.57 µS (ss_lo) against 65, the least slope 44.4 µS/V
-against 1, and the worst supply current 55.08 µA at ff_hi against 60. The tuning slope is
-the least over any 0.1 V of the sweep, and it is positive everywhere, so Gm rises with VTUNE
-as the tuning loop expects (design review finding 3). The offset is that of a cell whose
-halves match exactly; its spread comes from the mismatch samples of `signoff run`. The linear
-range misses the ±450 mV stretch row, as the plan expected: MA1 cuts off once the current
-through R reaches IB3.
+Every binding row that these benches feed holds at every corner. gm_low is at most 30.54 µS
+(ff_hi) against 35, gm_high at least 81.50 µS (ss_lo) against 65, the least slope 44.4 µS/V
+against 1, and the worst supply current 57.01 µA at ff_hi against 60. The tuning slope is the
+least over any 0.1 V of the sweep, and it is positive everywhere, so Gm rises with VTUNE as
+the tuning loop expects (design review finding 3). MT's gate stays between 0.40 V (ff_hi,
+VTUNE 2.0 V) and 1.21 V (ss_lo, 0.8 V), at least 0.40 V from VSS and 1.76 V from VDD, while
+Gm spans 21.7 to 96.8 µS, so the translator covers the range that 35 and 65 µS need with
+4.5 µS and 16.5 µS to spare (review of the core change, C1). The linear range misses the
+±450 mV stretch row, as the plan expected: MA1 cuts off once the current through R reaches IB3.
 
-`obelta bench gmcell startup` (make startup) at commit 6a55a9c, VTUNE at 1.4 V, inputs at VCM
+`obelta bench gmcell startup` (make startup) at commit 1869a85, VTUNE at 1.4 V, inputs at VCM
 and the standard load:
 
 | Corner | startup_us | 10 µs ramp (µs) | 10 ms ramp (µs) | Operating-point current (µA) |
 |---|---|---|---|---|
-| tt_lo | 0 | 0 | 0 | 46.75 |
-| tt_hi | 0 | 0 | 0 | 49.45 |
-| ss_lo | 0.333 | 0.333 | 0 | 42.97 |
-| ss_hi | 0 | 0 | 0 | 45.38 |
-| ff_lo | 0 | 0 | 0 | 51.50 |
-| ff_hi | 0 | 0 | 0 | 54.56 |
-| sf_lo | 0 | 0 | 0 | 47.42 |
-| sf_hi | 0 | 0 | 0 | 50.14 |
-| fs_lo | 0 | 0 | 0 | 46.08 |
-| fs_hi | 0 | 0 | 0 | 48.75 |
+| tt_lo | 0 | 0 | 0 | 48.37 |
+| tt_hi | 0 | 0 | 0 | 51.18 |
+| ss_lo | 0.377 | 0.377 | 0 | 44.45 |
+| ss_hi | 0 | 0 | 0 | 46.95 |
+| ff_lo | 0 | 0 | 0 | 53.30 |
+| ff_hi | 0 | 0 | 0 | 56.49 |
+| sf_lo | 0.0332 | 0.0332 | 0 | 49.06 |
+| sf_hi | 0 | 0 | 0 | 51.89 |
+| fs_lo | 0 | 0 | 0 | 47.68 |
+| fs_hi | 0 | 0 | 0 | 50.46 |
 
 The bias is within 10% of its operating point by the time the supply reaches its final value
-at every corner but ss_lo, where the 10 µs ramp needs another 0.33 µs. Both ramps bring the
-cell up within 20 µs of their end with a wide margin.
+at every corner but ss_lo and sf_lo, where the 10 µs ramp needs another 0.38 and 0.03 µs.
+Both ramps bring the cell up well within 20 µs of their end.
 
 ## Mismatch samples
 
-`signoff run signoff/gmcell.toml` at commit 6a55a9c ran the dc and cm benches 40 times at tt_lo
+`signoff run signoff/gmcell.toml` on commit 1869a85 ran the dc and cm benches 40 times at tt_lo
 with the kit's mismatch libraries, on the schematic. The offset's sigma is 1.74 mV against the
-4 mV limit (target 3), and the worst sample's output common-mode error is 8.90 mV against
+4 mV limit (target 3), and the worst sample's output common-mode error is 8.93 mV against
 50 mV. The same run judged every ROW/schematic item of these benches as met: gm_low, gm_high,
-tuning_slope, gm_tuned, supply_current, offset, output_cm and startup. output_cm_corners,
-0.83 mV at most, read as a missing unit prefix to signoff until the cm bench was given
-as_printed for vocm_err_mv. Every row stays on signoff/pending because the cell has no layout
-yet.
+tuning_slope, gm_tuned, supply_current, offset, output_cm, output_cm_corners and startup, with
+the figures of the tables above. output_cm_corners, under 1 mV, had first read to signoff as a
+missing unit prefix, so the cm bench takes vocm_err_mv as printed. Every row stays on
+signoff/pending because the cell has no layout yet.
 
 ## Crossings
 
-The same benches at the crossings (`obelta bench gmcell dc --crossings`, `cm --crossings`).
-The two hot ff crossings are outside the specification's corners, which are all at 27 °C.
+The same benches at the crossings (`obelta bench gmcell dc --crossings`, `cm --crossings`) at
+commit 1869a85. The crossings lie outside the specification's corners.
 
-| Crossing | Process, VDD, temperature, res, cap | VTUNE at 50 µS (V) | gm_low (µS) | gm_high (µS) | Least slope (µS/V) | idd, worst (µA) | Linear range (mV) | vocm_err (mV) |
-|---|---|---|---|---|---|---|---|---|
-| tt_lo_reswcs_capbcs | tt, 2.97 V, 27 °C, wcs, bcs | 1.275 | 24.05 | 87.28 | 46.7 | 42.29 | 211 | 0.79 |
-| tt_lo_resbcs_capwcs | tt, 2.97 V, 27 °C, bcs, wcs | 1.214 | 27.47 | 90.67 | 46.7 | 53.23 | 264 | 0.82 |
-| ss_lo_cold | ss, 2.97 V, -40 °C, wcs | 1.228 | 21.38 | 98.37 | 54.8 | 38.75 | 211 | 0.72 |
-| ff_lo_hot | ff, 2.97 V, 125 °C, bcs | 1.319 | 29.03 | 76.40 | 36.3 | 59.50 | 263 | 1.03 |
-| ss_lo_hot | ss, 2.97 V, 125 °C, wcs | 1.582 | 21.86 | 64.55 | 31.5 | 49.32 | 230 | 0.99 |
-| ff_hi_cold | ff, 3.63 V, -40 °C, bcs | 1.037 | 31.88 | 116.88 | 59.1 | 49.68 | 256 | 0.72 |
-| ff_hi_hot | ff, 3.63 V, 125 °C, bcs | 1.315 | 29.21 | 76.62 | 36.3 | 62.45 | 278 | 1.06 |
+| Crossing | Process, VDD, temperature, res, cap | VTUNE at 50 µS (V) | gm_low (µS) | gm_high (µS) | Least slope (µS/V) | idd, worst (µA) | VTG at 0.8 V (V) | VTG at 2.0 V (V) | Linear range (mV) | vocm_err (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt_lo_reswcs_capbcs | tt, 2.97 V, 27 °C, wcs, bcs | 1.276 | 24.03 | 87.20 | 46.6 | 43.75 | 1.179 | 0.425 | 229 | 0.83 |
+| tt_lo_resbcs_capwcs | tt, 2.97 V, 27 °C, bcs, wcs | 1.215 | 27.46 | 90.59 | 46.7 | 55.05 | 1.197 | 0.444 | 286 | 0.86 |
+| ss_lo_cold | ss, 2.97 V, -40 °C, wcs | 1.229 | 21.37 | 98.29 | 54.7 | 39.97 | 1.218 | 0.472 | 226 | 0.75 |
+| ff_lo_hot | ff, 2.97 V, 125 °C, bcs | 1.320 | 29.02 | 76.34 | 36.2 | 61.70 | 1.156 | 0.397 | 288 | 1.08 |
+| ss_lo_hot | ss, 2.97 V, 125 °C, wcs | 1.583 | 21.85 | 64.50 | 31.4 | 51.14 | 1.207 | 0.452 | 251 | 1.04 |
+| ff_hi_cold | ff, 3.63 V, -40 °C, bcs | 1.037 | 31.86 | 116.76 | 58.9 | 51.31 | 1.158 | 0.410 | 276 | 0.75 |
+| ff_hi_hot | ff, 3.63 V, 125 °C, bcs | 1.315 | 29.19 | 76.55 | 36.2 | 64.77 | 1.156 | 0.396 | 304 | 1.11 |
 
-Two crossings miss a row that holds at every corner. At ff, 3.63 V and 125 °C the cell draws
-62.45 µA at VTUNE 2.0 V, against the 60 µA of the supply row, because the constant-gm current
-of IB1 and IB2 rises with T. At ss, 2.97 V and 125 °C Gm reaches only 64.55 µS at 2.0 V. Both
-stay on signoff/pending under the crossings study. The hot ff crossings are also where M7 has
-the least room, 5 mV under gmcore's bench bias (gmcore report, section The bias laws). The
-gm cell's benches do not print saturation margins yet. The cm bench's figure stays within
-1.06 mV.
+Two crossings miss a row that holds at every corner. At ff and 125 °C the cell draws 61.70 µA
+(2.97 V) and 64.77 µA (3.63 V) at VTUNE 2.0 V, against the 60 µA of the supply row, because
+the constant-gm current of IB1 and IB2 rises with T. At ss, 2.97 V and 125 °C Gm reaches only
+64.50 µS at 2.0 V. These stay on signoff/pending under the crossings study. The hot ff
+crossings are also where M7 has the least room, 5 mV under gmcore's bench bias (gmcore
+report, section The bias laws). The gm cell's benches do not print saturation margins yet.
+The cm bench's figure stays within 1.11 mV.
 
-`obelta bench gmcell startup --crossings` brings the bias up within 0.71 µs (ss, 2.97 V,
-125 °C) at five crossings. At tt with res bcs and cap wcs, and at ff, 3.63 V, -40 °C, the
-10 ms ramp stops on a time step of 1e-18 s at OUTP, as it did at half of the corners before
-the deck got its tolerances. Both stand on signoff/pending as misses of our own.
+`obelta bench gmcell startup --crossings` brings the bias up within 0.75 µs (ss, 2.97 V,
+125 °C) at five crossings. At tt with res bcs and cap wcs, and at ss, 2.97 V, -40 °C, the
+10 ms ramp stops on a time step of 1e-18 s at OUTP as the supply passes about 2.04 V. There
+the core's loops come to life. A copy of the bench's deck that recorded more nodes (not
+committed) showed the outputs, VCMFB and the booster's gate GP swinging by several hundred mV
+in the last 0.3 µs before the stop, so the cell may ring for a moment on its way up, which
+the run does not resolve. Both stand on signoff/pending as misses of our own. The startup
+row is judged at the ten corners, where both ramps run to their end.
 
 ## gmcore's benches with the new bias law
 
@@ -200,6 +216,7 @@ bias. The ten corners read the same as before to the last printed digit. The cor
 | The startup bench on a copy without the start-up circuit | tests/test_gmcell_cell.py::test_startup_fails_without_the_start_up_circuit | The operating point still finds the live bias, but the 10 ms ramp from discharged nodes leaves it off, and startup_us reads the record's 50 µs |
 | The cm bench with RS1 cut from OUTP (design review finding 2) | tests/test_gmcell_cell.py::test_cm_bench_with_rs1_cut_from_outp_reads_half_the_swing | About 87.5 mV, half the output swing |
 | The offset against a 3 mV source in series with INP | tests/test_gmcell_cell.py::test_offset_moves_by_a_3_mv_source_in_series_with_inp | The reading moves by -3.00 mV |
+| The core's currents against the sizing | tests/test_gmcell_cell.py::test_core_currents_at_tt_and_3v3_are_the_sizing_s | M5, M7, M8 and MA1 within 2% at tt and 3.3 V |
 | idd_ua against the sum of the branch currents | tests/test_gmcell_cell.py::test_supply_current_is_the_sum_of_the_branches | Within 0.5% |
 | The tuning step's clamp through VTUNE (finding 5) | tests/test_gmcell_benches.py::test_no_crossing_clamps_at_the_nearer_end_and_runs | On the stand-in: VTUNE clamps to the nearer end, gm_tuned_us is printed and the analysis runs |
 
