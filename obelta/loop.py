@@ -21,7 +21,6 @@ crosses 1.
 
 from __future__ import annotations
 
-import math
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -215,25 +214,11 @@ def read_record(path: Path) -> tuple[np.ndarray, np.ndarray, np.ndarray, np.ndar
         text = path.read_text()
     except OSError as error:
         raise LoopError(f"record {path}: {error.strerror}") from error
-    rows = []
-    for number, line in enumerate(text.splitlines(), start=1):
-        if not line.strip():
-            continue
-        fields = line.split()
-        if len(fields) != 9:
-            raise LoopError(f"record {path}, line {number}: {len(fields)} columns, expected 9: {line.strip()!r}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError as error:
-            raise LoopError(f"record {path}, line {number}: not a number: {line.strip()!r}") from error
-        if not all(math.isfinite(value) for value in values):
-            raise LoopError(f"record {path}, line {number}: a value is not finite: {line.strip()!r}")
-        if not values[0] == values[3] == values[6]:
-            raise LoopError(f"record {path}, line {number}: the three frequency columns differ: {line.strip()!r}")
-        rows.append(values)
-    if len(rows) < 2:
-        raise LoopError(f"record {path}: {len(rows)} rows, at least 2 are needed")
-    data = np.array(rows)
+    lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), start=1) if line.strip()]
+    data = ngspice.record_rows(path, lines, 9, LoopError)
+    for (number, _), row in zip(lines, data):
+        if not row[0] == row[3] == row[6]:
+            raise LoopError(f"record {path}, line {number}: the three frequency columns differ")
     freq = data[:, 0]
     return freq, data[:, 1] + 1j * data[:, 2], data[:, 4] + 1j * data[:, 5], data[:, 7] + 1j * data[:, 8]
 

@@ -48,7 +48,7 @@ GMCELL_MOS = {
     "MB7": ("reference", "CD", "CD", "VDD", "VDD"),
     "MB8": ("reference", "D5", "CD", "VDD", "VDD"),
     # start-up
-    "MB9": ("startup", None, "VSS", None, "VDD"),
+    "MB9": ("startup", "DET", "VSS", "VDD", "VDD"),
     "MB10": ("startup", "DET", "NG", "SB", "VSS"),
     "MB11": ("startup", "SB", "G5", "VSS", "VSS"),
     "MB12": ("startup", "PD", "DET", "NG", "VSS"),
@@ -82,6 +82,8 @@ GMCELL_MOS = {
     "MC4": ("cmfb", "VCMFB", "CA", "VSS", "VSS"),
     "MC5": ("cmfb", "CT", "VBP", "VDD", "VDD"),
 }
+# devices whose units sit in series from source to drain rather than side by side
+SERIES = ("MB9",)
 # resistors from net to net, and capacitors from plus to minus
 GMCELL_RES = {
     "RB": ("reference", "rppd", "RBT", "VSS"),
@@ -303,9 +305,8 @@ def gmcell_devices(sizing: dict) -> list[Device]:
         size = sizing["bias_mos"][name]
         kind = KINDS[size["model"]]
         units = int(size["units"])
-        if drain is None:
-            # a series chain from the source rail to the drain net
-            chain = [source or "VDD"] + [f"{name}S{index}" for index in range(1, units)] + ["DET"]
+        if name in SERIES:
+            chain = [source] + [f"{name}S{index}" for index in range(1, units)] + [drain]
             for index in range(units):
                 nets = {"d": chain[index + 1], "g": gate, "s": chain[index], "b": bulk}
                 devices.append(Device(f"{name}_{index}", kind, nets, size["w_um"], size["l_um"], group))

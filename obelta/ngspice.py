@@ -14,6 +14,7 @@ import subprocess
 from pathlib import Path
 
 import jinja2
+import numpy as np
 
 from obelta import kit
 
@@ -235,6 +236,28 @@ def parse(text: str, deck: Path | str, expected: list[str] | None = None) -> dic
         if missing:
             raise NgspiceError(f"{deck}: figures missing from the output: {missing}")
     return figures
+
+
+def record_rows(path: Path | str, lines: list[tuple[int, list[str]]], width: int, error: type[Exception],
+                least: int = 2) -> np.ndarray:
+    """The numbers of a wrdata record's rows, given as (line number, fields), as an array of
+    width columns. A row of another width, a field that is not a finite number or fewer than
+    least rows raises error naming the record and the line."""
+    rows = []
+    for number, fields in lines:
+        shown = " ".join(fields)
+        if len(fields) != width:
+            raise error(f"record {path}, line {number}: {len(fields)} columns, expected {width}: {shown!r}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError as failure:
+            raise error(f"record {path}, line {number}: not a number: {shown!r}") from failure
+        if not all(math.isfinite(value) for value in values):
+            raise error(f"record {path}, line {number}: a value is not finite: {shown!r}")
+        rows.append(values)
+    if len(rows) < least:
+        raise error(f"record {path}: {len(rows)} rows, at least {least} are needed")
+    return np.array(rows)
 
 
 def worst(values: dict[str, float], sense: str) -> tuple[str, float]:

@@ -9,12 +9,14 @@ from pathlib import Path
 import pytest
 
 from obelta import bench, corners, gmcell, netlist, ngspice
-from obelta.benchbase import write_header
+from obelta.benchbase import MOS_MODELS, write_header
 from obelta.measure import dc
 
 ROOT = Path(__file__).resolve().parent.parent
 CELL = ROOT / "cells/gmcell.spice"
 LIMITS = {row["name"]: row for row in tomllib.loads((ROOT / "signoff/gmcell.limits.toml").read_text())["spec"]}
+# the benches' guess at the operating point, as their decks hold it
+GUESS = ngspice.render_text(ROOT / "benches/gmcell/guess.inc.j2", {})
 STARTUP_DEVICES = re.compile(r"^XMB(9|1[0-3])_\d+ ")
 
 
@@ -131,12 +133,10 @@ def supply_branches(text: str) -> tuple[str, list[str]]:
     lines = []
     subcircuit = None
     for line in text.splitlines():
-        words = line.split()
-        if words[:1] == [".subckt"]:
-            subcircuit = words[1]
         fields = line.split()
-        if line.startswith("X") and subcircuit and fields[5:6] in (["sg13_hv_nmos"], ["sg13_hv_pmos"]) \
-                and "VDD" in fields[1:4:2]:
+        if fields[:1] == [".subckt"]:
+            subcircuit = fields[1]
+        if line.startswith("X") and subcircuit and fields[5:6] and fields[5] in MOS_MODELS and "VDD" in fields[1:4:2]:
             instance = fields[0]
             node = f"VDD_{instance}"
             for index in (1, 3):
@@ -166,7 +166,7 @@ def test_supply_current_is_the_sum_of_the_branches(dc_run, tmp_path):
         "VDD VDD 0 {vdd}", "VSS VSS 0 0", "VCM CM 0 {vcm}",
         "VTUNE TUNE 0 2.0", "VSENSE OUTN OUTP 0",
         "XDUT VDD VSS CM CM OUTP OUTN CM TUNE gmcell",
-        (ROOT / "benches/gmcell/guess.inc.j2").read_text().split("\n", 2)[2].replace("{{", "{").replace("}}", "}"),
+        GUESS,
         ".control",
         "op", f"let branches_high = ({total}) * 1e6", "print branches_high",
         "alter vtune dc = 0.8",
@@ -196,7 +196,7 @@ def test_core_currents_at_tt_and_3v3_are_the_sizing_s(tmp_path):
         f".include {tmp_path / 'header.spice'}", ".include cell.spice", ".param vcm=1.2",
         "VDD VDD 0 {vdd}", "VSS VSS 0 0", "VCM CM 0 {vcm}", "VTUNE TUNE 0 1.245", "VSENSE OUTN OUTP 0",
         "XDUT VDD VSS CM CM OUTP OUTN CM TUNE gmcell",
-        (ROOT / "benches/gmcell/guess.inc.j2").read_text().split("\n", 2)[2].replace("{{", "{").replace("}}", "}"),
+        GUESS,
         ".control", "op", *lines, ".endc", ".end", "",
     ])
     found = ngspice.run(ngspice.render(deck, {}, tmp_path), [f"i_{name}" for name in devices])

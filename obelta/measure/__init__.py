@@ -9,13 +9,14 @@ expected columns raises MeasureError, and the post script then exits non-zero.
 
 from __future__ import annotations
 
-import math
 import os
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
+
+from obelta import ngspice
 
 RUN_FOLDER = "SIGNOFF_DIR"
 
@@ -49,21 +50,7 @@ def read_record(path: str | Path, names: list[str], scale: str | None, least_row
     if len(header) != len(wanted) or (scale is not None and header[0] != scale) or header[1:] != list(names):
         raise MeasureError(f"record {path}: columns {header}, expected {[scale or 'the scale'] + list(names)}")
 
-    rows = []
-    for number, fields in lines[1:]:
-        if len(fields) != len(wanted):
-            raise MeasureError(f"record {path}, line {number}: {len(fields)} columns, expected {len(wanted)}")
-        try:
-            values = [float(item) for item in fields]
-        except ValueError as error:
-            raise MeasureError(f"record {path}, line {number}: not a number: {' '.join(fields)!r}") from error
-        if not all(math.isfinite(value) for value in values):
-            raise MeasureError(f"record {path}, line {number}: a value is not finite: {' '.join(fields)!r}")
-        rows.append(values)
-    if len(rows) < least_rows:
-        raise MeasureError(f"record {path}: {len(rows)} rows, at least {least_rows} are needed")
-
-    data = np.array(rows)
+    data = ngspice.record_rows(path, lines[1:], len(wanted), MeasureError, least_rows)
     columns = {name: data[:, index + 1] for index, name in enumerate(names)}
     columns["scale"] = data[:, 0]
     return columns
