@@ -16,6 +16,8 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from tqdm import tqdm
+
 from obelta import ac, gmcell, loop, ngspice, wells
 from obelta import corners as corner_table
 from obelta.benchbase import BenchError, Mos, devices_of, load_sizing, write_header
@@ -243,7 +245,35 @@ def write_csv(path: str | Path, results: list[Result], expected: list[str]) -> N
             writer.writerow([result.corner.name] + values + [result.error or ""])
 
 
-def progress_line(done: int, total: int) -> None:
-    end = "\n" if done == total else ""
-    sys.stderr.write(f"\r{done}/{total} runs done{end}")
-    sys.stderr.flush()
+def progress_line(done: int, total: int, stream=None) -> None:
+    """A whole line per finished run on stream (default sys.stderr), nothing before the first."""
+    if not 0 <= done <= total:
+        raise ValueError(f"progress of {done} runs out of {total}")
+    if done:
+        stream = sys.stderr if stream is None else stream
+        stream.write(f"{done}/{total} runs done\n")
+        stream.flush()
+
+
+class RunProgress:
+    """run_bench's progress callback: a tqdm bar when stream (default sys.stderr) is a terminal,
+    otherwise progress_line. The bar is closed by the call that reports the last run."""
+
+    def __init__(self, stream=None):
+        self.stream = stream
+        self.bar = None
+
+    def __call__(self, done: int, total: int) -> None:
+        stream = sys.stderr if self.stream is None else self.stream
+        if not stream.isatty():
+            progress_line(done, total, stream)
+            return
+        if not 0 <= done <= total:
+            raise ValueError(f"progress of {done} runs out of {total}")
+
+        if self.bar is None:
+            self.bar = tqdm(total=total, file=stream, unit="run", desc="runs")
+        self.bar.update(done - self.bar.n)
+        if done == total:
+            self.bar.close()
+            self.bar = None

@@ -133,7 +133,7 @@ def bench(cell: str, bench: str, corner_names: tuple[str, ...], crossings: bool,
         well_file = benches.well_file(cell, netlist, well_path, no_wells)
         expected, devices, results = benches.run_bench(
             cell, bench, corners, netlist=netlist, sizing_path=sizing, workers=workers,
-            progress=benches.progress_line, well_file=well_file)
+            progress=benches.RunProgress(), well_file=well_file)
 
     echo(benches.table(results, devices, bench))
     if csv_path:

@@ -7,13 +7,14 @@ from __future__ import annotations
 from pathlib import Path
 
 from obelta import decks, ngspice
-from obelta.measure import Measurement, cm, dc, startup
+from obelta.benchbase import BenchError
+from obelta.measure import Measurement, cm, dc, startup, supply
 
 CELL = decks.CELL
-MEASURES = {"dc": dc, "cm": cm, "startup": startup}
+MEASURES = {"dc": dc, "cm": cm, "startup": startup, "supply": supply}
 TUNE_FIGURES = ["tune_clamped", "vtune_v", "gm_tuned_us"]
 # the figures that ngspice prints itself, before the measurement's
-PRINTED = {"dc": TUNE_FIGURES, "cm": TUNE_FIGURES, "startup": []}
+PRINTED = {"dc": TUNE_FIGURES, "cm": TUNE_FIGURES, "startup": [], "supply": []}
 
 
 def figure_names(bench: str) -> list[str]:
@@ -28,7 +29,11 @@ def run(bench: str, netlist: Path, header: Path, run_dir: Path) -> Measurement:
     # a record left by an earlier run must not stand in for one this run failed to write
     for name in MEASURES[bench].RECORDS:
         (run_dir / name).unlink(missing_ok=True)
-    deck = ngspice.render(decks.template(bench), decks.context(bench, str(header), Path(netlist).name), run_dir)
+    try:
+        values = decks.context(bench, str(header), Path(netlist).name)
+    except (OSError, ValueError) as error:
+        raise BenchError(str(error)) from error
+    deck = ngspice.render(decks.template(bench), values, run_dir)
     printed = ngspice.run(deck, PRINTED[bench])
     found = MEASURES[bench].measure(run_dir)
     return Measurement({**printed, **found.figures}, found.notes)

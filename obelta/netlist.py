@@ -75,12 +75,15 @@ GMCELL_MOS = {
     "MB31": ("translator", "VTG", "TN", "VSS", "VSS"),
     "MB32": ("translator", "VTG", "NG", "VSS", "VSS"),
     "MB33": ("translator", "VTG", "VTG", "TR", "TR"),
-    # CMFB
-    "MC1": ("cmfb", "CA", "CMS", "CT", "CT"),
-    "MC2": ("cmfb", "VCMFB", "VCM", "CT", "CT"),
-    "MC3": ("cmfb", "CA", "CA", "VSS", "VSS"),
-    "MC4": ("cmfb", "VCMFB", "CA", "VSS", "VSS"),
-    "MC5": ("cmfb", "CT", "VBP", "VDD", "VDD"),
+    # CMFB, an nMOS pair whose tail sits below VCM, so that it works from about 1.5 V of supply
+    "MC1": ("cmfb", "CA", "CMS", "CT", "VSS"),
+    "MC2": ("cmfb", "VCMFB", "VCM", "CT", "VSS"),
+    "MC3": ("cmfb", "CA", "CA", "VDD", "VDD"),
+    "MC4": ("cmfb", "VCMFB", "CA", "VDD", "VDD"),
+    "MC5": ("cmfb", "CT", "NG", "VSS", "VSS"),
+    # pull-ups of a few tens of nA, so that the CMFB holds the outputs at VCM while the core is off
+    "MC6": ("cmfb", "OUTP", "VBP", "VDD", "VDD"),
+    "MC7": ("cmfb", "OUTN", "VBP", "VDD", "VDD"),
 }
 # devices whose units sit in series from source to drain rather than side by side
 SERIES = ("MB9",)

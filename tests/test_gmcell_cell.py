@@ -10,7 +10,9 @@ import pytest
 
 from obelta import bench, corners, gmcell, netlist, ngspice
 from obelta.benchbase import MOS_MODELS, write_header
-from obelta.measure import dc
+from obelta.measure import dc, supply
+
+from copies import with_old_cmfb
 
 ROOT = Path(__file__).resolve().parent.parent
 CELL = ROOT / "cells/gmcell.spice"
@@ -205,3 +207,28 @@ def test_core_currents_at_tt_and_3v3_are_the_sizing_s(tmp_path):
     assert found["i_m7"] == pytest.approx(core["ib1_ua"], rel=0.02)
     assert found["i_m8"] == pytest.approx(core["ib2_ua"], rel=0.02)
     assert found["i_ma1"] == pytest.approx(core["ib3_ua"], rel=0.02)
+
+
+# start-up through the low supply
+
+def supply_run(tmp_path: Path, text: str, name: str) -> dict[str, float]:
+    path = tmp_path / name
+    path.write_text(text)
+    return figures_of(run("supply", path))
+
+
+def test_old_cmfb_leaves_the_output_common_mode_adrift_below_2_v(tmp_path):
+    # The pMOS pair's tail has no room until about 2.1 V, so below 2 V nothing holds the outputs
+    # and a kick leaves them where it put them.
+    figures = supply_run(tmp_path, with_old_cmfb(CELL.read_text()), "old_cmfb.spice")
+    assert figures["tail_up_v"] > 2.0
+    assert figures["kick_drift_mv"] > supply.KICK_RETURN_MV
+    assert figures["kick_settled_from_v"] >= 2.0
+
+
+def test_mended_cell_holds_one_state_from_1v6(tmp_path):
+    figures = supply_run(tmp_path, CELL.read_text(), "mended.spice")
+    assert figures["tail_up_v"] < 1.6
+    assert figures["kick_drift_mv"] < supply.KICK_RETURN_MV
+    assert figures["kick_settled_from_v"] == pytest.approx(min(supply.KICK_SUPPLIES))
+    assert figures["hysteresis_mv"] == 0

@@ -174,26 +174,39 @@ def test_vocm_error_just_either_side_of_50_mv(tmp_path, error_mv, meets):
 
 # start-up
 
-def ramp_record(path, ramp, settle_after, target=45e-6, stop_after=startup.RECORD_AFTER, points=2001, final=2.97):
-    """The supply ramps to final in ramp seconds; the current is off until settle_after seconds
-    after it, and steps to target there within 1 ns."""
-    time = np.linspace(0, ramp + stop_after, points)
-    time = np.unique(np.concatenate([time, [ramp, ramp + settle_after - 1e-9, ramp + settle_after]]))
-    time = time[time <= ramp + stop_after]
-    supply = np.minimum(time / ramp, 1.0) * final
-    current = np.where(time < ramp + settle_after, 0.0, target)
-    return write(path, "time", time, {"idd": current, "supply": supply})
+def ramp_record(path, ramp, settle_after, target=45e-6, stop_after=startup.RECORD_AFTER, points=2001, final=2.97,
+                vocm=1.2):
+    """The supply ramps to final in ramp seconds, or for a brown-out dips to 1.6 V and comes back;
+    the current is off until settle_after seconds after the supply's last arrival, and steps to
+    target there within 1 ns. The output common mode ends at vocm."""
+    if ramp.brownout:
+        low_from = startup.BROWNOUT_START + startup.BROWNOUT_FALL
+        low_to = low_from + startup.BROWNOUT_HOLD
+        arrival = low_to + startup.BROWNOUT_RISE
+        corners = ([0, startup.BROWNOUT_START, low_from, low_to, arrival],
+                   [final, final, startup.BROWNOUT_LOW_V, startup.BROWNOUT_LOW_V, final])
+    else:
+        arrival = ramp.time
+        corners = ([0, arrival], [0, final])
+    time = np.linspace(0, arrival + stop_after, points)
+    time = np.unique(np.concatenate([time, corners[0], [arrival + settle_after - 1e-9, arrival + settle_after]]))
+    time = time[time <= arrival + stop_after]
+    supply = np.interp(time, *corners)
+    current = np.where(time < arrival + settle_after, 0.0, target)
+    common_mode = np.where(time < arrival, 0.2, vocm)
+    return write(path, "time", time, {"idd": current, "supply": supply, "vocm": common_mode})
 
 
 def op_record(folder, current=45e-6):
     return write(folder / startup.OP_RECORD, "v(vdd)", [2.97], {"idd_op": [current]})
 
 
-def start_records(folder, fast_after, slow_after, op=45e-6, **values):
+def start_records(folder, after=None, op=45e-6, vocm=None, **values):
+    """Records of every ramp settling after 1 us, or after the seconds that after gives by name."""
+    after, vocm = after or {}, vocm or {}
     op_record(folder, op)
-    for name, ramp, _ in startup.RAMPS:
-        ramp_record(folder / startup.RAMP_RECORD.format(name=name), ramp, fast_after if name == "fast" else slow_after,
-                    **values)
+    for ramp in startup.RAMPS:
+        ramp_record(folder / ramp.record, ramp, after.get(ramp.name, 1e-6), vocm=vocm.get(ramp.name, 1.2), **values)
 
 
 def test_settling_is_timed_from_the_supply_s_arrival():
@@ -205,38 +218,78 @@ def test_settling_is_timed_from_the_supply_s_arrival():
     assert settled and seconds == pytest.approx(3.4e-6)
 
 
+def test_settling_after_a_dip_is_timed_from_the_supply_s_return():
+    time = np.array([0, 5e-6, 10e-6, 20e-6, 22e-6, 24e-6, 80e-6])
+    supply = np.array([3.0, 3.0, 1.6, 3.0, 3.0, 3.0, 3.0])
+    current = np.array([45e-6, 45e-6, 0, 0, 30e-6, 45e-6, 45e-6])
+    seconds, settled = startup.settling(time, current, supply, 45e-6)
+    # 22 + 2 * 10.5 / 15 = 23.4 us, 3.4 us after the supply is back
+    assert settled and seconds == pytest.approx(3.4e-6)
+
+
+@pytest.mark.parametrize("ramp", [ramp.name for ramp in startup.RAMPS])
 @pytest.mark.parametrize("after_us, meets", [(20.1, False), (19.9, True)])
-def test_startup_just_either_side_of_20_us(tmp_path, after_us, meets):
-    start_records(tmp_path, after_us * 1e-6, 1e-6)
+def test_each_ramp_just_either_side_of_20_us(tmp_path, ramp, after_us, meets):
+    start_records(tmp_path, {ramp: after_us * 1e-6})
     found = startup.measure(tmp_path)
-    assert found.figures["startup_us"] == pytest.approx(after_us, abs=0.03)
-    assert (found.figures["startup_us"] <= 20) == meets
+    assert found.figures[f"startup_{ramp}_us"] == pytest.approx(after_us, abs=0.03)
+    assert (found.figures[f"startup_{ramp}_us"] <= 20) == meets
+    others = [name for name in startup.FIGURES if name.endswith("_us") and name not in ("startup_us", f"startup_{ramp}_us")]
+    assert all(found.figures[name] == pytest.approx(1.0, abs=0.03) for name in others)
     assert not found.notes
 
 
 @pytest.mark.parametrize("fast_us, slow_us", [(12.0, 3.0), (3.0, 12.0)])
-def test_startup_is_the_worse_ramp(tmp_path, fast_us, slow_us):
-    start_records(tmp_path, fast_us * 1e-6, slow_us * 1e-6)
+def test_startup_is_the_worse_of_the_10_us_and_the_10_ms_ramp(tmp_path, fast_us, slow_us):
+    # the other ramps settle later still, and the specification's figure does not take them
+    start_records(tmp_path, {"10us": fast_us * 1e-6, "10ms": slow_us * 1e-6, "100us": 15e-6, "1ms": 15e-6,
+                             "brownout": 15e-6})
     figures = startup.measure(tmp_path).figures
     assert figures["startup_us"] == pytest.approx(12.0, abs=0.03)
-    assert figures["startup_fast_us"] == pytest.approx(fast_us, abs=0.03)
-    assert figures["startup_slow_us"] == pytest.approx(slow_us, abs=0.03)
+    assert figures["startup_10us_us"] == pytest.approx(fast_us, abs=0.03)
+    assert figures["startup_10ms_us"] == pytest.approx(slow_us, abs=0.03)
     assert figures["idd_op_ua"] == pytest.approx(45.0)
 
 
 def test_a_current_that_never_settles_fails_and_says_so(tmp_path):
-    start_records(tmp_path, 1e-6, 1.0)
+    start_records(tmp_path, {"10ms": 1.0})
     found = startup.measure(tmp_path)
-    assert found.figures["startup_slow_us"] == pytest.approx(startup.RECORD_AFTER * 1e6)
+    assert found.figures["startup_10ms_us"] == pytest.approx(startup.RECORD_AFTER * 1e6)
     assert found.figures["startup_us"] > 20
     assert any("10000 us ramp is not within 10%" in note for note in found.notes)
 
 
+def test_a_brown_out_that_never_recovers_fails_and_says_so(tmp_path):
+    start_records(tmp_path, {"brownout": 1.0})
+    found = startup.measure(tmp_path)
+    assert found.figures["startup_brownout_us"] == pytest.approx(startup.RECORD_AFTER * 1e6)
+    assert found.figures["startup_us"] == pytest.approx(1.0, abs=0.03)
+    assert any("brown-out to 1.6 V is not within 10%" in note for note in found.notes)
+
+
+@pytest.mark.parametrize("error_mv, meets", [(49.9, True), (50.1, False), (-50.1, False)])
+def test_output_common_mode_just_either_side_of_50_mv(tmp_path, error_mv, meets):
+    start_records(tmp_path, vocm={"1ms": 1.2 + error_mv * 1e-3})
+    found = startup.measure(tmp_path)
+    assert found.figures["startup_vocm_mv"] == pytest.approx(abs(error_mv), abs=1e-6)
+    assert (found.figures["startup_vocm_mv"] <= startup.VOCM_BAND_MV) == meets
+    assert any("1000 us ramp" in note for note in found.notes) == (not meets)
+
+
+@pytest.mark.parametrize("first, second", [("100us", "brownout"), ("brownout", "100us")])
+def test_output_common_mode_is_the_worst_record(tmp_path, first, second):
+    start_records(tmp_path, vocm={first: 1.2 + 0.080, second: 1.2 - 0.060})
+    found = startup.measure(tmp_path)
+    assert found.figures["startup_vocm_mv"] == pytest.approx(80.0, abs=1e-6)
+    name = "brown-out" if first == "brownout" else "100 us ramp"
+    assert any(name in note for note in found.notes)
+
+
 @pytest.mark.parametrize("op_ua, dead", [(9.9, True), (10.1, False)])
 def test_operating_point_just_either_side_of_the_floor(tmp_path, op_ua, dead):
-    start_records(tmp_path, 1e-6, 1e-6, op=op_ua * 1e-6, target=op_ua * 1e-6)
+    start_records(tmp_path, op=op_ua * 1e-6, target=op_ua * 1e-6)
     found = startup.measure(tmp_path)
-    assert found.figures["startup_fast_us"] == pytest.approx(1.0, abs=0.03)
+    assert found.figures["startup_10us_us"] == pytest.approx(1.0, abs=0.03)
     if dead:
         assert found.figures["startup_us"] == startup.RECORD_AFTER * 1e6
         assert any("under the 10 uA of a live bias" in note for note in found.notes)
@@ -246,8 +299,30 @@ def test_operating_point_just_either_side_of_the_floor(tmp_path, op_ua, dead):
 
 
 def test_a_record_that_ends_too_soon_fails(tmp_path):
-    start_records(tmp_path, 1e-6, 1e-6, stop_after=40e-6)
+    start_records(tmp_path, stop_after=40e-6)
     with pytest.raises(MeasureError, match="ends 40 us after the supply settles"):
+        startup.measure(tmp_path)
+
+
+def test_a_ramp_that_does_not_start_discharged_fails(tmp_path):
+    start_records(tmp_path)
+    path = tmp_path / startup.RAMPS[1].record
+    lines = path.read_text().splitlines()
+    fields = lines[1].split()
+    fields[2] = "1.5"
+    path.write_text("\n".join([lines[0], " ".join(fields), *lines[2:]]) + "\n")
+    with pytest.raises(MeasureError, match="not from a discharged supply"):
+        startup.measure(tmp_path)
+
+
+def test_a_brown_out_that_does_not_dip_fails(tmp_path):
+    start_records(tmp_path)
+    ramp = startup.RAMPS[-1]
+    assert ramp.brownout
+    time = np.linspace(0, ramp.stop, 501)
+    write(tmp_path / ramp.record, "time", time, {"idd": np.full(501, 45e-6), "supply": np.full(501, 2.97),
+                                                  "vocm": np.full(501, 1.2)})
+    with pytest.raises(MeasureError, match="falls only to 2.97 V"):
         startup.measure(tmp_path)
 
 
@@ -319,14 +394,14 @@ def test_missing_or_garbled_tuning_record_fails(tmp_path, change, message):
 
 @pytest.mark.parametrize("module, records", [
     (dc, list(dc.TRANSFER_RECORDS)), (cm, list(cm.RECORDS)),
-    (startup, [startup.OP_RECORD, "startup_fast.txt", "startup_slow.txt"]),
+    (startup, startup.RECORDS),
 ])
 def test_each_record_of_a_bench_is_required(tmp_path, module, records):
     good_tuning(tmp_path)
     good_transfer(tmp_path)
     vcm = np.full(len(VID_CM), 1.2)
     write_outward(tmp_path, cm.RECORDS, VID_CM, {"outp": vcm, "outn": vcm, "vcm": vcm})
-    start_records(tmp_path, 1e-6, 1e-6)
+    start_records(tmp_path)
     module.measure(tmp_path)
     for name in records:
         text = (tmp_path / name).read_text()
@@ -349,13 +424,14 @@ def test_post_prints_the_figures_from_signoff_s_run_folder(tmp_path, monkeypatch
 
 
 def test_post_prints_notes_after_the_figures(tmp_path, monkeypatch, capsys):
-    start_records(tmp_path, 1e-6, 1.0)
+    start_records(tmp_path, {"10ms": 1.0})
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert startup.main([]) == 0
     lines = capsys.readouterr().out.splitlines()
-    assert [line.split(" = ")[0] for line in lines[:4]] == startup.FIGURES
-    assert lines[0] == "startup_us = 50" and lines[2] == "startup_slow_us = 50"
-    assert lines[4].startswith("note: the supply current of the 10000 us ramp")
+    count = len(startup.FIGURES)
+    assert [line.split(" = ")[0] for line in lines[:count]] == startup.FIGURES
+    assert lines[0] == "startup_us = 50" and lines[4] == "startup_10ms_us = 50"
+    assert lines[count].startswith("note: the supply current of the 10000 us ramp")
 
 
 def test_post_on_a_garbled_record_exits_1_and_prints_no_figure(tmp_path, monkeypatch, capsys):

@@ -4,14 +4,18 @@
 .include {{ header }}
 .include {{ netlist }}
 {%- endif %}
-* More Newton iterations per time point and looser absolute tolerances (0.1 nA, 10 uV): with the
-* defaults the transient has stopped on a time step of 1e-19 s at OUTP, where the outputs slew
-* as the bias comes up, at half of the corners.
-.option itl4=200 abstol=1e-10 vntol=1e-5
-.param vcm=1.2 ramp={{ ramps[0].time }}
+* Gear integration and a relative tolerance ten times tighter than the default. As the core
+* comes alive near 2 V of supply, or as the reference's start-up kick ends on a fast ramp, MA1
+* and M1 swing the outputs' common mode, which carries only device capacitance, by hundreds of
+* mV within nanoseconds. With the defaults, or with looser tolerances, the transient has stopped
+* there on a time step of 1e-19 s at OUTP at four to five of the ten corners.
+.option method=gear reltol=1e-4
+.param vcm={{ vcm }} ramp={{ ramps[0].time }} brownout=0
 
-* supply ramp; the operating point takes the dc value
-VDD VDD 0 dc {vdd} pwl(0 0 {ramp} {vdd})
+* Supply ramp from 0 V, or with brownout=1 a dip from the final supply; the operating point
+* takes the dc value.
+VDD VDD DIP dc {vdd} pwl(0 {brownout*vdd} {ramp} {vdd})
+VDIP DIP 0 dc 0 pwl(0 0 {{ brownout.start }} 0 {{ brownout.low_from }} {-brownout*(vdd-{{ brownout.low_v }})} {{ brownout.low_to }} {-brownout*(vdd-{{ brownout.low_v }})} {{ brownout.end }} 0)
 VSS VSS 0 0
 
 * inputs at VCM, VTUNE mid-range
@@ -35,6 +39,13 @@ op
 let idd_op = -i(vdd)
 wrdata {{ op_record }} idd_op
 {%- for ramp in ramps %}
+{%- if ramp.brownout %}
+
+* brown-out from the live operating point
+alterparam brownout=1
+reset
+tran {{ ramp.step }} {{ ramp.stop }} 0 {{ ramp.step }}
+{%- else %}
 
 * {{ ramp.name }} ramp from discharged nodes
 {%- if not loop.first %}
@@ -42,9 +53,11 @@ alterparam ramp={{ ramp.time }}
 reset
 {%- endif %}
 tran {{ ramp.step }} {{ ramp.stop }} 0 {{ ramp.step }} uic
+{%- endif %}
 let idd = -i(vdd)
 let supply = v(vdd)
-wrdata {{ ramp.record }} idd supply
+let vocm = (v(outp) + v(outn)) / 2
+wrdata {{ ramp.record }} idd supply vocm
 {%- endfor %}
 quit
 .endc

@@ -149,8 +149,12 @@ RC_OHM = 2.4e6
 # IB3's current-free temperature coefficient: the share of the constant-gm current in it, from
 # the two cores' currents at -40, 27 and 125 C in the same run
 IB3_PTAT_SHARE = 0.37
-# M5's replica and the CMFB's tail, each at this current
+# M5's replica at this current
 M5_REPLICA_UA = 0.5
+# the CMFB's tail, an nMOS copy of the constant-gm core's MB1
+CMFB_UA = 0.5
+# each output's pull-up, which the CMFB balances in M1 while the core is off at low supply
+PULL_UP_UA = 0.05
 # Trims of the replicas' W (M7, M5) and L (M8) from the cell's run at tt and 3.3 V, where the
 # replicas as scaled gave IB1 16% over, IB2 9% under and M5 2% under their values: the
 # mirrors and the replicas sit at other drain voltages than the devices they copy.
@@ -673,8 +677,10 @@ def whole_cell(devices: dict, bias: dict) -> tuple[dict, dict]:
         "MB32": mos(nmos, MIN_WIDTH_UM, 2.0),
         # MT's replica, wide so that its VSG sits just above threshold
         "MB33": mos(pmos, 8.0, MT_L_UM, 4),
-        "MC1": mos(pmos, 4.0, 2.0), "MC2": mos(pmos, 4.0, 2.0), "MC3": core_n, "MC4": core_n,
-        "MC5": mos(pmos, *replica(devices["M5"], ib_unit, M5_REPLICA_UA)),
+        "MC1": mos(nmos, 4.0, 2.0), "MC2": mos(nmos, 4.0, 2.0), "MC3": mirror_p, "MC4": mirror_p,
+        "MC5": mos(nmos, grid(mirror_n["w_um"] * CMFB_UA / ptat), mirror_n["l_um"]),
+        "MC6": mos(pmos, *replica(devices["M5"], ib_unit, PULL_UP_UA)),
+        "MC7": mos(pmos, *replica(devices["M5"], ib_unit, PULL_UP_UA)),
     }
     res = {
         "RB": {"w_um": R_WIDTH_UM, "l_um": rppd_length_um(RB_OHM, R_WIDTH_UM, 4, RPPD_SHEET["typ"]), "segments": 4},
@@ -695,7 +701,7 @@ def whole_cell(devices: dict, bias: dict) -> tuple[dict, dict]:
         "start-up": STARTUP_UA,
         "replicas of M7, M6, M8, M9": 2 * ptat + 2 * ctat,
         "replica of M5": M5_REPLICA_UA,
-        "CMFB": M5_REPLICA_UA,
+        "CMFB": CMFB_UA + 2 * PULL_UP_UA,
         # the third branch, and MB32's, draw from SC inside the core's current
         f"translator at VTUNE {VTUNE_TUNED_V} V": 2 * tuned_ua,
     }

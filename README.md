@@ -26,8 +26,8 @@ Run the tests:
 | `obelta bench gmcore loop` | The loop bench: the local loops of gmcore broken at the gates of MA1 and MA1P, by Tian's double injection, with the same options as the ac bench. It prints the unity-gain frequency, phase margin and gain margin of the differential and the common-mode loop. `signoff run` runs the same code (`python3 -m obelta.loop`) on the extracted netlist at the ten corners and judges loop_dm_margin and loop_cm_margin |
 | `make loop`, `make loop-extracted` | The loop bench at the corners and the crossings, on the schematic or on the extracted netlist |
 | `obelta netlist gmcell` | Writes cells/gmcell.spice, the whole cell's schematic (gmcore and, around it, the reference with its start-up, the bias replicas, the translator and the CMFB), from designs/gmcell/sizing.toml. The cell has no layout yet, so `signoff run` judges its rows on this schematic. `make netlists` runs it with the gmcore layout |
-| `obelta bench gmcell dc`, `cm`, `startup` | The whole cell's benches on cells/gmcell.spice (or `--netlist PATH`) at the ten corners, `--corner NAME` or `--crossings`, with a row per corner and `--csv PATH` as for gmcore. The dc bench prints the tuning range, the least tuning slope, the worst supply current over the control range, the offset and the linear range, the cm bench the worst output common-mode error into the standard load, and the startup bench the settling of the bias current after a 10 µs and a 10 ms supply ramp. Each deck writes its records with wrdata, and obelta.measure computes the figures from them, in process here and as the bench's post script under `signoff run` |
-| `make dc`, `make cm`, `make startup` | The gm cell's benches at the corners and the crossings |
+| `obelta bench gmcell dc`, `cm`, `startup`, `supply` | The whole cell's benches on cells/gmcell.spice (or `--netlist PATH`) at the ten corners, `--corner NAME` or `--crossings`, with a row per corner and `--csv PATH` as for gmcore. The dc bench prints the tuning range, the least tuning slope, the worst supply current over the control range, the offset and the linear range, the cm bench the worst output common-mode error into the standard load, and the startup bench the settling of the bias current after supply ramps of 10 µs, 100 µs, 1 ms and 10 ms and a brown-out to 1.6 V, with the output common mode at the end of each. The supply bench runs under obelta alone: a DC sweep of VDD up from 0 V and back down, which prints where the reference, the CMFB's tail, VCMFB and the output common mode come alive in each direction, and frozen supplies from 1.6 V to the corner's with a common-mode kick at each. Each deck writes its records with wrdata, and obelta.measure computes the figures from them, in process here and as the bench's post script under `signoff run` |
+| `make dc`, `make cm`, `make startup`, `make supply` | The gm cell's benches at the corners and the crossings |
 | `make benches` | Writes the plain decks that `signoff` reads (benches/gmcell/dc.sp, cm.sp, startup.sp) from the same templates. They are committed |
 | `make build-benches` | Writes the same decks into build/benches/gmcell, where the [[rebuilt]] check of `signoff run` compares them with the committed ones. `make signoff` runs it first |
 | `obelta signoff gmcell` | Replaces itself with `signoff run signoff/gmcell.toml` |
@@ -35,7 +35,7 @@ Run the tests:
 | `python3 designs/gmcell/hand.py` | The gm/ID hand sizing. It prints the budget, R's flicker noise and mismatch, and the C_S budget beside this layout's figures from the ac bench's run at tt_lo on the last extraction, and writes designs/gmcell/sizing.toml |
 | `python3 -m obelta.sizing.gmid` | Fills the gm/ID tables under build/gmid at the ten corners. Each table has a key beside it, a SHA-256 of its rendered sweep deck, the sweep code and the kit's model files, and a table whose key no longer matches is swept again |
 
-A bad input ends a command with one line that names the input and what is wrong, and status 1. That holds for an unknown cell, bench or corner, a sizing or configuration file that is missing, unreadable or not TOML, a sizing without a group or key that the cell needs, and a missing PDK_ROOT or kit. Output piped into `head` does not fail a command.
+A bad input ends a command with one line that names the input and what is wrong, and status 1. That holds for an unknown cell, bench or corner, a sizing or configuration file that is missing, unreadable or not TOML, a sizing without a group or key that the cell needs, and a missing PDK_ROOT or kit. Output piped into `head` does not fail a command. `obelta bench` shows a progress bar on a terminal and writes one line per finished run to a log.
 
 Two of our checks guard the operating point. ngspice warns of a singular matrix whenever a first guess leaves a node undriven, as the kit's rppd does, and gmin stepping then solves the circuit. A warning that no completed gmin or source stepping follows means a node with no DC path, and the run fails naming it. Writing a cell's netlist fails as well when a net reaches a port only through gates, bodies or capacitor plates. A bench that sets rshunt hides a floating node of its own from ngspice, which stays on signoff/pending.
 
