@@ -81,7 +81,7 @@ def test_startup_fails_without_the_start_up_circuit(tmp_path):
     figures = figures_of(run("startup", path))
     # the operating point still finds the live bias, the slow ramp from discharged nodes does not
     assert figures["idd_op_ua"] > 40
-    assert figures["startup_slow_us"] > LIMITS["startup"]["max"]
+    assert figures["startup_10ms_us"] > LIMITS["startup"]["max"]
     assert figures["startup_us"] > LIMITS["startup"]["max"]
 
 

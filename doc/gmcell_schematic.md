@@ -74,10 +74,14 @@ alike and the CMFB takes it out of M1, so it only moves IB3 by a fraction of a �
 
 ## CMFB
 
-RS1 and RS2 sense the output common mode straight across the outputs. MC1 and MC2, a pMOS
-pair in a well at their tail, compare it with VCM, and MC3 and MC4 mirror MC1's side into
-VCMFB, the gates of M1 in both halves. MC5 is a copy of M5's replica and carries 0.5 µA. A
-rise of the outputs raises VCMFB, so M1 sinks more.
+RS1 and RS2 sense the output common mode straight across the outputs. MC1 and MC2, an nMOS
+pair, compare it with VCM, and MC3 and MC4, a pMOS mirror, copy MC1's side into VCMFB, the
+gates of M1 in both halves. The tail MC5 is an nMOS copy of the constant-gm core's MB1 and
+carries 0.5 µA. A rise of the outputs raises VCMFB, so M1 sinks more. The pair's tail sits
+about 0.47 V above VSS, so the CMFB works from about 1.5 V of supply, well before the core
+(section Start-up through the low supply). MC6 and MC7 pull each output up by about 50 nA from
+VDD with M5's bias, which M1 takes back under the CMFB's control, so that the CMFB holds the
+outputs even while the core is off.
 
 The loop has two high-impedance nodes, the output common mode and VCMFB, so it is compensated
 like a two-stage amplifier. CC1 and CC2 (8 µm of cmim each) from the outputs to VCMFB split
@@ -97,9 +101,9 @@ drew. CS and CC add about 75 fF across the outputs.
 ## Supply
 
 `python3 designs/gmcell/hand.py` prints the budget at tt and 3.3 V. The core draws
-2 (IB1 + IB3 + IB2) = 45 µA and the overheads 4.73 µA: the boosters 0.91, the two reference
-cores 1.01, the replicas of M5 to M9 1.51, the CMFB 0.50, the translator 0.63 at VTUNE 1.4 V
-and the start-up 0.15. All in that is 49.73 µA against the 50 µA target. The translator's
+2 (IB1 + IB3 + IB2) = 45 µA and the overheads 4.83 µA: the boosters 0.91, the two reference
+cores 1.01, the replicas of M5 to M9 1.51, the CMFB with its pull-ups 0.60, the translator 0.63
+at VTUNE 1.4 V and the start-up 0.15. All in that is 49.83 µA against the 50 µA target. The translator's
 third branch draws from SC, inside the core's current. The dc bench's worst supply current
 over the control range, at VTUNE 2.0 V where the translator draws most, is 48.76 µA at tt_lo and
 51.57 µA at tt_hi, and a test holds that reading to the sum of the branch currents at the
