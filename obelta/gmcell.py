@@ -1,4 +1,4 @@
-"""The gm cell's dc, cm and startup benches as `obelta bench gmcell` runs them: the deck of
+"""The gm cell's dc, cm, startup and supply benches as `obelta bench gmcell` runs them: the deck of
 obelta.decks with a corner header and a copy of the cell netlist, ngspice in the run folder,
 then the bench's measurement (obelta.measure) on the records the deck wrote."""
 

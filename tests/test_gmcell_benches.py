@@ -227,11 +227,14 @@ def test_startup_just_either_side_of_its_limit(tmp_path, delay_us):
     assert meets("startup", figures["startup_us"]) == (delay_us < 20)
 
 
+STAND_IN_10MS_MISS = ("miss:startup:stand_in_10ms: the 10 ms ramp's record has 1 us steps, and with gear and"
+                      " reltol 1e-4 the latch reads 7.59 us against 8.2 +- 0.3 us")
+
+
 @pytest.mark.parametrize("values, worse", [
     ({"delay_us": 10.0, "threshold_v": 1.5}, "10us"),
-    pytest.param({"delay_us": 25.0, "threshold_v": 2.965, "ramp_kick": True}, "10ms", marks=pytest.mark.xfail(
-        strict=True, reason="miss:startup:stand_in_10ms: the 10 ms ramp's record has 1 us steps, and with gear and"
-                            " reltol 1e-4 the latch reads 7.59 us against 8.2 +- 0.3 us")),
+    pytest.param({"delay_us": 25.0, "threshold_v": 2.965, "ramp_kick": True}, "10ms",
+                 marks=pytest.mark.xfail(strict=True, reason=STAND_IN_10MS_MISS)),
 ])
 def test_startup_is_the_worse_ramp(tmp_path, values, worse):
     # The 10 us ramp crosses 1.5 V 4.95 us before its end; the 10 ms ramp crosses 2.965 V

@@ -9,17 +9,11 @@ from scipy.optimize import brentq
 from obelta import measure
 from obelta.measure import MeasureError, cm, dc, startup
 
+from records import write
+
 TUNE = np.round(np.arange(121) * 0.01 + 0.8, 6)
 VID = np.round(np.arange(701) * 0.002 - 0.7, 6)
 VID_CM = np.round(np.arange(71) * 0.005 - 0.175, 6)
-
-
-def write(path, scale_name, scale, columns):
-    lines = [" ".join([scale_name] + list(columns))]
-    for index, value in enumerate(scale):
-        lines.append(" ".join(f"{number:.8e}" for number in [value] + [columns[name][index] for name in columns]))
-    path.write_text("\n".join(lines) + "\n")
-    return path
 
 
 def write_outward(folder, records, scale, columns):

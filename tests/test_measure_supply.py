@@ -10,16 +10,10 @@ import pytest
 
 from obelta.measure import MeasureError, supply
 
+from records import write
+
 TOP = 2.97
 VCM = supply.VCM_V
-
-
-def write(path, scale_name, scale, columns):
-    lines = [" ".join([scale_name] + list(columns))]
-    for index, value in enumerate(scale):
-        lines.append(" ".join(f"{number:.8e}" for number in [value] + [columns[name][index] for name in columns]))
-    path.write_text("\n".join(lines) + "\n")
-    return path
 
 
 def grid(top=TOP, step=0.01):

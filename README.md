@@ -2,7 +2,7 @@
 
 obelta sizes, lays out and signs off analog blocks on IHP SG13G2 with the 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos). Its first block is a fully differential, source-degenerated transconductor with common-mode feedback (the gm cell), ported from the 0.35 µm design of the thesis "Design and layout of a source-degenerated transconductor in 0.35 µm CMOS technology". Its second block will be the charge pump of the tuning loop.
 
-The whole cell, gmcell, is drawn as a schematic around gmcore, with its reference and start-up, bias replicas, tuning translator and CMFB, and its dc, cm and startup benches run through obelta and `signoff run` on that schematic. The central cell of the transconductor, gmcore, is built from its gm/ID hand sizing into a schematic netlist and a layout, and signed off in DRC, LVS and extraction. Its degeneration R is drawn in rppd 0.5 µm wide, the kit's least. gmcore is the two-stage supertransistor core of the thesis: both halves with their regulated-cascode output sinks, the degeneration R split at its midpoint SC, the tuning device MT, and the compensation Rz, Cz, Csx and CP. Its ac bench runs on the schematic or on the extracted netlist at the ten corners of the specification and at the crossings (the local loops' temperature ends among them), with the bias and the tuning translator supplied by the bench, and prints the common-mode capacitance at each S part by part beside the plan's budget. Its loop bench measures the phase margins of the local loops. Both run on the extracted netlist with the junctions of the n-wells that are not at VDD, which the extraction leaves out, and `signoff` judges cm_gain and both loop margins there. The whole cell's layout, its other benches and the optimiser follow. Everything that is not met or not built yet is listed in signoff/pending.
+The whole cell, gmcell, is drawn as a schematic around gmcore, with its reference and start-up, bias replicas, tuning translator and CMFB, and its dc, cm and startup benches run through obelta and `signoff run` on that schematic, with a supply bench under obelta alone. The central cell of the transconductor, gmcore, is built from its gm/ID hand sizing into a schematic netlist and a layout, and signed off in DRC, LVS and extraction. Its degeneration R is drawn in rppd 0.5 µm wide, the kit's least. gmcore is the two-stage supertransistor core of the thesis: both halves with their regulated-cascode output sinks, the degeneration R split at its midpoint SC, the tuning device MT, and the compensation Rz, Cz, Csx and CP. Its ac bench runs on the schematic or on the extracted netlist at the ten corners of the specification and at the crossings (the local loops' temperature ends among them), with the bias and the tuning translator supplied by the bench, and prints the common-mode capacitance at each S part by part beside the plan's budget. Its loop bench measures the phase margins of the local loops. Both run on the extracted netlist with the junctions of the n-wells that are not at VDD, which the extraction leaves out, and `signoff` judges cm_gain and both loop margins there. The whole cell's layout, its other benches and the optimiser follow. Everything that is not met or not built yet is listed in signoff/pending.
 
 ## Set-up
 
