@@ -20,6 +20,7 @@ from obelta.measure import dc
 from standin import gmcell_stand_in
 
 ROOT = Path(__file__).resolve().parent.parent
+CELL = ROOT / "cells/gmcell.spice"
 LIMITS = {row["name"]: row for row in tomllib.loads((ROOT / "signoff/gmcell.limits.toml").read_text())["spec"]}
 TUNE_STEP_V = 0.005
 RL = 20e3
@@ -228,7 +229,7 @@ def test_startup_just_either_side_of_its_limit(tmp_path, delay_us):
 
 
 STAND_IN_10MS_MISS = ("miss:startup:stand_in_10ms: the 10 ms ramp's record has 1 us steps, and with gear and"
-                      " reltol 1e-4 the latch reads 7.59 us against 8.2 +- 0.3 us")
+                      " reltol 1e-5 the latch reads 7.53 us against 8.2 +- 0.3 us")
 
 
 @pytest.mark.parametrize("values, worse", [
@@ -386,3 +387,34 @@ def test_decks_module_writes_the_rebuilt_copies(tmp_path):
     assert done.returncode == 0, done.stderr
     for name in decks.BENCHES:
         assert (tmp_path / "built" / f"{name}.sp").read_text() == (ROOT / "benches/gmcell" / f"{name}.sp").read_text()
+
+
+# supply bench
+
+def test_supply_bench_fails_on_a_netlist_without_the_probed_devices(tmp_path):
+    # the stand-in has no MB1 or MC5, whose currents the supply bench records
+    result = run(tmp_path, "supply")
+    assert result.error is not None and "no MOS instance XMB1_0" in result.error
+
+
+@pytest.mark.parametrize("text, message", [
+    ("* corner header\n.temp 27\n", "no .param vdd line"),
+    ("* corner header\n.param vdd=2.975\n", "not a multiple of the sweep's 0.01 V step"),
+])
+def test_supply_bench_fails_on_a_header_without_a_usable_vdd(tmp_path, text, message):
+    header = tmp_path / "header.spice"
+    header.write_text(text)
+    (tmp_path / "cell.spice").write_text(CELL.read_text())
+    with pytest.raises(ValueError, match=message):
+        decks.supply_context(str(header), "cell.spice")
+
+
+def test_supply_bench_probes_the_models_of_the_cell(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* corner header\n.param vdd=3.63\n")
+    (tmp_path / "cell.spice").write_text(CELL.read_text())
+    values = decks.supply_context(str(header), "cell.spice")
+    assert values["reference_current"] == "@n.xdut.xmb1_0.nsg13_hv_nmos[ids]"
+    assert values["tail_current"] == "@n.xdut.xmc5_0.nsg13_hv_nmos[ids]"
+    assert values["sweeps"][0][1:3] == ("0", "3.63") and values["sweeps"][1][1:4] == ("3.63", "0", "-0.01")
+    assert [kick["supply"] for kick in values["kicks"]][-2:] == ["2.6", "3.63"]

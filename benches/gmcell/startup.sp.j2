@@ -4,12 +4,12 @@
 .include {{ header }}
 .include {{ netlist }}
 {%- endif %}
-* Gear integration and a relative tolerance ten times tighter than the default. As the core
+* Gear integration and a relative tolerance a hundred times tighter than the default. As the core
 * comes alive near 2 V of supply, or as the reference's start-up kick ends on a fast ramp, MA1
-* and M1 swing the outputs' common mode, which carries only device capacitance, by hundreds of
-* mV within nanoseconds. With the defaults, or with looser tolerances, the transient has stopped
-* there on a time step of 1e-19 s at OUTP at four to five of the ten corners.
-.option method=gear reltol=1e-4
+* and M1 swing the outputs' common mode, which carries only device capacitance, by hundreds of mV
+* within nanoseconds. With the default tolerances the transient has stopped there on a time step
+* of 1e-19 s at OUTP at six of the ten corners, and with gear and reltol 1e-4 at one crossing.
+.option method=gear reltol=1e-5
 .param vcm={{ vcm }} ramp={{ ramps[0].time }} brownout=0
 
 * Supply ramp from 0 V, or with brownout=1 a dip from the final supply; the operating point
