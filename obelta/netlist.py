@@ -96,10 +96,6 @@ GMCELL_RES = {
     "RS1": ("cmfb", "rhigh", "OUTP", "CMS"),
     "RS2": ("cmfb", "rhigh", "CMS", "OUTN"),
 }
-# Resistors drawn as one folded instance, its segments joined by the kit's bends, rather than as
-# a chain of instances. The joints of a chain carry only femtofarads, and on the sense resistors
-# across the outputs they stopped the startup transients as the core came alive.
-FOLDED = ("RS1", "RS2")
 GMCELL_CAP = {
     "CR": ("reference", "D5", "VSS"),
     "CS1": ("cmfb", "OUTP", "CMS"),
@@ -146,7 +142,7 @@ class Device:
             values = f"w={self.w_um:g}u l={self.l_um:g}u ng=1"
         elif self.kind in ("rppd", "rhigh"):
             order = ("1", "2", "bn")
-            values = f"w={self.w_um:g}u l={self.l_um:g}u b={int(self.params.get('bends', 0))}"
+            values = f"w={self.w_um:g}u l={self.l_um:g}u b=0"
         else:
             order = ("plus", "minus")
             values = f"w={self.w_um:g}u l={self.l_um:g}u"
@@ -325,11 +321,6 @@ def gmcell_devices(sizing: dict) -> list[Device]:
     for name, (group, kind, first, last) in GMCELL_RES.items():
         size = sizing["res"][name]
         segments = int(size["segments"])
-        if name in FOLDED:
-            nets = {"1": first, "2": last, "bn": "VSS"}
-            devices.append(Device(f"{name}_0", kind, nets, size["w_um"], size["l_um"] / segments, group,
-                                  params={"bends": segments - 1}))
-            continue
         nodes = [first] + [f"{name}N{index}" for index in range(1, segments)] + [last]
         _chain(devices, f"{name}_", size, nodes, group, kind)
 

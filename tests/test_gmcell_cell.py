@@ -233,35 +233,3 @@ def test_mended_cell_holds_one_state_from_1v6(tmp_path):
     assert figures["kick_settled_from_v"] == pytest.approx(min(supply.KICK_SUPPLIES))
     assert figures["hysteresis_mv"] == 0
 
-
-# the sense resistors, folded
-
-def test_sense_resistors_are_one_folded_instance_each():
-    sizing = tomllib.loads(netlist.DEFAULT_SIZING.read_text())
-    for name in ("RS1", "RS2"):
-        size = sizing["res"][name]
-        lines = [line for line in CELL.read_text().splitlines() if line.startswith(f"X{name}_")]
-        assert len(lines) == 1, lines
-        assert f" l={size['l_um'] / size['segments']:g}u b={size['segments'] - 1}" in lines[0]
-
-
-def test_folded_sense_resistor_is_the_chain_s_resistance(tmp_path):
-    # the kit's bends against the same segments joined by wires, by an operating point of each
-    sizing = tomllib.loads(netlist.DEFAULT_SIZING.read_text())
-    size = sizing["res"]["RS1"]
-    segments, segment = size["segments"], size["l_um"] / size["segments"]
-    nodes = [f"C{index}" for index in range(segments)] + ["0"]
-    chain = [f"XC{index} {nodes[index]} {nodes[index + 1]} 0 rhigh w={size['w_um']:g}u l={segment:g}u b=0"
-             for index in range(segments)]
-    deck = "\n".join([
-        "* sense resistor folded and chained",
-        ".lib cornerRES.lib res_typ",
-        "VF F 0 1", f"XF F 0 0 rhigh w={size['w_um']:g}u l={segment:g}u b={segments - 1}",
-        "VC C0 0 1", *chain,
-        ".control", "op", "let folded_mohm = 1e-6 / abs(i(vf))", "let chain_mohm = 1e-6 / abs(i(vc))",
-        "print folded_mohm chain_mohm", ".endc", ".end", "",
-    ])
-    found = ngspice.run(ngspice.render(deck, {}, tmp_path), ["folded_mohm", "chain_mohm"])
-    assert found["folded_mohm"] == pytest.approx(found["chain_mohm"], rel=0.005)
-    # and both near the 6.7 MOhm that hand.py sized
-    assert found["chain_mohm"] == pytest.approx(6.7, rel=0.01)

@@ -8,7 +8,7 @@
 * comes alive near 2 V of supply, or as the reference's start-up kick ends on a fast ramp, MA1
 * and M1 swing the outputs' common mode, which carries only device capacitance, by hundreds of mV
 * within nanoseconds. With the default tolerances the transient has stopped there on a time step
-* of 1e-19 s at OUTP at six of the ten corners, and with gear and reltol 1e-4 at one crossing.
+* of 1e-19 s at OUTP at five of the ten corners, and with gear at reltol 1e-4 at one crossing.
 .option method=gear reltol=1e-5
 .param vcm={{ vcm }} ramp={{ ramps[0].time }} brownout=0
 

@@ -20,9 +20,11 @@ IKN 0 OUTN dc 0 pulse(0 1u {{ kick_at }} 1n 1n 20n)
 
 XDUT VDD VSS CM CM OUTP OUTN CM TUNE gmcell
 
-* The up sweep's first point has every supply at 0 V, where the kit's rppd nodes leave the
-* matrix singular and gmin and source stepping fail; 1 TOhm from every node keeps it regular.
-.option rshunt=1e12
+* The up sweep's first points have every supply near 0 V, where every node floats on leakage:
+* gmin and source stepping failed there, and with 1 TOhm from every node the sweep still stopped
+* at OUTP at four corners. 10 GOhm, 0.1 nA per volt, keeps the matrix regular and is small
+* beside the outputs' 50 nA pull-ups.
+.option rshunt=1e10
 
 .control
 set wr_singlescale

@@ -355,9 +355,9 @@ a guess at the reference and bias nodes (benches/gmcell/guess.inc.j2), and the d
 decks set rshunt to 1 TΩ, as gmcore's benches do, which hides a floating node of the deck
 from ngspice (miss:ngspice:floating_rshunt). The transfer sweeps start at vid = 0 and run
 outward, because their first point at the far end failed in mismatch samples. The startup deck
-integrates with gear and a relative tolerance of 1e-4 (section Start-up through the low supply).
-The supply deck sets rshunt as well, because its up sweep starts with every supply at 0 V,
-where gmin and source stepping fail at the first point without it. It takes no guess at the
+integrates with gear and a relative tolerance of 1e-5 (section Start-up through the low supply).
+The supply deck sets rshunt to 10 GΩ, because its up sweep starts with every supply near 0 V,
+where every node floats on leakage and the sweep stopped with 1 TΩ. It takes no guess at the
 reference, because the guess suits only the final supply.
 
 ## Not done here
