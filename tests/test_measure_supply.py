@@ -253,7 +253,8 @@ def test_vocm_error_is_read_at_the_end_of_the_final_kick(tmp_path, final_mv, off
 
 
 def test_vocm_before_the_kick_is_interpolated(tmp_path):
-    time = np.array([0.0, 0.8e-6, 1.0e-6, 11e-6])
+    lead = supply.KICK_AT - supply.KICK_LEAD
+    time = np.array([0.0, lead - 0.1e-6, lead + 0.1e-6, supply.KICK_STOP])
     vocm = np.array([1.2, 1.2, 1.21, 1.22])
     before, end = supply.kick_ends(time, vocm)
     assert before == pytest.approx(1.205) and end == pytest.approx(1.22)
@@ -372,10 +373,10 @@ def test_the_top_supply_must_be_above_every_held_supply(tmp_path, top, passes):
 
 
 @pytest.mark.parametrize("values, message", [
-    ({"stop": supply.KICK_STOP - 2e-9}, "ends at 10.998 us, not at 11 us"),
-    ({"stop": supply.KICK_STOP + 2e-9}, "ends at 11.002 us, not at 11 us"),
-    ({"stop": 10.9e-6}, "ends at 10.9 us"),
-    ({"start": 0.91e-6}, "starts at 0.91 us, after the 0.9 us at which vocm before the kick is read"),
+    ({"stop": supply.KICK_STOP - 2e-9}, "ends at 19.998 us, not at 20 us"),
+    ({"stop": supply.KICK_STOP + 2e-9}, "ends at 20.002 us, not at 20 us"),
+    ({"stop": 19.9e-6}, "ends at 19.9 us"),
+    ({"start": 9.91e-6}, "starts at 9.91 us, after the 9.9 us at which vocm before the kick is read"),
 ])
 def test_a_kick_record_that_misses_its_span_fails(tmp_path, values, message):
     records(tmp_path)

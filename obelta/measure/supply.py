@@ -27,8 +27,10 @@ SWEEP_COLUMNS = ["idd", "iref", "itail", "vcmfb", "vocm"]
 KICK_COLUMNS = ["vocm", "vcmfb", "idd"]
 SUPPLY_STEP = 0.01
 KICK_SUPPLIES = (1.6, 1.7, 1.8, 1.9, 2.0, 2.1, 2.2, 2.4, 2.6)
-KICK_AT = 1e-6
-KICK_STOP = 11e-6
+# The kick comes 10 us after the operating point, because at some held supplies below the core's
+# turn-on the operating point that ngspice finds is not yet where the cell settles.
+KICK_AT = 10e-6
+KICK_STOP = 20e-6
 # vocm is read this long before the kick
 KICK_LEAD = 0.1e-6
 KICK_STOP_TOLERANCE = 1e-9
