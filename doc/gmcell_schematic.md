@@ -168,7 +168,11 @@ with the kit's mismatch libraries, on the schematic. The offset's sigma is 1.74 
 tuning_slope, gm_tuned, supply_current, offset, output_cm, output_cm_corners and startup, with
 the figures of the tables above. output_cm_corners, under 1 mV, had first read to signoff as a
 missing unit prefix, so the cm bench takes vocm_err_mv as printed. Every row stays on
-signoff/pending because the cell has no layout yet.
+signoff/pending because the cell has no layout yet. With the nMOS-pair CMFB of the start-up
+repair, `signoff run` on commit a5b02b4 read an offset sigma of 1.74 mV and a worst output
+common-mode error of 12.63 mV over the same 40 samples. The nMOS pair matches worse than the
+pMOS pair did (A_VT 7 against 4.5 mV·µm at the same 4/2 µm), and it adds a systematic error of
+4 to 7 mV.
 
 ## Crossings
 
@@ -220,7 +224,7 @@ bias. The ten corners read the same as before to the last printed digit. The cor
 | The core's currents against the sizing | tests/test_gmcell_cell.py::test_core_currents_at_tt_and_3v3_are_the_sizing_s | M5, M7, M8 and MA1 within 2% at tt and 3.3 V |
 | idd_ua against the sum of the branch currents | tests/test_gmcell_cell.py::test_supply_current_is_the_sum_of_the_branches | Within 0.5% |
 | The tuning step's clamp through VTUNE (finding 5) | tests/test_gmcell_benches.py::test_no_crossing_clamps_at_the_nearer_end_and_runs | On the stand-in: VTUNE clamps to the nearer end, gm_tuned_us is printed and the analysis runs |
-| The pMOS-pair CMFB put back on a copy | tests/test_gmcell_cell.py::test_old_cmfb_leaves_the_output_common_mode_adrift_below_2_v | At tt_lo the tail comes alive at 2.12 V, a kick at 1.6 V leaves the outputs 38 mV off, and kicks return only from 2.0 V |
+| The pMOS-pair CMFB put back on a copy | tests/test_gmcell_cell.py::test_old_cmfb_leaves_the_output_common_mode_adrift_below_2_v | At tt_lo the tail comes alive at 2.12 V, a kick at 1.6 V leaves the outputs 36 mV off, and kicks return only from 2.0 V |
 | The mended cell on the same bench | tests/test_gmcell_cell.py::test_mended_cell_holds_one_state_from_1v6 | The tail alive from 1.33 V, no hysteresis, every kick returns from 1.6 V |
 | The supply bench's reading | tests/test_measure_supply.py | Sweeps with and without hysteresis in both orders, each band just either side, the worst kick in both orders, missing and garbled records |
 | The startup bench's five records | tests/test_measure.py | Each ramp and the brown-out just either side of 20 µs, the output common mode just either side of 50 mV and its worst in both orders, a ramp that does not start discharged and a brown-out that does not dip |
@@ -229,124 +233,147 @@ bias. The ten corners read the same as before to the last printed digit. The cor
 
 Below about 2 V of supply the cell cannot work. The inputs sit at VCM (1.2 V), and MA needs
 some 0.85 V of source-gate voltage and M5 its own drop above that, so the core comes alive only
-near 2.0 V. What matters is that every supply the ramps pass has one state of the cell, so that
+near 2.0 V. What matters is that every supply a ramp passes has one state of the cell, so that
 it comes up the same way every time. The cell that landed first did not have that.
 
 ### What we found
 
-We built a supply bench (`obelta bench gmcell supply`, benches/gmcell/supply.sp.j2 and
-obelta/measure/supply.py). It sweeps VDD at DC up from 0 V to the corner's supply and back down,
-each point from the one before, and prints for each direction the least supply from which the
-reference's current, the CMFB's tail current and VCMFB stay within 10% of their values at the
-top, and the output common mode within 50 mV of VCM. It then holds the supply at 1.6, 1.7, 1.8,
-1.9, 2.0, 2.1, 2.2, 2.4 and 2.6 V and at the corner's value, kicks each output with 1 µA for
-20 ns from the operating point, and prints how far the output common mode ends from where it
-was 10 µs later, and the least held supply from which every kick returns within 5 mV.
+The supply bench (`obelta bench gmcell supply`, make supply) sweeps VDD at DC up from 0 V to the
+corner's supply and back down, each point from the one before. For each direction it prints
+the least supply from which the reference's current (MB1), the CMFB's tail current (MC5) and
+VCMFB stay within 10% of their values at the top, and the output common mode within 50 mV of
+VCM. It then holds the supply at 1.6, 1.7, 1.8, 1.9, 2.0, 2.1, 2.2, 2.4 and 2.6 V and at the
+corner's value, kicks each output with 1 µA for 20 ns from the operating point, and prints how
+far the output common mode ends from where it was, 10 µs later, and the least held supply from
+which every kick returns within 5 mV. The kick comes 10 µs after the operating point, because
+at some held supplies below the core's turn-on the operating point that ngspice finds is not
+yet where the cell settles. The bench runs under obelta alone.
 
-On the cell with the pMOS-pair CMFB (a copy with tests/cases/gmcell/old_cmfb.spice, commit
-795b824, tt_lo) the reference comes alive at 1.33 V, but the CMFB's tail only at 2.12 V. The
-pair's sources sit near VCM plus a pMOS VSG, so MC5 has no room until the supply is well above
-2 V. Below that nothing drives VCMFB or the outputs, and a kick at 1.6 V leaves the output common
-mode 38 mV from where it was. Every kick returns only from 2.0 V up. The sweeps show no
-hysteresis in any of the four signals, so the two states below 2 V are states of undriven nodes,
-which a transient leaves wherever the last disturbance put them. A ramp then reaches the core's
-turn-on from a different place every time.
+On the cell with the pMOS-pair CMFB (a copy with tests/cases/gmcell/old_cmfb.spice at tt_lo,
+tests/test_gmcell_cell.py::test_old_cmfb_leaves_the_output_common_mode_adrift_below_2_v) the
+reference comes alive at 1.33 V, but the CMFB's tail only at 2.12 V. The pair's sources sit near
+VCM plus a pMOS VSG, so MC5 has no room until the supply is well above 2 V. Below that nothing
+drives VCMFB or the outputs, and a kick at 1.6 V leaves the output common mode 36 mV from where
+it was (commit a5b02b4). Kicks return only from 2.0 V up. The sweeps show no hysteresis in any
+of the four signals, so the states below 2 V are those of undriven nodes, which a transient
+leaves wherever the last disturbance put them. A ramp then reaches the core's turn-on from a different place
+every time.
 
-The stops of the 10 ms ramp happen just there. In probes of the ramp that recorded the core's
-nodes, XP rises and YP falls within a microsecond as the supply passes about 2.04 V, MA1 hands
-M5's current to the outputs while M1 is still off, and the output common mode jumps by some
-250 mV and rings back within about 3 µs. The same swing at the outputs follows the reference's
-start-up kick on the fast ramps, where the replicas of NG overshoot for a few microseconds. The
-simulator stopped in these swings with a time step of 1e-19 s at OUTP. With 6.7 MΩ ideal
-resistors in place of the rhigh chains of RS1 and RS2 (a diagnostic copy, not the cell), a probe
-at tt_hi that stops with the rhigh chains ran to its end, so the rhigh model's response to the
-fast swing is part of the trouble.
+The stops of the ramps happen just there. In probes that recorded the core's nodes, XP rises and
+YP falls within a microsecond as the supply passes about 2.0 V, MA1 hands M5's current to the
+outputs while M1 is still nearly off, and the output common mode jumps by some 250 mV and rings
+back within about 3 µs. On the fast ramps the same swing follows the reference's start-up kick,
+while the replicas of NG overshoot for a few microseconds. The simulator stopped in these swings
+with a time step of 1e-19 s at OUTP. Diagnostic copies, not the cell, ran through such stops with
+6.7 MΩ ideal resistors in place of the rhigh chains of RS1 and RS2, or with each chain drawn as
+one folded instance, so the chains' joints, which carry only femtofarads, take part in it.
 
 ### The mend
 
 | Attempt | Change | Result |
 |---|---|---|
-| 1 | The CMFB's pair becomes nMOS (MC1, MC2, 4/2 µm) on a tail that copies the constant-gm core's MB1 (MC5, 10.98/2 µm, 0.5 µA), with a pMOS mirror (MC3, MC4, 2/8 µm). The pair's tail sits about 0.47 V above VSS, so the CMFB works from about 1.5 V | The tail comes alive at 1.25 to 1.75 V over the corners, and the sweeps show no hysteresis. The dc rows are unchanged, and the supply current at ff_hi is 56.97 µA. With the old deck options three crossings still stopped, and the kicks below 2 V at tt_lo left the outputs anywhere from 0.27 to 1.01 V, because the CMFB can only turn M1 off and nothing pulls the outputs up while the core is off |
-| 2 | MC6 and MC7 (0.3/10 µm, gate at VBP) pull each output up by about 50 nA, which the CMFB takes back in M1 | At tt_lo the outputs end at 1.17 V at every held supply from 1.6 to 1.9 V. With the kit's default tolerances the ramps still stopped at five of the ten corners, and with gear integration alone at four corners and four crossings, always as the core comes alive or the reference's kick ends |
-| 3 | The startup deck integrates with gear and a relative tolerance of 1e-4, ten times tighter than the default (the absolute tolerances are the kit's) | Every ramp and the brown-out run to their end at the ten corners and six of the seven crossings. At ss, 2.97 V, -40 °C the 1 ms ramp stops at 0.688 ms, as the supply passes about 2.04 V |
+| 1 | The CMFB's pair becomes nMOS (MC1, MC2, 4/2 µm) on a tail that copies the constant-gm core's MB1 (MC5, 10.98/2 µm, 0.5 µA), with a pMOS mirror (MC3, MC4, 2/8 µm). The pair's tail sits about 0.47 V above VSS, so the CMFB works from about 1.5 V | The tail comes alive at 1.25 to 1.75 V over the corners, with no hysteresis. The dc rows are unchanged. With the deck's old tolerances three crossings still stopped, and kicks below 2 V at tt_lo left the outputs anywhere from 0.27 to 1.01 V, because the CMFB can only turn M1 off and nothing pulls the outputs up while the core is off |
+| 2 | MC6 and MC7 (0.3/10 µm, gate at VBP) pull each output up by about 50 nA, which the CMFB takes back in M1 | At tt_lo the outputs end at 1.17 V at every held supply from 1.6 to 1.9 V. With the kit's default tolerances the ramps stopped at five of the ten corners, and with gear integration at four corners and four crossings, always as the core comes alive or the reference's kick ends |
+| 3 | The startup deck integrates with gear at reltol 1e-4 | Every ramp and the brown-out run to their end at the ten corners and six crossings. At ss, 2.97 V, -40 °C the 1 ms ramp stops at 0.688 ms (about 2.04 V), and on the copy with the input devices' bulk at VDD (below) so does the 1 ms ramp at ff, 3.63 V, -40 °C |
+| 4 | RS1 and RS2 each drawn as one rhigh instance folded by the kit's bends (b = 7), with reltol 1e-5 | Every ramp and the brown-out run to their end everywhere, on the cell and on the copy. But with the core off at 1.7 to 1.9 V at ss, a kick now leaves the output common mode ringing by some 40 mV after 10 µs, where the chains let it settle. We kept the chains |
+| 5 | The chains as before, and gear at reltol 1e-5 with the kit's absolute tolerances | Every ramp and the brown-out run to their end at the ten corners and the seven crossings, on the cell and on the copy |
 
-The stop that stays at ss_lo_cold is on signoff/pending as a miss of our own. The pull-ups
-cost 0.1 µA, and the supply current at ff_hi rose from 57.01 to 57.12 µA. The nMOS pair and the
-pMOS mirror sit at unequal drain voltages (MC1's at VDD less a pMOS VSG, MC2's at VCMFB), so the
-output common-mode error of the cm bench grew from under 0.9 mV to 3.95 to 7.16 mV, still far
-under the 50 mV limit. We checked gear with reltol 1e-4 against a run ten times tighter still
-(reltol 1e-5, abstol 1e-13 A, vntol 0.1 µV) at ss_lo, where the bias settles last: startup_us read
-0.417 µs against 0.414 µs and the output common mode 4.075 mV in both.
+The pull-ups cost 0.1 µA, and the supply current at ff_hi rose from 57.01 to 57.12 µA. The nMOS
+pair and the pMOS mirror sit at unequal drain voltages (MC1's at VDD less a pMOS VSG, MC2's at
+VCMFB), so the cm bench's output common-mode error grew from under 0.9 mV to 3.9 to 7.2 mV, still
+far under the 50 mV limit.
+
+The deck keeps gear and reltol 1e-5 with the kit's absolute tolerances. To show that the figures
+do not hang on the tolerance, we ran ss_lo, where the bias settles last, with reltol 1e-6.
+startup_us read 0.418 µs against 0.417 µs with reltol 1e-5, every other ramp and the brown-out
+read 0 in both, and the output common mode 4.075 mV in both.
 
 ### Results
 
-`obelta bench gmcell supply` at commit 795b824 (make supply). Supplies are those of the up
-sweep, and each matched its down sweep to the step (hysteresis 0).
+`obelta bench gmcell supply` at commit a5b02b4 (make supply). Supplies are those of the up sweep.
+Every corner's down sweep came alive at the same supplies to the step.
 
 | Corner | Reference (V) | CMFB tail (V) | VCMFB (V) | Output CM within 50 mV (V) | Hysteresis (mV) | Kicks return from (V) | Largest kick drift (mV) |
 |---|---|---|---|---|---|---|---|
 | tt_lo | 1.33 | 1.33 | 2.03 | 1.35 | 0 | 1.6 | 0.000 |
-| tt_hi | 1.62 | 1.64 | 2.04 | 1.35 | 0 | 1.6 | 0.000 |
-| ss_lo | see below | see below | see below | see below | see below | see below | see below |
-| ss_hi | 1.60 | 1.59 | 2.08 | 1.37 | 0 | 1.6 | 1.023 |
-| ff_lo | 1.22 | 1.25 | 1.99 | 1.91 | 0 | 1.6 | 0.000 |
-| ff_hi | 1.64 | 1.75 | 2.00 | 1.91 | 0 | 1.6 | 0.000 |
-| sf_lo | 1.33 | 1.33 | 2.00 | 1.29 | 0 | 1.6 | 0.014 |
-| sf_hi | see below | see below | see below | see below | see below | see below | see below |
+| tt_hi | 1.72 | 1.74 | 2.04 | 1.35 | 0 | 1.6 | 0.000 |
+| ss_lo | 1.43 | 1.43 | 2.07 | 1.37 | 0 | 1.6 | 0.000 |
+| ss_hi | 1.72 | 1.71 | 2.08 | 1.37 | 0 | 1.6 | 0.000 |
+| ff_lo | 1.22 | 1.28 | 1.99 | 1.91 | 0 | 1.6 | 0.000 |
+| ff_hi | 1.73 | 1.84 | 2.00 | 1.91 | 0 | 1.6 | 0.000 |
+| sf_lo | 1.33 | 1.33 | 2.00 | 1.29 | 0 | 1.6 | 0.000 |
+| sf_hi | 1.73 | 1.72 | 2.01 | 1.29 | 0 | 1.6 | 0.000 |
 | fs_lo | 1.32 | 1.32 | 2.06 | 1.98 | 0 | 1.6 | 0.000 |
-| fs_hi | 1.61 | 1.68 | 2.06 | 1.98 | 0 | 1.6 | 0.000 |
+| fs_hi | 1.72 | 1.78 | 2.07 | 1.98 | 0 | 1.6 | 0.000 |
 
-At ss_lo and sf_hi ngspice reported a failed operating point in one of the runs, so the bench
-fails there, although every record it wrote shows the outputs returning after each kick. That
-stays on signoff/pending as a miss. The output common mode comes within 50 mV of VCM at 1.29 to
-1.37 V where the pull-ups outweigh M1's leakage at the CMFB's floor. At ff and fs, M1 leaks more
-than 50 nA there and the outputs sit low until the core comes alive near 2 V, which is still one
-state, as the kicks show.
+Every kick returns within 5 mV from 1.6 V up, so the cell has one state at every held supply.
+The output common mode is within 50 mV of VCM from 1.29 to 1.37 V at tt, ss and sf, where the
+pull-ups outweigh M1's leakage at the CMFB's floor. At ff and fs M1 leaks more than 50 nA there,
+and the outputs sit low until the core comes alive near 2 V, which is still one state, as the
+kicks show. The two sweeps differ in the output common mode only at sf between 0.53 and 0.78 V,
+where nothing is alive yet, by up to 614 mV, and elsewhere by 5.5 mV at most.
 
-`obelta bench gmcell startup` and `obelta bench gmcell startup --crossings` at commit 795b824 (make
-startup). Each figure is the time after the supply's last arrival at its final value until the
-supply current stays within 10% of the operating point's, and 0 means it already was. The
+`obelta bench gmcell startup` and `obelta bench gmcell startup --crossings` at commit 0a9d749
+(make startup). Each figure is the time after the supply's last arrival at its final value until
+the supply current stays within 10% of the operating point's, and 0 means it already was. The
 brown-out falls from the final supply to 1.6 V over 10 µs, stays there 20 µs and rises again over
 10 µs, from the live operating point.
 
-| Corner | 10 µs (µs) | 100 µs (µs) | 1 ms (µs) | 10 ms (µs) | Brown-out (µs) | Output CM at the end (mV) | Operating-point current (µA) |
+| Condition | 10 µs (µs) | 100 µs (µs) | 1 ms (µs) | 10 ms (µs) | Brown-out (µs) | Output CM at the end (mV) | Operating-point current (µA) |
 |---|---|---|---|---|---|---|---|
-| tt_lo | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 4.57 | 48.46 |
+| tt_lo | 0.01 | 0.00 | 0.00 | 0.00 | 0.00 | 4.57 | 48.46 |
 | tt_hi | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 6.63 | 51.26 |
-| ss_lo | 0.41 | 0.00 | 0.00 | 0.00 | 0.00 | 4.08 | 44.51 |
+| ss_lo | 0.42 | 0.00 | 0.00 | 0.00 | 0.00 | 4.08 | 44.51 |
 | ss_hi | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 6.10 | 47.01 |
 | ff_lo | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 5.16 | 53.42 |
 | ff_hi | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 7.24 | 56.60 |
-| sf_lo | 0.04 | 0.00 | 0.00 | 0.00 | 0.00 | 4.48 | 49.13 |
+| sf_lo | 0.05 | 0.00 | 0.00 | 0.00 | 0.00 | 4.48 | 49.13 |
 | sf_hi | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 6.52 | 51.96 |
 | fs_lo | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 4.70 | 47.78 |
 | fs_hi | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 6.76 | 50.56 |
 | tt_lo_reswcs_capbcs | 0.09 | 0.00 | 0.00 | 0.00 | 0.00 | 4.62 | 43.52 |
 | tt_lo_resbcs_capwcs | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 4.51 | 54.64 |
-| ss_lo_cold | see below | see below | see below | see below | see below | see below | see below |
+| ss_lo_cold | 0.20 | 0.00 | 0.00 | 0.00 | 0.00 | 3.97 | 39.71 |
 | ff_lo_hot | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 5.77 | 61.30 |
-| ss_lo_hot | 0.79 | 0.00 | 0.00 | 0.00 | 0.00 | 4.52 | 50.92 |
+| ss_lo_hot | 0.80 | 0.00 | 0.00 | 0.00 | 0.00 | 4.52 | 50.92 |
 | ff_hi_cold | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 7.19 | 50.89 |
 | ff_hi_hot | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 7.83 | 64.36 |
 
-At ss_lo_cold the 1 ms ramp stops at 0.688 ms, so the bench gives no figure there. Every other
-ramp and condition leaves the bias within 10% of its operating point by the time the supply
-arrives, or within 0.8 µs after it, and the output common mode within 7.9 mV of VCM. The
-specification's startup row (the worse of the 10 µs and 10 ms ramps) is 0.41 µs at most over the
-ten corners, and our own rows startup_100us, startup_1ms, startup_10ms, startup_brownout and
-startup_vocm hold with the same figures. The dc and cm benches (make dc, make cm, commit 795b824)
-give the same gm_low, gm_high, tuning slope and gm_tuned as before to the printed digit, and the
-supply current reads 57.12 µA at ff_hi.
+Every ramp and the brown-out run to their end and leave the bias within 10% of its operating
+point by the time the supply arrives, or within 0.8 µs after it, and the output common mode
+within 8 mV of VCM. The specification's startup row (the worse of the 10 µs and 10 ms ramps) and
+our own rows startup_100us, startup_1ms, startup_10ms, startup_brownout and startup_vocm hold at
+every corner. The dc and cm benches (make dc, make cm, commit 0a9d749) give the same gm_low,
+gm_high, tuning slope and gm_tuned as before to the printed digit, the supply current reads
+57.12 µA at ff_hi, and the cm bench's error 3.95 to 7.16 mV.
 
 ### With the bulk of the input devices at VDD
 
 The next issue moves the bulk of MA, MA1, MAP and MA1P to VDD. A copy with that change, the
-dummies of those rows at VDD and RG 1.4 times as long (tests/copies.py, with_bulk_at_vdd) ran
-the same startup bench at commit 795b824. Every ramp and the brown-out ran to their end at the ten
-corners, with the same figures as the cell's to within 0.01 µs and 0.01 mV, and at six of the
-seven crossings. At ff, 3.63 V, -40 °C its 1 ms ramp stops at 0.54 ms, as the supply passes about
-1.96 V. The cell of today runs there. This stop is not on signoff/pending, because the copy is not
-the cell, and the next issue meets it with the copy made real.
+dummies of those rows at VDD and RG 1.4 times as long (tests/copies.py, with_bulk_at_vdd) ran the
+same startup bench at commit 0a9d749:
+
+| Condition | 10 µs (µs) | 100 µs (µs) | 1 ms (µs) | 10 ms (µs) | Brown-out (µs) | Output CM at the end (mV) | Operating-point current (µA) |
+|---|---|---|---|---|---|---|---|
+| tt_lo | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 4.58 | 48.40 |
+| tt_hi | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 6.63 | 51.21 |
+| ss_lo | 0.42 | 0.00 | 0.00 | 0.00 | 0.00 | 4.08 | 44.46 |
+| ss_hi | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 6.10 | 46.96 |
+| ff_lo | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 5.16 | 53.36 |
+| ff_hi | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 7.24 | 56.54 |
+| sf_lo | 0.05 | 0.00 | 0.00 | 0.00 | 0.00 | 4.48 | 49.08 |
+| sf_hi | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 6.53 | 51.91 |
+| fs_lo | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 4.70 | 47.72 |
+| fs_hi | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 6.76 | 50.50 |
+| tt_lo_reswcs_capbcs | 0.09 | 0.00 | 0.00 | 0.00 | 0.00 | 4.63 | 43.47 |
+| tt_lo_resbcs_capwcs | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 4.51 | 54.58 |
+| ss_lo_cold | 0.19 | 0.00 | 0.00 | 0.00 | 0.00 | 3.97 | 39.66 |
+| ff_lo_hot | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 5.78 | 61.24 |
+| ss_lo_hot | 0.80 | 0.00 | 0.00 | 0.00 | 0.00 | 4.53 | 50.86 |
+| ff_hi_cold | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 7.19 | 50.84 |
+| ff_hi_hot | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 7.83 | 64.30 |
+
+Every ramp and the brown-out run to their end there too.
 
 ## What the benches do to converge
 
