@@ -97,7 +97,7 @@ def supply_context(header: str | None, netlist: str | None) -> dict:
         model = device_model(netlist_path, instance)
         currents[name] = f"@n.xdut.x{instance.lower()}.n{model}[ids]"
     step = _number(supply.SUPPLY_STEP)
-    sweeps = [("up", "0", _number(top), step, supply.UP_RECORD), ("down", _number(top), "0", f"-{step}", supply.DOWN_RECORD)]
+    sweeps = [("0", _number(top), step, supply.UP_RECORD), (_number(top), "0", f"-{step}", supply.DOWN_RECORD)]
     kicks = [{"supply": _number(held), "record": supply.KICK_RECORD.format(label=supply.kick_label(held))}
              for held in supply.KICK_SUPPLIES]
     kicks.append({"supply": _number(top), "record": supply.KICK_RECORD.format(label=supply.FINAL_LABEL)})

@@ -416,5 +416,5 @@ def test_supply_bench_probes_the_models_of_the_cell(tmp_path):
     values = decks.supply_context(str(header), "cell.spice")
     assert values["reference_current"] == "@n.xdut.xmb1_0.nsg13_hv_nmos[ids]"
     assert values["tail_current"] == "@n.xdut.xmc5_0.nsg13_hv_nmos[ids]"
-    assert values["sweeps"][0][1:3] == ("0", "3.63") and values["sweeps"][1][1:4] == ("3.63", "0", "-0.01")
+    assert values["sweeps"][0][:2] == ("0", "3.63") and values["sweeps"][1][:3] == ("3.63", "0", "-0.01")
     assert [kick["supply"] for kick in values["kicks"]][-2:] == ["2.6", "3.63"]

@@ -32,7 +32,7 @@ set wr_vecnames
 save v(vdd) v(outp) v(outn) v(xdut.vcmfb) i(vdd) {{ reference_current }} {{ tail_current }}
 
 * the supply swept up from 0 V and back down, each point from the one before
-{%- for direction, start, stop, step, record in sweeps %}
+{%- for start, stop, step, record in sweeps %}
 dc vdd {{ start }} {{ stop }} {{ step }}
 let idd = -i(vdd)
 let iref = abs({{ reference_current }})
