@@ -157,9 +157,9 @@ Cases of the second review
        can only turn M1 off, and nothing pulls the outputs down again
      - An output pull-down that does not depend on MA2 and acts when the sensed common mode is
        well above VCM
-     - The whole cell's CMFB is a pMOS pair whose output VCMFB turns M1 fully on when the
-       sensed common mode is well above VCM, whatever MA2 does (gm cell schematic report,
-       section CMFB). The transient of cross-coupled cells from outputs at VDD and at VSS is the
+     - The whole cell's CMFB is an nMOS pair whose mirror drives VCMFB up and turns M1 fully
+       on when the sensed common mode is well above VCM, whatever MA2 does (gm cell schematic
+       report, section CMFB). The transient of cross-coupled cells from outputs at VDD and at VSS is the
        ring bench of the next step (unbuilt:gmcell:bench/ring)
    * - 2
      - The charge pump's replica loop turns UP off at VTUNE = 0 V
@@ -176,7 +176,9 @@ Cases of the second review
        from discharged nodes, for a 10 µs ramp and a ramp of at least 10 ms, and the worse is
        reported
      - The startup bench (``obelta bench gmcell startup``, and the row startup in ``signoff
-       run`` on the schematic): at most 0.38 µs at the ten corners at commit 1869a85.
+       run`` on the schematic): at most 0.42 µs at the ten corners at commit 0a9d749, with
+       ramps of 10 µs, 100 µs, 1 ms and 10 ms and a brown-out to 1.6 V, each also a row of our
+       own (gm cell schematic report, section Start-up through the low supply).
        ``tests/test_gmcell_cell.py::test_startup_fails_without_the_start_up_circuit`` leaves the
        bias off on the 10 ms ramp and reads the record's 50 µs, while the operating point still
        finds the live current; ``tests/test_gmcell_benches.py`` and ``tests/test_measure.py``
@@ -416,3 +418,54 @@ Review of the S node
        negative area among them) and ``test_junction_capacitance_is_the_hand_calculation``;
        ``tests/test_ac.py`` and ``tests/test_bench.py`` for the same failures through the
        signoff command and ``obelta bench``; ``tests/test_layout.py::test_y_and_s_nets_are_named_on_their_metal``
+
+Findings of the review of the input devices' bulk
+-------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 24 20
+
+   * - #
+     - Finding
+     - Failing case
+     - Fix
+     - Covered by
+   * - B1
+     - The degeneration fault no longer fails THD
+     - R cut to a third tunes to 50 µS just above 0.8 V at four of the five 2.97 V corners
+     - The fault's reasoning states the 0.74 factor, the cut stays a third, and a miss is listed
+       with its figures
+     - Not built yet: the thd bench with the fault entry (gmcell:spec:thd,
+       unbuilt:gmcell:fault/degeneration_third)
+   * - B2
+     - The excess phase at the hot slow end leaves 2° after a trim that centres only the ten
+       corners
+     - The change moves every tuned condition 1.2 to 1.5° towards a lag, so ss, 2.97 V, 125 °C
+       lands near -3.2°
+     - gmcore's bench translator takes the re-tuned law, and CP is trimmed over the ten corners
+       and the crossings after the layout
+     - Not built yet: the input devices' bulk at VDD and gmcore's layout for it
+       (gmcell:spec:excess_phase)
+   * - B3
+     - gm_high at the hot slow end can't be recovered by more RG
+     - 58.99 µS at ss, 2.97 V, 125 °C with RG 1.4 times as long
+     - The re-tune is judged at the dc crossings, with a translator share that rises with
+       temperature
+     - Not built yet: the input devices' bulk at VDD on the schematic (unbuilt:gmcell:study/crossings)
+   * - B4
+     - Common centroid of MA with MAP and MA1 with MA1P lengthens each S
+     - Interleaved arrays put SP's halves at both ends, beside SN, XN and OUTN
+     - The input pair in one short common-centroid row on the axis, each half's MA1 and M5
+       beside it on its own side
+     - Not built yet: gmcore's layout for the bulk at VDD (gmcell:spec:cm_gain)
+   * - B5
+     - The Verilog-A view can't show the supply dependence that the change adds
+     - Gm at a fixed VTUNE rises 4.3 to 4.9% from 2.97 to 3.63 V
+     - VDD is an axis of the view's characterisation, and its check runs at tt_lo and tt_hi
+     - Not built yet: the views (unbuilt:gmcell:view/verilog_a)
+
+The same review moved the startup bench to ramps of 10 µs, 100 µs, 1 ms and 10 ms and a
+brown-out. A copy of the cell with the input devices' bulk at VDD runs all of them at the ten
+corners and the seven crossings (gm cell schematic report, section Start-up through the low
+supply).
