@@ -14,7 +14,8 @@ import re
 import sys
 from pathlib import Path
 
-from obelta import ngspice
+from obelta import extracted, ngspice
+from obelta.benchbase import MOS_MODELS
 from obelta.corners import project_root
 from obelta.measure import cm, dc, startup, supply
 
@@ -74,12 +75,13 @@ def header_vdd(header: str) -> float:
     return float(match.group(1))
 
 
-def device_model(netlist: str, instance: str) -> str:
+def device_model(netlist: str | Path, instance: str) -> str:
     """The kit model of an instance of the gm cell, sg13_hv_nmos or sg13_hv_pmos."""
-    match = re.search(rf"^X{instance} (?:\S+ ){{4}}(sg13_hv_[np]mos) ", Path(netlist).read_text(), re.M)
-    if not match:
-        raise ValueError(f"netlist {netlist}: no MOS instance X{instance}")
-    return match.group(1)
+    name = f"x{instance.lower()}"
+    found = [item for item in extracted.instances(Path(netlist).read_text(), CELL) if item.name == name]
+    if len(found) != 1 or found[0].model not in MOS_MODELS or len(found[0].nets) != 4:
+        raise ValueError(f"netlist {netlist}: no MOS instance X{instance} of {CELL}")
+    return found[0].model
 
 
 def supply_context(header: str | None, netlist: str | None) -> dict:

@@ -334,12 +334,17 @@ def test_a_sweep_with_one_wrong_step_fails(tmp_path, name):
         supply.measure(tmp_path)
 
 
-def test_an_up_sweep_that_does_not_start_at_0_fails(tmp_path):
+@pytest.mark.parametrize("name, kept, sweep", [
+    (supply.UP_RECORD, slice(1, None), "0 to 2.97"),
+    (supply.DOWN_RECORD, slice(None, -1), "2.97 to 0"),
+])
+def test_a_sweep_without_its_0_v_point_fails(tmp_path, name, kept, sweep):
+    # the up sweep loses its first point, the down sweep its last
     records(tmp_path)
-    path = tmp_path / supply.UP_RECORD
-    lines = path.read_text().splitlines()
-    path.write_text("\n".join(lines[:1] + lines[2:]) + "\n")
-    with pytest.raises(MeasureError, match="297 points, the sweep 0 to 2.97 has 298"):
+    path = tmp_path / name
+    header, *rows = path.read_text().splitlines()
+    path.write_text("\n".join([header, *rows[kept]]) + "\n")
+    with pytest.raises(MeasureError, match=f"297 points, the sweep {sweep} has 298"):
         supply.measure(tmp_path)
 
 
@@ -353,13 +358,6 @@ def test_a_down_sweep_that_does_not_start_at_the_top_fails(tmp_path, down_top):
         supply.measure(tmp_path)
 
 
-def test_a_down_sweep_that_stops_short_of_0_fails(tmp_path):
-    records(tmp_path)
-    path = tmp_path / supply.DOWN_RECORD
-    lines = path.read_text().splitlines()
-    path.write_text("\n".join(lines[:-1]) + "\n")
-    with pytest.raises(MeasureError, match="297 points, the sweep 2.97 to 0 has 298"):
-        supply.measure(tmp_path)
 
 
 @pytest.mark.parametrize("top, passes", [(2.6, False), (2.61, True)])
