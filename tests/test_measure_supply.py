@@ -358,8 +358,6 @@ def test_a_down_sweep_that_does_not_start_at_the_top_fails(tmp_path, down_top):
         supply.measure(tmp_path)
 
 
-
-
 @pytest.mark.parametrize("top, passes", [(2.6, False), (2.61, True)])
 def test_the_top_supply_must_be_above_every_held_supply(tmp_path, top, passes):
     records(tmp_path, up=cell(top), top=top)
