@@ -103,13 +103,27 @@ def test_gate_follows_the_translator_law(sized):
     assert len(figures["tuning"]) == 10
 
 
-@pytest.mark.parametrize("gate, failing", [(0.301, False), (0.299, True)])
+def test_translator_law_falls_with_temperature():
+    assert hand.gate_drive(0.8) == pytest.approx(hand.VOFF_V)
+    assert hand.gate_drive(2.0, 125.0) == pytest.approx(hand.VOFF_V + hand.TRANSLATOR_GAIN * 1.2 + hand.TRANSLATOR_SLOPE_V_PER_K * 98)
+    assert hand.gate_drive(0.8, 125.0) < hand.gate_drive(0.8) < hand.gate_drive(0.8, -40.0)
+
+
+def test_gm_scales_by_the_follow_factor(sized):
+    _, figures = sized
+    for row in figures["tuning"]:
+        assert 0.6 < row["follow"] < 0.85
+        parallel = 1e3 / row["r_kohm"] + row["g_mt_low_us"]
+        assert row["gm_low_us"] == pytest.approx(row["follow"] * parallel)
+
+
+@pytest.mark.parametrize("gate, failing", [(0.351, False), (0.349, True)])
 def test_gate_guard_above_vss_just_either_side(gate, failing):
     found = [text for text in hand.tuning_violations([tuning_row(gate_high_v=gate)], 220.0) if "above VSS" in text]
     assert bool(found) == failing
 
 
-@pytest.mark.parametrize("room, failing", [(0.301, False), (0.299, True)])
+@pytest.mark.parametrize("room, failing", [(0.351, False), (0.349, True)])
 def test_gate_guard_below_vdd_just_either_side(room, failing):
     found = [text for text in hand.tuning_violations([tuning_row(top_room_v=room)], 220.0) if "below VDD" in text]
     assert bool(found) == failing
@@ -165,6 +179,31 @@ def test_rppd_length_inverts_its_resistance():
     for sheet in hand.RPPD_SHEET.values():
         resistance = hand.rppd_ohm(220.0, 1.0, 8, sheet)
         assert hand.rppd_length_um(resistance, 1.0, 8, sheet) == pytest.approx(220.0)
+
+
+@pytest.mark.parametrize("name", ["tt_lo", "ss_lo", "ff_hi"])
+def test_follow_factor_against_an_ac_run(name, sized, tmp_path):
+    _, sizing_figures = sized
+    ma = sizing_figures["devices"]["MA"]
+    item = corner(name)
+    point = hand.input_device(ma, item, tmp_path / "op")
+    context = {
+        "libraries": library_lines(item), "temp": item.temp, "vdd": item.vdd, "gate_v": hand.VCM,
+        "drain_v": hand.NODES_V["XP"], "current_ua": ma["current_ua"] / ma["fingers"], "w_um": ma["w_um"], "l_um": ma["l_um"],
+    }
+    deck = ngspice.render(CASES / "input_follow_ac.sp.j2", context, tmp_path / "ac")
+    figures = ngspice.run(deck, ["follow", "follow_deg"])
+    assert point["follow"] == pytest.approx(figures["follow"], rel=0.005)
+    assert abs(figures["follow_deg"]) < 1
+    row = next(row for row in sizing_figures["tuning"] if row["corner"] == name)
+    assert row["follow"] == pytest.approx(point["follow"]) and row["sc_v"] == pytest.approx(point["source_v"])
+
+
+def test_follow_factor_of_an_unknown_model_fails(sized, tmp_path):
+    _, sizing_figures = sized
+    ma = dict(sizing_figures["devices"]["MA"], model="nokit_pmos")
+    with pytest.raises(ngspice.NgspiceError):
+        hand.input_device(ma, corner("tt_lo"), tmp_path)
 
 
 @pytest.mark.parametrize("name", ["tt_lo", "ss_lo", "ff_lo"])
@@ -459,7 +498,7 @@ def test_sizing_keeps_the_schema(sized):
     sizing, _ = sized
     assert list(sizing) == ["core", "translator", "bias", "mos", "res", "cap", "bias_mos"]
     assert list(sizing["core"]) == ["reference_ua", "ib1_ua", "ib2_ua", "ib3_ua"]
-    assert list(sizing["translator"]) == ["voff_v", "gain"]
+    assert list(sizing["translator"]) == ["voff_v", "gain", "slope_v_per_k"]
     assert list(sizing["bias"]) == ["cascode_node_v", "load_drop_v"]
     assert list(sizing["mos"]) == ["M5", "MA", "M6", "M7", "MA2", "M8", "M9", "MA1", "M1", "M2", "M3", "M4", "MT"]
     for values in sizing["mos"].values():

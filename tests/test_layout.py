@@ -144,13 +144,18 @@ def rings_holding(plan, name):
 
 def test_input_and_output_devices_in_wells_of_their_own_half(placed):
     plan, _ = placed
-    for side, suffix in (("SP", ""), ("SN", "P")):
-        for device in devices():
-            if re.fullmatch(rf"MA1?{suffix}_[AB]\d+|Dwell{side[1]}_\d+", device.name):
-                (ring,) = rings_holding(plan, device.name)
-                assert (ring.tie, ring.well) == (side, "n"), device.name
-    wells = [ring for group in plan.groups for ring in group.rings if ring.tie in ("SP", "SN")]
-    assert sorted(ring.tie for ring in wells) == ["SN", "SN", "SP", "SP"]
+    groups = {id(ring): group.name for group in plan.groups for ring in group.rings}
+    for half in (r"MA1?_[AB]\d+|DwellP_\d+", r"MA1?P_[AB]\d+|DwellN_\d+"):
+        held = [device.name for device in devices() if re.fullmatch(half, device.name)]
+        rings = {}
+        for name in held:
+            (ring,) = rings_holding(plan, name)
+            assert (ring.tie, ring.well) == ("VDD", "n"), name
+            rings[id(ring)] = ring
+        assert sorted(name for ring in rings.values() for name in ring.names) == sorted(held)
+        assert sorted(groups[key] for key in rings) == ["wells_high", "wells_low"]
+    assert [ring.tie for group in plan.groups for ring in group.rings
+            if ring.well == "n" and ring.tie in ("SP", "SN")] == []
 
 
 def test_tuning_device_in_a_well_at_sc(placed):
@@ -167,39 +172,54 @@ def test_every_pmos_unit_in_a_well_at_its_bulk(placed):
     assert plan.well_errors() == []
 
 
+def group_named(plan, name):
+    return next(group for group in plan.groups if group.name == name)
+
+
 def test_a_well_at_the_wrong_net_is_found():
     plan = make_floor()
     plan.arrange()
-    ring = next(ring for group in plan.groups for ring in group.rings if ring.tie == "SP")
-    ring.tie = "VDD"
-    errors = plan.well_errors()
-    assert any("bulk at SP in a well at VDD" in error for error in errors), errors
+    ring = group_named(plan, "wells_low").rings[0]
+    assert ring.tie == "VDD"
+    ring.tie = "SC"
+    # the end dummies have every terminal at VDD, so their p+ is in the well at SC too
+    wanted = [f"{name} has its bulk at VDD in a well at SC" for name in ring.names]
+    wanted += [f"{name} puts p+ at VDD in the well at SC" for name in ring.names if name.startswith("Dwell")]
+    assert sorted(plan.well_errors()) == sorted(wanted)
 
 
-def test_a_vdd_source_in_the_well_at_s_is_found():
+def test_a_vdd_source_in_the_well_at_sc_is_found():
     plan = make_floor()
     plan.arrange()
     units = {unit.device.name: unit for group in plan.groups for unit in group.units()}
-    dummy, source = units["DwellP_0"], units["M4_A0"]
-    source.x, source.y = dummy.x, dummy.y       # planted where the first dummy of the SP well is
-    errors = plan.well_errors()
-    assert "M4_A0 has its bulk at VDD in a well at SP" in errors
-    assert "M4_A0 puts p+ at VDD in the well at SP" in errors
+    dummy, source = units["Dtune_0"], units["M4_A0"]
+    source.x, source.y = dummy.x, dummy.y       # planted where the first dummy of the SC well is
+    assert plan.well_errors() == ["M4_A0 has its bulk at VDD in a well at SC",
+                                  "M4_A0 puts p+ at VDD in the well at SC"]
 
 
 def test_wells_at_different_nets_too_close_are_found():
     plan = make_floor()
     plan.arrange()
-    low, high = (next(g for g in plan.groups if g.name == name) for name in ("wells_low", "wells_high"))
-    ring = high.rings[0]
-    ring.box = (ring.box[0], low.box[3] + 1.0, ring.box[2], ring.box[3])
-    assert any("um apart" in error for error in plan.well_errors())
+    high, tune = group_named(plan, "wells_high"), group_named(plan, "tune")
+    ring = tune.rings[0]
+    # the ring at SC stretched down to 1.0 um above the rings at VDD, so that the wells overlap
+    ring.box = (ring.box[0], high.box[3] + 1.0, ring.box[2], ring.box[3])
+    assert plan.well_errors() == ["wells at VDD and SC -0.24 um apart"] * 2
+
+
+def well_gap(one, other):
+    a, b = one.well_box, other.well_box
+    return max(b[0] - a[2], a[0] - b[2], b[1] - a[3], a[1] - b[3])
 
 
 def test_wells_at_different_nets_keep_their_distance(placed):
     plan, _ = placed
     wells = [ring for group in plan.groups for ring in group.rings if ring.well == "n"]
-    assert len({ring.tie for ring in wells}) == 4      # SP, SN, SC, VDD
+    assert {ring.tie for ring in wells} == {"SC", "VDD"}
+    sc = [ring for ring in wells if ring.tie == "SC"]
+    vdd = [ring for ring in wells if ring.tie == "VDD"]
+    assert min(well_gap(one, other) for one in sc for other in vdd) >= 1.8
 
 
 def pin_key(pin, base=0.0):
@@ -383,13 +403,13 @@ def tight_rings(plan):
 
 def test_tight_wells_are_at_the_kits_minimum(placed):
     plan, _ = placed
-    assert {ring.tie for _, ring in tight_rings(plan)} == {"SP", "SN", "SC"}
+    assert sorted(ring.tie for _, ring in tight_rings(plan)) == ["SC", "VDD", "VDD", "VDD", "VDD"]
     for group, ring in tight_rings(plan):
         boxes = [activ(unit) for unit in group.units() if unit.device.name in ring.names]
         # the ring's gap, its 0.3 um and NW.e1's 0.62 um to each side, below and above
         wanted = (min(box[0] for box in boxes) - 0.21 - 0.3 - 0.62, min(box[1] for box in boxes) - 0.43 - 0.3 - 0.62,
                   max(box[2] for box in boxes) + 0.21 + 0.3 + 0.62, max(box[3] for box in boxes) + 0.73 + 0.3 + 0.62)
-        assert ring.well_box == pytest.approx(wanted), ring.tie
+        assert ring.well_box == pytest.approx(wanted), (group.name, ring.tie, min(ring.names))
 
 
 def test_well_file_lists_the_wells_not_at_vdd(built_gds, placed):
@@ -400,11 +420,13 @@ def test_well_file_lists_the_wells_not_at_vdd(built_gds, placed):
     assert found.cell == "gmcore" and found.gds == gds
     drawn = sorted((well.net, round(well.area_um2, 4), round(well.perimeter_um, 3)) for well in found.wells)
     planned = []
-    for _, ring in tight_rings(plan):
-        x1, y1, x2, y2 = ring.well_box
-        planned.append((ring.tie, round((x2 - x1) * (y2 - y1), 4), round(2 * (x2 - x1 + y2 - y1), 3)))
+    for group in plan.groups:
+        for ring in group.rings:
+            if ring.well == "n" and ring.tie != "VDD":
+                x1, y1, x2, y2 = ring.well_box
+                planned.append((ring.tie, round((x2 - x1) * (y2 - y1), 4), round(2 * (x2 - x1 + y2 - y1), 3)))
     assert drawn == sorted(planned)
-    assert [well.net for well in found.wells].count("SP") == 2
+    assert [well.net for well in found.wells] == ["SC"]
 
 
 class FakeRing:
@@ -442,7 +464,7 @@ def test_a_well_of_no_net_or_of_two_fails(boxes, rings, message):
         drawn(boxes, FakeFloor(*(FakeRing(tie, box) for tie, box in rings)))
 
 
-def test_drawn_wells_at_s_and_sc_are_the_planned_ones(built, placed):
+def test_drawn_tight_wells_are_the_planned_ones(built, placed):
     import klayout.db as db
 
     plan, _ = placed
@@ -491,7 +513,7 @@ def test_a_ring_with_a_gap_is_found(built, placed, layer, side):
 
     plan, _ = placed
     regions = drawn_regions(built)
-    ring = next(ring for _, ring in tight_rings(plan) if ring.tie == "SN")
+    ring = next(ring for _, ring in tight_rings(plan) if ring.tie == "SC")
     x1, y1, x2, y2 = (round(value * 1000) for value in ring.box)
     middle = (x1 + x2) // 2, (y1 + y2) // 2
     # a 0.1 um cut across one side, or for pSD a 0.1 um patch over it
@@ -502,7 +524,7 @@ def test_a_ring_with_a_gap_is_found(built, placed, layer, side):
         regions["pSD"] += db.Region(cut)
     else:
         regions[layer] -= db.Region(cut)
-    assert open_rings(regions, plan) == ["SN Activ" if layer == "pSD" else f"SN {layer}"]
+    assert open_rings(regions, plan) == ["SC Activ" if layer == "pSD" else f"SC {layer}"]
 
 
 def test_tight_rows_are_packed(placed):
@@ -544,14 +566,28 @@ def test_a_well_dummy_of_another_size_fails():
         gmcore.plan(changed)
 
 
-def test_wells_just_under_the_spacing_are_found():
+def sc_well_beside_vdd(side, gap):
+    """The floor with MT's group moved whole, so that its well at SC lies gap um to one side of
+    the VDD well of the group source."""
     plan = make_floor()
     plan.arrange()
-    low = next(group for group in plan.groups if group.name == "wells_low")
-    assert plan.well_errors() == []
-    ring = low.rings[1]
-    ring.box = (ring.box[0] - 0.01, *ring.box[1:])
-    assert "wells at SP and SN 1.79 um apart" in plan.well_errors()
+    tune = group_named(plan, "tune")
+    sc, vdd = tune.rings[0].well_box, group_named(plan, "source").rings[0].well_box
+    dx, dy = {"below": (vdd[0] - sc[0], vdd[1] - gap - sc[3]), "above": (vdd[0] - sc[0], vdd[3] + gap - sc[1]),
+              "left": (vdd[0] - gap - sc[2], vdd[1] - sc[1]), "right": (vdd[2] + gap - sc[0], vdd[1] - sc[1])}[side]
+    for unit in tune.units():
+        unit.x += dx
+        unit.y += dy
+    for ring in tune.rings:
+        x1, y1, x2, y2 = ring.box
+        ring.box = (x1 + dx, y1 + dy, x2 + dx, y2 + dy)
+    return plan
+
+
+@pytest.mark.parametrize("side", ["below", "above", "left", "right"])
+def test_wells_just_under_the_spacing_are_found(side):
+    assert sc_well_beside_vdd(side, 1.8).well_errors() == []
+    assert sc_well_beside_vdd(side, 1.79).well_errors() == ["wells at SC and VDD 1.79 um apart"]
 
 
 def test_a_unit_just_past_its_wells_edge_is_found():
@@ -563,21 +599,22 @@ def test_a_unit_just_past_its_wells_edge_is_found():
     assert "DwellP_0 is in 0 n-wells" in plan.well_errors()
 
 
-def test_the_planted_gap_that_signoff_passes_is_found(monkeypatch, tmp_path):
-    # The gap of the NW.b1 probe (tests/cases/nw_b1_probe): WELL_SPLIT cut by 0.8 um brings the SP
-    # and SN wells of each row 1.0 um apart. signoff's drc passes it, because the kit's deck
-    # joins SP and SN through MT's channel, so the floor plan's own check must find it.
+def test_the_nw_b1_probes_gap_at_the_sc_well_is_found(monkeypatch, tmp_path):
+    # The gap of the NW.b1 probe (tests/cases/nw_b1_probe), between MT's well at SC and the VDD well
+    # of the group source above it, 4.0 um apart as placed. Signoff's NW.b1 joins nets through MOS
+    # channels and misses such a gap wherever a transistor joins the two nets, so the floor plan's
+    # own check has to find it. GROUP_GAP cut by 3.0 um moves every group closer, but leaves no
+    # other pair of wells under 1.8 um.
     import klayout.db as db
 
-    monkeypatch.setattr(floor, "WELL_SPLIT", floor.WELL_SPLIT - 0.8)
+    monkeypatch.setattr(floor, "GROUP_GAP", floor.GROUP_GAP - 3.0)
     plan = make_floor()
     plan.arrange()
-    assert sorted(error for error in plan.well_errors() if "apart" in error) == ["wells at SN and SP 1.00 um apart",
-                                                                                  "wells at SP and SN 1.00 um apart"]
+    assert plan.well_errors() == ["wells at SC and VDD 1.00 um apart"]
     gds = layout.build("gmcore", SIZING, tmp_path / "gmcore.gds", tmp_path / "gmcore.spice")
     read = db.Layout()
     read.read(str(gds))
     found = wells.read(wells.well_path(gds))
-    assert len(found.wells) == 5
+    assert [well.net for well in found.wells] == ["SC"]
     drawn = db.Region(read.top_cells()[0].begin_shapes_rec(read.layer(31, 0))).merged()
-    assert sorted(pair.distance() for pair in drawn.space_check(1800).each()) == [1000, 1000]
+    assert sorted(pair.distance() for pair in drawn.space_check(1800).each()) == [1000]

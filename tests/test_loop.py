@@ -310,7 +310,7 @@ def test_obelta_bench_loop_fails_a_corner_on_a_netlist_without_the_break(tmp_pat
     monkeypatch.setattr(bench, "RUN_ROOT", tmp_path / "runs")
     netlist = tmp_path / "cell.spice"
     # the schematic with YN's gates moved onto YP: YN then reaches no gate
-    netlist.write_text((ROOT / "cells" / "gmcore.spice").read_text().replace("OUTN YN SN SN", "OUTN YP SN SN"))
+    netlist.write_text((ROOT / "cells" / "gmcore.spice").read_text().replace("OUTN YN SN VDD", "OUTN YP SN VDD"))
     result = CliRunner().invoke(cli.main, ["bench", "gmcore", "loop", "--corner", "tt_lo", "--netlist", str(netlist),
                                            "--workers", "1", "--no-wells"])
     assert result.exit_code == 1

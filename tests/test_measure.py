@@ -45,6 +45,7 @@ def test_ends_of_the_sweep_are_gm_min_and_max():
     figures = tuning(linear_gm(30.0))
     assert figures["gm_min_us"] == pytest.approx(30.0)
     assert figures["gm_max_us"] == pytest.approx(66.0)
+    assert figures["gm_at_fixed_vtune_us"] == pytest.approx(30.0 + 30.0 * 0.6)
     assert figures["tuning_slope_us_per_v"] == pytest.approx(30.0)
 
 

@@ -49,11 +49,23 @@ def test_degeneration_is_split_at_sc():
     assert ends.count("SC") == 2
 
 
-def test_input_and_output_devices_sit_in_the_well_at_s():
+def test_input_and_output_devices_have_their_bulk_at_vdd():
     devices = netlist.gmcore_devices(netlist.load_sizing(SIZING))
     for prefix, side in (("MA", "P"), ("MAP", "N"), ("MA1", "P"), ("MA1P", "N")):
         chosen = [d for d in devices if re.fullmatch(f"{prefix}_[AB]\\d+", d.name)]
-        assert chosen and all(d.nets["b"] == d.nets["s"] == f"S{side}" for d in chosen), prefix
+        assert len(chosen) == 2 and all((d.nets["s"], d.nets["b"]) == (f"S{side}", "VDD") for d in chosen), prefix
+    dummies = [d for d in devices if re.fullmatch(r"Dwell[PN]_\d", d.name)]
+    assert len(dummies) == 8 and all(set(d.nets.values()) == {"VDD"} for d in dummies)
+
+
+@pytest.mark.parametrize("cell", ["gmcore", "gmcell"])
+def test_committed_schematics_have_the_input_devices_bulk_at_vdd(cell):
+    lines = (netlist.ROOT / "cells" / f"{cell}.spice").read_text().splitlines()
+    found = {}
+    for line in lines:
+        if match := re.match(r"X(MA1?P?)_[AB]\d+ \S+ \S+ (S[PN]) (\S+) sg13_hv_pmos ", line):
+            found.setdefault(match[1], set()).add((match[2], match[3]))
+    assert found == {"MA": {("SP", "VDD")}, "MA1": {("SP", "VDD")}, "MAP": {("SN", "VDD")}, "MA1P": {("SN", "VDD")}}
 
 
 def test_tuning_device_bulk_at_sc_and_halves_reversed():

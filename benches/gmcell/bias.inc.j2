@@ -42,8 +42,8 @@ VQR VDDB QR {{ bias.load_drop_v }}
 FCM VDDB VCMFB VSENS {ib3/{{ mos.M1.fingers }}/iref}
 XCM VCMFB VCMFB VSS VSS {{ mos.M1.model }} w={{ mos.M1.w_um }}u l={{ mos.M1.l_um }}u ng=1
 
-* translator, MT's gate below SC
-BTG VTG 0 V = v(SC) - ({{ translator.voff_v }} + {{ translator.gain }}*(v(TUNE)-{{ tune_low }}))
+* translator, MT's gate below SC, the law of the cell's own translator
+BTG VTG 0 V = v(SC) - ({{ translator.voff_v }} + {{ translator.gain }}*(v(TUNE)-{{ tune_low }}) + ({{ translator.slope_v_per_k }})*(temper-27))
 
 * a guess at SC for the operating points
 .nodeset v(SC)={vcm+0.7}

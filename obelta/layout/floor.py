@@ -3,9 +3,9 @@
 Every row has a channel below it for sources and drains (or a passive's first terminal) and one
 above it for gates (or the second terminal), and a net that leaves its channel, a ring's net or
 a port runs on a Metal3 trunk of its own between the two columns of groups. A tight group, such
-as the n-wells at S, packs its units inside rings at the kit's least spacing and keeps its
-channels outside them. The floor is built in passes that hand no data back: x along the rows,
-tracks from x alone (`route`), y from the channels' depths (`place`), then `draw`.
+as the wells of the input rows, packs its units inside rings at the kit's least spacing and
+keeps its channels outside them. The floor is built in passes that hand no data back: x along
+the rows, tracks from x alone (`route`), y from the channels' depths (`place`), then `draw`.
 """
 
 from __future__ import annotations
@@ -33,7 +33,8 @@ BELOW_GAP = 0.43        # the PCell's pSD reaches 0.4 down, pSD.d1 wants 0.03
 ABOVE_GAP = 0.73        # the Metal1 pad of a gate's via stack reaches 0.55 up, M1.b wants 0.18
 PACKED_GAP = 0.21       # Act.b
 STACKED_GAP = 0.31      # facing pins that both leave on a via stack: M2.b between their 0.4 um Metal2 pads
-WELL_SPLIT = 2 * (SIDE_GAP + RING_WIDTH + WELL_ENCLOSURE) + 1.8   # between the Activ of wells at two nets (NW.b1)
+# between the Activ of the two wells of a row, NW.b1's 1.8 um should their nets differ
+WELL_SPLIT = 2 * (SIDE_GAP + RING_WIDTH + WELL_ENCLOSURE) + 1.8
 BREAK = 2 * (RING_MARGIN + RING_WIDTH) + GROUP_GAP   # between the units of two rings in one row
 
 

@@ -1,8 +1,8 @@
 """The floor plan of gmcore: which unit goes where, from the names of the device list.
 
-MA and MA1 of each half sit in two tight n-wells at its own S, the four wells a cross-coupled
-quad (SP SN below, SN SP above) so that the pairs share a centroid and SP and SN get the same
-wiring. The matched sources and sinks lie in A B B A rows between dummies, R's halves in
+MA and MA1 of each half sit in two tight n-wells tied to their bulk (VDD), the four wells a
+cross-coupled quad (SP SN below, SN SP above) so that the pairs share a centroid and SP and SN
+get the same wiring. The matched sources and sinks lie in A B B A rows between dummies, R's halves in
 mirrored slots around SC, and the groups of S, X and Y next to the wells so that their trunks
 stay short. The trunks are side P's nets, then side N's mirrored (TRUNKS), S, X and Y with a
 wider gap (QUIET), and YP, YN, SP and SN named on theirs (LABELS).
@@ -56,7 +56,8 @@ def cross_rows(names: list[str], first: str, second: str, dummies: list[str]) ->
 
 
 def well_rows(devices) -> tuple[list, list]:
-    """The four wells: (row, [(tie, names of the well), ...]) for the lower and the upper row."""
+    """The four wells: (row, [(tie, names of the well), ...]) for the lower and the upper row. Each
+    well is tied to the bulk of its units."""
     by_name = {device.name: device for device in devices}
     names = list(by_name)
     sides = {"SP": ("", "wellP"), "SN": ("P", "wellN")}
@@ -81,8 +82,12 @@ def well_rows(devices) -> tuple[list, list]:
             return [ends[0], *core, ends[1]]
         return [ends[1], *reversed(core), ends[0]]
 
-    lower = [("SP", well("SP", "A", True)), ("SN", well("SN", "A", True))]
-    upper = [("SN", well("SN", "B", False)), ("SP", well("SP", "B", False))]
+    def tied(side, half, low):
+        names = well(side, half, low)
+        return by_name[names[1]].nets["b"], names
+
+    lower = [tied("SP", "A", True), tied("SN", "A", True)]
+    upper = [tied("SN", "B", False), tied("SP", "B", False)]
     return lower, upper
 
 
@@ -146,7 +151,7 @@ RIGHT = [("wells_low", ["wells_low"], None, "n"), ("wells_high", ["wells_high"],
 # groups whose wells hold only their units: the channels run outside the rings, the pins leave on Metal3
 TIGHT = ["wells_low", "wells_high", "tune"]
 # nets named on their trunks, so that the extracted netlist keeps them for the benches: MA1's
-# gates, which the loop bench probes, and the S nets, where the well junctions go (SC is a port)
+# gates, which the loop bench probes, and the S nets, whose capacitance the ac bench reads (SC is a port)
 LABELS = ["YP", "YN", "SP", "SN"]
 # the trunks left to right: the nets of side P, then those of side N in the mirrored order, so that in
 # every channel each net of one side has the mirror of the other's neighbours; S, X and Y in the

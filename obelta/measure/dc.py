@@ -6,6 +6,8 @@ slope of Gm over any 0.1 V span of the sweep, ten of its steps, so that the solv
 in a single 10 mV step cannot pass for a flat spot. idd_ua is the largest supply current of
 both sweeps. vtg_at_vtune_low_v and vtg_at_vtune_high_v are MT's gate, the translator's
 output, at VTUNE 0.8 and 2.0 V, so that its distance from the rails can be read.
+gm_at_fixed_vtune_us is Gm at VTUNE 1.4 V, which shows how Gm moves with the supply at one
+control voltage.
 
 offset_mv is the differential input vid = V(INP) - V(INN) at which the sense current is zero.
 A source of +3 mV in series with INP, which raises the cell's vid by 3 mV, thus reads -3 mV.
@@ -28,19 +30,20 @@ from obelta.measure import Measurement, MeasureError, check_sweep, post, read_ou
 TUNING_RECORD = "dc_tuning.txt"
 TRANSFER_RECORDS = ("dc_transfer_low.txt", "dc_transfer_high.txt")
 TUNE_LOW, TUNE_HIGH, TUNE_STEP = 0.8, 2.0, 0.01
+FIXED_VTUNE = 1.4
 TRANSFER_SPAN, TRANSFER_STEP = 0.7, 0.002
 SLOPE_SPAN = 0.1
 # the slope at the null from the transfer 5 mV either side of it
 SLOPE_HALF_WIDTH = 0.005
 LINEAR_FROM = 0.010
 LINEAR_TOLERANCE = 0.01
-FIGURES = ["gm_min_us", "gm_max_us", "tuning_slope_us_per_v", "idd_ua", "vtg_at_vtune_low_v", "vtg_at_vtune_high_v",
-           "offset_mv", "lin_range_mv"]
+FIGURES = ["gm_min_us", "gm_max_us", "gm_at_fixed_vtune_us", "tuning_slope_us_per_v", "idd_ua", "vtg_at_vtune_low_v",
+           "vtg_at_vtune_high_v", "offset_mv", "lin_range_mv"]
 RECORDS = [TUNING_RECORD, *TRANSFER_RECORDS]
 
 
 def tuning(vtune: np.ndarray, gm: np.ndarray, idd: list[np.ndarray]) -> dict[str, float]:
-    """Gm at both ends, the least slope over SLOPE_SPAN and the largest supply current."""
+    """Gm at both ends and at FIXED_VTUNE, the least slope over SLOPE_SPAN and the largest supply current."""
     vtune, gm = np.asarray(vtune, dtype=float), np.asarray(gm, dtype=float)
     span = int(round(SLOPE_SPAN / TUNE_STEP))
     if len(vtune) <= span or len(gm) != len(vtune):
@@ -49,6 +52,7 @@ def tuning(vtune: np.ndarray, gm: np.ndarray, idd: list[np.ndarray]) -> dict[str
     return {
         "gm_min_us": float(gm[0]) * 1e6,
         "gm_max_us": float(gm[-1]) * 1e6,
+        "gm_at_fixed_vtune_us": float(np.interp(FIXED_VTUNE, vtune, gm)) * 1e6,
         "tuning_slope_us_per_v": float(np.min(slopes)) * 1e6,
         "idd_ua": max(float(np.max(current)) for current in idd) * 1e6,
     }
