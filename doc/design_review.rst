@@ -445,14 +445,23 @@ Findings of the review of the input devices' bulk
        lands near -3.2°
      - gmcore's bench translator takes the re-tuned law, and CP is trimmed over the ten corners
        and the crossings after the layout
-     - Not built yet: the input devices' bulk at VDD and gmcore's layout for it
+     - The bench translator takes the cell's law with its temperature slope, and ``make ac``,
+       ``make ac-extracted`` and ``make loop-extracted`` at commit dd74fd6 tune to 50 µS
+       without a clamp at every corner and crossing. On the layout drawn for the S wells the
+       phase at 5 MHz reads -1.96° to +0.50° at the corners and -2.93° at ss, 2.97 V,
+       125 °C. Not built yet: the layout for the bulk at VDD and the CP trim
        (gmcell:spec:excess_phase)
    * - B3
      - gm_high at the hot slow end can't be recovered by more RG
      - 58.99 µS at ss, 2.97 V, 125 °C with RG 1.4 times as long
      - The re-tune is judged at the dc crossings, with a translator share that rises with
        temperature
-     - Not built yet: the input devices' bulk at VDD on the schematic (unbuilt:gmcell:study/crossings)
+     - ``make dc`` at commit dd74fd6 on the schematic with the bulk at VDD: gm_high 69.26 µS
+       at ss, 2.97 V, 125 °C, gm_low at most 28.10 µS at the corners and 29.93 µS at the
+       crossings, MT's gate at least 0.598 V. The share that rises with temperature was tried
+       and did not lift the hot slow end, because RG in rhigh cancels the rise of the
+       constant-gm current; MT made 6 µm wide does (gm cell schematic report, section The
+       input devices' bulk at VDD, attempts P1, P2, PW and W4)
    * - B4
      - Common centroid of MA with MAP and MA1 with MA1P lengthens each S
      - Interleaved arrays put SP's halves at both ends, beside SN, XN and OUTN
@@ -463,7 +472,9 @@ Findings of the review of the input devices' bulk
      - The Verilog-A view can't show the supply dependence that the change adds
      - Gm at a fixed VTUNE rises 4.3 to 4.9% from 2.97 to 3.63 V
      - VDD is an axis of the view's characterisation, and its check runs at tt_lo and tt_hi
-     - Not built yet: the views (unbuilt:gmcell:view/verilog_a)
+     - The dc bench prints Gm at VTUNE 1.4 V (gm_at_fixed_vtune_us), 62.46 µS at tt_lo and
+       65.17 µS at tt_hi at commit dd74fd6, 4.1 to 4.5% apart at each process. Not built
+       yet: the views (unbuilt:gmcell:view/verilog_a)
 
 The same review moved the startup bench to ramps of 10 µs, 100 µs, 1 ms and 10 ms and a
 brown-out. A copy of the cell with the input devices' bulk at VDD runs all of them at the ten

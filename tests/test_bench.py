@@ -464,3 +464,22 @@ def test_csv_reads_back_as_numbers(tmp_path, name):
     assert rows[0] == ["corner"] + names + ["error"]
     assert [float(cell) for cell in rows[1][1:-1]] == [index + 0.25 for index in range(len(names))]
     assert rows[2][1:-1] == [""] * len(names) and rows[2][-1] == "failed"
+
+
+@pytest.mark.parametrize("temp", [-40, 27, 125])
+def test_bench_translator_takes_the_law_with_its_temperature_slope(tmp_path, temp):
+    from obelta.netlist import load_sizing
+
+    sizing = load_sizing(corners.project_root() / "designs/gmcell/sizing.toml")
+    law = sizing["translator"]
+    item = corners.corner("tt_lo")
+    bias = (corners.project_root() / "benches/gmcell/bias.inc.j2").read_text()
+    deck = "\n".join([
+        "* the bench translator alone", *corners.library_lines(item), f".temp {temp}", ".param vdd=3.3 vcm=1.2",
+        "VSS VSS 0 0", "VSC SC 0 2.3", "VTUNE TUNE 0 1.7", bias,
+        ".control", "op", "let vgt = v(SC) - v(VTG)", "print vgt", "quit", ".endc", ".end", ""])
+    path = ngspice.render(deck, {**sizing, "tune_low": 0.8}, tmp_path)
+    found = ngspice.run(path, ["vgt"])
+    wanted = law["voff_v"] + law["gain"] * (1.7 - 0.8) + law["slope_v_per_k"] * (temp - 27)
+    assert found["vgt"] == pytest.approx(wanted, abs=1e-6)
+    assert law["slope_v_per_k"] < 0

@@ -9,6 +9,7 @@ ib3_ua = 13.0
 [translator]
 voff_v = 0.64
 gain = 0.62
+slope_v_per_k = 0.0
 
 [bias]
 cascode_node_v = 0.33

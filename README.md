@@ -20,13 +20,13 @@ Run the tests:
 
 | Command | What it does |
 |---|---|
-| `obelta layout gmcore` | Writes cells/gmcore.spice and build/gds/gmcore.gds from designs/gmcell/sizing.toml, and beside the GDS the well file build/gds/gmcore.wells.toml: the net, area and perimeter of every n-well not at VDD (the S wells and MT's well at SC) and the GDS's SHA-256 |
+| `obelta layout gmcore` | Writes cells/gmcore.spice and build/gds/gmcore.gds from designs/gmcell/sizing.toml, and beside the GDS the well file build/gds/gmcore.wells.toml: the net, area and perimeter of every n-well not at VDD (MT's well at SC, since MA and MA1 have their bulk at VDD) and the GDS's SHA-256 |
 | `obelta bench gmcore ac` | Runs the ac bench at the ten corners (or `--corner NAME`, or `--crossings`) on cells/gmcore.spice or on `--netlist PATH`, and prints a row per corner (`--csv PATH` writes them). A netlist other than cells/gmcore.spice is taken as extracted, and the bench adds to its copy one junction per well of build/gds/gmcore.wells.toml (`--wells PATH` names another file, `--no-wells` runs without), with the kit's ddnwpsub. The run fails on a missing or garbled well file, a GDS whose hash differs from the file's, or a net of the file that the netlist doesn't hold. `signoff run` runs the same code (`python3 -m obelta.ac`) as the bench core_ac on the extracted netlist at the ten corners and judges cm_gain |
 | `make ac`, `make ac-extracted` | The ac bench at the corners and the crossings, on the schematic or on the netlist that `signoff extract` writes |
 | `obelta bench gmcore loop` | The loop bench: the local loops of gmcore broken at the gates of MA1 and MA1P, by Tian's double injection, with the same options as the ac bench. It prints the unity-gain frequency, phase margin and gain margin of the differential and the common-mode loop. `signoff run` runs the same code (`python3 -m obelta.loop`) on the extracted netlist at the ten corners and judges loop_dm_margin and loop_cm_margin |
 | `make loop`, `make loop-extracted` | The loop bench at the corners and the crossings, on the schematic or on the extracted netlist |
 | `obelta netlist gmcell` | Writes cells/gmcell.spice, the whole cell's schematic (gmcore and, around it, the reference with its start-up, the bias replicas, the translator and the CMFB), from designs/gmcell/sizing.toml. The cell has no layout yet, so `signoff run` judges its rows on this schematic. `make netlists` runs it with the gmcore layout |
-| `obelta bench gmcell dc`, `cm`, `startup`, `supply` | The whole cell's benches on cells/gmcell.spice (or `--netlist PATH`) at the ten corners, `--corner NAME` or `--crossings`, with a row per corner and `--csv PATH` as for gmcore. The dc bench prints the tuning range, the least tuning slope, the worst supply current over the control range, the offset and the linear range, the cm bench the worst output common-mode error into the standard load, and the startup bench the settling of the bias current after supply ramps of 10 µs, 100 µs, 1 ms and 10 ms and a brown-out to 1.6 V, with the output common mode at the end of each. The supply bench runs under obelta alone: a DC sweep of VDD up from 0 V and back down, which prints where the reference, the CMFB's tail, VCMFB and the output common mode come alive in each direction, and frozen supplies from 1.6 V to the corner's with a common-mode kick at each. Each deck writes its records with wrdata, and obelta.measure computes the figures from them, in process here and as the bench's post script under `signoff run` |
+| `obelta bench gmcell dc`, `cm`, `startup`, `supply` | The whole cell's benches on cells/gmcell.spice (or `--netlist PATH`) at the ten corners, `--corner NAME` or `--crossings`, with a row per corner and `--csv PATH` as for gmcore. The dc bench prints the tuning range, Gm at VTUNE 1.4 V, the least tuning slope, the worst supply current over the control range, the offset and the linear range, the cm bench the worst output common-mode error into the standard load, and the startup bench the settling of the bias current after supply ramps of 10 µs, 100 µs, 1 ms and 10 ms and a brown-out to 1.6 V, with the output common mode at the end of each. The supply bench runs under obelta alone: a DC sweep of VDD up from 0 V and back down, which prints where the reference, the CMFB's tail, VCMFB and the output common mode come alive in each direction, and frozen supplies from 1.6 V to the corner's with a common-mode kick at each. Each deck writes its records with wrdata, and obelta.measure computes the figures from them, in process here and as the bench's post script under `signoff run` |
 | `make dc`, `make cm`, `make startup`, `make supply` | The gm cell's benches at the corners and the crossings |
 | `make benches` | Writes the plain decks that `signoff` reads (benches/gmcell/dc.sp, cm.sp, startup.sp) from the same templates. They are committed |
 | `make build-benches` | Writes the same decks into build/benches/gmcell, where the [[rebuilt]] check of `signoff run` compares them with the committed ones. `make signoff` runs it first |

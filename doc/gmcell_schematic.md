@@ -6,7 +6,7 @@ reference's two currents, the inverting translator from VTUNE to MT's gate, and 
 feedback that drives M1's gate. Only the bench drives VDD, VSS, VCM, VTUNE and the inputs. The
 cell has no layout yet, so every figure here is on the schematic, cells/gmcell.spice, which
 `obelta netlist gmcell` writes from designs/gmcell/sizing.toml. Every figure names the command
-and the commit that made it. Unless a section says otherwise, that is commit 1869a85.
+and the commit that made it.
 
 ## Ports
 
@@ -65,12 +65,19 @@ which held that core off and the first one far above its current.
 
 MB27 turns VTUNE into a current through RT (2.4 MΩ rhigh), which MB28, MB29, MB30 and MB31
 mirror into VTG. There it and a small constant-gm current (MB32) flow from SC through RG
-(1.9 MΩ rhigh) and MB33, a replica of MT with its bulk at its source. So MT's gate sits
+(2.28 MΩ rhigh) and MB33, a replica of MT with its bulk at its source. So MT's gate sits
 VSG(MB33) plus I RG below SC. It falls as VTUNE rises, and because MB33 is an MT in its own
-well at the same L, the offset follows MT's threshold over the corners. MB33 is four units of
-8/2 µm, wide enough to sit just above threshold at the low end. RG sets the gain. The current
-drawn from SC, about 0.6 µA at VTUNE 2.0 V by hand.py's estimate, comes out of both S nodes
-alike and the CMFB takes it out of M1, so it only moves IB3 by a fraction of a µA.
+well at the same L, the offset follows MT's threshold over the corners and temperatures. MB33
+is four units of 8/2 µm, wide enough to sit just above threshold at the low end. MB27 is
+2/6 µm, long so that its VGS (0.84 V at 1.4 V of VTUNE) leaves only about 66 nA at 0.8 V. RG
+sets the gain. The current drawn from SC, about 0.6 µA at VTUNE 2.0 V, comes out of both S
+nodes alike and the CMFB takes it out of M1, so it only moves IB3 by a fraction of a µA.
+
+At tt_lo the translator's VGT, how far MT's gate sits below SC, is 0.744 V at VTUNE 0.8 V and
+1.606 V at 2.0 V, a gain of 0.718. It falls by about 0.88 mV/K with the thresholds of MB33
+and MT, and moves by about 15 mV between ss and ff. designs/gmcell/sizing.toml carries that
+law (voff_v, gain, slope_v_per_k), which gmcore's bench translator applies on its own.
+MT is 6/2 µm in two units, and the section The input devices' bulk at VDD says why.
 
 ## CMFB
 
@@ -100,64 +107,73 @@ drew. CS and CC add about 75 fF across the outputs.
 
 ## Supply
 
-`python3 designs/gmcell/hand.py` prints the budget at tt and 3.3 V. The core draws
-2 (IB1 + IB3 + IB2) = 45 µA and the overheads 4.83 µA: the boosters 0.91, the two reference
-cores 1.01, the replicas of M5 to M9 1.51, the CMFB with its pull-ups 0.60, the translator 0.63
-at VTUNE 1.4 V and the start-up 0.15. All in that is 49.83 µA against the 50 µA target. The translator's
-third branch draws from SC, inside the core's current. The dc bench's worst supply current
-over the control range, at VTUNE 2.0 V where the translator draws most, is 48.76 µA at tt_lo and
-51.57 µA at tt_hi, and a test holds that reading to the sum of the branch currents at the
-operating point (tests/test_gmcell_cell.py::test_supply_current_is_the_sum_of_the_branches).
+`python3 designs/gmcell/hand.py` at commit dd74fd6 prints the budget at tt and 3.3 V. The core
+draws 2 (IB1 + IB3 + IB2) = 45 µA and the overheads 4.67 µA: the boosters 0.94, the two
+reference cores 1.01, the replicas of M5 to M9 1.51, the CMFB with its pull-ups 0.60, the
+translator 0.47 at VTUNE 1.4 V and the start-up 0.15. All in that is 49.67 µA against the 50 µA
+target. The translator's third branch draws from SC, inside the core's current. The dc bench's
+worst supply current over the control range, at VTUNE 2.0 V where the translator draws most, is
+48.73 µA at tt_lo and 51.54 µA at tt_hi (commit dd74fd6), and a test holds that reading to the
+sum of the branch currents at the operating point
+(tests/test_gmcell_cell.py::test_supply_current_is_the_sum_of_the_branches).
 
 ## Results at the ten corners
 
-`obelta bench gmcell dc` and `obelta bench gmcell cm` (make dc, make cm) at commit 1869a85.
-Every run tuned to 50 µS without a clamp. VTG is MT's gate, the translator's output, at the two
-ends of the control range. The offset read between -4.4e-08 and +7.7e-08 mV, which is that of
-a cell whose halves match exactly; its spread comes from the mismatch samples below.
+`obelta bench gmcell dc` and `obelta bench gmcell cm` (make dc, make cm) at commit dd74fd6,
+with the input devices' bulk at VDD. Every run tuned to 50 µS without a clamp. VTG is MT's gate,
+the translator's output, at the two ends of the control range, and Gm at 1.4 V is Gm at that
+fixed VTUNE. The offset read between -1.9e-07 and +1.6e-07 mV, which is that of a cell whose
+halves match exactly; its spread comes from the mismatch samples below.
 
-| Corner | VTUNE at 50 µS (V) | gm_tuned (µS) | gm_low (µS) | gm_high (µS) | Least slope (µS/V) | idd, worst (µA) | VTG at 0.8 V (V) | VTG at 2.0 V (V) | Linear range (mV) | vocm_err (mV) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt_lo | 1.248 | 50.00 | 25.59 | 88.74 | 46.6 | 48.76 | 1.187 | 0.433 | 255 | 0.84 |
-| tt_hi | 1.243 | 50.00 | 25.82 | 89.01 | 46.6 | 51.57 | 1.186 | 0.432 | 270 | 0.86 |
-| ss_lo | 1.354 | 50.00 | 21.71 | 81.50 | 44.4 | 44.75 | 1.214 | 0.463 | 239 | 0.84 |
-| ss_hi | 1.349 | 50.00 | 21.90 | 81.76 | 44.6 | 47.26 | 1.213 | 0.462 | 253 | 0.86 |
-| ff_lo | 1.141 | 50.00 | 30.29 | 96.49 | 48.3 | 53.82 | 1.159 | 0.404 | 274 | 0.84 |
-| ff_hi | 1.136 | 50.00 | 30.54 | 96.78 | 48.3 | 57.01 | 1.159 | 0.403 | 290 | 0.87 |
-| sf_lo | 1.263 | 50.00 | 24.65 | 88.81 | 48.0 | 49.44 | 1.200 | 0.449 | 260 | 0.84 |
-| sf_hi | 1.258 | 50.00 | 24.87 | 89.09 | 48.0 | 52.27 | 1.199 | 0.448 | 276 | 0.86 |
-| fs_lo | 1.233 | 50.00 | 26.59 | 88.56 | 45.1 | 48.07 | 1.172 | 0.417 | 249 | 0.84 |
-| fs_hi | 1.228 | 50.00 | 26.82 | 88.83 | 45.1 | 50.86 | 1.172 | 0.416 | 264 | 0.87 |
+| Corner | VTUNE at 50 µS (V) | gm_tuned (µS) | gm_low (µS) | gm_high (µS) | Gm at 1.4 V (µS) | Least slope (µS/V) | idd, worst (µA) | VTG at 0.8 V (V) | VTG at 2.0 V (V) | Linear range (mV) | vocm_err (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_lo | 1.217 | 50.00 | 22.14 | 99.17 | 62.46 | 56.2 | 48.73 | 1.489 | 0.622 | 254 | 4.47 |
+| tt_hi | 1.186 | 50.00 | 23.22 | 103.34 | 65.17 | 58.6 | 51.54 | 1.658 | 0.780 | 269 | 6.53 |
+| ss_lo | 1.312 | 50.00 | 18.16 | 90.39 | 55.65 | 52.9 | 44.72 | 1.511 | 0.646 | 239 | 3.95 |
+| ss_hi | 1.277 | 50.00 | 19.07 | 94.31 | 58.18 | 55.1 | 47.23 | 1.685 | 0.810 | 253 | 5.98 |
+| ff_lo | 1.125 | 50.00 | 26.86 | 108.30 | 69.76 | 59.2 | 53.79 | 1.466 | 0.599 | 273 | 5.08 |
+| ff_hi | 1.097 | 50.00 | 28.10 | 112.67 | 72.64 | 61.7 | 56.98 | 1.630 | 0.752 | 290 | 7.16 |
+| sf_lo | 1.229 | 50.00 | 21.08 | 99.86 | 61.93 | 58.4 | 49.41 | 1.508 | 0.645 | 260 | 4.38 |
+| sf_hi | 1.199 | 50.00 | 22.10 | 103.98 | 64.59 | 60.8 | 52.24 | 1.674 | 0.801 | 275 | 6.42 |
+| fs_lo | 1.205 | 50.00 | 23.27 | 98.34 | 62.94 | 53.9 | 48.06 | 1.468 | 0.598 | 249 | 4.60 |
+| fs_hi | 1.172 | 50.00 | 24.42 | 102.53 | 65.70 | 56.2 | 50.84 | 1.640 | 0.758 | 264 | 6.66 |
 
-Every binding row that these benches feed holds at every corner. gm_low is at most 30.54 µS
-(ff_hi) against 35, gm_high at least 81.50 µS (ss_lo) against 65, the least slope 44.4 µS/V
-against 1, and the worst supply current 57.01 µA at ff_hi against 60. The tuning slope is the
-least over any 0.1 V of the sweep, and it is positive everywhere, so Gm rises with VTUNE as
-the tuning loop expects (design review finding 3). MT's gate stays between 0.40 V (ff_hi,
-VTUNE 2.0 V) and 1.21 V (ss_lo, 0.8 V), at least 0.40 V from VSS and 1.76 V from VDD, while
-Gm spans 21.7 to 96.8 µS, so the translator covers the range that 35 and 65 µS need with
-4.5 µS and 16.5 µS to spare (review of the core change, C1). The linear range misses the
-±450 mV stretch row, as the plan expected: MA1 cuts off once the current through R reaches IB3.
+Every binding row that these benches feed holds at every corner. gm_low is at most 28.10 µS
+(ff_hi) against 35, gm_high at least 90.39 µS (ss_lo) against 65, so both keep more than the
+5 µS that the design holds back. The least slope is 52.9 µS/V against 1, and the worst supply
+current is 56.98 µA at ff_hi against 60. The tuning slope is the least over any 0.1 V of the
+sweep, and it is positive everywhere, so Gm rises with VTUNE as the tuning loop expects
+(design review finding 3). MT's gate stays between 0.60 V (fs_lo, VTUNE 2.0 V) and 1.69 V
+(ss_hi, 0.8 V). That is 0.25 V more than the 0.35 V that the translator keeps from VSS, and at
+least 1.46 V below VDD (ss_lo), as the review of the core change asked (C1). At a fixed VTUNE of 1.4 V, Gm rises 4.3% from tt_lo
+to tt_hi (62.46 to 65.17 µS), 4.5% at ss, 4.1% at ff, 4.3% at sf and 4.4% at fs, because S
+follows the gate more closely at the higher supply (review of the input devices' bulk, B5).
+The linear range misses the ±450 mV stretch row, as the plan expected: MA1 cuts off once the
+current through R reaches IB3.
 
-`obelta bench gmcell startup` (make startup) at commit 1869a85, VTUNE at 1.4 V, inputs at VCM
-and the standard load:
+`obelta bench gmcell startup` (make startup) at commit dd74fd6, VTUNE at 1.4 V, inputs at VCM
+and the standard load. Each figure is the time after the supply's last arrival at its final
+value until the supply current stays within 10% of the operating point's, and 0 means it
+already was.
 
-| Corner | startup_us | 10 µs ramp (µs) | 10 ms ramp (µs) | Operating-point current (µA) |
-|---|---|---|---|---|
-| tt_lo | 0 | 0 | 0 | 48.37 |
-| tt_hi | 0 | 0 | 0 | 51.18 |
-| ss_lo | 0.377 | 0.377 | 0 | 44.45 |
-| ss_hi | 0 | 0 | 0 | 46.95 |
-| ff_lo | 0 | 0 | 0 | 53.30 |
-| ff_hi | 0 | 0 | 0 | 56.49 |
-| sf_lo | 0.0332 | 0.0332 | 0 | 49.06 |
-| sf_hi | 0 | 0 | 0 | 51.89 |
-| fs_lo | 0 | 0 | 0 | 47.68 |
-| fs_hi | 0 | 0 | 0 | 50.46 |
+| Corner | 10 µs (µs) | 100 µs (µs) | 1 ms (µs) | 10 ms (µs) | Brown-out (µs) | Output CM at the end (mV) | Operating-point current (µA) |
+|---|---|---|---|---|---|---|---|
+| tt_lo | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 4.58 | 48.36 |
+| tt_hi | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 6.63 | 51.16 |
+| ss_lo | 0.42 | 0.00 | 0.00 | 0.00 | 0.00 | 4.08 | 44.43 |
+| ss_hi | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 6.10 | 46.93 |
+| ff_lo | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 5.16 | 53.30 |
+| ff_hi | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 7.24 | 56.48 |
+| sf_lo | 0.05 | 0.00 | 0.00 | 0.00 | 0.00 | 4.48 | 49.04 |
+| sf_hi | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 6.52 | 51.86 |
+| fs_lo | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 4.70 | 47.68 |
+| fs_hi | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 6.76 | 50.46 |
 
-The bias is within 10% of its operating point by the time the supply reaches its final value
-at every corner but ss_lo and sf_lo, where the 10 µs ramp needs another 0.38 and 0.03 µs.
-Both ramps bring the cell up well within 20 µs of their end.
+Every ramp and the brown-out run to their end. The bias is within 10% of its operating point
+by the time the supply reaches its final value at every corner but ss_lo and sf_lo, where the
+10 µs ramp needs another 0.42 and 0.05 µs (tt_lo reads 0.0015 µs). The specification's startup
+row and our own rows startup_100us, startup_1ms, startup_10ms, startup_brownout and
+startup_vocm hold at every corner.
 
 ## Mismatch samples
 
@@ -176,32 +192,117 @@ pMOS pair did (A_VT 7 against 4.5 mV·µm at the same 4/2 µm), and it adds a sy
 
 ## Crossings
 
-The same benches at the crossings (`obelta bench gmcell dc --crossings`, `cm --crossings`) at
-commit 1869a85. The crossings lie outside the specification's corners.
+The same benches at the crossings (`obelta bench gmcell dc --crossings`, `cm --crossings`,
+`startup --crossings`) at commit dd74fd6. The crossings lie outside the specification's
+corners.
 
-| Crossing | Process, VDD, temperature, res, cap | VTUNE at 50 µS (V) | gm_low (µS) | gm_high (µS) | Least slope (µS/V) | idd, worst (µA) | VTG at 0.8 V (V) | VTG at 2.0 V (V) | Linear range (mV) | vocm_err (mV) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt_lo_reswcs_capbcs | tt, 2.97 V, 27 °C, wcs, bcs | 1.276 | 24.03 | 87.20 | 46.6 | 43.75 | 1.179 | 0.425 | 229 | 0.83 |
-| tt_lo_resbcs_capwcs | tt, 2.97 V, 27 °C, bcs, wcs | 1.215 | 27.46 | 90.59 | 46.7 | 55.05 | 1.197 | 0.444 | 286 | 0.86 |
-| ss_lo_cold | ss, 2.97 V, -40 °C, wcs | 1.229 | 21.37 | 98.29 | 54.7 | 39.97 | 1.218 | 0.472 | 226 | 0.75 |
-| ff_lo_hot | ff, 2.97 V, 125 °C, bcs | 1.320 | 29.02 | 76.34 | 36.2 | 61.70 | 1.156 | 0.397 | 288 | 1.08 |
-| ss_lo_hot | ss, 2.97 V, 125 °C, wcs | 1.583 | 21.85 | 64.50 | 31.4 | 51.14 | 1.207 | 0.452 | 251 | 1.04 |
-| ff_hi_cold | ff, 3.63 V, -40 °C, bcs | 1.037 | 31.86 | 116.76 | 58.9 | 51.31 | 1.158 | 0.410 | 276 | 0.75 |
-| ff_hi_hot | ff, 3.63 V, 125 °C, bcs | 1.315 | 29.19 | 76.55 | 36.2 | 64.77 | 1.156 | 0.396 | 304 | 1.11 |
+| Crossing | Process, VDD, temperature, res, cap | VTUNE at 50 µS (V) | gm_low (µS) | gm_high (µS) | Gm at 1.4 V (µS) | Least slope (µS/V) | idd, worst (µA) | VTG at 0.8 V (V) | VTG at 2.0 V (V) | Linear range (mV) | vocm_err (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_lo_reswcs_capbcs | tt, 2.97 V, 27 °C, wcs, bcs | 1.225 | 21.30 | 98.70 | 61.93 | 56.2 | 43.74 | 1.479 | 0.608 | 229 | 4.50 |
+| tt_lo_resbcs_capwcs | tt, 2.97 V, 27 °C, bcs, wcs | 1.208 | 23.10 | 99.61 | 62.97 | 56.3 | 55.00 | 1.501 | 0.641 | 286 | 4.43 |
+| ss_lo_cold | ss, 2.97 V, -40 °C, wcs | 1.193 | 17.81 | 110.90 | 67.44 | 64.4 | 39.90 | 1.493 | 0.630 | 226 | 3.82 |
+| ff_lo_hot | ff, 2.97 V, 125 °C, bcs | 1.310 | 25.03 | 82.71 | 54.51 | 44.5 | 61.74 | 1.507 | 0.644 | 288 | 5.71 |
+| ss_lo_hot | ss, 2.97 V, 125 °C, wcs | 1.537 | 18.15 | 69.26 | 43.94 | 37.8 | 51.18 | 1.547 | 0.686 | 251 | 4.43 |
+| ff_hi_cold | ff, 3.63 V, -40 °C, bcs | 1.004 | 29.93 | 138.62 | 88.82 | 74.8 | 51.23 | 1.606 | 0.727 | 276 | 7.10 |
+| ff_hi_hot | ff, 3.63 V, 125 °C, bcs | 1.271 | 26.11 | 86.01 | 56.70 | 46.4 | 64.81 | 1.675 | 0.803 | 304 | 7.77 |
 
-Two crossings miss a row that holds at every corner. At ff and 125 °C the cell draws 61.70 µA
-(2.97 V) and 64.77 µA (3.63 V) at VTUNE 2.0 V, against the 60 µA of the supply row, because
-the constant-gm current of IB1 and IB2 rises with T. At ss, 2.97 V and 125 °C Gm reaches only
-64.50 µS at 2.0 V. These stay on signoff/pending under the crossings study. The hot ff
-crossings are also where M7 has the least room, 5 mV under gmcore's bench bias (gmcore
-report, section The bias laws). The gm cell's benches do not print saturation margins yet.
-The cm bench's figure stays within 1.11 mV.
+gm_high reaches 69.26 µS at ss, 2.97 V and 125 °C against the 65 µS of the row, and gm_low is
+at most 29.93 µS (ff, 3.63 V, -40 °C) against 35. MT's gate is at least 0.608 V. One row still
+misses outside the corners: at ff and 125 °C the cell draws 61.74 µA (2.97 V) and 64.81 µA
+(3.63 V) at VTUNE 2.0 V, against the 60 µA of the supply row, because the constant-gm current
+of IB1 and IB2 rises with T. It stays on signoff/pending under the crossings study. The hot ff
+crossings are also where M7 has the least room, 5 mV under gmcore's bench bias (gmcore report,
+section The input devices' bulk at VDD). The gm cell's benches do not print saturation margins
+yet. The cm bench's figure stays within 7.77 mV.
 
-On commit 1869a85, `obelta bench gmcell startup --crossings` brought the bias up within 0.75 µs
-(ss, 2.97 V, 125 °C) at five crossings, and at tt with res bcs and cap wcs and at ss, 2.97 V,
--40 °C the 10 ms ramp stopped on a time step of 1e-18 s at OUTP as the supply passed about
-2.04 V. Section Start-up through the low supply has the cause, the mend and the figures of
-today's cell at every crossing.
+| Crossing | 10 µs (µs) | 100 µs (µs) | 1 ms (µs) | 10 ms (µs) | Brown-out (µs) | Output CM at the end (mV) | Operating-point current (µA) |
+|---|---|---|---|---|---|---|---|
+| tt_lo_reswcs_capbcs | 0.09 | 0.00 | 0.00 | 0.00 | 0.00 | 4.63 | 43.44 |
+| tt_lo_resbcs_capwcs | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 4.51 | 54.51 |
+| ss_lo_cold | 0.19 | 0.00 | 0.00 | 0.00 | 0.00 | 3.97 | 39.64 |
+| ff_lo_hot | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 5.77 | 61.14 |
+| ss_lo_hot | 0.80 | 0.00 | 0.00 | 0.00 | 0.00 | 4.52 | 50.81 |
+| ff_hi_cold | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 7.19 | 50.79 |
+| ff_hi_hot | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 7.83 | 64.20 |
+
+Every ramp and the brown-out run to their end at every crossing, and the bias is within 10% at
+most 0.80 µs (ss, 2.97 V, 125 °C) after the supply arrives.
+
+## The input devices' bulk at VDD
+
+MA, MA1, MAP and MA1P have their bulk at VDD, and the dummies of their rows are tied to VDD on
+every terminal (Input devices' bulk at VDD study). S then carries no well, which halves
+cm_gain on gmcore's extracted netlist and takes the third harmonic of the S wells out of THD.
+The price is the body effect. With MA's current held by the local loop, S moves by
+gm / (gm + gmb + gds) of the gate's move, and Gm is R parallel MT times that factor.
+
+hand.py takes the factor and S's voltage from an operating point of one MA unit at its share of
+IB1, its bulk at VDD, its gate at VCM and its drain at XP, at every corner:
+
+| Corner | S (V) | S follows the gate by |
+|---|---|---|
+| tt_lo | 2.235 | 0.726 |
+| tt_hi | 2.408 | 0.747 |
+| ss_lo | 2.280 | 0.717 |
+| ss_hi | 2.459 | 0.738 |
+| ff_lo | 2.188 | 0.735 |
+| ff_hi | 2.355 | 0.755 |
+| sf_lo | 2.211 | 0.730 |
+| sf_hi | 2.382 | 0.751 |
+| fs_lo | 2.258 | 0.722 |
+| fs_hi | 2.433 | 0.743 |
+
+tests/test_hand.py::test_follow_factor_against_an_ac_run holds the factor within 0.5% of an ac
+run of the same unit with an ideal current source in its source (tests/cases/input_follow_ac.sp.j2)
+at tt_lo, ss_lo and ff_hi, and its phase within 1° of zero. S sits about 0.3 V higher than with
+the bulk at S (1.92 V at tt and 3.3 V before), which leaves M5 0.74 V at tt_lo and moves MT's
+gate up by as much, since the translator is referred to SC. At 3.63 V the factor is about
+0.02 higher than at 2.97 V, which is most of Gm's 4.3% rise with the supply at a fixed VTUNE.
+
+### The translator re-tuned
+
+With the bulk at VDD and the translator as it was (RG 1.9 MΩ, MT 4/2 µm), Gm at both ends of
+the control range scaled by about 0.74, and gm_high fell to 59.76 µS at ss_lo. We ran copies of
+that schematic with one change each through `obelta bench gmcell dc --netlist` and `--crossings`.
+A short script outside the repository wrote the copies from the schematic with only the bulk
+moved, which is cells/gmcell.spice of commit dd74fd6 with MT at 4/2 µm, RG at 1.9 MΩ and MB27 at
+2/2 µm. Each row is the worst of its ten
+corners and of its seven crossings.
+
+| Attempt | Change | gm_low, most, corners (µS) | gm_high, least, corners (µS) | MT's gate, least, corners (V) | gm_high at ss, 2.97 V, 125 °C (µS) | gm_low, most, crossings (µS) | MT's gate, least, crossings (V) | Least slope, crossings (µS/V) |
+|---|---|---|---|---|---|---|---|---|
+| B | none | 23.58 (ff_hi) | 59.76 (ss_lo) | 0.695 | not run | not run | not run | not run |
+| B1.4 | RG 1.4 times as long | 28.74 (ff_hi) | 75.12 (ss_lo) | 0.374 | 58.99 | 30.62 | 0.389 | 28.6 |
+| B1.6 | RG 1.6 times as long | 31.43 (ff_hi) | 81.61 (ss_lo) | 0.229 | 64.29 | 33.60 | 0.235 | 29.3 |
+| P1 | RG 1.4 times, MB32 1.5/2 µm: a constant-gm share of about 70 nA into VTG | 39.17 (ff_hi) | 81.81 (ss_lo) | 0.251 | 64.07 | 44.48 | 0.249 | 25.9 |
+| P2 | RG 1.4 times, MB32 1.5/2 µm and a pMOS 0.5/8 µm from VDD into VTG with the gate at CD, so that a constant-gm share less a VGS-over-R share rises with T | 26.85 (ff_hi) | 71.04 (ss_lo) | 0.411 | 58.95 | 28.31 | 0.371 | 14.5 |
+| W1 | MT 5/2 µm, RG 1.2 times | 28.82 (ff_hi) | 81.27 (ss_lo) | 0.531 | 63.25 | 30.67 | 0.551 | 33.4 |
+| W2 | MT 6/2 µm, RG 1.1 times | 29.63 (ff_hi) | 88.88 (ss_lo) | 0.612 | 68.73 | 31.55 | 0.632 | 38.2 |
+| W3 | MT 6/2 µm, RG 1.2 times, MB27 2/4 µm | 29.56 (ff_hi) | 92.21 (ss_lo) | 0.570 | 71.02 | 31.51 | 0.584 | 39.8 |
+| W4, kept | MT 6/2 µm, RG 1.2 times (2.28 MΩ), MB27 2/6 µm | 28.10 (ff_hi) | 90.39 (ss_lo) | 0.598 | 69.26 | 29.93 | 0.608 | 37.8 |
+| W5 | MT 6/2 µm, RG 1.3 times, MB27 2/6 µm | 29.72 (ff_hi) | 95.79 (ss_lo) | 0.522 | 73.55 | 31.74 | 0.532 | 41.3 |
+| PW | W3 with MB32 1/2 µm and the pMOS from CD 0.33/8 µm | 26.49 (ff_hi) | 86.91 (ss_lo) | 0.605 | 70.23 | 27.94 | 0.605 | 16.9 |
+
+More RG alone cannot reach the hot slow end without MT's gate falling under 0.35 V (B1.6).
+A current share that rises with temperature did not help either. RG is rhigh, whose resistance
+falls 2,300 ppm/K, and the constant-gm current rises as T over an rppd resistor, so by the
+kit's temperature coefficients RG times that share rises only about 8% from 27 to 125 °C. It acts as an offset, which raised gm_low at
+ff_hi to 39.17 µS (P1). With a VGS-over-R share taken back (P2, PW), Gm fell at both ends at
+27 °C (gm_high 71.04 against 75.12 µS in P2), the hot slow end did not move (58.95 µS), and the
+least slope at ss, 2.97 V, -40 °C fell to 14.5 and 16.9 µS/V, which points to MT left almost
+off at the low end of the range there. The limit at the
+hot slow end is MT's gate: at ss, 2.97 V and 125 °C SC is low and MT's mobility falls, so more
+gate drive would take the gate under the 0.35 V that the translator keeps from VSS. A wider MT
+gives more conductance for the same gate drive, so the law can sit lower at the low end and
+still reach the top. MB27 made longer takes tens of nA off the low end of the range without
+touching the gain much, which keeps gm_low at ff_hi under 30 µS. We kept W4, because it leaves
+the most room on gm_low at the corners with gm_high over 65 µS at every crossing. The wider MT
+grows MT's well at SC from 68.6 to 82.3 µm², and the half of its junction that loads each S in
+common mode from 8.5 to 9.1 fF at tt_lo (gmcore report, section The input devices' bulk at VDD).
+
+hand.py's tuning table takes the same factor and the translator's law, and gives gm_low at most
+28.98 µS (ff_hi) and gm_high at least 87.89 µS (ss_lo) against the bench's 28.10 and 90.39 µS,
+with MT's gate from 0.582 V (ff_lo, VTUNE 2.0 V) to 1.715 V (ss_hi, 0.8 V).
 
 ## gmcore's benches with the new bias law
 
@@ -209,10 +310,12 @@ gmcore's bench bias (benches/gmcell/bias.inc.j2) now follows the cell's two laws
 in proportion to T, IB3 with the reference's near-zero coefficient, and M8 given 0.89 V in
 place of 0.85 V. The gmcore report (gmcore: the two-stage core, its layout and its ac bench,
 section The bias laws) has the table per crossing on the extracted netlist with the well
-junctions. In short, the phase at 5 MHz now lies between -1.79° (ss, 2.97 V, 125 °C) and
-+1.84° (ff, 3.63 V, -40 °C) at every crossing, against -4.74° to +2.35° with the zero-TC
-bias. The ten corners read the same as before to the last printed digit. The core alone draws
-56.26 µA at ff, 3.63 V and 125 °C, against 49.65 µA with the zero-TC bias.
+junctions. With the input devices' bulk at S, the phase at 5 MHz lay between -1.79° (ss,
+2.97 V, 125 °C) and +1.84° (ff, 3.63 V, -40 °C) at every crossing, against -4.74° to +2.35°
+with the zero-TC bias, and the core alone drew 56.26 µA at ff, 3.63 V and 125 °C, against
+49.65 µA with the zero-TC bias. The bench's translator now also takes the cell's law with its
+temperature slope (section Translator), and the same report's section The input devices' bulk
+at VDD has today's figures.
 
 ## Cases
 
@@ -349,9 +452,10 @@ gm_high, tuning slope and gm_tuned as before to the printed digit, the supply cu
 
 ### With the bulk of the input devices at VDD
 
-The next issue moves the bulk of MA, MA1, MAP and MA1P to VDD. A copy with that change, the
-dummies of those rows at VDD and RG 1.4 times as long (tests/copies.py, with_bulk_at_vdd) ran the
-same startup bench at commit 0a9d749:
+Before the cell itself took the bulk of MA, MA1, MAP and MA1P at VDD, a copy with that change,
+the dummies of those rows at VDD and RG 1.4 times as long (tests/copies.py, with_bulk_at_vdd)
+ran the same startup bench at commit 0a9d749. The cell with the change and the re-tuned
+translator is in sections Results at the ten corners and Crossings.
 
 | Condition | 10 µs (µs) | 100 µs (µs) | 1 ms (µs) | 10 ms (µs) | Brown-out (µs) | Output CM at the end (mV) | Operating-point current (µA) |
 |---|---|---|---|---|---|---|---|

@@ -1,7 +1,7 @@
 # gmcore: the two-stage core, its layout and its ac bench
 
 gmcore is the central cell of the transconductor. Each half is the thesis' two-stage
-supertransistor: the input device MA (pMOS, bulk at its source S) is fed by M5 and loaded at X
+supertransistor: the input device MA (pMOS, bulk at VDD) is fed by M5 and loaded at X
 by the cascoded sink M6 over M7, X drives the second stage MA2, whose drain Y is loaded by the
 cascoded source M8 over M9, and Y drives the output device MA1, whose source is S and whose
 drain is the output. The output is held down by the regulated cascode M1 to M4, with M1's gate
@@ -10,7 +10,8 @@ tuning device MT sits across it in an n-well of its own tied to SC. Rz and Cz fr
 make the local loop stable, Csx from SC to each X compensates its common mode, and CP across SP
 and SN trims the phase. There is no capacitor from SC to VSS. Every figure below names the
 command and the commit that made it. Unless a section says otherwise, that is commit efb73c0,
-run from a clean clone of it.
+run from a clean clone of it, when MA and MA1 still had their bulk at S. The section The input
+devices' bulk at VDD has the figures of today's core.
 
 ## Ports
 
@@ -220,9 +221,11 @@ runs from SP to SN, so to the deck the two wells are on one net. A 1.0 µm gap p
 them (WELL_SPLIT cut by 0.8 µm) passed `signoff run signoff/gmcell.toml --only drc` in signoff
 1.6c. The smallest case is tests/cases/nw_b1_probe, where two ntap1 wells 1.0 µm apart fail
 NW.b1 alone and pass once an nmos joins their ties. The floor plan's own well check
-(Floor.well_errors) stands in. It finds the planted gap in
-`tests/test_layout.py::test_the_planted_gap_that_signoff_passes_is_found`, and the item is a
-'tool:' row of signoff/pending.
+(Floor.well_errors) stands in. It found the planted gap, and the item is a
+'tool:' row of signoff/pending. With the input devices' bulk at VDD the wells of the input rows
+are all at VDD, and the nearest case is MT's well at SC beside a well at VDD, which
+`tests/test_layout.py::test_the_nw_b1_probes_gap_at_the_sc_well_is_found` plants 1.0 µm apart
+and the floor plan's check finds.
 
 `python3 -m obelta.extracted build/extracted/gmcore.spice SP SN XP XN YP YN SC`, after
 `signoff extract signoff/gmcell.toml gmcore`, sums every capacitor on each net:
@@ -761,3 +764,141 @@ limit, and at 40 µm it costs common-mode margin and gain margin (16 dB at ss an
 phase is the specification's row and the 48.90° is a crossing outside the rows, so Rz stays
 at 23.3 µm. The optimiser, which searches Rz and Cz with both rows in view, is where this
 trade belongs.
+
+## The input devices' bulk at VDD
+
+MA, MA1, MAP and MA1P have their bulk at VDD, and the dummies of their rows are tied to VDD
+(Input devices' bulk at VDD study). S then carries no n-well, and its load is the wiring, M5's
+drains, the source junctions of MA and MA1, R's body and half of MT's well. MT is 6/2 µm
+(4/2 µm before), and gmcore's bench translator takes the law of the cell's own translator, VGT =
+0.744 V + 0.718 (VTUNE - 0.8 V) - 0.88 mV/K (T - 27 °C), in place of the ideal 0.64 V +
+0.62 (VTUNE - 0.8 V) (gm cell schematic report, sections Translator and The input devices'
+bulk at VDD).
+
+The layout keeps the floor plan that was drawn for the S wells, with the smallest change that
+keeps drc, lvs and pex passing: each of the four wells of the input rows is tied to the bulk of
+its units, VDD, in place of SP or SN. The well file then holds MT's well alone (82.3 µm²,
+39.4 µm of perimeter). `signoff run signoff/gmcell.toml` at commit dd74fd6 gives drc, lvs and
+pex PASS with gmcore.area_um2 = 33,251, and judges cm_gain and both loop margins met at the ten
+corners on the extracted netlist. The next layout draws the input pair in one row on the axis
+with no well at S.
+
+`make ac` and `make loop` at commit dd74fd6, on the schematic. Every run tuned to 50 µS without a
+clamp. The schematic has no wiring and no well junction, so its C_S is only the drains and R's
+body.
+
+| Corner | VTUNE at 50 µS (V) | Phase at 5 MHz (°) | gm_ratio_5meg | gm_peak_ratio | cm_gain | C_S, side P (fF) | Least saturation margin (V) |
+|---|---|---|---|---|---|---|---|
+| tt_lo | 1.231 | -0.49 | 1.073 | 1.287 | 0.412 | 29.7 | 0.075 |
+| tt_hi | 1.211 | -0.45 | 1.073 | 1.287 | 0.420 | 28.0 | 0.075 |
+| ss_lo | 1.351 | -1.45 | 1.094 | 1.264 | 0.403 | 31.2 | 0.080 |
+| ss_hi | 1.329 | -1.40 | 1.094 | 1.264 | 0.411 | 29.3 | 0.080 |
+| ff_lo | 1.113 | +0.14 | 1.055 | 1.319 | 0.420 | 28.2 | 0.070 |
+| ff_hi | 1.095 | +0.17 | 1.055 | 1.320 | 0.429 | 26.7 | 0.070 |
+| sf_lo | 1.182 | -0.47 | 1.073 | 1.286 | 0.420 | 29.0 | 0.074 |
+| sf_hi | 1.163 | -0.43 | 1.072 | 1.286 | 0.428 | 27.3 | 0.074 |
+| fs_lo | 1.282 | -0.52 | 1.074 | 1.288 | 0.404 | 30.5 | 0.077 |
+| fs_hi | 1.261 | -0.48 | 1.074 | 1.288 | 0.412 | 28.7 | 0.077 |
+
+At the crossings:
+
+| Corner | VTUNE at 50 µS (V) | Phase at 5 MHz (°) | gm_ratio_5meg | gm_peak_ratio | cm_gain | C_S, side P (fF) | Least saturation margin (V) |
+|---|---|---|---|---|---|---|---|
+| tt_lo_reswcs_capbcs | 1.248 | -0.63 | 1.071 | 1.283 | 0.418 | 29.7 | 0.082 |
+| tt_lo_resbcs_capwcs | 1.211 | -0.27 | 1.074 | 1.296 | 0.405 | 29.7 | 0.068 |
+| ss_lo_cold | 1.221 | -1.24 | 1.090 | 1.260 | 0.415 | 30.9 | 0.117 |
+| ff_lo_hot | 1.286 | -0.28 | 1.065 | 1.340 | 0.462 | 28.7 | 0.005 |
+| ss_lo_hot | 1.563 | -2.14 | 1.110 | 1.282 | 0.381 | 31.7 | 0.018 |
+| ff_hi_cold | 0.990 | +0.26 | 1.053 | 1.318 | 0.441 | 26.5 | 0.108 |
+| ff_hi_hot | 1.258 | -0.24 | 1.065 | 1.339 | 0.463 | 27.0 | 0.005 |
+
+| Corner | DM crossover (MHz) | DM margin (°) | DM gain margin (dB) | CM crossover (MHz) | CM margin (°) | CM gain margin (dB) |
+|---|---|---|---|---|---|---|
+| tt_lo | 35.4 | 62.44 | 21.32 | 86.7 | 87.51 | 15.87 |
+| tt_hi | 35.5 | 62.34 | 21.15 | 87.4 | 87.78 | 15.73 |
+| ss_lo | 30.3 | 63.76 | 22.26 | 81.5 | 89.82 | 16.34 |
+| ss_hi | 30.4 | 63.67 | 22.08 | 82.4 | 90.08 | 16.19 |
+| ff_lo | 41.6 | 60.83 | 20.35 | 92.2 | 84.70 | 15.44 |
+| ff_hi | 41.6 | 60.71 | 20.20 | 92.7 | 84.96 | 15.31 |
+| sf_lo | 35.8 | 62.44 | 21.16 | 87.9 | 87.46 | 15.63 |
+| sf_hi | 35.8 | 62.33 | 20.99 | 88.6 | 87.71 | 15.49 |
+| fs_lo | 35.0 | 62.42 | 21.48 | 85.3 | 87.56 | 16.12 |
+| fs_hi | 35.1 | 62.33 | 21.31 | 86.0 | 87.84 | 15.98 |
+
+| Corner | DM crossover (MHz) | DM margin (°) | DM gain margin (dB) | CM crossover (MHz) | CM margin (°) | CM gain margin (dB) |
+|---|---|---|---|---|---|---|
+| tt_lo_reswcs_capbcs | 35.5 | 62.23 | 20.91 | 86.4 | 84.91 | 15.56 |
+| tt_lo_resbcs_capwcs | 35.6 | 62.46 | 21.72 | 86.6 | 89.89 | 16.20 |
+| ss_lo_cold | 31.7 | 63.93 | 21.62 | 82.8 | 90.77 | 15.69 |
+| ff_lo_hot | 35.2 | 60.24 | 21.85 | 74.9 | 83.56 | 17.11 |
+| ss_lo_hot | 26.3 | 63.00 | 23.54 | 69.7 | 89.07 | 17.71 |
+| ff_hi_cold | 43.3 | 60.77 | 19.57 | 94.2 | 85.81 | 14.67 |
+| ff_hi_hot | 35.5 | 60.20 | 21.67 | 75.7 | 83.89 | 16.96 |
+
+`make ac-extracted` and `make loop-extracted` at commit dd74fd6, on build/extracted/gmcore.spice
+with MT's well junction. Every run tuned to 50 µS without a clamp.
+
+| Corner | VTUNE at 50 µS (V) | Phase at 5 MHz (°) | gm_ratio_5meg | gm_peak_ratio | cm_gain | C_S, side P (fF) | Least saturation margin (V) |
+|---|---|---|---|---|---|---|---|
+| tt_lo | 1.237 | -0.53 | 1.109 | 1.376 | 0.550 | 84.3 | 0.075 |
+| tt_hi | 1.217 | -0.47 | 1.109 | 1.376 | 0.530 | 83.6 | 0.075 |
+| ss_lo | 1.357 | -1.96 | 1.138 | 1.345 | 0.554 | 85.8 | 0.080 |
+| ss_hi | 1.335 | -1.89 | 1.138 | 1.345 | 0.533 | 85.0 | 0.080 |
+| ff_lo | 1.119 | +0.45 | 1.083 | 1.422 | 0.546 | 82.8 | 0.070 |
+| ff_hi | 1.101 | +0.50 | 1.083 | 1.423 | 0.527 | 82.2 | 0.070 |
+| sf_lo | 1.188 | -0.49 | 1.108 | 1.375 | 0.546 | 83.6 | 0.074 |
+| sf_hi | 1.168 | -0.44 | 1.108 | 1.375 | 0.528 | 82.9 | 0.074 |
+| fs_lo | 1.288 | -0.57 | 1.110 | 1.378 | 0.554 | 85.0 | 0.076 |
+| fs_hi | 1.267 | -0.51 | 1.110 | 1.378 | 0.532 | 84.3 | 0.076 |
+
+At the crossings:
+
+| Corner | VTUNE at 50 µS (V) | Phase at 5 MHz (°) | gm_ratio_5meg | gm_peak_ratio | cm_gain | C_S, side P (fF) | Least saturation margin (V) |
+|---|---|---|---|---|---|---|---|
+| tt_lo_reswcs_capbcs | 1.254 | -0.69 | 1.109 | 1.380 | 0.535 | 84.3 | 0.082 |
+| tt_lo_resbcs_capwcs | 1.217 | -0.27 | 1.108 | 1.378 | 0.568 | 84.3 | 0.067 |
+| ss_lo_cold | 1.225 | -1.68 | 1.132 | 1.340 | 0.554 | 84.7 | 0.116 |
+| ff_lo_hot | 1.295 | -0.10 | 1.099 | 1.451 | 0.529 | 83.3 | 0.005 |
+| ss_lo_hot | 1.572 | -2.93 | 1.161 | 1.369 | 0.540 | 86.4 | 0.018 |
+| ff_hi_cold | 0.995 | +0.61 | 1.080 | 1.418 | 0.528 | 81.3 | 0.108 |
+| ff_hi_hot | 1.266 | -0.03 | 1.098 | 1.450 | 0.527 | 82.6 | 0.005 |
+
+| Corner | DM crossover (MHz) | DM margin (°) | DM gain margin (dB) | CM crossover (MHz) | CM margin (°) | CM gain margin (dB) |
+|---|---|---|---|---|---|---|
+| tt_lo | 25.8 | 57.80 | 23.05 | 55.7 | 77.47 | 21.88 |
+| tt_hi | 25.9 | 57.72 | 22.93 | 55.9 | 77.74 | 21.87 |
+| ss_lo | 22.4 | 59.29 | 23.79 | 51.3 | 79.69 | 22.35 |
+| ss_hi | 22.5 | 59.23 | 23.66 | 51.6 | 79.98 | 22.33 |
+| ff_lo | 30.0 | 56.01 | 22.31 | 60.6 | 74.88 | 21.42 |
+| ff_hi | 30.0 | 55.91 | 22.19 | 60.7 | 75.13 | 21.41 |
+| sf_lo | 26.1 | 57.86 | 22.92 | 56.3 | 77.46 | 21.69 |
+| sf_hi | 26.1 | 57.77 | 22.80 | 56.4 | 77.72 | 21.68 |
+| fs_lo | 25.6 | 57.74 | 23.18 | 55.1 | 77.46 | 22.07 |
+| fs_hi | 25.6 | 57.66 | 23.06 | 55.3 | 77.75 | 22.07 |
+
+| Corner | DM crossover (MHz) | DM margin (°) | DM gain margin (dB) | CM crossover (MHz) | CM margin (°) | CM gain margin (dB) |
+|---|---|---|---|---|---|---|
+| tt_lo_reswcs_capbcs | 25.4 | 57.19 | 22.83 | 54.8 | 75.39 | 21.56 |
+| tt_lo_resbcs_capwcs | 26.5 | 58.17 | 23.29 | 56.7 | 79.33 | 22.21 |
+| ss_lo_cold | 23.4 | 59.64 | 23.33 | 52.2 | 80.74 | 21.99 |
+| ff_lo_hot | 25.7 | 54.78 | 23.67 | 51.9 | 73.57 | 22.70 |
+| ss_lo_hot | 19.6 | 58.06 | 24.93 | 45.6 | 78.49 | 23.33 |
+| ff_hi_cold | 31.1 | 56.19 | 21.75 | 61.7 | 76.12 | 21.04 |
+| ff_hi_hot | 25.8 | 54.78 | 23.52 | 52.3 | 73.86 | 22.68 |
+
+cm_gain reads 0.527 (ff_hi) to 0.554 (fs_lo) at the ten corners and 0.527 to 0.568 at the
+crossings, against the row's 0.7 (0.998 to 1.022 with the bulk at S on the same wiring). C_S is
+84.3 fF a side at tt_lo: wiring at S 36.8 fF, R's inner nodes 13.6 fF, M5's drains with MA's
+and MA1's sources 20.8 fF, R's body 4.1 fF and half of MT's well 9.1 fF. The plan's budget for
+the layout drawn for the bulk at VDD is 61 fF, most of the difference being wiring (50.4 fF
+against 30).
+
+The phase at 5 MHz lies between -1.96° (ss_lo) and +0.50° (ff_hi) at the ten corners, within
+the excess_phase row's 2°, and at -2.93° at ss, 2.97 V and 125 °C, the worst crossing, as the
+review expected (B2). The hot slow end is no longer clamped, because the bench translator takes
+the cell's law. CP is trimmed for lead after the next layout. Both loop margins hold with room:
+the differential loop reads 55.91° (ff_hi) at least at the corners and 54.78° at the hot ff
+crossings, the common-mode loop 74.88° (ff_lo) at least. The differential crossover is 22.4 to
+30.0 MHz at the corners, about as with the bulk at S (21.8 to 29.4 MHz, section Loop margins). The least saturation margin is 5 mV at the hot ff
+crossings (M7), as with the bulk at S. The core draws 41.4 to 50.7 µA at the corners on the
+bench bias.
