@@ -235,8 +235,8 @@ def gmcore_devices(sizing: dict) -> list[Device]:
         cascode, load, sink, boost = f"K{side}", f"Q{side}", f"D{side}", f"G{side}"
 
         # input and output devices, bulk at VDD so that S carries no well
-        _mos(devices, sizing, "MA", "pmos", {"d": x, "g": inp, "s": s, "b": "VDD"}, f"well{side}", suffix)
-        _mos(devices, sizing, "MA1", "pmos", {"d": out, "g": y, "s": s, "b": "VDD"}, f"well{side}", suffix)
+        _mos(devices, sizing, "MA", "pmos", {"d": x, "g": inp, "s": s, "b": "VDD"}, "input", suffix)
+        _mos(devices, sizing, "MA1", "pmos", {"d": out, "g": y, "s": s, "b": "VDD"}, "input", suffix)
 
         # IB into S, IB2 into Y, booster load
         _mos(devices, sizing, "M5", "pmos", {"d": s, "g": "VBP", "s": "VDD", "b": "VDD"}, "source", suffix)
@@ -287,10 +287,8 @@ def gmcore_devices(sizing: dict) -> list[Device]:
         plus, minus = ("SP", "SN") if index % 2 == 0 else ("SN", "SP")
         devices.append(Device(f"CP_{index}", "cmim", {"plus": plus, "minus": minus}, cp["w_um"], cp["l_um"], "cap"))
 
-    # end dummies, each on the rail of its row; in the input rows each copies the unit next to it
-    for group in ("wellP", "wellN"):
-        _dummies(devices, sizing, "MA", "pmos", "VDD", group)
-        _dummies(devices, sizing, "MA1", "pmos", "VDD", group, first=2)
+    # end dummies, each on the rail of its row: the input pair's and the input row's, of MA and M5
+    _dummies(devices, sizing, "MA", "pmos", "VDD", "input")
     _dummies(devices, sizing, "MT", "pmos", "SC", "tune")
     _dummies(devices, sizing, "M5", "pmos", "VDD", "source")
     _dummies(devices, sizing, "M7", "nmos", "VSS", "sink", count=4)

@@ -316,11 +316,11 @@ def test_narrow_r_has_a_quarter_of_the_body_and_twice_the_mismatch():
 
 def test_cs_budget_totals_are_the_plans():
     rows = hand.cs_budget_rows(None)
-    assert rows[-1] == ("total", "113.0", "64.5", "-")
+    assert rows[-1] == ("total", "80.2", "60.9", "-")
     drawn = {"wiring_s": 30.0, "wiring_chain": 10.0, "r_body": 4.0, "drains_outside": 12.0, "drains_in_well": 9.0,
              "well": 40.0, "mt_share": 8.0}
     rows = hand.cs_budget_rows(drawn)
-    assert rows[0][-1] == "40.0"
+    assert rows[0][-1] == "40.0" and rows[1][-1] == "21.0"
     assert rows[-1][-1] == "113.0"
 
 
@@ -337,7 +337,7 @@ def ac_run(folder: Path, netlist_text: str, log: str | None) -> tuple[Path, Path
 
 LOG = """cs_sp_drains_in_well_ff = 9.5
 cs_sp_drains_outside_ff = 12.5
-well_sp_ff = 40.0
+cs_sp_well_ff = 40.0
 well_sc_ff = 17.0
 cm_gain = 1.0
 """

@@ -117,13 +117,54 @@ def centroid(units, pattern):
 
 
 @pytest.mark.parametrize("first, second", [
-    ("MA", "MAP"), ("MA1", "MA1P"), ("M5", "M5P"), ("M7", "M7P"), ("MA2", "MA2P"), ("M1", "M1P"),
+    ("MA", "MAP"), ("M7", "M7P"), ("MA2", "MA2P"), ("M1", "M1P"),
     ("M6", "M6P"), ("M8", "M8P"), ("M9", "M9P"), ("M2", "M2P"), ("M3", "M3P"), ("M4", "M4P")])
 def test_matched_pairs_share_a_centroid(placed, first, second):
     _, units = placed
     a = centroid(units, rf"{first}_[AB]\d+")
     b = centroid(units, rf"{second}_[AB]\d+")
     assert a == pytest.approx(b, abs=0.01)
+
+
+def test_input_pair_centroids_meet_at_the_row_centre(placed):
+    _, units = placed
+    first, second = centroid(units, r"MA_[AB]\d+"), centroid(units, r"MAP_[AB]\d+")
+    assert first == pytest.approx(second, abs=0.005)
+    between = (centre(units["Dinput_0"])[0] + centre(units["Dinput_1"])[0]) / 2
+    row = gmcore.plan(devices())["input"]
+    middle = (floor.unit_left(units[row[0]]) + floor.unit_right(units[row[-1]])) / 2
+    for x in (first[0], second[0]):
+        assert x == pytest.approx(between, abs=0.005) and x == pytest.approx(middle, abs=0.005)
+
+
+def test_input_pair_ends_in_ma_sized_dummies(placed):
+    _, units = placed
+    by_name = {device.name: device for device in devices()}
+    row = gmcore.plan(devices())["input"]
+    pair = [index for index, name in enumerate(row) if re.fullmatch(r"MAP?_[AB]\d+", name)]
+    assert pair == list(range(pair[0], pair[-1] + 1))
+    assert (row[pair[0] - 1], row[pair[-1] + 1]) == ("Dinput_0", "Dinput_1")
+    for dummy in ("Dinput_0", "Dinput_1"):
+        assert (by_name[dummy].w_um, by_name[dummy].l_um) == (by_name["MA_A0"].w_um, by_name["MA_A0"].l_um)
+    assert sorted(row, key=lambda name: units[name].x) == row
+
+
+def test_m5_and_ma1_flank_the_pair_on_their_own_side_mirrored(placed):
+    _, units = placed
+    pair = [unit for name, unit in units.items() if re.fullmatch(r"MAP?_[AB]\d+|Dinput_\d+", name)]
+    left, right = min(unit.x for unit in pair), max(floor.unit_right(unit) for unit in pair)
+    side_p = [name for name in units if re.fullmatch(r"(M5|MA1)_[AB]\d+", name)]
+    assert len(side_p) == 4
+    for name in side_p:
+        base, half = name.split("_")
+        own, mirror = units[name], units[f"{base}P_{half}"]
+        assert floor.unit_right(own) < left and mirror.x > right, name
+        assert (centre(own)[0] + centre(mirror)[0]) / 2 == pytest.approx((left + right) / 2, abs=0.005), name
+        assert own.y == mirror.y, name
+
+    # MA1 next to the pair, M5 outside it
+    m5 = max(floor.unit_right(units[name]) for name in side_p if name.startswith("M5_"))
+    assert m5 < min(units[name].x for name in side_p if name.startswith("MA1_"))
 
 
 def test_degeneration_halves_share_a_centroid(placed):
@@ -142,20 +183,33 @@ def rings_holding(plan, name):
     return [ring for group in plan.groups for ring in group.rings if name in ring.names]
 
 
-def test_input_and_output_devices_in_wells_of_their_own_half(placed):
+def test_input_output_and_source_devices_share_the_input_well_at_vdd(placed):
     plan, _ = placed
-    groups = {id(ring): group.name for group in plan.groups for ring in group.rings}
-    for half in (r"MA1?_[AB]\d+|DwellP_\d+", r"MA1?P_[AB]\d+|DwellN_\d+"):
-        held = [device.name for device in devices() if re.fullmatch(half, device.name)]
-        rings = {}
-        for name in held:
-            (ring,) = rings_holding(plan, name)
-            assert (ring.tie, ring.well) == ("VDD", "n"), name
-            rings[id(ring)] = ring
-        assert sorted(name for ring in rings.values() for name in ring.names) == sorted(held)
-        assert sorted(groups[key] for key in rings) == ["wells_high", "wells_low"]
-    assert [ring.tie for group in plan.groups for ring in group.rings
-            if ring.well == "n" and ring.tie in ("SP", "SN")] == []
+    held = [device.name for device in devices()
+            if re.fullmatch(r"(MA1?P?|M5P?)_[AB]\d+|D(input|source)_\d+", device.name)]
+    (ring,) = group_named(plan, "input").rings
+    assert (ring.tie, ring.well) == ("VDD", "n")
+    assert sorted(ring.names) == sorted(held)
+    for name in held:
+        assert rings_holding(plan, name) == [ring], name
+
+
+def test_no_well_sits_at_sp_or_sn(built, built_gds, placed):
+    import klayout.db as db
+
+    plan, _ = placed
+    rings = [(group.name, ring) for group in plan.groups for ring in group.rings if ring.well == "n"]
+    assert sorted((name, ring.tie) for name, ring in rings) == [("input", "VDD"), ("source", "VDD"), ("tune", "SC")]
+
+    # every drawn n-well is the well of one of those rings
+    top = built.top_cells()[0]
+    drawn = db.Region(top.begin_shapes_rec(built.layer(31, 0))).merged()
+    boxes = sorted(tuple(round(value / 1000, 3) for value in (b.left, b.bottom, b.right, b.top))
+                   for b in (polygon.bbox() for polygon in drawn.each()))
+    assert boxes == sorted(tuple(round(value, 3) for value in ring.well_box) for _, ring in rings)
+
+    found = wells.read(wells.well_path(Path(built_gds)))
+    assert [well.net for well in found.wells] == ["SC"]
 
 
 def test_tuning_device_in_a_well_at_sc(placed):
@@ -176,15 +230,17 @@ def group_named(plan, name):
     return next(group for group in plan.groups if group.name == name)
 
 
-def test_a_well_at_the_wrong_net_is_found():
+@pytest.mark.parametrize("net", ["SC", "SP"])
+def test_a_well_at_the_wrong_net_is_found(net):
     plan = make_floor()
     plan.arrange()
-    ring = group_named(plan, "wells_low").rings[0]
+    (ring,) = group_named(plan, "input").rings
     assert ring.tie == "VDD"
-    ring.tie = "SC"
-    # the end dummies have every terminal at VDD, so their p+ is in the well at SC too
-    wanted = [f"{name} has its bulk at VDD in a well at SC" for name in ring.names]
-    wanted += [f"{name} puts p+ at VDD in the well at SC" for name in ring.names if name.startswith("Dwell")]
+    ring.tie = net
+    # M5's sources and the dummies' every terminal are at VDD, so their p+ is in the well too
+    wanted = [f"{name} has its bulk at VDD in a well at {net}" for name in ring.names]
+    wanted += [f"{name} puts p+ at VDD in the well at {net}" for name in ring.names
+               if re.fullmatch(r"M5P?_[AB]\d+|D(input|source)_\d+", name)]
     assert sorted(plan.well_errors()) == sorted(wanted)
 
 
@@ -201,11 +257,11 @@ def test_a_vdd_source_in_the_well_at_sc_is_found():
 def test_wells_at_different_nets_too_close_are_found():
     plan = make_floor()
     plan.arrange()
-    high, tune = group_named(plan, "wells_high"), group_named(plan, "tune")
+    below, tune = group_named(plan, "input"), group_named(plan, "tune")
     ring = tune.rings[0]
-    # the ring at SC stretched down to 1.0 um above the rings at VDD, so that the wells overlap
-    ring.box = (ring.box[0], high.box[3] + 1.0, ring.box[2], ring.box[3])
-    assert plan.well_errors() == ["wells at VDD and SC -0.24 um apart"] * 2
+    # the ring at SC stretched down to 1.0 um above the input group's ring at VDD, so that the wells overlap
+    ring.box = (ring.box[0], below.box[3] + 1.0, ring.box[2], ring.box[3])
+    assert plan.well_errors() == ["wells at VDD and SC -0.32 um apart"]
 
 
 def well_gap(one, other):
@@ -273,13 +329,10 @@ def test_halves_of_s_x_and_y_have_mirrored_trunks(placed):
     assert x["XP"] - x["YP"] == pytest.approx(x["YN"] - x["XN"])
 
 
-def test_matched_rows_end_in_dummies(placed):
-    rows, wells = gmcore.plan(devices())
-    for name in ("m5", "m7a", "m7b", "m1", "r", "mt"):
+def test_matched_rows_end_in_dummies():
+    rows = gmcore.plan(devices())
+    for name in ("input", "m7a", "m7b", "m1", "r", "mt"):
         assert rows[name][0].startswith("D") and rows[name][-1].startswith("D"), name
-    for row in wells:
-        for _, names in row:
-            assert names[0].startswith("Dwell") and names[-1].startswith("Dwell"), names
 
 
 def test_chain_nets_stay_in_one_channel(placed):
@@ -324,8 +377,8 @@ def test_every_unit_inside_its_ring(placed):
 def test_a_unit_just_too_near_its_tight_ring_is_found(dx, dy):
     plan = make_floor()
     plan.arrange()
-    group = next(group for group in plan.groups if group.name == "wells_low")
-    ring = group.rings[0]
+    group = group_named(plan, "tune")
+    (ring,) = group.rings
     units = [unit for unit in group.units() if unit.device.name in ring.names]
     tallest = max(units, key=lambda unit: unit.device.w_um)
     # the first unit for a step left or down, the last for right, the tallest for up
@@ -381,7 +434,7 @@ def test_trunk_reach_lengthens_the_track():
 def test_tight_wells_keep_their_channels_outside(placed):
     plan, _ = placed
     tight = [group for group in plan.groups if group.tight]
-    assert {group.name for group in tight} >= {"wells_low", "wells_high", "tune"}
+    assert {group.name for group in tight} == {"tune"}
     for group in tight:
         (row,) = group.rows
         y1 = min(ring.well_box[1] for ring in group.rings)
@@ -403,7 +456,7 @@ def tight_rings(plan):
 
 def test_tight_wells_are_at_the_kits_minimum(placed):
     plan, _ = placed
-    assert sorted(ring.tie for _, ring in tight_rings(plan)) == ["SC", "VDD", "VDD", "VDD", "VDD"]
+    assert [ring.tie for _, ring in tight_rings(plan)] == ["SC"]
     for group, ring in tight_rings(plan):
         boxes = [activ(unit) for unit in group.units() if unit.device.name in ring.names]
         # the ring's gap, its 0.3 um and NW.e1's 0.62 um to each side, below and above
@@ -527,43 +580,67 @@ def test_a_ring_with_a_gap_is_found(built, placed, layer, side):
     assert open_rings(regions, plan) == ["SC Activ" if layer == "pSD" else f"SC {layer}"]
 
 
+def row_gaps(group):
+    """Each gap of a tight group's row, with the one the kit allows there: the split between two
+    wells, else packed where the ring's net faces the gap, stacked where it does not."""
+    (row,) = group.rows
+    gaps = []
+    for left, right in zip(row.units, row.units[1:]):
+        ring = group.ring_of(left.device.name)
+        if ring is not group.ring_of(right.device.name):
+            wanted = floor.WELL_SPLIT
+        elif ring.tie in (left.device.nets["s"], right.device.nets["d"]):
+            wanted = floor.PACKED_GAP
+        else:
+            wanted = floor.STACKED_GAP
+        gaps.append((left.device.name, right.device.name, right.x - floor.unit_right(left), wanted))
+    return gaps
+
+
 def test_tight_rows_are_packed(placed):
     plan, _ = placed
-    seen = set()
-    for group in plan.groups:
-        if not group.tight:
-            continue
-        (row,) = group.rows
-        for left, right in zip(row.units, row.units[1:]):
-            gap = right.x - floor.unit_right(left)
-            ring = group.ring_of(left.device.name)
-            if ring is not group.ring_of(right.device.name):
-                wanted = floor.WELL_SPLIT
-            elif ring.tie in (left.device.nets["s"], right.device.nets["d"]):
-                wanted = floor.PACKED_GAP
-            else:
-                wanted = floor.STACKED_GAP
-            assert gap == pytest.approx(wanted), (left.device.name, right.device.name)
-            seen.add(wanted)
-    assert seen == {floor.WELL_SPLIT, floor.PACKED_GAP, floor.STACKED_GAP}
+    gaps = [gap for group in plan.groups if group.tight for gap in row_gaps(group)]
+    for left, right, gap, wanted in gaps:
+        assert gap == pytest.approx(wanted), (left, right)
+    assert {wanted for *_, wanted in gaps} == {floor.PACKED_GAP, floor.STACKED_GAP}
 
 
-def test_well_end_dummies_copy_their_neighbours(placed):
-    _, wells = gmcore.plan(devices())
+def test_a_tight_row_in_two_rings_keeps_the_well_split():
+    _, right = gmcore.columns(devices())
+    tune = next(group for group in right if group.name == "tune")
+    names = [unit.device.name for unit in tune.units()]
+    split = floor.Group("tune", tune.rows, rings=[floor.Ring("SC", "n", set(names[:2])),
+                                                  floor.Ring("SC", "n", set(names[2:]))], tight=True)
+    gaps = row_gaps(split)
+    for left, right, gap, wanted in gaps:
+        assert gap == pytest.approx(wanted), (left, right)
+    assert [wanted for *_, wanted in gaps] == [floor.PACKED_GAP, floor.WELL_SPLIT, floor.PACKED_GAP]
+
+
+def test_input_row_dummies_copy_their_neighbours():
+    row = gmcore.plan(devices())["input"]
     by_name = {device.name: device for device in devices()}
-    for row in wells:
-        for _, names in row:
-            for dummy, neighbour in ((names[0], names[1]), (names[-1], names[-2])):
-                size = by_name[dummy].w_um, by_name[dummy].l_um
-                assert size == (by_name[neighbour].w_um, by_name[neighbour].l_um), dummy
+    dummies = [index for index, name in enumerate(row) if name.startswith("D")]
+    assert [row[index] for index in dummies] == ["Dsource_0", "Dinput_0", "Dinput_1", "Dsource_1"]
+    for index in dummies:
+        neighbour = row[index + 1] if index < len(row) // 2 else row[index - 1]
+        size = by_name[row[index]].w_um, by_name[row[index]].l_um
+        assert size == (by_name[neighbour].w_um, by_name[neighbour].l_um), row[index]
 
 
-def test_a_well_dummy_of_another_size_fails():
-    changed = devices()
-    dummy = next(device for device in changed if device.name == "DwellN_3")
-    dummy.l_um += 0.1
-    with pytest.raises(ValueError, match="two dummies the size of MA1P_A0"):
-        gmcore.plan(changed)
+@pytest.mark.parametrize("dummy, change, message", [
+    ("Dinput_1", "missing", "MA, not ['Dinput_0']"),
+    ("Dinput_0", "longer", "MA, not ['Dinput_0', 'Dinput_1']"),
+    ("Dsource_0", "missing", "M5, not ['Dsource_1']"),
+    ("Dsource_1", "longer", "M5, not ['Dsource_0', 'Dsource_1']"),
+])
+def test_an_input_row_dummy_missing_or_of_another_size_fails(dummy, change, message):
+    changed = [device for device in devices() if not (change == "missing" and device.name == dummy)]
+    if change == "longer":
+        # one grid step is enough
+        next(device for device in changed if device.name == dummy).l_um += 0.005
+    with pytest.raises(ValueError, match=re.escape(f"the input row needs two dummies the size of {message}")):
+        gmcore.input_row(changed)
 
 
 def sc_well_beside_vdd(side, gap):
@@ -590,13 +667,17 @@ def test_wells_just_under_the_spacing_are_found(side):
     assert sc_well_beside_vdd(side, 1.79).well_errors() == ["wells at SC and VDD 1.79 um apart"]
 
 
-def test_a_unit_just_past_its_wells_edge_is_found():
+@pytest.mark.parametrize("name, room", [("Dtune_0", 0.51), ("Dsource_0", 1.38)])
+def test_a_unit_just_past_its_wells_edge_is_found(name, room):
+    # room: how far the unit can move left and keep NW.c1's 0.62 um, across the ring's gap and width
+    # in MT's tight well, across the ring's margin and width and 0.08 um more in the input group's
     plan = make_floor()
     plan.arrange()
     units = {unit.device.name: unit for group in plan.groups for unit in group.units()}
-    # past the ring's gap and width, 0.51 um, and 0.01 um more
-    units["DwellP_0"].x -= 0.52
-    assert "DwellP_0 is in 0 n-wells" in plan.well_errors()
+    units[name].x -= room
+    assert plan.well_errors() == []
+    units[name].x -= 0.01
+    assert plan.well_errors() == [f"{name} is in 0 n-wells"]
 
 
 def test_the_nw_b1_probes_gap_at_the_sc_well_is_found(monkeypatch, tmp_path):

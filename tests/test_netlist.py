@@ -54,8 +54,9 @@ def test_input_and_output_devices_have_their_bulk_at_vdd():
     for prefix, side in (("MA", "P"), ("MAP", "N"), ("MA1", "P"), ("MA1P", "N")):
         chosen = [d for d in devices if re.fullmatch(f"{prefix}_[AB]\\d+", d.name)]
         assert len(chosen) == 2 and all((d.nets["s"], d.nets["b"]) == (f"S{side}", "VDD") for d in chosen), prefix
-    dummies = [d for d in devices if re.fullmatch(r"Dwell[PN]_\d", d.name)]
-    assert len(dummies) == 8 and all(set(d.nets.values()) == {"VDD"} for d in dummies)
+    dummies = [d for d in devices if re.fullmatch(r"Dinput_\d", d.name)]
+    assert len(dummies) == 2 and all(set(d.nets.values()) == {"VDD"} for d in dummies)
+    assert not [d for d in devices if d.kind == "pmos" and d.nets["b"] in ("SP", "SN")]
 
 
 @pytest.mark.parametrize("cell", ["gmcore", "gmcell"])

@@ -96,7 +96,9 @@ RZ_LENGTH_UM = 23.3
 RZ_SEGMENTS = 1
 CZ_SIDE_UM, CZ_UNITS = 20.4, 4
 CSX_SIDE_UM, CSX_UNITS = 5.77, 1
-CP_SIDE_UM, CP_UNITS = 4.83, 2
+# CP from the search on the extracted core that minimised the worst phase at 5 MHz over the
+# corners and the crossings
+CP_SIDE_UM, CP_UNITS = 6.5, 2
 
 # the kit's rppd and cap_cmim models. Its rppd strip is 12 nm wider than drawn and has 35 Ohm um
 # of head resistance at each end, which a segment of R's 27.5 um feels as 1%.
@@ -115,22 +117,22 @@ RPPD_SMM_RSH_PCT, RPPD_SMM_W_UM, RPPD_SMM_L_UM = 1.5, 0.01, 0.01
 R_SIGNAL_V = 2 * 0.175
 NOISE_FREQUENCY_HZ = 1e6
 
-# the plan's budget of the common-mode capacitance at each S (Topology), fF at working bias:
-# (part, first layout, budget, the ac bench's figures that make this layout's part)
+# the plan's budget of the common-mode capacitance at each S with the input devices' bulk at VDD,
+# fF at working bias: (part, the layout drawn for the S wells with the bulk moved, budget, the ac
+# bench's figures that make this layout's part)
 CS_BUDGET = [
-    ("wiring that loads the common mode", 35.0, 15.0, ("wiring_s", "wiring_chain")),
-    ("R's body to the substrate", 13.4, 3.9, ("r_body",)),
-    ("M5's drains", 9.9, 9.9, ("drains_outside",)),
-    ("drains of MA and MA1", 9.7, 9.7, ("drains_in_well",)),
-    ("S well, area, sidewall and the model's corner term", 38.0, 20.0, ("well",)),
-    ("half of MT's well at SC", 7.0, 6.0, ("mt_share",)),
+    ("wiring that loads the common mode, S and R's inner nodes", 46.8, 30.0, ("wiring_s", "wiring_chain")),
+    ("M5's drains, MA's and MA1's sources", 20.8, 20.8, ("drains_outside", "drains_in_well")),
+    ("R's body to the substrate", 4.1, 4.1, ("r_body",)),
+    ("half of MT's well at SC", 8.5, 6.0, ("mt_share",)),
+    ("S wells", 0.0, 0.0, ("well",)),
 ]
 CS_BUDGET_LIMIT_FF = 65.0
 EXTRACTED = Path("build/extracted/gmcore.spice")
 AC_RUN = Path(bench.RUN_ROOT) / "gmcore" / "ac" / "tt_lo"
 
-# n-well of MA and MA1 at SP, which the device model leaves out
-WELL_FF = 20.0
+# M5's drains and MA's and MA1's sources at S, the plan's budget
+S_JUNCTIONS_FF = 20.8
 
 # budgets at tt, 3.3 V
 SUPPLY_TARGET_UA = 50.0
@@ -349,7 +351,7 @@ def last_extraction(extracted: Path = EXTRACTED, run: Path = AC_RUN) -> dict | N
     if not log.is_file():
         raise ValueError(f"{run}: the ac run on the last extraction has no run.log")
     wanted = {part: cs.figure("SP", part) for part in cs.DRAINS}
-    wanted.update({"well": "well_sp_ff", "mt_share": "well_sc_ff", "cm_gain": "cm_gain"})
+    wanted.update({"well": cs.figure("SP", "well"), "mt_share": "well_sc_ff", "cm_gain": "cm_gain"})
     printed = ngspice.parse(log.read_text(errors="replace"), log, list(wanted.values()))
     found = {part: printed[name] for part, name in wanted.items()}
     found["mt_share"] *= 0.5
@@ -609,7 +611,7 @@ def local_loop(devices: dict, r_eff: float) -> dict:
     gm = {name: devices[name]["gm_us"] * 1e-6 for name in ("MA", "MA1", "MA2")}
     c_x = (cmim_ff(CSX_SIDE_UM) * CSX_UNITS + devices["MA2"]["cgg_ff"]) * 1e-15
     c_y = devices["MA1"]["cgg_ff"] * 1e-15
-    c_s = (2 * cmim_ff(CP_SIDE_UM) * CP_UNITS + WELL_FF + devices["MA"]["cgg_ff"]) * 1e-15
+    c_s = (2 * cmim_ff(CP_SIDE_UM) * CP_UNITS + S_JUNCTIONS_FF + devices["MA"]["cgg_ff"]) * 1e-15
     rz = rppd_ohm(RZ_LENGTH_UM, RZ_WIDTH_UM, RZ_SEGMENTS, RPPD_SHEET["typ"])
     cz = cmim_ff(CZ_SIDE_UM) * CZ_UNITS * 1e-15
     values = (gm["MA"], gm["MA1"], gm["MA2"], r_eff, c_s, c_x, c_y, rz, cz)
@@ -951,7 +953,7 @@ def report(figures: dict, drawn: dict | None = None) -> str:
         "\n".join([
             "local loop, differential, tt, R_eff 20 kOhm",
             f"C_X {loop['c_x_ff']:.1f} fF (Csx and MA2's gate), C_Y {loop['c_y_ff']:.1f} fF (MA1's gate),"
-            f" C_S {loop['c_s_ff']:.1f} fF (2 CP, well and MA's gate), Rz {rz / 1e3:.2f} kOhm,"
+            f" C_S {loop['c_s_ff']:.1f} fF (2 CP, the junctions at S and MA's gate), Rz {rz / 1e3:.2f} kOhm,"
             f" Cz {cmim_ff(CZ_SIDE_UM) * CZ_UNITS / 1e3:.3f} pF, Csx {cmim_ff(CSX_SIDE_UM) * CSX_UNITS:.1f} fF,"
             f" CP {cmim_ff(CP_SIDE_UM) * CP_UNITS:.1f} fF",
             f"Rz Cz zero {loop['zero_mhz']:.1f} MHz",
@@ -985,12 +987,12 @@ def r_table(rows: list[dict]) -> str:
 
 
 def cs_table(drawn: dict | None) -> str:
-    text = table_text(("part", "first layout", "budget", "this layout"), cs_budget_rows(drawn))
+    text = table_text(("part", "S-well layout, bulk at VDD", "budget", "this layout"), cs_budget_rows(drawn))
     if drawn is None:
         return text + (f"\nno ac run on the last extraction: `obelta bench gmcore ac --corner tt_lo --netlist {EXTRACTED}`"
                        " after `signoff extract` fills the last column")
     return text + (f"\nthis layout: side P at tt_lo from {AC_RUN} on {EXTRACTED}, cm_gain {drawn['cm_gain']:.3f};"
-                   f" the plan asks for at most {CS_BUDGET_LIMIT_FF:g} fF, cm_gain about 0.65")
+                   f" the plan asks for at most {CS_BUDGET_LIMIT_FF:g} fF")
 
 
 def write_sizing(sizing: dict, path: Path) -> None:

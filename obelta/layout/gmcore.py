@@ -1,18 +1,18 @@
 """The floor plan of gmcore: which unit goes where, from the names of the device list.
 
-MA and MA1 of each half sit in two tight n-wells tied to their bulk (VDD), the four wells a
-cross-coupled quad (SP SN below, SN SP above) so that the pairs share a centroid and SP and SN
-get the same wiring. The matched sources and sinks lie in A B B A rows between dummies, R's halves in
-mirrored slots around SC, and the groups of S, X and Y next to the wells so that their trunks
-stay short. The trunks are side P's nets, then side N's mirrored (TRUNKS), S, X and Y with a
-wider gap (QUIET), and YP, YN, SP and SN named on theirs (LABELS).
+The input pair MA, MAP lies in common centroid in the middle of the input row, with each half's
+MA1 and M5 beside it on its own side, all in one n-well at VDD, so that no well sits at S. The
+matched sinks and loads lie in A B B A rows between dummies and R's halves in mirrored slots
+around SC. The groups on S sit at the bottom of both columns, so that the S trunks stay short.
+The trunks are side P's nets, then side N's mirrored (TRUNKS), S, X and Y with a wider gap
+(QUIET), and YP, YN, SP and SN named on theirs (LABELS).
 """
 
 from __future__ import annotations
 
 import re
 
-from obelta.layout.floor import Group, Ring, make_row
+from obelta.layout.floor import Group, make_row
 
 
 def units(names: list[str], base: str, half: str) -> list[str]:
@@ -55,40 +55,20 @@ def cross_rows(names: list[str], first: str, second: str, dummies: list[str]) ->
     return [dummies[0], *rows[0], dummies[1]], [dummies[2], *reversed(rows[1]), dummies[3]]
 
 
-def well_rows(devices) -> tuple[list, list]:
-    """The four wells: (row, [(tie, names of the well), ...]) for the lower and the upper row. Each
-    well is tied to the bulk of its units."""
+def input_row(devices) -> list[str]:
+    """The input pair MA, MAP in common centroid between its end dummies in the middle of the row,
+    each half's MA1 and M5 beside it on its own side (P left, N right), M5's dummies at the ends."""
     by_name = {device.name: device for device in devices}
     names = list(by_name)
-    sides = {"SP": ("", "wellP"), "SN": ("P", "wellN")}
-
-    def like(dummies, name, tie, index):
-        size = by_name[name].w_um, by_name[name].l_um
-        found = [dummy for dummy in dummies if (by_name[dummy].w_um, by_name[dummy].l_um) == size]
-        if len(found) != 2:
-            raise ValueError(f"the wells at {tie} need two dummies the size of {name}, not {len(found)}")
-        return found[index]
-
-    def well(tie, half, low):
-        suffix, group = sides[tie]
-        dummies = numbered(names, f"D{group}_")
-        if len(dummies) != 4:
-            raise ValueError(f"the wells at {tie} need four dummies, not {len(dummies)}")
-        core = units(names, f"MA{suffix}", half) + units(names, f"MA1{suffix}", half)
-        # each end's dummy the size of the unit next to it, the lower well's the first of each size
-        index = 0 if low else 1
-        ends = like(dummies, core[0], tie, index), like(dummies, core[-1], tie, index)
-        if low:
-            return [ends[0], *core, ends[1]]
-        return [ends[1], *reversed(core), ends[0]]
-
-    def tied(side, half, low):
-        names = well(side, half, low)
-        return by_name[names[1]].nets["b"], names
-
-    lower = [tied("SP", "A", True), tied("SN", "A", True)]
-    upper = [tied("SN", "B", False), tied("SP", "B", False)]
-    return lower, upper
+    pair_dummies, source_dummies = numbered(names, "Dinput_"), numbered(names, "Dsource_")
+    for dummies, name in ((pair_dummies, "MA"), (source_dummies, "M5")):
+        size = by_name[f"{name}_A0"].w_um, by_name[f"{name}_A0"].l_um
+        if len(dummies) != 2 or any((by_name[d].w_um, by_name[d].l_um) != size for d in dummies):
+            raise ValueError(f"the input row needs two dummies the size of {name}, not {dummies}")
+    side_p = [*units(names, "M5", "A"), *units(names, "M5", "B"), *units(names, "MA1", "A"), *units(names, "MA1", "B")]
+    side_n = [*units(names, "M5P", "A"), *units(names, "M5P", "B"), *units(names, "MA1P", "A"), *units(names, "MA1P", "B")]
+    pair = centroid_row(names, [("MA", "MAP")], pair_dummies)
+    return [source_dummies[0], *side_p, *pair, *reversed(side_n), source_dummies[1]]
 
 
 def res_row(names: list[str]) -> list[str]:
@@ -107,18 +87,15 @@ def res_row(names: list[str]) -> list[str]:
     return [dummies[0], *row, *dummies[1:]]
 
 
-def plan(devices) -> tuple[dict[str, list], tuple]:
-    """The rows by name, each a list of unit names with None between two rings, and the wells."""
+def plan(devices) -> dict[str, list]:
+    """The rows by name, each a list of unit names with None between two rings."""
     names = [device.name for device in devices]
-    lower, upper = well_rows(devices)
     cp = numbered(names, "CP_")
     m7 = cross_rows(names, "M7", "M7P", numbered(names, "Dsink_"))
     rows = {
-        "wells_low": [*lower[0][1], None, *lower[1][1]],
-        "wells_high": [*upper[0][1], None, *upper[1][1]],
+        "input": input_row(devices),
         "mt": [*numbered(names, "Dtune_")[:1], *units(names, "MT", "B"), *units(names, "MT", "A"),
                *numbered(names, "Dtune_")[1:]],
-        "m5": centroid_row(names, [("M5", "M5P")], numbered(names, "Dsource_")),
         "m9m4": centroid_row(names, [("M9", "M9P"), ("M4", "M4P")]),
         "m8": centroid_row(names, [("M8", "M8P")]),
         "ma2m6": centroid_row(names, [("MA2", "MA2P"), ("M6", "M6P")]),
@@ -134,7 +111,7 @@ def plan(devices) -> tuple[dict[str, list], tuple]:
     for side, prefix in (("p", "CZ_"), ("n", "CZP_")):
         for index, row in enumerate(cz_rows(numbered(names, prefix))):
             rows[f"cz{side}{index}"] = row
-    return rows, (lower, upper)
+    return rows
 
 
 def cz_rows(units: list[str], per_row: int = 2) -> list[list[str]]:
@@ -143,13 +120,14 @@ def cz_rows(units: list[str], per_row: int = 2) -> list[list[str]]:
 
 
 # the groups of each column, bottom up: (name, rows bottom up, ring's net, "p" or "n")
-LEFT = [("caps", ["cp_a", "cp_b"], "VSS", "p"), ("sink", ["ma2m6", "m7a", "m7b"], "VSS", "p"),
-        ("res", ["rz", "r"], "VSS", "p"), ("czp", ["czp*"], "VSS", "p")]
-RIGHT = [("wells_low", ["wells_low"], None, "n"), ("wells_high", ["wells_high"], None, "n"),
-         ("tune", ["mt"], "SC", "n"), ("source", ["m9m4", "m5", "m8"], "VDD", "n"),
+# The groups on S (the input row, MT, R and CP) lie at the bottom of both columns, so that the S
+# trunks stay short.
+LEFT = [("caps", ["cp_a", "cp_b"], "VSS", "p"), ("res", ["rz", "r"], "VSS", "p"),
+        ("sink", ["ma2m6", "m7a", "m7b"], "VSS", "p"), ("czp", ["czp*"], "VSS", "p")]
+RIGHT = [("input", ["input"], "VDD", "n"), ("tune", ["mt"], "SC", "n"), ("source", ["m9m4", "m8"], "VDD", "n"),
          ("output", ["m1", "m2m3"], "VSS", "p"), ("czn", ["czn*"], "VSS", "p")]
 # groups whose wells hold only their units: the channels run outside the rings, the pins leave on Metal3
-TIGHT = ["wells_low", "wells_high", "tune"]
+TIGHT = ["tune"]
 # nets named on their trunks, so that the extracted netlist keeps them for the benches: MA1's
 # gates, which the loop bench probes, and the S nets, whose capacitance the ac bench reads (SC is a port)
 LABELS = ["YP", "YN", "SP", "SN"]
@@ -177,7 +155,7 @@ def matching(rows: dict, patterns: list[str]) -> list[str]:
 def columns(devices) -> tuple[list[Group], list[Group]]:
     """The groups left of the trunks and right of them, each list bottom up."""
     by_name = {device.name: device for device in devices}
-    rows, wells = plan(devices)
+    rows = plan(devices)
     used = [row for _, patterns, _, _ in LEFT + RIGHT for row in matching(rows, patterns)]
     placed = [name for row in used for name in rows[row] if name is not None]
     missing = set(by_name) - set(placed)
@@ -185,16 +163,12 @@ def columns(devices) -> tuple[list[Group], list[Group]]:
     twice = sorted({name for name in placed if placed.count(name) > 1})
     if missing or unknown or twice:
         raise ValueError(f"gmcore floor plan: unplaced {sorted(missing)}, unknown {sorted(unknown)}, twice {twice}")
-    ties = {"wells_low": wells[0], "wells_high": wells[1]}
 
     def group(name, patterns, tie, well):
         made = []
         for row in matching(rows, patterns):
             kind = by_name[next(n for n in rows[row] if n is not None)].kind
             made.append(make_row(kind, [by_name[n] if n is not None else None for n in rows[row]]))
-        tight = name in TIGHT
-        if tie is None:
-            return Group(name, made, rings=[Ring(net, well, set(names)) for net, names in ties[name]], tight=tight)
-        return Group(name, made, tie=tie, well=well, tight=tight)
+        return Group(name, made, tie=tie, well=well, tight=name in TIGHT)
 
     return [group(*spec) for spec in LEFT], [group(*spec) for spec in RIGHT]
