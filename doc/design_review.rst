@@ -368,18 +368,21 @@ Review of the S node
      - ``signoff run signoff/gmcell.toml`` judges cm_gain with the command bench core_ac on the
        extracted netlist at the ten corners, with the junctions of every well not at VDD (MT's
        well at SC included, the model's corner term once per well): 0.998 to 1.022 with R drawn
-       narrow, open on signoff/pending. ``obelta bench gmcore ac --crossings`` on the same
-       netlist gives 0.967 to 1.034 at the six crossings. The same ac bench prints C_S part by
-       part (cs_sp_*_ff), 126.5 fF a side at tt_lo against the budget of 65 fF (gmcore report,
-       sections Results after extraction and The C_S budget, commit 0e6e484);
+       narrow at commit 0e6e484. With the input devices' bulk at VDD and the layout for it
+       (commit c52ac69), MT's well is the only junction added, C_S is 74.8 fF a side at tt_lo
+       against 60.9 fF, and cm_gain reads 0.530 to 0.561 at the corners and at most 0.574 at
+       the crossings, met (gmcore report, section The layout for the bulk at VDD);
        ``tests/test_cs.py`` holds the parts against ac runs
    * - S2
      - "M5 beside the well" breaks M5's common centroid
      - Split beside each well, M5 loses its centroid and about 0.4 mV of offset reaches the
        output
      - M5 and M5P as a cross-coupled quad between the two mirrored S wells
-     - Not built yet: the whole cell's layout, its extracted S capacitance and the offset
-       samples (unbuilt:gmcell:layout, gmcell:spec:offset)
+     - Superseded by the layout for the bulk at VDD, where the plan puts each half's M5 beside
+       the input pair on its own side (commit c52ac69), so M5 and M5P share no centroid. The
+       40 offset samples of ``signoff run`` run on the schematic, which holds no gradient, so
+       the gradient's share of the offset is not measured (unbuilt:gmcell:layout,
+       gmcell:spec:offset)
    * - S3
      - The excess phase spreads over temperature under a zero-TC bias
      - The loops' own ends (ss at 125 °C, ff at -40 °C) reach about -2.4 to -3.0° and +2.8 to
@@ -445,12 +448,13 @@ Findings of the review of the input devices' bulk
        lands near -3.2°
      - gmcore's bench translator takes the re-tuned law, and CP is trimmed over the ten corners
        and the crossings after the layout
-     - The bench translator takes the cell's law with its temperature slope, and ``make ac``,
-       ``make ac-extracted`` and ``make loop-extracted`` at commit dd74fd6 tune to 50 µS
-       without a clamp at every corner and crossing. On the layout drawn for the S wells the
-       phase at 5 MHz reads -1.96° to +0.50° at the corners and -2.93° at ss, 2.97 V,
-       125 °C. Not built yet: the layout for the bulk at VDD and the CP trim
-       (gmcell:spec:excess_phase)
+     - The bench translator takes the cell's law with its temperature slope, and every run
+       tunes to 50 µS without a clamp. CP was searched on the extracted core over the ten
+       corners and the seven crossings (gmcore report, section The layout for the bulk at VDD,
+       table of CP sides). With CP at 6.5 µm, ``make ac-extracted`` at commit c52ac69 reads
+       -0.65° to +1.61° at the corners and -1.65° to +1.74° at the crossings, and
+       ``make loop-extracted`` 52.70° of differential margin at ff, 3.63 V, 125 °C. The
+       whole cell's ac bench is not built yet (gmcell:spec:excess_phase)
    * - B3
      - gm_high at the hot slow end can't be recovered by more RG
      - 58.99 µS at ss, 2.97 V, 125 °C with RG 1.4 times as long
@@ -467,7 +471,12 @@ Findings of the review of the input devices' bulk
      - Interleaved arrays put SP's halves at both ends, beside SN, XN and OUTN
      - The input pair in one short common-centroid row on the axis, each half's MA1 and M5
        beside it on its own side
-     - Not built yet: gmcore's layout for the bulk at VDD (gmcell:spec:cm_gain)
+     - gmcore's layout at commit c52ac69 draws the input row so, in one VDD well;
+       ``tests/test_layout.py::test_input_pair_centroids_meet_at_the_row_centre`` and
+       ``test_m5_and_ma1_flank_the_pair_on_their_own_side_mirrored`` hold it. ``make
+       ac-extracted`` prints C_S part by part, 74.8 fF a side at tt_lo with 40.9 fF of wiring
+       against 30, and ``signoff run`` judges cm_gain met (0.530 to 0.561). The floor keeps
+       its trunk strip, so S still crosses it. The offset samples run on the schematic
    * - B5
      - The Verilog-A view can't show the supply dependence that the change adds
      - Gm at a fixed VTUNE rises 4.3 to 4.9% from 2.97 to 3.63 V

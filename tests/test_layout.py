@@ -680,12 +680,10 @@ def test_a_unit_just_past_its_wells_edge_is_found(name, room):
     assert plan.well_errors() == [f"{name} is in 0 n-wells"]
 
 
-def test_the_nw_b1_probes_gap_at_the_sc_well_is_found(monkeypatch, tmp_path):
-    # The gap of the NW.b1 probe (tests/cases/nw_b1_probe), between MT's well at SC and the VDD well
-    # of the group source above it, 4.0 um apart as placed. Signoff's NW.b1 joins nets through MOS
-    # channels and misses such a gap wherever a transistor joins the two nets, so the floor plan's
-    # own check has to find it. GROUP_GAP cut by 3.0 um moves every group closer, but leaves no
-    # other pair of wells under 1.8 um.
+def test_the_planted_gap_at_the_sc_well_is_found(monkeypatch, tmp_path):
+    # The gap of tests/cases/nw_b1_probe/gmcore_sc_gap.py, between MT's well at SC and the VDD well
+    # of the group source above it, 4.0 um apart as placed. GROUP_GAP cut by 3.0 um moves every
+    # group closer, but leaves no other pair of wells on different nets under 1.8 um.
     import klayout.db as db
 
     monkeypatch.setattr(floor, "GROUP_GAP", floor.GROUP_GAP - 3.0)

@@ -190,6 +190,12 @@ common-mode error of 12.63 mV over the same 40 samples. The nMOS pair matches wo
 pMOS pair did (A_VT 7 against 4.5 mV·µm at the same 4/2 µm), and it adds a systematic error of
 4 to 7 mV.
 
+With the input devices' bulk at VDD and the re-tuned translator, `signoff run` on commit dd74fd6
+read a sigma of 1.75 mV and a worst output common-mode error of 12.63 mV, and on commit c52ac69,
+with gmcore laid out again, 1.45 mV and 13.33 mV. Between those two commits the schematic lost
+six of the input rows' dummies and CP grew, neither of which moves a DC offset, so we take the
+difference to come from the kit's mismatch draws, which follow the netlist's device list.
+
 ## Crossings
 
 The same benches at the crossings (`obelta bench gmcell dc --crossings`, `cm --crossings`,

@@ -10,8 +10,8 @@ tuning device MT sits across it in an n-well of its own tied to SC. Rz and Cz fr
 make the local loop stable, Csx from SC to each X compensates its common mode, and CP across SP
 and SN trims the phase. There is no capacitor from SC to VSS. Every figure below names the
 command and the commit that made it. Unless a section says otherwise, that is commit efb73c0,
-run from a clean clone of it, when MA and MA1 still had their bulk at S. The section The input
-devices' bulk at VDD has the figures of today's core.
+run from a clean clone of it, when MA and MA1 still had their bulk at S. The sections The input
+devices' bulk at VDD and The layout for the bulk at VDD have the figures of today's core.
 
 ## Ports
 
@@ -222,10 +222,8 @@ them (WELL_SPLIT cut by 0.8 µm) passed `signoff run signoff/gmcell.toml --only 
 1.6c. The smallest case is tests/cases/nw_b1_probe, where two ntap1 wells 1.0 µm apart fail
 NW.b1 alone and pass once an nmos joins their ties. The floor plan's own well check
 (Floor.well_errors) stands in. It found the planted gap, and the item is a
-'tool:' row of signoff/pending. With the input devices' bulk at VDD the wells of the input rows
-are all at VDD, and the nearest case is MT's well at SC beside a well at VDD, which
-`tests/test_layout.py::test_the_nw_b1_probes_gap_at_the_sc_well_is_found` plants 1.0 µm apart
-and the floor plan's check finds.
+'tool:' row of signoff/pending until the layout for the input devices' bulk at VDD, where
+signoff's NW.b1 catches the nearest case (section The layout for the bulk at VDD).
 
 `python3 -m obelta.extracted build/extracted/gmcore.spice SP SN XP XN YP YN SC`, after
 `signoff extract signoff/gmcell.toml gmcore`, sums every capacitor on each net:
@@ -780,8 +778,8 @@ keeps drc, lvs and pex passing: each of the four wells of the input rows is tied
 its units, VDD, in place of SP or SN. The well file then holds MT's well alone (82.3 µm²,
 39.4 µm of perimeter). `signoff run signoff/gmcell.toml` at commit dd74fd6 gives drc, lvs and
 pex PASS with gmcore.area_um2 = 33,251, and judges cm_gain and both loop margins met at the ten
-corners on the extracted netlist. The next layout draws the input pair in one row on the axis
-with no well at S.
+corners on the extracted netlist. Section The layout for the bulk at VDD draws the input pair
+in one row with no well at S.
 
 `make ac` and `make loop` at commit dd74fd6, on the schematic. Every run tuned to 50 µS without a
 clamp. The schematic has no wiring and no well junction, so its C_S is only the drains and R's
@@ -902,3 +900,204 @@ crossings, the common-mode loop 74.88° (ff_lo) at least. The differential cross
 30.0 MHz at the corners, about as with the bulk at S (21.8 to 29.4 MHz, section Loop margins). The least saturation margin is 5 mV at the hot ff
 crossings (M7), as with the bulk at S. The core draws 41.4 to 50.7 µA at the corners on the
 bench bias.
+
+## The layout for the bulk at VDD
+
+`obelta layout gmcore` at commit c52ac69 draws the core for the input devices' bulk at VDD. The
+input row lies in one n-well at VDD at the bottom of the right column:
+
+    Dsource_0  M5_A0 M5_B0  MA1_A0 MA1_B0  Dinput_0  MA_A0 MAP_A0 MAP_B0 MA_B0  Dinput_1  MA1P_B0 MA1P_A0  M5P_B0 M5P_A0  Dsource_1
+
+The input pair MA, MAP sits in common centroid (A B B A) between its two MA-sized end dummies
+in the middle of the row, and each half's MA1 and M5 sit beside it on that half's side, side P
+towards the trunks. No n-well sits at SP or SN, and the well file holds MT's well at SC alone.
+The groups that S reaches (the input row, MT, R with Rz, and CP with Csx) lie at the bottom of
+both columns, so that the S trunks end low. The floor keeps its two columns and the trunk strip,
+and the cmim stays in groups of its own. The area study's floor (routing over the rows, cmim
+over the MOS groups) is a rewrite of the floor generator and is not drawn. R's ends stay in
+R's own group in the left column, beside the trunks, not at the edge of the input row. M5 and
+M5P no longer share a centroid (review of the S node, S2). The offset samples run on the
+schematic, which holds no gradient, so what a gradient across the row costs is not measured.
+
+`signoff run signoff/gmcell.toml --only drc,lvs,pex` at commit c52ac69 passes all three with
+gmcore.area_um2 = 32,903, against 32,879 µm² for the layout drawn for the S wells with R narrow
+and 33,251 µm² for that layout with the bulk moved and MT at 6 µm. With CP at 4.83 µm the same
+floor was 32,686 µm².
+
+### C_S
+
+`make ac-extracted` at commit c52ac69, side P at tt_lo, beside the plan's budget:
+
+| Part of C_S | Layout for the S wells, bulk at VDD (fF) | Budget (fF) | This layout (fF) |
+|---|---|---|---|
+| Wiring that loads the common mode, S and R's inner nodes | 46.8 (50.4 with MT at 6 µm) | 30 | 40.9 |
+| M5's drains, MA's and MA1's sources | 20.8 | 20.8 | 20.8 |
+| R's body to the substrate | 4.1 | 4.1 | 4.1 |
+| Half of MT's well at SC | 8.5 (9.1 with MT at 6 µm) | 6 | 9.1 |
+| Total | 80.2 (84.3) | 60.9 | 74.8 |
+
+The wiring is 10.9 fF over its budget and MT's well, now 6 µm wide, 3.1 fF over. Of the
+wiring, 29.7 fF is on S itself and 11.2 fF on R's inner nodes. `python3 designs/gmcell/hand.py`
+prints the same table from the last extraction.
+
+cm_gain did not follow C_S. With the first drawing of this floor (CP 4.83 µm) C_S fell from
+84.3 to 74.0 fF at tt_lo, and cm_gain stayed at 0.550. A copy of the ac deck at tt_lo that
+prints the common-mode figure at every frequency shows why: the figure is largest at 1 MHz, the
+low end of its band, and falls from there (0.550 at 1 MHz, 0.499 at 10 MHz, 0.425 at 100 MHz).
+At 1 MHz the common-mode output current is mostly a conductance, not C_S. S follows the input
+common mode by about 0.73 with the bulk at VDD, and M5's output conductance then draws a current
+through MA1 that the 100 fF load turns into a gain falling as 1/f. With the bulk at S, when
+C_S was 126.5 fF, the capacitive part was the larger one. cm_gain meets the row of 0.7 with
+about 0.14 to spare, and a longer M5 or a cascode on it is the lever that is left.
+
+### CP trimmed on the extracted netlist
+
+CP's two cmim units were searched on copies of the extracted netlist of this floor with CP at
+4.83 µm, with their side changed in place, through `obelta bench gmcore ac --netlist` and
+`--crossings` at the ten corners and the seven crossings. The wiring around CP is that of the
+4.83 µm drawing. Each row is a side of the two units, the CP across SP and SN that it makes, the
+phase at 5 MHz at the four conditions that bound it, and the worst magnitude:
+
+| CP side (µm) | CP (fF) | ss_lo (°) | ff_hi (°) | ss, 2.97 V, 125 °C (°) | ff, 3.63 V, -40 °C (°) | Ten corners (°) | Worst of all (°) |
+|---|---|---|---|---|---|---|---|
+| 4.83 | 71.5 | -2.30 | +0.19 | -3.30 | +0.32 | -2.30 to +0.19 | 3.30 |
+| 6.3 | 121.1 | -0.89 | +1.40 | -1.89 | +1.53 | -0.89 to +1.40 | 1.89 |
+| 6.45 | 126.9 | -0.72 | +1.54 | -1.72 | +1.67 | -0.72 to +1.54 | 1.72 |
+| 6.5 | 128.8 | -0.66 | +1.59 | -1.67 | +1.71 | -0.66 to +1.59 | 1.71 |
+| 8.0 | 194.6 | +1.21 | +3.18 | +0.21 | +3.31 | +1.21 to +3.18 | 3.31 |
+
+The phase moves 0.024 to 0.03° per fF of CP, so the worst magnitude is least
+where the hot slow end and the cold fast end balance, between 6.45 and 6.5 µm. We took 6.5 µm,
+the least of the sides run. The spread from the hot slow end to the cold fast end stays about
+3.4°, so no CP brings every crossing within 1.7°.
+
+### Results
+
+`make ac-extracted` and `make loop-extracted` at commit c52ac69, with CP at 6.5 µm drawn, on
+build/extracted/gmcore.spice with MT's well junction. Every run tuned to 50 µS without a clamp.
+
+| Corner | VTUNE at 50 µS (V) | Phase at 5 MHz (°) | gm_ratio_5meg | gm_peak_ratio | cm_gain | C_S, side P (fF) | Least saturation margin (V) |
+|---|---|---|---|---|---|---|---|
+| tt_lo | 1.238 | +0.67 | 1.112 | 1.404 | 0.556 | 74.8 | 0.075 |
+| tt_hi | 1.218 | +0.76 | 1.111 | 1.407 | 0.534 | 74.1 | 0.075 |
+| ss_lo | 1.358 | -0.65 | 1.141 | 1.369 | 0.561 | 76.3 | 0.080 |
+| ss_hi | 1.336 | -0.53 | 1.141 | 1.370 | 0.539 | 75.5 | 0.080 |
+| ff_lo | 1.120 | +1.53 | 1.085 | 1.453 | 0.551 | 73.3 | 0.070 |
+| ff_hi | 1.101 | +1.61 | 1.085 | 1.456 | 0.530 | 72.7 | 0.070 |
+| sf_lo | 1.189 | +0.72 | 1.111 | 1.404 | 0.551 | 74.1 | 0.074 |
+| sf_hi | 1.169 | +0.81 | 1.111 | 1.406 | 0.532 | 73.4 | 0.074 |
+| fs_lo | 1.289 | +0.62 | 1.113 | 1.405 | 0.561 | 75.5 | 0.076 |
+| fs_hi | 1.268 | +0.72 | 1.112 | 1.407 | 0.537 | 74.8 | 0.076 |
+
+At the crossings:
+
+| Corner | VTUNE at 50 µS (V) | Phase at 5 MHz (°) | gm_ratio_5meg | gm_peak_ratio | cm_gain | C_S, side P (fF) | Least saturation margin (V) |
+|---|---|---|---|---|---|---|---|
+| tt_lo_reswcs_capbcs | 1.255 | +0.36 | 1.111 | 1.404 | 0.541 | 74.8 | 0.082 |
+| tt_lo_resbcs_capwcs | 1.218 | +1.09 | 1.110 | 1.412 | 0.574 | 74.8 | 0.067 |
+| ss_lo_cold | 1.226 | -0.35 | 1.135 | 1.363 | 0.561 | 75.2 | 0.116 |
+| ff_lo_hot | 1.296 | +0.96 | 1.101 | 1.481 | 0.547 | 73.8 | 0.005 |
+| ss_lo_hot | 1.573 | -1.65 | 1.165 | 1.393 | 0.549 | 76.9 | 0.018 |
+| ff_hi_cold | 0.995 | +1.74 | 1.082 | 1.453 | 0.531 | 71.8 | 0.108 |
+| ff_hi_hot | 1.267 | +1.06 | 1.101 | 1.481 | 0.544 | 73.1 | 0.005 |
+
+| Corner | DM crossover (MHz) | DM margin (°) | DM gain margin (dB) | CM crossover (MHz) | CM margin (°) | CM gain margin (dB) |
+|---|---|---|---|---|---|---|
+| tt_lo | 25.4 | 55.58 | 22.34 | 54.8 | 78.31 | 21.91 |
+| tt_hi | 25.5 | 55.44 | 22.21 | 55.0 | 78.60 | 21.90 |
+| ss_lo | 22.0 | 57.04 | 23.04 | 50.5 | 80.57 | 22.39 |
+| ss_hi | 22.1 | 56.92 | 22.91 | 50.8 | 80.88 | 22.37 |
+| ff_lo | 29.5 | 53.83 | 21.63 | 59.7 | 75.72 | 21.44 |
+| ff_hi | 29.5 | 53.68 | 21.52 | 59.7 | 75.97 | 21.43 |
+| sf_lo | 25.7 | 55.62 | 22.21 | 55.3 | 78.32 | 21.72 |
+| sf_hi | 25.7 | 55.47 | 22.09 | 55.5 | 78.59 | 21.70 |
+| fs_lo | 25.2 | 55.54 | 22.47 | 54.2 | 78.30 | 22.11 |
+| fs_hi | 25.2 | 55.41 | 22.35 | 54.4 | 78.60 | 22.10 |
+
+At the crossings:
+
+| Corner | DM crossover (MHz) | DM margin (°) | DM gain margin (dB) | CM crossover (MHz) | CM margin (°) | CM gain margin (dB) |
+|---|---|---|---|---|---|---|
+| tt_lo_reswcs_capbcs | 25.0 | 55.19 | 22.09 | 53.9 | 76.29 | 21.60 |
+| tt_lo_resbcs_capwcs | 26.0 | 55.74 | 22.61 | 55.8 | 80.13 | 22.22 |
+| ss_lo_cold | 23.0 | 57.39 | 22.58 | 51.3 | 81.57 | 22.04 |
+| ff_lo_hot | 25.3 | 52.77 | 23.00 | 51.2 | 74.31 | 22.69 |
+| ss_lo_hot | 19.3 | 55.96 | 24.18 | 44.8 | 79.34 | 23.34 |
+| ff_hi_cold | 30.6 | 53.98 | 21.07 | 60.7 | 76.90 | 21.06 |
+| ff_hi_hot | 25.5 | 52.70 | 22.86 | 51.5 | 74.61 | 22.66 |
+
+The phase at 5 MHz lies between -0.65° (ss_lo) and +1.61° (ff_hi) at the ten corners and between
+-1.65° (ss, 2.97 V, 125 °C) and +1.74° (ff, 3.63 V, -40 °C) at the crossings, within 2°
+everywhere. The drawn CP of 6.5 µm reads within 0.017 to 0.025° of the search's copy. cm_gain reads
+0.530 (ff_hi) to 0.561 (ss_lo) at the corners and at most 0.574 at the crossings, and `signoff
+run` judges it met at the ten corners. The larger CP costs the differential loop about 2°: its
+margin is 53.68° at ff_hi and 52.70° at ff, 3.63 V, 125 °C, the least of every condition,
+against 45°. The common-mode loop keeps 74.31° or more. The least saturation margin is 5 mV at
+the hot ff crossings, in M7 (xm7_a0 on the schematic, x46 in the extraction), as before.
+
+`make ac` and `make loop` at commit c52ac69, on the schematic, which has no wiring and no well
+junction:
+
+| Corner | VTUNE at 50 µS (V) | Phase at 5 MHz (°) | gm_ratio_5meg | gm_peak_ratio | cm_gain | C_S, side P (fF) | Least saturation margin (V) |
+|---|---|---|---|---|---|---|---|
+| tt_lo | 1.231 | +1.01 | 1.075 | 1.320 | 0.412 | 29.7 | 0.075 |
+| tt_hi | 1.211 | +1.09 | 1.075 | 1.322 | 0.420 | 28.0 | 0.075 |
+| ss_lo | 1.351 | +0.19 | 1.096 | 1.292 | 0.403 | 31.2 | 0.080 |
+| ss_hi | 1.329 | +0.28 | 1.096 | 1.293 | 0.411 | 29.3 | 0.080 |
+| ff_lo | 1.113 | +1.51 | 1.056 | 1.359 | 0.420 | 28.2 | 0.070 |
+| ff_hi | 1.095 | +1.57 | 1.056 | 1.362 | 0.429 | 26.7 | 0.070 |
+| sf_lo | 1.182 | +1.04 | 1.074 | 1.320 | 0.420 | 29.0 | 0.074 |
+| sf_hi | 1.163 | +1.12 | 1.074 | 1.322 | 0.428 | 27.3 | 0.074 |
+| fs_lo | 1.282 | +0.98 | 1.076 | 1.320 | 0.404 | 30.5 | 0.077 |
+| fs_hi | 1.261 | +1.06 | 1.075 | 1.322 | 0.412 | 28.7 | 0.077 |
+
+At the crossings:
+
+| Corner | VTUNE at 50 µS (V) | Phase at 5 MHz (°) | gm_ratio_5meg | gm_peak_ratio | cm_gain | C_S, side P (fF) | Least saturation margin (V) |
+|---|---|---|---|---|---|---|---|
+| tt_lo_reswcs_capbcs | 1.248 | +0.72 | 1.073 | 1.312 | 0.418 | 29.7 | 0.082 |
+| tt_lo_resbcs_capwcs | 1.211 | +1.37 | 1.076 | 1.333 | 0.405 | 29.7 | 0.068 |
+| ss_lo_cold | 1.221 | +0.40 | 1.092 | 1.289 | 0.415 | 30.9 | 0.117 |
+| ff_lo_hot | 1.286 | +1.08 | 1.067 | 1.377 | 0.462 | 28.7 | 0.005 |
+| ss_lo_hot | 1.563 | -0.51 | 1.112 | 1.309 | 0.381 | 31.7 | 0.018 |
+| ff_hi_cold | 0.990 | +1.67 | 1.054 | 1.362 | 0.441 | 26.5 | 0.108 |
+| ff_hi_hot | 1.258 | +1.16 | 1.066 | 1.377 | 0.463 | 27.0 | 0.005 |
+
+| Corner | DM crossover (MHz) | DM margin (°) | DM gain margin (dB) | CM crossover (MHz) | CM margin (°) | CM gain margin (dB) |
+|---|---|---|---|---|---|---|
+| tt_lo | 35.1 | 58.98 | 20.95 | 86.7 | 87.51 | 15.87 |
+| tt_hi | 35.2 | 58.79 | 20.79 | 87.4 | 87.78 | 15.73 |
+| ss_lo | 30.1 | 60.36 | 21.89 | 81.5 | 89.82 | 16.34 |
+| ss_hi | 30.2 | 60.17 | 21.72 | 82.4 | 90.08 | 16.19 |
+| ff_lo | 41.2 | 57.35 | 20.00 | 92.2 | 84.70 | 15.44 |
+| ff_hi | 41.2 | 57.14 | 19.85 | 92.7 | 84.96 | 15.31 |
+| sf_lo | 35.5 | 58.96 | 20.79 | 87.9 | 87.46 | 15.63 |
+| sf_hi | 35.5 | 58.76 | 20.63 | 88.6 | 87.71 | 15.49 |
+| fs_lo | 34.7 | 59.00 | 21.12 | 85.3 | 87.56 | 16.12 |
+| fs_hi | 34.8 | 58.81 | 20.95 | 86.0 | 87.84 | 15.98 |
+
+At the crossings:
+
+| Corner | DM crossover (MHz) | DM margin (°) | DM gain margin (dB) | CM crossover (MHz) | CM margin (°) | CM gain margin (dB) |
+|---|---|---|---|---|---|---|
+| tt_lo_reswcs_capbcs | 35.2 | 58.97 | 20.53 | 86.4 | 84.91 | 15.56 |
+| tt_lo_resbcs_capwcs | 35.3 | 58.81 | 21.37 | 86.6 | 89.89 | 16.20 |
+| ss_lo_cold | 31.5 | 60.53 | 21.25 | 82.8 | 90.77 | 15.69 |
+| ff_lo_hot | 35.0 | 57.03 | 21.56 | 74.9 | 83.56 | 17.11 |
+| ss_lo_hot | 26.1 | 59.81 | 23.18 | 69.7 | 89.07 | 17.71 |
+| ff_hi_cold | 42.9 | 57.24 | 19.22 | 94.2 | 85.81 | 14.67 |
+| ff_hi_hot | 35.2 | 56.91 | 21.38 | 75.7 | 83.89 | 16.96 |
+
+### NW.b1
+
+The layout for the S wells had two wells on different nets, SP's and SN's, which MT's channel
+joins, so signoff's NW.b1 passed a 1.0 µm gap planted between them and a 'tool:' row stood on
+signoff/pending. That case no longer exists. The nearest case on this floor is MT's well at SC
+beside a well at VDD. tests/cases/nw_b1_probe/gmcore_sc_gap.py draws it on a copy of the
+project, 1.0 µm apart, and `signoff run signoff/gmcell.toml --only drc -v` in signoff 1.6c
+failed NW.b1 there, with its marker in the planted gap (the probe's README has the lines). No
+MOS channel joins SC and VDD, so the kit's deck keeps the two wells on different nets. The
+'tool:' row is dropped. The deck's fault that tests/cases/nw_b1_probe shows stays, and the
+floor plan's own well check keeps its tests
+(`tests/test_layout.py::test_the_planted_gap_at_the_sc_well_is_found`,
+`test_wells_just_under_the_spacing_are_found`).
