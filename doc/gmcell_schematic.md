@@ -139,17 +139,17 @@ halves match exactly; its spread comes from the mismatch samples below.
 | fs_hi | 1.172 | 50.00 | 24.42 | 102.53 | 65.70 | 56.2 | 50.84 | 1.640 | 0.758 | 264 | 6.66 |
 
 Every binding row that these benches feed holds at every corner. gm_low is at most 28.10 µS
-(ff_hi) against 35, gm_high at least 90.39 µS (ss_lo) against 65, so both keep more than the
-5 µS that the design holds back. The least slope is 52.9 µS/V against 1, and the worst supply
+(ff_hi) against 35, gm_high at least 90.39 µS (ss_lo) against 65, so both keep more than the 5
+µS that the design holds back. The least slope is 52.9 µS/V against 1, and the worst supply
 current is 56.98 µA at ff_hi against 60. The tuning slope is the least over any 0.1 V of the
-sweep, and it is positive everywhere, so Gm rises with VTUNE as the tuning loop expects
-(design review finding 3). MT's gate stays between 0.60 V (fs_lo, VTUNE 2.0 V) and 1.69 V
-(ss_hi, 0.8 V). That is 0.25 V more than the 0.35 V that the translator keeps from VSS, and at
-least 1.46 V below VDD (ss_lo), as the review of the core change asked (C1). At a fixed VTUNE of 1.4 V, Gm rises 4.3% from tt_lo
-to tt_hi (62.46 to 65.17 µS), 4.5% at ss, 4.1% at ff, 4.3% at sf and 4.4% at fs, because S
-follows the gate more closely at the higher supply (review of the input devices' bulk, B5).
-The linear range misses the ±450 mV stretch row, as the plan expected: MA1 cuts off once the
-current through R reaches IB3.
+sweep, and it is positive everywhere, so Gm rises with VTUNE as the tuning loop expects (design
+review finding 3). MT's gate stays between 0.60 V (fs_lo, VTUNE 2.0 V) and 1.69 V (ss_hi, 0.8
+V). That is 0.25 V more than the 0.35 V that the translator keeps from VSS, and at least 1.46 V
+below VDD (ss_lo), as the review of the core change asked (C1). At a fixed VTUNE of 1.4 V, Gm
+rises 4.3% from tt_lo to tt_hi (62.46 to 65.17 µS), 4.5% at ss, 4.1% at ff, 4.3% at sf and 4.4%
+at fs, because S follows the gate more closely at the higher supply (review of the input
+devices' bulk, B5). The linear range misses the ±450 mV stretch row, as the plan expected: MA1
+cuts off once the current through R reaches IB3.
 
 `obelta bench gmcell startup` (make startup) at commit dd74fd6, VTUNE at 1.4 V, inputs at VCM
 and the standard load. Each figure is the time after the supply's last arrival at its final
@@ -289,22 +289,23 @@ corners and of its seven crossings.
 | W5 | MT 6/2 µm, RG 1.3 times, MB27 2/6 µm | 29.72 (ff_hi) | 95.79 (ss_lo) | 0.522 | 73.55 | 31.74 | 0.532 | 41.3 |
 | PW | W3 with MB32 1/2 µm and the pMOS from CD 0.33/8 µm | 26.49 (ff_hi) | 86.91 (ss_lo) | 0.605 | 70.23 | 27.94 | 0.605 | 16.9 |
 
-More RG alone cannot reach the hot slow end without MT's gate falling under 0.35 V (B1.6).
-A current share that rises with temperature did not help either. RG is rhigh, whose resistance
-falls 2,300 ppm/K, and the constant-gm current rises as T over an rppd resistor, so by the
-kit's temperature coefficients RG times that share rises only about 8% from 27 to 125 °C. It acts as an offset, which raised gm_low at
-ff_hi to 39.17 µS (P1). With a VGS-over-R share taken back (P2, PW), Gm fell at both ends at
-27 °C (gm_high 71.04 against 75.12 µS in P2), the hot slow end did not move (58.95 µS), and the
-least slope at ss, 2.97 V, -40 °C fell to 14.5 and 16.9 µS/V, which points to MT left almost
-off at the low end of the range there. The limit at the
-hot slow end is MT's gate: at ss, 2.97 V and 125 °C SC is low and MT's mobility falls, so more
-gate drive would take the gate under the 0.35 V that the translator keeps from VSS. A wider MT
-gives more conductance for the same gate drive, so the law can sit lower at the low end and
-still reach the top. MB27 made longer takes tens of nA off the low end of the range without
-touching the gain much, which keeps gm_low at ff_hi under 30 µS. We kept W4, because it leaves
-the most room on gm_low at the corners with gm_high over 65 µS at every crossing. The wider MT
-grows MT's well at SC from 68.6 to 82.3 µm², and the half of its junction that loads each S in
-common mode from 8.5 to 9.1 fF at tt_lo (gmcore report, section The input devices' bulk at VDD).
+More RG alone cannot reach the hot slow end without MT's gate falling under 0.35 V (B1.6). A
+current share that rises with temperature did not help either. RG is rhigh, whose resistance
+falls 2,300 ppm/K, and the constant-gm current rises as T over an rppd resistor, so by the kit's
+temperature coefficients RG times that share rises only about 8% from 27 to 125 °C. It acts as
+an offset, which raised gm_low at ff_hi to 39.17 µS (P1). With a VGS-over-R share taken back
+(P2, PW), Gm fell at both ends at 27 °C (gm_high 71.04 against 75.12 µS in P2), the hot slow end
+did not move (58.95 µS), and the least slope at ss, 2.97 V, -40 °C fell to 14.5 and 16.9 µS/V,
+which points to MT left almost off at the low end of the range there. The limit at the hot slow
+end is MT's gate: at ss, 2.97 V and 125 °C SC is low and MT's mobility falls, so more gate drive
+would take the gate under the 0.35 V that the translator keeps from VSS. A wider MT gives more
+conductance for the same gate drive, so the law can sit lower at the low end and still reach the
+top. MB27 made longer takes tens of nA off the low end of the range without touching the gain
+much, which keeps gm_low at ff_hi under 30 µS. We kept W4. Of the attempts that reach 65 µS at
+the hot slow end and keep the least slope at the crossings above 30 µS/V, it leaves the most room
+on gm_low at the corners. The wider MT grows MT's well at
+SC from 68.6 to 82.3 µm², and the half of its junction that loads each S in common mode from 8.5
+to 9.1 fF at tt_lo (gmcore report, section The input devices' bulk at VDD).
 
 hand.py's tuning table takes the same factor and the translator's law, and gives gm_low at most
 28.98 µS (ff_hi) and gm_high at least 87.89 µS (ss_lo) against the bench's 28.10 and 90.39 µS,
@@ -365,8 +366,8 @@ VCM plus a pMOS VSG, so MC5 has no room until the supply is well above 2 V. Belo
 drives VCMFB or the outputs, and a kick at 1.6 V leaves the output common mode 36 mV from where
 it was (commit a5b02b4). Kicks return only from 2.0 V up. The sweeps show no hysteresis in any
 of the four signals, so the states below 2 V are those of undriven nodes, which a transient
-leaves wherever the last disturbance put them. A ramp then reaches the core's turn-on from a different place
-every time.
+leaves wherever the last disturbance put them. A ramp then reaches the core's turn-on from a
+different place every time.
 
 The stops of the ramps happen just there. In probes that recorded the core's nodes, XP rises and
 YP falls within a microsecond as the supply passes about 2.0 V, MA1 hands M5's current to the

@@ -52,13 +52,13 @@ because 4, 7 and 13 µA drew 48 µA in the core and left too little for the over
 | M4 | 2 × 0.31/3 | 5.5 | | new, 2% of M5 at M5's L and gate |
 | MT | 2 × 2/2 | | 4/2 | halves in opposite directions |
 
-The study's sizes come back within 2% from the tables. M1 to M4 are new, because the study's
-IB3 sinks were ideal. hand.py first put M2 at gm/ID 20 in four units of 18.27 µm, which would
-load M2's gate with about 200 fF and slow the booster to about 5.5 MHz, so we took gm/ID 16.
-The passives are the studies' values: R of 57.08 kΩ typical, drawn since commit 0e6e484 as
-110.2 µm of rppd 0.5 µm wide in eight segments of 13.775 µm (the studies' 220 µm at 1 µm wide,
-see the section R drawn narrow), Rz of 6.06 kΩ, Cz of 2.51 pF per half in four units, Csx of 50.9 fF and CP of
-71.5 fF in two units. The translator law is VGT = 0.64 V + 0.62 (VTUNE - 0.8 V).
+The study's sizes come back within 2% from the tables. M1 to M4 are new, because the study's IB3
+sinks were ideal. hand.py first put M2 at gm/ID 20 in four units of 18.27 µm, which would load
+M2's gate with about 200 fF and slow the booster to about 5.5 MHz, so we took gm/ID 16. The
+passives are the studies' values: R of 57.08 kΩ typical, drawn since commit 0e6e484 as 110.2 µm
+of rppd 0.5 µm wide in eight segments of 13.775 µm (the studies' 220 µm at 1 µm wide, see the
+section R drawn narrow), Rz of 6.06 kΩ, Cz of 2.51 pF per half in four units, Csx of 50.9 fF and
+CP of 71.5 fF in two units. The translator law is VGT = 0.64 V + 0.62 (VTUNE - 0.8 V).
 
 The script prints this budget:
 
@@ -133,14 +133,14 @@ The tests hold the measurement against known networks in place of the cell: a si
 each output reads a cm_gain of 1.00.
 
 The operating point of the extracted netlist needed care. Gmin stepping there has settled on
-solutions far off the cell's, with SC near 20 V through the ideal translator, and once with a
-Gm near zero that a check of Gm alone let through. The bench therefore guesses SC at VCM + 0.7 V, puts 1 TΩ from
-every node to ground (which keeps the kit's rppd nodes from leaving the matrix singular), and
-judges every sweep and operating point it uses. A tuning sweep whose Gm leaves 0 to 1 mS, or
-whose outputs carry more than 1 mA, is run once more by source stepping and otherwise fails the
-run. The run also fails when Gm at 10 kHz is more than 5% from the tuned Gm, or when the
-outputs carry more than 1 mA at the operating point. Each check has a test with a stand-in
-cell that trips it.
+solutions far off the cell's, with SC near 20 V through the ideal translator, and once with a Gm
+near zero that a check of Gm alone let through. The bench therefore guesses SC at VCM + 0.7 V,
+puts 1 TΩ from every node to ground (which keeps the kit's rppd nodes from leaving the matrix
+singular), and judges every sweep and operating point it uses. A tuning sweep whose Gm leaves 0
+to 1 mS, or whose outputs carry more than 1 mA, is run once more by source stepping and
+otherwise fails the run. The run also fails when Gm at 10 kHz is more than 5% from the tuned Gm,
+or when the outputs carry more than 1 mA at the operating point. Each check has a test with a
+stand-in cell that trips it.
 
 The deck is rendered and read by obelta/ac.py, which signoff runs once per corner as the
 command bench core_ac (`python3 -m obelta.ac --wells build/gds/gmcore.wells.toml`) on the
@@ -179,11 +179,12 @@ them and read cm_gain 0.921 at commit dfc2a21, against 0.571 for the schematic a
 
 Every run tuned to 50.00 µS without a clamp, and gm_ac_us agrees with gm_tuned_us to 0.001%.
 gm_peak_ratio is the loop's peak near 200 MHz that the plan calls healthy, and gm_ratio_5meg is
-the figure the studies quote (1.045 to 1.078 there, 1.055 to 1.095 with IB2 at 5.5 µA). With R
-1 µm wide (commit efb73c0, the same runs without the two last crossings) the schematic read
-VTUNE within 1 mV of these, a phase 0.06 to 0.07° further towards a lead, and cm_gain 0.549
-to 0.596 at the ten corners, 0.007 to 0.019 more than now, which is R's body. The last two rows are the local loops' own temperature ends;
-even the schematic lags 3.77° at ss and 125 °C (section The loops' temperature ends).
+the figure the studies quote (1.045 to 1.078 there, 1.055 to 1.095 with IB2 at 5.5 µA). With R 1
+µm wide (commit efb73c0, the same runs without the two last crossings) the schematic read VTUNE
+within 1 mV of these, a phase 0.06 to 0.07° further towards a lead, and cm_gain 0.549 to 0.596
+at the ten corners, 0.007 to 0.019 more than now, which is R's body. The last two rows are the
+local loops' own temperature ends; even the schematic lags 3.77° at ss and 125 °C (section The
+loops' temperature ends).
 
 Two bias settings were mended on the way, by runs of the working tree before commit b22ff5c.
 With M8's drain 0.5 V below VDD, M8 (gm/ID 1.9, vdsat 0.64 V) was out of saturation at every
@@ -273,8 +274,9 @@ point is what the ac bench printed at tt_lo in the runs of the section Results a
 | MT's well | SC | 68.55 | 37.42 | 28.1 | 17.67 |
 
 At working bias about two thirds of each junction is sidewall and a sixth is the model's corner
-term, so the number and perimeter of the S wells count far more than their area. Over the ten corners each side's pair reads 41.12 (ss_lo) to 41.60 fF
-(ff_lo), and 38.8 fF at ss and -40 °C and at ff and 125 °C.
+term, so the number and perimeter of the S wells count far more than their area. Over the ten
+corners each side's pair reads 41.12 (ss_lo) to 41.60 fF (ff_lo), and 38.8 fF at ss and -40 °C
+and at ff and 125 °C.
 
 We checked the model's capacitance once against a hand calculation from its parameters
 (`tests/test_wells.py::test_junction_capacitance_is_the_hand_calculation`). At xd = 0, ddnwpsub
@@ -359,12 +361,12 @@ with S, and every other net is taken as still. Per side the parts are:
 | mt_share | Half of the junction of MT's well at SC |
 
 Device capacitors (CP, Csx, Cz) and the devices' intrinsic capacitances are no part. The walk
-along R fails where the chain from S does not reach SC, meets the other side first, or passes
-a net that joins other than two segments, and a garbled element fails too (tests/test_cs.py).
-As a second simulation of the whole split, a small cell (tests/cases/cs/small.spice) has every
-moving net driven by one ac source and every still net held; the current from SP and half of
-SC's, 28.1 fF, is within 5% of the sum of its parts, 28.8 fF, where the devices' intrinsic
-capacitances make the difference (`tests/test_cs.py::test_parts_against_an_ac_drive_of_the_moving_nets`).
+along R fails where the chain from S does not reach SC, meets the other side first, or passes a
+net that joins other than two segments, and a garbled element fails too (tests/test_cs.py). As a
+second simulation of the whole split, a small cell (tests/cases/cs/small.spice) has every moving
+net driven by one ac source and every still net held; the current from SP and half of SC's, 28.1
+fF, is within 5% of the sum of its parts, 28.8 fF, where the devices' intrinsic capacitances
+make the difference (`tests/test_cs.py::test_parts_against_an_ac_drive_of_the_moving_nets`).
 
 Side P at tt_lo on the extracted netlist with the junctions, from the runs of the section
 Results after extraction, beside the plan's table:
@@ -891,15 +893,15 @@ and MA1's sources 20.8 fF, R's body 4.1 fF and half of MT's well 9.1 fF. The pla
 the layout drawn for the bulk at VDD is 61 fF, most of the difference being wiring (50.4 fF
 against 30).
 
-The phase at 5 MHz lies between -1.96° (ss_lo) and +0.50° (ff_hi) at the ten corners, within
-the excess_phase row's 2°, and at -2.93° at ss, 2.97 V and 125 °C, the worst crossing, as the
-review expected (B2). The hot slow end is no longer clamped, because the bench translator takes
-the cell's law. CP is trimmed for lead after the next layout. Both loop margins hold with room:
-the differential loop reads 55.91° (ff_hi) at least at the corners and 54.78° at the hot ff
-crossings, the common-mode loop 74.88° (ff_lo) at least. The differential crossover is 22.4 to
-30.0 MHz at the corners, about as with the bulk at S (21.8 to 29.4 MHz, section Loop margins). The least saturation margin is 5 mV at the hot ff
-crossings (M7), as with the bulk at S. The core draws 41.4 to 50.7 µA at the corners on the
-bench bias.
+The phase at 5 MHz lies between -1.96° (ss_lo) and +0.50° (ff_hi) at the ten corners, within the
+excess_phase row's 2°, and at -2.93° at ss, 2.97 V and 125 °C, the worst crossing, as the review
+expected (B2). The hot slow end is no longer clamped, because the bench translator takes the
+cell's law. CP was trimmed for lead with the next layout (section The layout for the bulk at
+VDD). Both loop margins hold with room: the differential loop reads 55.91° (ff_hi) at least at
+the corners and 54.78° at the hot ff crossings, the common-mode loop 74.88° (ff_lo) at least.
+The differential crossover is 22.4 to 30.0 MHz at the corners, about as with the bulk at S (21.8
+to 29.4 MHz, section Loop margins). The least saturation margin is 5 mV at the hot ff crossings
+(M7), as with the bulk at S. The core draws 41.4 to 50.7 µA at the corners on the bench bias.
 
 ## The layout for the bulk at VDD
 
