@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CELLS := gmcore
 
-.PHONY: install all netlists layouts extract ac ac-extracted loop loop-extracted dc cm startup supply benches build-benches gmid hand test signoff clean
+.PHONY: install all netlists layouts extract ac ac-extracted loop loop-extracted dc cm startup supply ring cmloop cell-ac cell-loop benches build-benches gmid hand test signoff clean
 
 install:
 	$(PYTHON) -m pip install --quiet -e ".[test]"
@@ -35,10 +35,16 @@ ac-extracted loop-extracted: extract
 	obelta bench gmcore $(@:-extracted=) --crossings --netlist build/extracted/gmcore.spice --workers 2 --csv build/bench/gmcore_$(subst -,_,$@)_crossings.csv
 
 # the gm cell's benches at the corners and at the crossings, on cells/gmcell.spice
-dc cm startup supply:
+dc cm startup supply ring cmloop:
 	mkdir -p build/bench
 	obelta bench gmcell $@ --workers 2 --csv build/bench/gmcell_$@.csv
 	obelta bench gmcell $@ --crossings --workers 2 --csv build/bench/gmcell_$@_crossings.csv
+
+# the core's ac and loop benches on the whole cell, at the corners and at the crossings
+cell-ac cell-loop:
+	mkdir -p build/bench
+	obelta bench gmcell $(@:cell-%=%) --workers 2 --csv build/bench/gmcell_$(@:cell-%=%).csv
+	obelta bench gmcell $(@:cell-%=%) --crossings --workers 2 --csv build/bench/gmcell_$(@:cell-%=%)_crossings.csv
 
 # the plain decks that signoff reads, committed, and the copies its [[rebuilt]] check compares
 benches:

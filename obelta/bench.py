@@ -18,7 +18,7 @@ from pathlib import Path
 
 from tqdm import tqdm
 
-from obelta import ac, gmcell, loop, ngspice, wells
+from obelta import ac, cmloop, gmcell, loop, ngspice, wells
 from obelta import corners as corner_table
 from obelta.benchbase import BenchError, Mos, devices_of, load_sizing, write_header
 from obelta.corners import Corner
@@ -30,8 +30,8 @@ RUN_ROOT = "build/bench"
 NETLIST_COPY = "cell.spice"
 GDS = "build/gds/{cell}.gds"
 HEADER_COPY = "header.spice"
-BENCHES = {"ac": ac, "loop": loop}
-CELL_BENCHES = {"gmcore": tuple(BENCHES), "gmcell": tuple(gmcell.MEASURES)}
+BENCHES = {"ac": ac, "loop": loop, "cmloop": cmloop}
+CELL_BENCHES = {"gmcore": ("ac", "loop"), "gmcell": tuple(gmcell.MEASURES) + tuple(BENCHES)}
 # the errors a bench run may end in, each of them the run's failure rather than the command's
 RUN_ERRORS = (BenchError, loop.LoopError, wells.WellError, ngspice.NgspiceError, MeasureError, OSError)
 
@@ -130,14 +130,15 @@ def _printed(text: str, names: list[str]) -> dict[str, float]:
     return figures
 
 
-def _run(bench: str, result: Result, sizing: dict, well_file: Path | None, expected: list[str]) -> Result:
+def _run(bench: str, result: Result, sizing: dict, well_file: Path | None, expected: list[str], cell: str) -> Result:
     folder = result.folder
     try:
         if bench in gmcell.MEASURES:
             found = gmcell.run(bench, folder / NETLIST_COPY, folder / HEADER_COPY, folder)
             result.figures, result.notes = found.figures, found.notes
         else:
-            result.figures = BENCHES[bench].run(folder / NETLIST_COPY, folder / HEADER_COPY, folder, sizing, well_file)
+            result.figures = BENCHES[bench].run(folder / NETLIST_COPY, folder / HEADER_COPY, folder, sizing, well_file,
+                                                cell=cell)
     except RUN_ERRORS as error:
         message = str(error)
         result.error = message if str(folder) in message else f"{folder}: {message}"
@@ -151,21 +152,22 @@ def run_bench(cell: str, bench: str, corners: list[Corner], netlist: Path | None
               sizing_path: str | Path | None = None, workers: int = 4, progress=None,
               well_file: Path | None = None) -> tuple[list[str], list[Mos], list[Result]]:
     """Run the bench at each corner, with the well junctions of well_file where it is given;
-    returns the figure names, the devices and the results. The gm cell's benches take neither a
-    sizing nor a well file, and judge no devices."""
+    returns the figure names, the devices and the results. The gm cell's deck benches take
+    neither a sizing nor a well file, and judge no devices; its ac and loop benches take the
+    sizing for the core's tuning step and judge the core's devices."""
     bench_template(cell, bench)
     root = corner_table.project_root()
     netlist = Path(netlist) if netlist is not None else root / "cells" / f"{cell}.spice"
     if not netlist.is_file():
         raise BenchError(f"no netlist {netlist}")
-    whole_cell = cell == gmcell.CELL
-    if whole_cell and sizing_path is not None:
-        raise BenchError(f"{cell}'s benches read no sizing, --sizing does not apply")
-    if whole_cell and well_file is not None:
+    deck_bench = bench in gmcell.MEASURES
+    if deck_bench and sizing_path is not None:
+        raise BenchError(f"{cell}'s {bench} bench reads no sizing, --sizing does not apply")
+    if cell == gmcell.CELL and well_file is not None:
         raise BenchError(f"{cell} has no layout and so no well file")
-    sizing = None if whole_cell else load_sizing(sizing_path)
+    sizing = None if deck_bench else load_sizing(sizing_path)
     text = netlist.read_text()
-    devices = [] if whole_cell else devices_of(text, netlist, cell)
+    devices = [] if deck_bench else devices_of(text, netlist, ac.CELL)
     well_nets = []
     if well_file is not None:
         # the well file and its GDS are checked once here, so that a bad one is the command's error
@@ -195,7 +197,7 @@ def run_bench(cell: str, bench: str, corners: list[Corner], netlist: Path | None
     if progress:
         progress(done, len(results))
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(_run, bench, result, sizing, well_file, expected) for result in results]
+        futures = [pool.submit(_run, bench, result, sizing, well_file, expected, cell) for result in results]
         for future in as_completed(futures):
             future.result()
             done += 1
@@ -215,7 +217,7 @@ def table(results: list[Result], devices: list[Mos], bench: str) -> str:
     if bench in gmcell.MEASURES:
         names = gmcell.figure_names(bench)
     else:
-        names = ac.FIGURES if saturation else loop.figure_names()
+        names = ac.FIGURES if saturation else BENCHES[bench].figure_names()
     header = ["corner", "run"] + names + (["least_saturated"] if saturation else [""])
     rows = [header]
     for result in results:

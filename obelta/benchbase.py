@@ -127,11 +127,17 @@ def write_header(path: Path, corner: Corner) -> Path:
     return path
 
 
+# the cells a command bench runs on: the core alone, or the whole cell with the core inside
+COMMAND_CELLS = ("gmcore", "gmcell")
+
+
 def command(run, print_figures, errors: tuple[type[Exception], ...], argv: list[str] | None = None) -> int:
     """signoff's command bench: run(netlist, header, folder, sizing, wells) with the netlist,
     header and folder from signoff's environment, then print its figures."""
     parser = argparse.ArgumentParser(prog=f"python3 -m {run.__module__}")
     parser.add_argument("--wells", metavar="PATH", help="the n-well file of the layout, whose junctions are added")
+    parser.add_argument("--cell", choices=COMMAND_CELLS, default=COMMAND_CELLS[0],
+                        help=f"the cell that signoff supplies (default {COMMAND_CELLS[0]})")
     options = parser.parse_args(argv)
     missing = [name for name in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR") if not os.environ.get(name)]
     if missing:
@@ -141,7 +147,7 @@ def command(run, print_figures, errors: tuple[type[Exception], ...], argv: list[
         sizing = load_sizing()
         wells = None if options.wells is None else corner_table.resolve(options.wells)
         figures = run(Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_HEADER"]),
-                      Path(os.environ["SIGNOFF_DIR"]), sizing, wells)
+                      Path(os.environ["SIGNOFF_DIR"]), sizing, wells, cell=options.cell)
     except (BenchError, OSError, *errors) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -121,8 +121,8 @@ def bench(cell: str, bench: str, corner_names: tuple[str, ...], crossings: bool,
           csv_path: str | None, workers: int, sizing: str | None, well_path: str | None, no_wells: bool) -> None:
     """Run BENCH of CELL at the locked corners, the named ones or the crossings.
 
-    gmcore's benches are ac and loop, the gm cell's (gmcell) dc, cm, startup and supply. On gmcore a
-    netlist other than cells/gmcore.spice is taken as extracted, and the junctions of the
+    gmcore's benches are ac and loop, the gm cell's (gmcell) dc, cm, startup, supply and ring. On
+    gmcore a netlist other than cells/gmcore.spice is taken as extracted, and the junctions of the
     layout's n-wells, which the extraction leaves out, are added to it."""
     from obelta import bench as benches
 

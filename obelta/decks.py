@@ -17,12 +17,12 @@ from pathlib import Path
 from obelta import extracted, ngspice
 from obelta.benchbase import MOS_MODELS
 from obelta.corners import project_root
-from obelta.measure import cm, dc, startup, supply
+from obelta.measure import cm, dc, ring, startup, supply
 
 CELL = "gmcell"
 FOLDER = "benches/gmcell"
 # the decks that signoff reads; the supply bench runs under obelta alone
-BENCHES = ("dc", "cm", "startup")
+BENCHES = ("dc", "cm", "startup", "ring")
 OBELTA_BENCHES = BENCHES + ("supply",)
 GENERATOR = "python3 -m obelta.decks"
 STARTUP_VTUNE = 1.4
@@ -55,6 +55,10 @@ def context(bench: str, header: str | None = None, netlist: str | None = None) -
         values.update(records=cm.RECORDS, span=_number(cm.SPAN), step=_number(cm.STEP))
     elif bench == "supply":
         values.update(supply_context(header, netlist))
+    elif bench == "ring":
+        runs = [{"record": run.record, "charged": run.charged, "describe": run.describe()} for run in ring.RUNS]
+        values.update(runs=runs, ramp=_number(ring.RAMP), stop=_number(ring.STOP), step=_number(ring.STEP),
+                      vtune=_number(STARTUP_VTUNE), vcm=_number(ring.VCM_V))
     else:
         ramps = [{"name": ramp.name, "time": _number(ramp.time), "step": _number(ramp.step), "stop": _number(ramp.stop),
                   "record": ramp.record, "brownout": ramp.brownout} for ramp in startup.RAMPS]

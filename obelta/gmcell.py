@@ -1,6 +1,6 @@
-"""The gm cell's dc, cm, startup and supply benches as `obelta bench gmcell` runs them: the deck of
-obelta.decks with a corner header and a copy of the cell netlist, ngspice in the run folder,
-then the bench's measurement (obelta.measure) on the records the deck wrote."""
+"""The gm cell's dc, cm, startup, supply and ring benches as `obelta bench gmcell` runs them: the
+deck of obelta.decks with a corner header and a copy of the cell netlist, ngspice in the run
+folder, then the bench's measurement (obelta.measure) on the records the deck wrote."""
 
 from __future__ import annotations
 
@@ -8,13 +8,13 @@ from pathlib import Path
 
 from obelta import decks, ngspice
 from obelta.benchbase import BenchError
-from obelta.measure import Measurement, cm, dc, startup, supply
+from obelta.measure import Measurement, cm, dc, ring, startup, supply
 
 CELL = decks.CELL
-MEASURES = {"dc": dc, "cm": cm, "startup": startup, "supply": supply}
+MEASURES = {"dc": dc, "cm": cm, "startup": startup, "supply": supply, "ring": ring}
 TUNE_FIGURES = ["tune_clamped", "vtune_v", "gm_tuned_us"]
 # the figures that ngspice prints itself, before the measurement's
-PRINTED = {"dc": TUNE_FIGURES, "cm": TUNE_FIGURES, "startup": [], "supply": []}
+PRINTED = {"dc": TUNE_FIGURES, "cm": TUNE_FIGURES, "startup": [], "supply": [], "ring": []}
 
 
 def figure_names(bench: str) -> list[str]:

@@ -1,7 +1,8 @@
 """The local-loop bench of gmcore: the loops of the supertransistor halves broken at the gates
 of MA1 and MA1P and measured by Tian's double injection.
 
-signoff runs it as a command bench, `python3 -m obelta.loop`, once per corner: it reads the
+signoff runs it as a command bench, `python3 -m obelta.loop` (`--cell gmcell` on the whole
+cell, whose core instance then calls the probed core), once per corner: it reads the
 cell netlist at $SIGNOFF_NETLIST (schematic or extracted), adds the junctions of the layout's
 n-wells where it is given a well file, writes a copy in which every MOS gate on a piece of YP or
 YN moves onto a net of its own brought out as a port (probe), runs
@@ -134,6 +135,37 @@ def probe(text: str, cell: str = CELL, nets: tuple[str, ...] = NETS) -> Probe:
     return Probe("\n".join(out) + "\n", subckt, drive, gate, moved)
 
 
+def nest(probed: Probe, outer: str, inner: str = CELL) -> Probe:
+    """The probed core inside the whole cell: outer becomes outer_loop, its one instance of inner
+    calls the probed subcircuit, and the probe's ports come out through outer's ports in the
+    same order. Fails where outer is missing or holds no instance of inner or more than one."""
+    try:
+        walked = list(cell_lines(numbered_lines(probed.text), outer))
+    except (ValueError, NetlistError) as error:
+        raise LoopError(f"netlist: {error}") from error
+    ports = [token for net in probed.drive for token in (probed.drive[net], probed.gate[net])]
+    subckt = f"{outer}_loop"
+    out: list[str] = []
+    found = []
+    for number, tokens, part in walked:
+        if part == "header":
+            tokens[1] = subckt
+            tokens += ports
+        elif part == "body" and tokens[0].lower().startswith("x"):
+            try:
+                nodes = positional(tokens)
+            except ValueError as error:
+                raise LoopError(f"netlist line {number}: {error}") from error
+            if nodes and nodes[-1].lower() == inner.lower():
+                found.append(tokens[0])
+                at = len(nodes)
+                tokens[at:at + 1] = [*ports, probed.subckt]
+        out.append(" ".join(tokens))
+    if len(found) != 1:
+        raise LoopError(f"netlist: {outer} holds {len(found)} instances of {inner}, not one")
+    return Probe("\n".join(out) + "\n", subckt, probed.drive, probed.gate, probed.moved)
+
+
 # ---------------------------------------------------------------- loop gain and margins
 
 def loop_gain(va: np.ndarray, vb: np.ndarray, ia: np.ndarray) -> np.ndarray:
@@ -246,7 +278,9 @@ def run(netlist: Path, header: Path, run_dir: Path, sizing: dict, well_file: Pat
         raise LoopError(f"no header {header}")
     if well_file is not None:
         text = wells.apply(text, netlist, well_file)
-    probed = probe(text, cell)
+    probed = probe(text, CELL)
+    if cell != CELL:
+        probed = nest(probed, cell)
 
     run_dir.mkdir(parents=True, exist_ok=True)
     (run_dir / PROBED_COPY).write_text(probed.text)

@@ -311,7 +311,7 @@ def test_bench_command_prints_notes_and_fails_no_run_for_them(tmp_path):
 
 @pytest.mark.parametrize("arguments, message", [
     (["nocell", "dc"], "unknown cell 'nocell'"),
-    (["gmcell", "ac"], "unknown bench 'ac' for gmcell, known benches ['cm', 'dc', 'startup', 'supply']"),
+    (["gmcell", "step"], "unknown bench 'step' for gmcell, known benches ['ac', 'cm', 'cmloop', 'dc', 'loop', 'ring', 'startup', 'supply']"),
     (["gmcore", "dc"], "unknown bench 'dc' for gmcore"),
     (["gmcell", "dc", "--corner", "tt_mid"], "unknown corner 'tt_mid'"),
     (["gmcell", "dc", "--netlist", "absent.spice"], "no netlist absent.spice"),
@@ -324,7 +324,7 @@ def test_bad_input_is_a_one_line_error(arguments, message, one_line_error):
 def test_a_sizing_is_a_one_line_error(tmp_path, one_line_error):
     netlist = gmcell_stand_in(tmp_path)
     one_line_error(invoke("gmcell", "dc", "--netlist", str(netlist), "--sizing", "designs/gmcell/sizing.toml"),
-                   "gmcell's benches read no sizing")
+                   "gmcell's dc bench reads no sizing")
 
 
 # post scripts under signoff's environment

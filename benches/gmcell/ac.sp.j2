@@ -1,7 +1,14 @@
 * ac bench of {{ cell }}
 {%- set tune_low, tune_high, tune_step = 0.8, 2.0, 0.01 %}
+{%- if cell == "gmcore" %}
 {%- set output_difference = "i(von) - i(vop)" %}
 {%- set output_peak = "vecmax(abs(i(vop))) + vecmax(abs(i(von)))" %}
+{%- set gm_ac = "(i(von) - i(vop)) / 2" %}
+{%- else %}
+{%- set output_difference = "2 * i(vsense)" %}
+{%- set output_peak = "2 * vecmax(abs(i(vsense)))" %}
+{%- set gm_ac = "i(vsense)" %}
+{%- endif %}
 * models, temperature and vdd
 .include {{ header }}
 .include {{ netlist }}
@@ -17,16 +24,30 @@ VID VD 0 0 ac 1
 EIP INP CM VD 0 0.5
 EIN INN CM VD 0 -0.5
 
+VTUNE TUNE 0 {{ tune_low }}
+{%- if cell == "gmcore" %}
+
 * outputs held at VCM
 VOP OUTP 0 {vcm}
 VON OUTN 0 {vcm}
 
-VTUNE TUNE 0 {{ tune_low }}
-{%- if cell == "gmcore" %}
-
 {% include "bias.inc.j2" %}
 
 XDUT VDD VSS INP INN OUTP OUTN SC VBP VBN VBC VBL VBLC VCMFB VTG {{ cell }}
+{%- else %}
+
+* The outputs are shorted through VSENSE, whose current is Gm's, and the CMFB holds their
+* common mode against VCM from a source of its own, so that only the inputs move in common mode.
+VSENSE OUTN OUTP 0
+VREF REF 0 {vcm}
+CLP OUTP 0 100f
+CLN OUTN 0 100f
+
+XDUT VDD VSS INP INN OUTP OUTN REF TUNE {{ cell }}
+
+{% include "guess.inc.j2" %}
+* 1 TOhm from every node to ground keeps the kit's rppd nodes from leaving the matrix singular
+.option rshunt=1e12
 {%- endif %}
 
 .control
@@ -35,14 +56,16 @@ XDUT VDD VSS INP INN OUTP OUTN SC VBP VBN VBC VBL VBLC VCMFB VTG {{ cell }}
 * operating point and saturation
 alter vid dc = 0
 op
+{%- if cell == "gmcore" %}
 let output_current = abs(i(vop)) + abs(i(von))
 if output_current > 1m
   echo "error: the outputs carry $&output_current A at the operating point, off the operating region"
 end
+{%- endif %}
 let idd_ua = -i(vdd) * 1e6
 print idd_ua
 {%- for device in devices %}
-let sat_{{ device.name }} = abs(@n.xdut.{{ device.name }}.n{{ device.model }}[vds]) - abs(@n.xdut.{{ device.name }}.n{{ device.model }}[vdss])
+let sat_{{ device.name }} = abs(@n.xdut.{{ inner }}{{ device.name }}.n{{ device.model }}[vds]) - abs(@n.xdut.{{ inner }}{{ device.name }}.n{{ device.model }}[vdss])
 {%- endfor %}
 let sat_min_v = sat_{{ devices[0].name }}
 {%- for device in devices %}
@@ -72,16 +95,16 @@ print {{ name }}
 
 * Gm at 10 kHz, 100 kHz and 5 MHz, and its peak
 ac lin 1 10k 10k
-let gm = (i(von) - i(vop)) / 2
+let gm = {{ gm_ac }}
 set plot_10k = $curplot
 ac lin 1 100k 100k
-let gm = (i(von) - i(vop)) / 2
+let gm = {{ gm_ac }}
 set plot_100k = $curplot
 ac lin 1 5meg 5meg
-let gm = (i(von) - i(vop)) / 2
+let gm = {{ gm_ac }}
 set plot_5meg = $curplot
 ac dec 20 1meg 1g
-let gm = (i(von) - i(vop)) / 2
+let gm = {{ gm_ac }}
 let gm_ac_us = mag({$plot_10k}.gm) * 1e6
 * ph() is atan2 of the complex Gm, so a phase near zero cannot wrap
 let phase_5meg_deg = ph({$plot_5meg}.gm) * 180 / pi
@@ -96,12 +119,17 @@ if gm_apart > 0.05
   echo "error: Gm at 10 kHz is $&gm_ac_us uS against $&gm_set uS at the tuned point"
 end
 
-* common-mode current into 100 fF per output
 alter vid ac = 0
 alter vcm ac = 1
 ac dec 20 1meg 200meg
+{%- if cell == "gmcore" %}
+* common-mode current into 100 fF per output
 let icm = (i(vop) + i(von)) / 2
 let cm_gain = vecmax(mag(icm) / (2 * pi * real(frequency) * 100f))
+{%- else %}
+* the outputs' common mode over the inputs', into 100 fF at each output and the CMFB
+let cm_gain = vecmax(mag(v(outp)))
+{%- endif %}
 print cm_gain
 quit
 .endc

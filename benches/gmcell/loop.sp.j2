@@ -1,7 +1,12 @@
 * loop bench of {{ cell }}: the local loops broken at the gates of MA1 and MA1P
 {%- set tune_low, tune_high, tune_step = 0.8, 2.0, 0.01 %}
+{%- if cell == "gmcore" %}
 {%- set output_difference = "i(von) - i(vop)" %}
 {%- set output_peak = "vecmax(abs(i(vop))) + vecmax(abs(i(von)))" %}
+{%- else %}
+{%- set output_difference = "2 * i(vsense)" %}
+{%- set output_peak = "2 * vecmax(abs(i(vsense)))" %}
+{%- endif %}
 {%- import "tian.inc.j2" as tian %}
 * models, temperature and vdd
 .include {{ header }}
@@ -19,15 +24,30 @@ VID VD 0 0
 EIP INP CM VD 0 0.5
 EIN INN CM VD 0 -0.5
 
+VTUNE TUNE 0 {{ tune_low }}
+{%- if cell == "gmcore" %}
+
 * outputs held at VCM, as in the ac bench
 VOP OUTP 0 {vcm}
 VON OUTN 0 {vcm}
 
-VTUNE TUNE 0 {{ tune_low }}
-
 {% include "bias.inc.j2" %}
 
 XDUT VDD VSS INP INN OUTP OUTN SC VBP VBN VBC VBL VBLC VCMFB VTG YBP YAP YBN YAN {{ probed }}
+{%- else %}
+
+* outputs shorted and held by the CMFB, as in the whole cell's ac bench
+VSENSE OUTN OUTP 0
+VREF REF 0 {vcm}
+CLP OUTP 0 100f
+CLN OUTN 0 100f
+
+XDUT VDD VSS INP INN OUTP OUTN REF TUNE YBP YAP YBN YAN {{ probed }}
+
+{% include "guess.inc.j2" %}
+* 1 TOhm from every node to ground keeps the kit's rppd nodes from leaving the matrix singular
+.option rshunt=1e12
+{%- endif %}
 
 * the breaks
 {{ tian.sources() }}
@@ -38,10 +58,12 @@ XDUT VDD VSS INP INN OUTP OUTN SC VBP VBN VBC VBL VBLC VCMFB VTG YBP YAP YBN YAN
 * operating point of the ac runs
 alter vid dc = 0
 op
+{%- if cell == "gmcore" %}
 let output_current = abs(i(vop)) + abs(i(von))
 if output_current > 1m
   echo "error: the outputs carry $&output_current A at the operating point, off the operating region"
 end
+{%- endif %}
 
 * the loop gains by Tian's double injection
 {{ tian.runs(points_per_decade, f_start, f_stop) }}
