@@ -239,7 +239,12 @@ def test_plain_deck_holds_both_runs():
     assert "XA VDD VSS BN BP AP AN CM TUNE gmcell" in lines and "XB VDD VSS AP AN BP BN CM TUNE gmcell" in lines
     assert f"VTUNE TUNE 0 {decks.STARTUP_VTUNE:g}" in lines
     assert re.search(r"^VDD VDD 0 dc \{vdd\} pwl\(0 0 \{ramp\} \{vdd\}\)$", text, re.M)
-    assert ".ic v(ap)={charged*vdd} v(an)={charged*vdd} v(bp)={charged*vdd} v(bn)={charged*vdd}" in lines
+    assert not any(line.lower().startswith(".ic") for line in lines)
+    # each output held at VDD with charged=1, at VSS with charged=0, until the ramp ends
+    assert "VHIGH HIGH 0 pwl(0 {charged} {ramp} {charged} {ramp+1n} 0)" in lines
+    assert "VLOW LOW 0 pwl(0 {1-charged} {ramp} {1-charged} {ramp+1n} 0)" in lines
+    for net in ("AP", "AN", "BP", "BN"):
+        assert f"S{net}H {net} VDD HIGH 0 HOLD" in lines and f"S{net}L {net} VSS LOW 0 HOLD" in lines
 
     control = lines[lines.index(".control"):]
     transient = f"tran {ring.STEP:g} {ring.STOP:g} 0 {ring.STEP:g} uic"

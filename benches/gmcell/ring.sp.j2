@@ -35,10 +35,22 @@ CAN AN VSS 100f
 CBP BP VSS 100f
 CBN BN VSS 100f
 
-* The outputs start at the final supply, or with charged=0 at 0 V. There is no operating-point
-* guess here: under uic ngspice starts the nodes of a .nodeset at their guess, and every node
-* other than the outputs is to start discharged.
-.ic v(ap)={charged*vdd} v(an)={charged*vdd} v(bp)={charged*vdd} v(bn)={charged*vdd}
+* The outputs are held at VDD (charged=1) or at VSS (charged=0) through switches while the
+* supply ramps, and let go as it arrives, so that the CMFB must bring them back from the rail. An
+* initial condition on the outputs alone does not do that: their charge shares at once with the
+* discharged nodes that CC, CS and the devices couple to them, and the outputs began near 1.3 V.
+* Every other node starts discharged under uic, with no operating-point guess.
+.model HOLD sw vt=0.5 vh=0.1 ron=10 roff=1e12
+VHIGH HIGH 0 pwl(0 {charged} {ramp} {charged} {ramp+1n} 0)
+VLOW LOW 0 pwl(0 {1-charged} {ramp} {1-charged} {ramp+1n} 0)
+SAPH AP VDD HIGH 0 HOLD
+SANH AN VDD HIGH 0 HOLD
+SBPH BP VDD HIGH 0 HOLD
+SBNH BN VDD HIGH 0 HOLD
+SAPL AP VSS LOW 0 HOLD
+SANL AN VSS LOW 0 HOLD
+SBPL BP VSS LOW 0 HOLD
+SBNL BN VSS LOW 0 HOLD
 
 .control
 set wr_singlescale
