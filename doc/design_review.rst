@@ -61,8 +61,12 @@ Findings of the first review
      - high
      - Compensation capacitors, the cmloop bench with a Middlebrook probe, cm_phase_margin at
        least 45°, vocm_peak_mv printed by the thd bench
-     - Not built yet: the cmloop bench and its run without compensation come with the
-       whole-cell schematic
+     - The cmloop bench (obelta/cmloop.py) and the row cm_phase_margin in ``signoff run``: 69.12°
+       to 70.62° at the ten corners and 67.34° to 72.22° at the crossings on the schematic
+       (commit 0d1df8e, gm cell schematic report, section Common-mode stability of the whole
+       cell). ``tests/test_cmloop.py::test_without_its_compensation_the_cmfb_loop_loses_its_margin``
+       removes CC1, CC2, CS1 and CS2 from a copy, which reads -196.7° at tt_lo, and holds the
+       reading against loops computed by hand. vocm_peak_mv waits for the thd bench
    * - 5
      - Degeneration fault voids runs instead of failing THD
      - With R at a third, Gm never crosses 50 µS, the tuning finds no crossing and the run is
@@ -159,8 +163,12 @@ Cases of the second review
        well above VCM
      - The whole cell's CMFB is an nMOS pair whose mirror drives VCMFB up and turns M1 fully
        on when the sensed common mode is well above VCM, whatever MA2 does (gm cell schematic
-       report, section CMFB). The transient of cross-coupled cells from outputs at VDD and at VSS is the
-       ring bench of the next step (unbuilt:gmcell:bench/ring)
+       report, section CMFB). The ring bench wires two cells as a biquad and holds their outputs
+       at VDD, then at VSS, through the supply ramp; let go, they settle within 50 mV of VCM in
+       7.7 µs at most at the ten corners and the crossings on the schematic, and its rows
+       ring_settle and ring_vocm hold (commit 61f4d21, gm cell schematic report, section
+       Common-mode stability of the whole cell). ``tests/test_measure_ring.py`` holds the
+       reading just either side of 50 mV and a ring that never settles
    * - 2
      - The charge pump's replica loop turns UP off at VTUNE = 0 V
      - With the DN replica at 0 V the loop removes the UP current too, and VTUNE never rises
@@ -193,7 +201,8 @@ Cases of the second review
        the cell's bias laws in the bench bias (figures in the gmcore report (gmcore: the
        two-stage core, its layout and its ac bench), section The bias laws), and ``obelta bench
        gmcell dc --crossings`` on the whole cell (gm cell schematic report, section Crossings).
-       The whole cell's ac bench comes with the next step
+       ``obelta bench gmcell ac --crossings`` on the whole cell's schematic reads +0.58° with
+       res wcs and cap bcs and +1.32° with res bcs and cap wcs (commit 0d1df8e)
    * - 5
      - The charge pump passes with the wrong current or an oscillating loop
      - A DN sink starved to 2 µA and an UP copied to match read 0% mismatch, and no DC figure
@@ -256,7 +265,12 @@ Review of the core change
        rz_shorted fails loop_dm_margin at -3.83° to -3.06°. ``tests/test_loop.py`` holds the
        reading against loops computed by hand, and the probe on the schematic and on
        extracted-style and broken netlists. The layout labels YP and YN for the probe, held by
-       ``tests/test_layout.py``. The margins in every optimiser trial wait for `obelta size`
+       ``tests/test_layout.py``. On the whole cell, ``obelta bench gmcell loop`` and the bench
+       cell_loop of ``signoff run`` read 57.17° and 81.57° or more at the ten corners on the
+       schematic (commit 0d1df8e), with no rows of their own there, since the locked list of
+       pending rows holds none for the cell's loops until its layout exists, and
+       ``tests/test_cell_benches.py::test_nested_probe_brings_the_breaks_out_of_the_whole_cell``
+       holds the probe. The margins in every optimiser trial wait for `obelta size`
        (unbuilt:gmcell:size/tpe)
    * - C4
      - Ccm makes two cells in a ring oscillate in common mode
@@ -268,7 +282,12 @@ Review of the core change
        held against 100 fF by ``tests/test_bench.py::test_cm_gain_of_100_ff_is_one``. On the
        extracted netlist it is 0.62 to 0.65, but about 0.99 with an estimate of the S wells'
        junctions, which neither the model nor the extraction has (the gmcore report (gmcore: the two-stage core, its layout and its ac bench), section Attempts
-       on cm_gain). The ring bench waits for the whole cell (unbuilt:gmcell:bench/ring)
+       on cm_gain). On the whole cell, the ac bench's cm_gain is the outputs' common-mode
+       voltage into 100 fF each with the CMFB closed, 0.229 to 0.273 at the ten corners (row
+       cm_gain_cell), and the ring bench holds two cells in a ring within 50 mV of VCM (rows
+       ring_settle and ring_vocm, commit 61f4d21).
+       ``tests/test_cell_benches.py::test_a_capacitor_from_sc_to_vss_fails_cm_gain`` puts 1 pF
+       from SC to VSS on a copy, which reads cm_gain 1.10 against 0.251 at tt_lo
    * - C5
      - The bias law breaks the supply row when hot
      - A T/R reference drew 69.3 µA in the core at ff and 125 °C
@@ -454,7 +473,8 @@ Findings of the review of the input devices' bulk
        table of CP sides). With CP at 6.5 µm, ``make ac-extracted`` at commit c52ac69 reads
        -0.65° to +1.61° at the corners and -1.65° to +1.74° at the crossings, and
        ``make loop-extracted`` 52.70° of differential margin at ff, 3.63 V, 125 °C. The
-       whole cell's ac bench is not built yet (gmcell:spec:excess_phase)
+       whole cell's ac bench reads -0.01° to +1.65° at the corners on the schematic (commit
+       0d1df8e); its extraction waits for the cell's layout (gmcell:spec:excess_phase)
    * - B3
      - gm_high at the hot slow end can't be recovered by more RG
      - 58.99 µS at ss, 2.97 V, 125 °C with RG 1.4 times as long

@@ -2,7 +2,7 @@
 
 obelta sizes, lays out and signs off analog blocks on IHP SG13G2 with the 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos). Its first block is a fully differential, source-degenerated transconductor with common-mode feedback (the gm cell), ported from the 0.35 µm design of the thesis "Design and layout of a source-degenerated transconductor in 0.35 µm CMOS technology". Its second block will be the charge pump of the tuning loop.
 
-The whole cell, gmcell, is drawn as a schematic around gmcore, with its reference and start-up, bias replicas, tuning translator and CMFB, and its dc, cm and startup benches run through obelta and `signoff run` on that schematic, with a supply bench under obelta alone. The central cell of the transconductor, gmcore, is built from its gm/ID hand sizing into a schematic netlist and a layout, and signed off in DRC, LVS and extraction. Its degeneration R is drawn in rppd 0.5 µm wide, the kit's least. gmcore is the two-stage supertransistor core of the thesis: both halves with their regulated-cascode output sinks, the degeneration R split at its midpoint SC, the tuning device MT, and the compensation Rz, Cz, Csx and CP. Its ac bench runs on the schematic or on the extracted netlist at the ten corners of the specification and at the crossings (the local loops' temperature ends among them), with the bias and the tuning translator supplied by the bench, and prints the common-mode capacitance at each S part by part beside the plan's budget. Its loop bench measures the phase margins of the local loops. Both run on the extracted netlist with the junctions of the n-wells that are not at VDD, which the extraction leaves out, and `signoff` judges cm_gain and both loop margins there. The whole cell's layout, its other benches and the optimiser follow. Everything that is not met or not built yet is listed in signoff/pending.
+The whole cell, gmcell, is drawn as a schematic around gmcore, with its reference and start-up, bias replicas, tuning translator and CMFB, and its dc, cm, startup, ring, ac, loop and CMFB-loop benches run through obelta and `signoff run` on that schematic, with a supply bench under obelta alone. The central cell of the transconductor, gmcore, is built from its gm/ID hand sizing into a schematic netlist and a layout, and signed off in DRC, LVS and extraction. Its degeneration R is drawn in rppd 0.5 µm wide, the kit's least. gmcore is the two-stage supertransistor core of the thesis: both halves with their regulated-cascode output sinks, the degeneration R split at its midpoint SC, the tuning device MT, and the compensation Rz, Cz, Csx and CP. Its ac bench runs on the schematic or on the extracted netlist at the ten corners of the specification and at the crossings (the local loops' temperature ends among them), with the bias and the tuning translator supplied by the bench, and prints the common-mode capacitance at each S part by part beside the plan's budget. Its loop bench measures the phase margins of the local loops. Both run on the extracted netlist with the junctions of the n-wells that are not at VDD, which the extraction leaves out, and `signoff` judges cm_gain and both loop margins there. The whole cell's layout, its other benches and the optimiser follow. Everything that is not met or not built yet is listed in signoff/pending.
 
 ## Set-up
 
@@ -27,8 +27,10 @@ Run the tests:
 | `make loop`, `make loop-extracted` | The loop bench at the corners and the crossings, on the schematic or on the extracted netlist |
 | `obelta netlist gmcell` | Writes cells/gmcell.spice, the whole cell's schematic (gmcore and, around it, the reference with its start-up, the bias replicas, the translator and the CMFB), from designs/gmcell/sizing.toml. The cell has no layout yet, so `signoff run` judges its rows on this schematic. `make netlists` runs it with the gmcore layout |
 | `obelta bench gmcell dc`, `cm`, `startup`, `supply` | The whole cell's benches on cells/gmcell.spice (or `--netlist PATH`) at the ten corners, `--corner NAME` or `--crossings`, with a row per corner and `--csv PATH` as for gmcore. The dc bench prints the tuning range, Gm at VTUNE 1.4 V, the least tuning slope, the worst supply current over the control range, the offset and the linear range, the cm bench the worst output common-mode error into the standard load, and the startup bench the settling of the bias current after supply ramps of 10 µs, 100 µs, 1 ms and 10 ms and a brown-out to 1.6 V, with the output common mode at the end of each. The supply bench runs under obelta alone: a DC sweep of VDD up from 0 V and back down, which prints where the reference, the CMFB's tail, VCMFB and the output common mode come alive in each direction, and frozen supplies from 1.6 V to the corner's with a common-mode kick at each. Each deck writes its records with wrdata, and obelta.measure computes the figures from them, in process here and as the bench's post script under `signoff run` |
-| `make dc`, `make cm`, `make startup`, `make supply` | The gm cell's benches at the corners and the crossings |
-| `make benches` | Writes the plain decks that `signoff` reads (benches/gmcell/dc.sp, cm.sp, startup.sp) from the same templates. They are committed |
+| `obelta bench gmcell ring` | Two cells wired as the integrators of a biquad, each one's outputs on the other's inputs, from a 10 µs supply ramp with the outputs starting at VDD and then at VSS. It prints how long the common modes take to stay within 50 mV of VCM and the largest common-mode error over the last 20 µs. signoff runs the plain deck benches/gmcell/ring.sp with the post script `python3 -m obelta.measure.ring` |
+| `obelta bench gmcell ac`, `loop`, `cmloop` | gmcore's ac and loop benches on the whole cell, tuned through VTUNE with the outputs shorted and held by the CMFB, and the CMFB loop's bench, broken at the CMFB amplifier's output and measured by Tian's double injection. `signoff run` runs the same code as command benches (`python3 -m obelta.ac --cell gmcell`, `python3 -m obelta.loop --cell gmcell`, `python3 -m obelta.cmloop --cell gmcell`) |
+| `make dc`, `make cm`, `make startup`, `make supply`, `make ring`, `make cmloop`, `make cell-ac`, `make cell-loop` | The gm cell's benches at the corners and the crossings |
+| `make benches` | Writes the plain decks that `signoff` reads (benches/gmcell/dc.sp, cm.sp, startup.sp, ring.sp) from the same templates. They are committed |
 | `make build-benches` | Writes the same decks into build/benches/gmcell, where the [[rebuilt]] check of `signoff run` compares them with the committed ones. `make signoff` runs it first |
 | `obelta signoff gmcell` | Replaces itself with `signoff run signoff/gmcell.toml` |
 | `obelta size`, `obelta yield`, `obelta views` | Not built yet. They exit with status 2 and stay on signoff/pending |

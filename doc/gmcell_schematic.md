@@ -486,6 +486,169 @@ translator is in sections Results at the ten corners and Crossings.
 
 Every ramp and the brown-out run to their end there too.
 
+## Common-mode stability of the whole cell
+
+A gm-C filter wires cells output to input, and its common mode is held only by each cell's
+CMFB, whose load is the parasitics at the outputs, because the 1 pF load is differential. Four
+benches look at that on the whole cell's schematic.
+
+| Bench | Command | What it does | Prints |
+|---|---|---|---|
+| ac | `obelta bench gmcell ac`, under `signoff run` `python3 -m obelta.ac --cell gmcell` | gmcore's ac bench on the whole cell: VTUNE tuned to 50 µS by the same step, the outputs shorted through VSENSE, whose current is Gm, 100 fF from each output to VSS, the CMFB holding the outputs against its own VCM source, and an ac input common mode on the inputs alone | gm_tuned_us, phase_excess_deg, gm_ratio_5meg, cm_gain (the outputs' common-mode voltage over the inputs', largest from 1 to 200 MHz), idd_ua and the core's saturation margins |
+| cell loop | `obelta bench gmcell loop`, `python3 -m obelta.loop --cell gmcell` | gmcore's loop bench on the whole cell: the gates of MA1 and MA1P on nets of their own inside the core, brought out through the cell's ports, Tian's double injection | both local loops' unity-gain frequency and phase and gain margins |
+| cmloop | `obelta bench gmcell cmloop`, `python3 -m obelta.cmloop --cell gmcell` | the CMFB loop broken at the CMFB amplifier's output, the standard load and 100 fF from each output to VSS, Tian's double injection from 1 mHz to 10 GHz | cm_pm_deg, cm_fu_mhz, cm_gm_db and cm_loop_db |
+| ring | `obelta bench gmcell ring`, the deck benches/gmcell/ring.sp | two cells as the two integrators of a biquad (each one's outputs on the other's inputs, inverting once), each with the standard load and 100 fF from each output to VSS, VTUNE at 1.4 V, a 10 µs supply ramp with the outputs starting at VDD and, in a second run, at VSS, 60 µs each | ring_settle_us (the worse run's time from the ramp's end until both cells' common modes stay within 50 mV of VCM) and ring_vocm_peak_mv (the worse run's largest common-mode error over the last 20 µs) |
+
+The CMFB loop is broken at the amplifier's output rather than at the gates of M1 and M1P alone.
+CC1 and CC2 run from the outputs to VCMFB, so with them ahead of a break at M1's gates the loop
+from the outputs through the CMFB amplifier and back through CC1 and CC2 stays closed. It is a
+positive loop, and it put a right-half-plane pole near 0.7 Hz into the loop gain read there
+(tt_lo), which no margin reading can take. At the amplifier's output every path of the loop
+passes the break. The loop gain is about 165 dB at 1 mHz with its first pole near 0.02 Hz, so
+the sweep starts at 1 mHz. The cell has no layout, so no label of the CMFB's output is drawn
+yet.
+
+Our own rows are cm_gain_cell (at most 0.7), ring_settle (at most 20 µs) and ring_vocm (at most
+50 mV). The local loops' margins inside the cell are printed by the bench cell_loop of `signoff
+run` without rows of their own: every row of the cell waits on signoff/pending for the cell's
+layout, and the locked list of pending rows holds none for them. Our rows loop_dm_margin and
+loop_cm_margin stay on gmcore's extracted netlist. The specification's excess_phase and
+cm_phase_margin rows now have their benches.
+
+### Results at the corners and the crossings
+
+`make cell-ac`, `make cell-loop` and `make cmloop` (obelta bench gmcell ac, loop and cmloop at
+the ten corners and with `--crossings`) on the schematic of commit 0d1df8e.
+Every run tuned to 50 µS without a clamp.
+
+The ac bench on the whole cell:
+
+| Corner | VTUNE at 50 µS (V) | Phase at 5 MHz (°) | gm_ratio_5meg | gm_peak_ratio | cm_gain | idd (µA) | Least saturation margin (V) |
+|---|---|---|---|---|---|---|---|
+| tt_lo | 1.217 | +0.91 | 1.078 | 1.328 | 0.251 | 48.26 | 0.112 |
+| tt_hi | 1.186 | +1.18 | 1.072 | 1.316 | 0.246 | 51.04 | 0.108 |
+| ss_lo | 1.312 | -0.01 | 1.103 | 1.302 | 0.232 | 44.39 | 0.123 |
+| ss_hi | 1.277 | +0.38 | 1.093 | 1.289 | 0.229 | 46.88 | 0.119 |
+| ff_lo | 1.125 | +1.46 | 1.058 | 1.365 | 0.273 | 53.09 | 0.091 |
+| ff_hi | 1.097 | +1.65 | 1.053 | 1.354 | 0.268 | 56.25 | 0.095 |
+| sf_lo | 1.229 | +0.97 | 1.077 | 1.325 | 0.253 | 48.94 | 0.121 |
+| sf_hi | 1.199 | +1.23 | 1.070 | 1.314 | 0.249 | 51.75 | 0.117 |
+| fs_lo | 1.205 | +0.85 | 1.080 | 1.331 | 0.248 | 47.57 | 0.102 |
+| fs_hi | 1.172 | +1.13 | 1.073 | 1.317 | 0.244 | 50.33 | 0.098 |
+
+At the crossings:
+
+| Corner | VTUNE at 50 µS (V) | Phase at 5 MHz (°) | gm_ratio_5meg | gm_peak_ratio | cm_gain | idd (µA) | Least saturation margin (V) |
+|---|---|---|---|---|---|---|---|
+| tt_lo_reswcs_capbcs | 1.225 | +0.58 | 1.077 | 1.324 | 0.252 | 43.36 | 0.105 |
+| tt_lo_resbcs_capwcs | 1.208 | +1.32 | 1.078 | 1.337 | 0.251 | 54.37 | 0.121 |
+| ss_lo_cold | 1.193 | +0.22 | 1.098 | 1.299 | 0.237 | 39.56 | 0.163 |
+| ff_lo_hot | 1.310 | +1.07 | 1.067 | 1.380 | 0.281 | 61.06 | 0.016 |
+| ss_lo_hot | 1.537 | -0.62 | 1.116 | 1.315 | 0.235 | 50.90 | 0.050 |
+| ff_hi_cold | 1.004 | +1.78 | 1.049 | 1.350 | 0.270 | 50.53 | 0.137 |
+| ff_hi_hot | 1.271 | +1.28 | 1.062 | 1.366 | 0.275 | 64.08 | 0.011 |
+
+The local loops inside the cell and the CMFB loop:
+
+| Corner | DM margin (°) | DM crossover (MHz) | CM margin (°) | CM crossover (MHz) | CMFB loop margin (°) | CMFB crossover (MHz) | CMFB gain margin (dB) | CMFB loop gain at 1 mHz (dB) |
+|---|---|---|---|---|---|---|---|---|
+| tt_lo | 58.82 | 33.7 | 84.91 | 72.0 | 69.86 | 2.34 | 25.75 | 165.5 |
+| tt_hi | 58.88 | 36.6 | 85.02 | 79.9 | 69.44 | 2.42 | 25.68 | 167.6 |
+| ss_lo | 60.20 | 28.5 | 87.91 | 65.1 | 70.62 | 2.08 | 26.39 | 166.7 |
+| ss_hi | 60.32 | 31.0 | 87.92 | 72.7 | 70.23 | 2.15 | 26.33 | 168.7 |
+| ff_lo | 57.17 | 40.1 | 81.57 | 79.7 | 69.70 | 2.58 | 25.22 | 164.0 |
+| ff_hi | 57.20 | 43.5 | 81.77 | 87.9 | 69.30 | 2.68 | 25.14 | 166.0 |
+| sf_lo | 58.86 | 34.3 | 85.01 | 73.3 | 70.17 | 2.32 | 25.88 | 165.9 |
+| sf_hi | 58.90 | 37.3 | 85.02 | 81.4 | 69.75 | 2.41 | 25.81 | 167.9 |
+| fs_lo | 58.75 | 33.0 | 84.80 | 70.6 | 69.52 | 2.36 | 25.61 | 165.0 |
+| fs_hi | 58.86 | 35.9 | 84.98 | 78.4 | 69.12 | 2.44 | 25.55 | 167.1 |
+
+At the crossings:
+
+| Corner | DM margin (°) | DM crossover (MHz) | CM margin (°) | CM crossover (MHz) | CMFB loop margin (°) | CMFB crossover (MHz) | CMFB gain margin (dB) | CMFB loop gain at 1 mHz (dB) |
+|---|---|---|---|---|---|---|---|---|
+| tt_lo_reswcs_capbcs | 58.72 | 33.2 | 82.75 | 70.6 | 67.34 | 2.37 | 25.15 | 166.0 |
+| tt_lo_resbcs_capwcs | 58.72 | 34.5 | 86.81 | 73.6 | 72.22 | 2.28 | 26.34 | 165.0 |
+| ss_lo_cold | 60.38 | 29.9 | 87.95 | 67.7 | 69.68 | 2.16 | 26.43 | 167.0 |
+| ff_lo_hot | 56.82 | 34.6 | 82.07 | 66.0 | 69.78 | 2.21 | 25.04 | 154.8 |
+| ss_lo_hot | 59.65 | 25.3 | 87.60 | 57.4 | 71.85 | 1.87 | 25.98 | 161.0 |
+| ff_hi_cold | 57.21 | 46.9 | 81.37 | 95.2 | 67.90 | 2.88 | 24.95 | 166.7 |
+| ff_hi_hot | 57.10 | 37.1 | 82.89 | 71.5 | 69.72 | 2.29 | 24.98 | 156.5 |
+
+The ring (`obelta bench gmcell ring` and `--crossings` at commit 61f4d21, which holds the
+outputs at the rails through the ramp):
+
+| Corner | Settling, outputs from VDD (µs) | Settling, outputs from VSS (µs) | Common-mode error over the last 20 µs (mV) |
+|---|---|---|---|
+| tt_lo | 5.29 | 1.36 | 4.58 |
+| tt_hi | 6.97 | 1.30 | 6.63 |
+| ss_lo | 5.63 | 1.95 | 4.08 |
+| ss_hi | 7.69 | 1.92 | 6.10 |
+| ff_lo | 4.80 | 1.53 | 5.16 |
+| ff_hi | 6.09 | 1.55 | 7.24 |
+| sf_lo | 5.16 | 1.33 | 4.48 |
+| sf_hi | 6.83 | 1.27 | 6.52 |
+| fs_lo | 5.42 | 1.39 | 4.70 |
+| fs_hi | 7.11 | 1.34 | 6.76 |
+
+At the crossings:
+
+| Corner | Settling, outputs from VDD (µs) | Settling, outputs from VSS (µs) | Common-mode error over the last 20 µs (mV) |
+|---|---|---|---|
+| tt_lo_reswcs_capbcs | 6.06 | 1.57 | 4.63 |
+| tt_lo_resbcs_capwcs | 4.50 | 1.03 | 4.51 |
+| ss_lo_cold | 6.61 | 2.31 | 3.97 |
+| ff_lo_hot | 3.94 | 1.29 | 5.77 |
+| ss_lo_hot | 4.73 | 1.50 | 4.52 |
+| ff_hi_cold | 7.19 | 1.74 | 7.19 |
+| ff_hi_hot | 4.96 | 1.31 | 7.83 |
+Every row holds at every corner on the schematic. The phase at 5 MHz of the whole cell lies
+between -0.01° (ss_lo) and +1.65° (ff_hi), within 2°, and between -0.62° (ss, 2.97 V, 125 °C)
+and +1.78° (ff, 3.63 V, -40 °C) at the crossings. It differs from gmcore's schematic on the
+bench bias by 0.2° at most at the corners, because the cell's bias and translator are not the
+bench's. cm_gain is 0.229 to 0.273 at the corners and at most 0.281 at the crossings, so
+two cells in a ring keep a common-mode loop gain well under 0.5. The local loops keep 57.17°
+(differential, ff_lo) and 81.57° (common mode, ff_lo) or more, and the CMFB loop 69.12° (fs_hi)
+or more with its unity gain near 2.3 MHz and 25 dB of gain margin. In the ring the outputs are
+held at VDD, or at VSS, until the supply arrives and are then let go. From VDD the CMFB turns M1
+fully on, the common modes fall to about 30 mV at tt_lo and come back to VCM, within 50 mV by 3.9 to
+7.7 µs (ss_hi) after release. From VSS they jump to about 2.9 V at tt_lo and settle within 1.0 to 2.3 µs.
+No run latches, and the error over the last 20 µs is the CMFB's steady offset, 4 to 7.8 mV, flat
+with no oscillation. The two cells of the ring are identical and start alike, so the biquad's
+differential mode is never excited there. A first version of the bench set only an initial
+condition on the outputs, which shared its charge at once with the nodes that CC, CS and the
+devices couple to them, so the runs began near 1.3 V and tested nothing of the rails (commit
+0d1df8e).
+The least saturation margin is 91 mV at the corners (ff_lo, M6) and 11 mV at ff, 3.63 V,
+125 °C (M7).
+
+### Cases
+
+| Case | Test | Result |
+|---|---|---|
+| The CMFB loop without CC1, CC2, CS1 and CS2 (design review finding 4), by a patch on a copy | tests/test_cmloop.py::test_without_its_compensation_the_cmfb_loop_loses_its_margin | -196.7° at tt_lo against 69.86° for the cell: the loop is unstable |
+| 1 pF from SC to VSS, the common-mode compensation that the review of the core change rejected (C4), on a copy | tests/test_cell_benches.py::test_a_capacitor_from_sc_to_vss_fails_cm_gain | cm_gain 1.10 against 0.251 at tt_lo, over the row's 0.7 |
+| The CMFB loop's reading against loops computed by hand | tests/test_cmloop.py | A two-pole and a three-pole stand-in run through ngspice read their hand values of unity-gain frequency, phase margin and gain margin |
+| The ring's reading | tests/test_measure_ring.py | Settling and the final error just either side of 50 mV, the worse run in both orders, a ring that never settles, records that are missing, garbled, short or stop early |
+
+### Cost of one corner
+
+Each bench at tt_lo alone, one ngspice run of one thread (`/usr/bin/time obelta bench gmcell
+BENCH --corner tt_lo --workers 1` at commit 0d1df8e), as the optimiser's trials will pay it:
+
+| Bench | Core-seconds |
+|---|---|
+| dc | 6.9 |
+| cm | 6.3 |
+| ac | 8.4 |
+| loop | 7.9 |
+| cmloop | 3.5 |
+| startup | 24.1 |
+| supply | 31.1 |
+| ring | 153.9 (at commit 61f4d21) |
+
+The ring is the dearest by far, two 60 µs transients of two whole cells at a 2 ns step.
+
 ## What the benches do to converge
 
 The operating point of the whole cell is hard for ngspice. The dc, cm and startup decks give
@@ -500,9 +663,10 @@ reference, because the guess suits only the final supply.
 
 ## Not done here
 
-- The cmloop, ring, ac and loop benches on the whole cell, and so cm_phase_margin, the ring and
-  cm_gain on the cell, come with the next step.
-- The step, noise and thd benches come after it.
+- The step, noise and thd benches come next.
+- The ring excites only the common mode, since its two cells match exactly. A differential kick
+  or mismatch samples of the ring would exercise the biquad's differential path.
+- The CMFB's output net is not labelled on a layout yet, because the cell has none.
 - No layout of the cell is drawn, so every row is judged on the schematic (ROW/schematic) and
   stays on signoff/pending until the extraction exists.
 - The rppd resistor of the second reference core is 4.7 mm long, about 4,000 µm² at the
