@@ -160,11 +160,6 @@ def probe(text: str, cell: str = CELL) -> Probe:
 def loop_figures(freq, gain) -> dict[str, float]:
     """The bench's figures from the loop gain over freq, with obelta.loop's failures."""
     found = margins(freq, gain)
-    # A phase above 0 deg where |T| has fallen to unity has risen past a right-half-plane pole,
-    # as a positive loop left closed behind the break puts there, and 180 deg plus it is no margin.
-    if found.pm_deg > 180:
-        raise LoopError(f"the loop gain's phase at its unity crossing is {found.pm_deg - 180:.1f} deg, above 0 deg:"
-                        " it rose with frequency, as past a right-half-plane pole, and gives no margin")
     figures = {"cm_loop_db": float(20 * np.log10(abs(np.asarray(gain)[0]))),
                "cm_fu_mhz": float(found.fu_hz / 1e6), "cm_pm_deg": float(found.pm_deg)}
     if found.gm_db is not None:

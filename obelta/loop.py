@@ -196,7 +196,8 @@ def margins(freq, gain) -> Margins:
     over them, and fu is that crossing's frequency. The gain margin is -|T| in dB at the first
     crossing of -180 degrees by the unwrapped phase, or None if the phase stays above it.
     A loop that never crosses unity, or stays above it to the last point, fails, as does one
-    whose phase at the first point is beyond 90 degrees, and any unreadable input."""
+    whose phase at the first point is beyond 90 degrees or above 0 degrees at a unity crossing,
+    and any unreadable input."""
     freq = np.asarray(freq, dtype=float)
     gain = np.asarray(gain, dtype=complex)
     if freq.ndim != 1 or freq.shape != gain.shape:
@@ -227,6 +228,11 @@ def margins(freq, gain) -> Margins:
             raise LoopError(f"the loop gain never reaches unity, at most {db.max():.2f} dB")
         raise LoopError(f"the loop gain stays above unity up to {freq[-1]:.4g} Hz, at least {db.min():.2f} dB")
     pm, fu = min(crossings)
+    # A phase above 0 deg where |T| has fallen to unity has risen past a right-half-plane pole,
+    # as a positive loop left closed behind the break puts there, and 180 deg plus it is no margin.
+    if pm > 180:
+        raise LoopError(f"the loop gain's phase at its unity crossing is {pm - 180:.1f} deg, above 0 deg:"
+                        " it rose with frequency, as past a right-half-plane pole, and gives no margin")
 
     f180 = gm = None
     for index in range(len(freq) - 1):

@@ -330,3 +330,15 @@ def test_command_exits_non_zero_when_the_simulation_fails(tmp_path):
     result = command(env, tmp_path)
     assert result.returncode == 1 and "error:" in result.stderr
     assert "loop_dm_pm_deg" not in result.stdout
+
+
+@pytest.mark.parametrize("phase, failing", [(-0.1, False), (0.1, True)])
+def test_a_phase_above_zero_at_unity_is_no_margin(phase, failing):
+    # the phase rises past 0 deg before |T| falls to unity, as past a right-half-plane pole
+    freq = np.array([1e3, 1e4, 1e5, 1e6])
+    gain = 10 ** (np.array([40, 20, -20, -40]) / 20) * np.exp(1j * np.radians([0, phase, phase, phase]))
+    if failing:
+        with pytest.raises(loop.LoopError, match="right-half-plane pole"):
+            loop.margins(freq, gain)
+    else:
+        assert loop.margins(freq, gain).pm_deg == pytest.approx(179.9)
