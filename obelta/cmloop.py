@@ -20,7 +20,7 @@ from obelta import ngspice
 from obelta.benchbase import command
 from obelta.corners import project_root
 from obelta.extracted import NetlistError, cell_lines, net_of, numbered_lines, positional
-from obelta.loop import LoopError, loop_gain, margins, read_record
+from obelta.loop import LoopError, loop_gain, margins, read_cell, read_record
 
 CELL = "gmcell"
 CORE = "gmcore"
@@ -179,13 +179,7 @@ def run(netlist: Path, header: Path, run_dir: Path, sizing: dict | None = None, 
         raise LoopError(f"the CMFB loop bench runs on {CELL} only, not {cell!r}")
     if well_file is not None:
         raise LoopError(f"{CELL} has no layout and so no well file")
-    try:
-        text = netlist.read_text()
-    except OSError as error:
-        raise LoopError(f"netlist {netlist}: {error.strerror}") from error
-    if not header.is_file():
-        raise LoopError(f"no header {header}")
-    probed = probe(text, cell)
+    probed = probe(read_cell(netlist, header), cell)
 
     run_dir.mkdir(parents=True, exist_ok=True)
     (run_dir / PROBED_COPY).write_text(probed.text)

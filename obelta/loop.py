@@ -271,17 +271,23 @@ def mode_figures(mode: str, found: Margins) -> dict[str, float]:
 
 # ---------------------------------------------------------------- one run
 
+def read_cell(netlist: Path, header: Path) -> str:
+    """The netlist's text, where both the netlist and the header are there to be read."""
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise LoopError(f"netlist {netlist}: {error.strerror}") from error
+    if not Path(header).is_file():
+        raise LoopError(f"no header {header}")
+    return text
+
+
 def run(netlist: Path, header: Path, run_dir: Path, sizing: dict, well_file: Path | None = None,
         cell: str = CELL) -> dict[str, float]:
     """Probe the netlist, with the well junctions where a well file is given, run the loop deck
     in run_dir and return its figures."""
     netlist, header, run_dir = Path(netlist), Path(header).resolve(), Path(run_dir)
-    try:
-        text = netlist.read_text()
-    except OSError as error:
-        raise LoopError(f"netlist {netlist}: {error.strerror}") from error
-    if not header.is_file():
-        raise LoopError(f"no header {header}")
+    text = read_cell(netlist, header)
     if well_file is not None:
         text = wells.apply(text, netlist, well_file)
     probed = probe(text, CELL)

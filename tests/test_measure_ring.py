@@ -111,8 +111,8 @@ def test_a_ring_latched_at_the_supply_never_settles_and_says_so(tmp_path):
     assert found.figures["ring_settle_vss_us"] == pytest.approx(AFTER_US)
     assert found.figures["ring_settle_us"] == pytest.approx(AFTER_US)
     assert found.figures["ring_vocm_peak_mv"] == pytest.approx((FINAL - VCM) * 1e3)
-    assert any("starting at 0 V, the common modes are not within" in note for note in found.notes)
-    assert any("starting at 0 V, a common mode is 1770 mV from VCM" in note for note in found.notes)
+    assert any("let go from VSS, the common modes are not within" in note for note in found.notes)
+    assert any("let go from VSS, a common mode is 1770 mV from VCM" in note for note in found.notes)
 
 
 # peak over the record's last 20 us

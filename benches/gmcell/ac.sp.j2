@@ -36,18 +36,9 @@ VON OUTN 0 {vcm}
 XDUT VDD VSS INP INN OUTP OUTN SC VBP VBN VBC VBL VBLC VCMFB VTG {{ cell }}
 {%- else %}
 
-* The outputs are shorted through VSENSE, whose current is Gm's, and the CMFB holds their
-* common mode against VCM from a source of its own, so that only the inputs move in common mode.
-VSENSE OUTN OUTP 0
-VREF REF 0 {vcm}
-CLP OUTP 0 100f
-CLN OUTN 0 100f
-
 XDUT VDD VSS INP INN OUTP OUTN REF TUNE {{ cell }}
 
-{% include "guess.inc.j2" %}
-* 1 TOhm from every node to ground keeps the kit's rppd nodes from leaving the matrix singular
-.option rshunt=1e12
+{% include "cell_outputs.inc.j2" %}
 {%- endif %}
 
 .control

@@ -36,17 +36,9 @@ VON OUTN 0 {vcm}
 XDUT VDD VSS INP INN OUTP OUTN SC VBP VBN VBC VBL VBLC VCMFB VTG YBP YAP YBN YAN {{ probed }}
 {%- else %}
 
-* outputs shorted and held by the CMFB, as in the whole cell's ac bench
-VSENSE OUTN OUTP 0
-VREF REF 0 {vcm}
-CLP OUTP 0 100f
-CLN OUTN 0 100f
-
 XDUT VDD VSS INP INN OUTP OUTN REF TUNE YBP YAP YBN YAN {{ probed }}
 
-{% include "guess.inc.j2" %}
-* 1 TOhm from every node to ground keeps the kit's rppd nodes from leaving the matrix singular
-.option rshunt=1e12
+{% include "cell_outputs.inc.j2" %}
 {%- endif %}
 
 * the breaks

@@ -57,7 +57,7 @@ set wr_singlescale
 set wr_vecnames
 {%- for run in runs %}
 
-* outputs starting at {{ run.describe }}
+* outputs held at {{ run.describe }} through the ramp
 {%- if not loop.first %}
 alterparam charged={{ run.charged }}
 reset

@@ -78,6 +78,36 @@ def read_outward(folder: str | Path, records: tuple[str, str], names: list[str],
     return {name: np.concatenate([low[name][:0:-1], high[name]]) for name in ["scale", *names]}
 
 
+# VDD counts as final within this fraction of its last value
+SUPPLY_SETTLED = 1e-6
+
+
+def arrival(time: np.ndarray, supply: np.ndarray) -> int:
+    """The index from which the supply holds its final value, its last value, to the record's end."""
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("the time does not rise from point to point")
+    final = supply[-1]
+    if final <= 0:
+        raise MeasureError(f"the supply ends at {final:g} V")
+    below = np.flatnonzero(supply < final * (1 - SUPPLY_SETTLED))
+    return int(below[-1]) + 1 if len(below) else 0
+
+
+def settling(time: np.ndarray, deviation: np.ndarray, start: int) -> tuple[float, bool]:
+    """Seconds from time[start] until deviation, positive outside its band, stays at or under 0,
+    and whether it does so within the record; the record's length after time[start] where it
+    does not. The last exit is interpolated between its two points."""
+    after, deviation = time[start:], deviation[start:]
+    outside = np.flatnonzero(deviation > 0)
+    if len(outside) == 0:
+        return 0.0, True
+    k = outside[-1]
+    if k == len(after) - 1:
+        return float(after[-1] - after[0]), False
+    entry = after[k] + deviation[k] / (deviation[k] - deviation[k + 1]) * (after[k + 1] - after[k])
+    return float(entry - after[0]), True
+
+
 def print_measurement(found: Measurement, stream=None) -> None:
     stream = sys.stdout if stream is None else stream
     for name, value in found.figures.items():

@@ -1,6 +1,6 @@
 """Figures of the ring bench: two gm cells as the integrators of a biquad, whose output common
-modes only each cell's CMFB holds, with the supply ramped from 0 V and the four outputs starting
-at the final supply in one run and at 0 V in the other. A run's settling time runs from the
+modes only each cell's CMFB holds, with the supply ramped from 0 V and the four outputs held at
+VDD through the ramp in one run and at VSS in the other, then let go. A run's settling time runs from the
 supply's last arrival at its final value until both common modes stay within BAND_MV of VCM, or
 reads the record's whole length after the arrival where they never do. Its peak is the largest
 distance of either common mode from VCM over the record's last PEAK_WINDOW, which a sustained
@@ -16,6 +16,8 @@ from pathlib import Path
 import numpy as np
 
 from obelta.measure import Measurement, MeasureError, post, read_record
+from obelta.measure import arrival as final_arrival
+from obelta.measure import settling as measure_settling
 
 RECORD = "ring_{name}.txt"
 COLUMNS = ["vocm_a", "vocm_b", "supply"]
@@ -26,8 +28,6 @@ STOP = 60e-6
 STEP = 2e-9
 BAND_MV = 50.0
 PEAK_WINDOW = 20e-6
-# VDD counts as final within this fraction of its last value
-SUPPLY_SETTLED = 1e-6
 # a ramp from 0 V starts under this fraction of the final supply
 SUPPLY_DISCHARGED = 0.01
 
@@ -35,7 +35,7 @@ SUPPLY_DISCHARGED = 0.01
 @dataclass(frozen=True)
 class Run:
     name: str
-    # the outputs' initial voltage as a fraction of the final supply
+    # 1 holds the outputs at VDD through the ramp, 0 at VSS
     charged: int
 
     @property
@@ -51,7 +51,7 @@ class Run:
         return f"ring_vocm_peak_{self.name}_mv"
 
     def describe(self) -> str:
-        return "the final supply" if self.charged else "0 V"
+        return "VDD" if self.charged else "VSS"
 
 
 RUNS = (Run("vdd", 1), Run("vss", 0))
@@ -63,20 +63,14 @@ LEAST_ROWS = int(round(STOP / STEP))
 
 
 def arrival(time: np.ndarray, supply: np.ndarray) -> int:
-    """The index from which the supply holds its final value, which must leave the record's
-    whole length after the ramp."""
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError("the time does not rise from point to point")
+    """The index from which the supply holds its final value, which must start from 0 V and leave
+    the record's whole length after the ramp."""
     if time[-1] < STOP * (1 - 1e-6):
         raise MeasureError(f"the record ends at {time[-1] * 1e6:.4g} us, before the stop time of {STOP * 1e6:g} us")
+    index = final_arrival(time, supply)
     final = supply[-1]
-    if final <= 0:
-        raise MeasureError(f"the supply ends at {final:g} V")
     if supply[0] > final * SUPPLY_DISCHARGED:
         raise MeasureError(f"the supply starts at {supply[0]:g} V, not from 0 V")
-
-    below = np.flatnonzero(supply < final * (1 - SUPPLY_SETTLED))
-    index = below[-1] + 1 if len(below) else 0
     after = time[-1] - time[index]
     if after < (STOP - RAMP) * (1 - 1e-6):
         raise MeasureError(f"the supply reaches its final {final:g} V only {after * 1e6:.4g} us before the record's end,"
@@ -87,16 +81,8 @@ def arrival(time: np.ndarray, supply: np.ndarray) -> int:
 def settling(time: np.ndarray, commons: list[np.ndarray], start: int) -> tuple[float, bool]:
     """Seconds from time[start] until every common mode stays within BAND_MV of VCM, and whether
     they do so within the record; the record's length after time[start] where they do not."""
-    after = time[start:]
-    deviation = np.max([np.abs(common[start:] - VCM_V) * 1e3 - BAND_MV for common in commons], axis=0)
-    outside = np.flatnonzero(deviation > 0)
-    if len(outside) == 0:
-        return 0.0, True
-    k = outside[-1]
-    if k == len(after) - 1:
-        return float(after[-1] - after[0]), False
-    entry = after[k] + deviation[k] / (deviation[k] - deviation[k + 1]) * (after[k + 1] - after[k])
-    return float(entry - after[0]), True
+    deviation = np.max([np.abs(common - VCM_V) * 1e3 - BAND_MV for common in commons], axis=0)
+    return measure_settling(time, deviation, start)
 
 
 def peak(time: np.ndarray, commons: list[np.ndarray]) -> float:
@@ -122,11 +108,11 @@ def measure(folder: str | Path) -> Measurement:
         figures[run.settle_figure] = seconds * 1e6
         figures[run.peak_figure] = peak(time, commons)
         if not settled:
-            notes.append(f"with the outputs starting at {run.describe()}, the common modes are not within"
+            notes.append(f"with the outputs let go from {run.describe()}, the common modes are not within"
                          f" {BAND_MV:g} mV of VCM at the end of the record, so {run.settle_figure} reads the"
                          f" record's {seconds * 1e6:.4g} us after the supply's arrival")
         if figures[run.peak_figure] > BAND_MV:
-            notes.append(f"with the outputs starting at {run.describe()}, a common mode is"
+            notes.append(f"with the outputs let go from {run.describe()}, a common mode is"
                          f" {figures[run.peak_figure]:.4g} mV from VCM within the last"
                          f" {PEAK_WINDOW * 1e6:g} us of the record")
 

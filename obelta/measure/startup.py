@@ -20,7 +20,8 @@ from pathlib import Path
 
 import numpy as np
 
-from obelta.measure import Measurement, MeasureError, post, read_record
+from obelta.measure import Measurement, MeasureError, arrival, post, read_record
+from obelta.measure import settling as measure_settling
 
 OP_RECORD = "startup_op.txt"
 RAMP_RECORD = "startup_{name}.txt"
@@ -31,8 +32,6 @@ BAND = 0.10
 VOCM_BAND_MV = 50.0
 # a fifth of the cell's 50 uA, far above the leakage and start-up branch of a dead reference
 FLOOR_UA = 10.0
-# VDD counts as final within this fraction of its last value
-SUPPLY_SETTLED = 1e-6
 # the brown-out: the supply holds its final value, falls to LOW_V, holds there and rises again
 BROWNOUT_START, BROWNOUT_FALL, BROWNOUT_HOLD, BROWNOUT_RISE = 5e-6, 10e-6, 20e-6, 10e-6
 BROWNOUT_LOW_V = 1.6
@@ -82,28 +81,11 @@ def settling(time: np.ndarray, current: np.ndarray, supply: np.ndarray, target: 
     BAND of target, and whether it does so within the record; the record's length after the
     arrival where it does not."""
     time, current, supply = (np.asarray(x, dtype=float) for x in (time, current, supply))
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError("the time does not rise from point to point")
-    final = supply[-1]
-    if final <= 0:
-        raise MeasureError(f"the supply ends at {final:g} V")
-    below = np.flatnonzero(supply < final * (1 - SUPPLY_SETTLED))
-    arrived = below[-1] + 1 if len(below) else 0
-    start = time[arrived]
-    if time[-1] - start < RECORD_AFTER * (1 - 1e-6):
-        raise MeasureError(f"the record ends {(time[-1] - start) * 1e6:.4g} us after the supply settles,"
+    arrived = arrival(time, supply)
+    if time[-1] - time[arrived] < RECORD_AFTER * (1 - 1e-6):
+        raise MeasureError(f"the record ends {(time[-1] - time[arrived]) * 1e6:.4g} us after the supply settles,"
                            f" {RECORD_AFTER * 1e6:g} us are needed")
-
-    after, current = time[arrived:], current[arrived:]
-    deviation = np.abs(current - target) - BAND * abs(target)
-    outside = np.flatnonzero(deviation > 0)
-    if len(outside) == 0:
-        return 0.0, True
-    k = outside[-1]
-    if k == len(after) - 1:
-        return float(after[-1] - start), False
-    entry = after[k] + deviation[k] / (deviation[k] - deviation[k + 1]) * (after[k + 1] - after[k])
-    return float(entry - start), True
+    return measure_settling(time, np.abs(current - target) - BAND * abs(target), arrived)
 
 
 def check_supply(ramp: Ramp, supply: np.ndarray) -> None:
