@@ -34,8 +34,8 @@ Findings of the first review
      - With the sense short OUTP equals OUTN, so a CMFB with RS1 cut still reads the right
        common mode
      - high
-     - The cm bench sweeps ±0.175 V into RL parallel CL, where one-sided sensing shows
-       87.5 mV
+     - The cm bench sweeps ±0.175 V into the standard load (20 kΩ parallel 1 pF), where
+       one-sided sensing shows 87.5 mV
      - The cm bench of the whole cell (``obelta bench gmcell cm``, and output_cm_corners in
        ``signoff run``): 0.84 to 0.87 mV at the ten corners at commit 1869a85.
        ``tests/test_gmcell_cell.py::test_cm_bench_with_rs1_cut_from_outp_reads_half_the_swing``

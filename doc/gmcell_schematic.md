@@ -18,6 +18,12 @@ and the commit that made it.
 | VCM | Output common-mode reference, 1.2 V, gates only |
 | VTUNE | Gm control, 0.8 to 2.0 V, Gm rises with VTUNE |
 
+The standard load is 20 kΩ parallel 1 pF between OUTP and OUTN, the thesis' output stage with RL
+equal to 1/Gm at 50 µS. The output common-mode and THD rows are taken into it, and Gm, its phase
+at 5 MHz and the offset with the outputs shorted. Into 1 pF alone the 1 MHz input of the THD row
+asks the outputs to swing about eight times as far as the input, past the output stage's range,
+and THD fails.
+
 ## Reference
 
 The reference has two cores, each a loop of a pMOS mirror over two nMOS devices and an rppd
