@@ -26,7 +26,7 @@ Run the tests:
 | `obelta bench gmcore loop` | The loop bench: the local loops of gmcore broken at the gates of MA1 and MA1P, by Tian's double injection, with the same options as the ac bench. It prints the unity-gain frequency, phase margin and gain margin of the differential and the common-mode loop. `signoff run` runs the same code (`python3 -m obelta.loop`) on the extracted netlist at the ten corners and judges loop_dm_margin and loop_cm_margin |
 | `make loop`, `make loop-extracted` | The loop bench at the corners and the crossings, on the schematic or on the extracted netlist |
 | `obelta netlist gmcell` | Writes cells/gmcell.spice, the whole cell's schematic (gmcore and, around it, the reference with its start-up, the bias replicas, the translator and the CMFB), from designs/gmcell/sizing.toml. The cell has no layout yet, so `signoff run` judges its rows on this schematic. `make netlists` runs it with the gmcore layout |
-| `obelta bench gmcell dc`, `cm`, `startup`, `supply` | The whole cell's benches on cells/gmcell.spice (or `--netlist PATH`) at the ten corners, `--corner NAME` or `--crossings`, with a row per corner and `--csv PATH` as for gmcore. The dc bench prints the tuning range, Gm at VTUNE 1.4 V, the least tuning slope, the worst supply current over the control range, the offset and the linear range, the cm bench the worst output common-mode error into the standard load, and the startup bench the settling of the bias current after supply ramps of 10 µs, 100 µs, 1 ms and 10 ms and a brown-out to 1.6 V, with the output common mode at the end of each. The standard load is 20 kΩ parallel 1 pF between OUTP and OUTN, the thesis' output stage with RL equal to 1/Gm at 50 µS. The output common-mode and THD rows are taken into it, and Gm, its phase at 5 MHz and the offset with the outputs shorted. Into 1 pF alone the THD row's 1 MHz input swings the outputs past the output stage's range, and THD fails. The supply bench runs under obelta alone: a DC sweep of VDD up from 0 V and back down, which prints where the reference, the CMFB's tail, VCMFB and the output common mode come alive in each direction, and frozen supplies from 1.6 V to the corner's with a common-mode kick at each. Each deck writes its records with wrdata, and obelta.measure computes the figures from them, in process here and as the bench's post script under `signoff run` |
+| `obelta bench gmcell dc`, `cm`, `startup`, `supply` | The whole cell's benches on cells/gmcell.spice (or `--netlist PATH`) at the ten corners, `--corner NAME` or `--crossings`, with a row per corner and `--csv PATH` as for gmcore. The dc bench prints the tuning range, Gm at VTUNE 1.4 V, the least tuning slope, the worst supply current over the control range, the offset and the linear range, the cm bench the worst output common-mode error into the standard load, and the startup bench the settling of the bias current after supply ramps of 10 µs, 100 µs, 1 ms and 10 ms and a brown-out to 1.6 V, with the output common mode at the end of each. The output common-mode and THD rows are taken into the standard load, 20 kΩ parallel 1 pF between OUTP and OUTN, and into 1 pF alone the THD row fails (gm cell schematic report, section Ports). The supply bench runs under obelta alone: a DC sweep of VDD up from 0 V and back down, which prints where the reference, the CMFB's tail, VCMFB and the output common mode come alive in each direction, and frozen supplies from 1.6 V to the corner's with a common-mode kick at each. Each deck writes its records with wrdata, and obelta.measure computes the figures from them, in process here and as the bench's post script under `signoff run` |
 | `obelta bench gmcell ring` | Two cells wired as the integrators of a biquad, each one's outputs on the other's inputs, from a 10 µs supply ramp with the outputs starting at VDD and then at VSS. It prints how long the common modes take to stay within 50 mV of VCM and the largest common-mode error over the last 20 µs. signoff runs the plain deck benches/gmcell/ring.sp with the post script `python3 -m obelta.measure.ring` |
 | `obelta bench gmcell ac`, `loop`, `cmloop` | gmcore's ac and loop benches on the whole cell, tuned through VTUNE with the outputs shorted and held by the CMFB, and the CMFB loop's bench, broken at the CMFB amplifier's output and measured by Tian's double injection. `signoff run` runs the same code as command benches (`python3 -m obelta.ac --cell gmcell`, `python3 -m obelta.loop --cell gmcell`, `python3 -m obelta.cmloop --cell gmcell`) |
 | `make dc`, `make cm`, `make startup`, `make supply`, `make ring`, `make cmloop`, `make cell-ac`, `make cell-loop` | The gm cell's benches at the corners and the crossings |
